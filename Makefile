@@ -1,0 +1,26 @@
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CELLS = ota bias
+CONFIGS = signoff/ota.toml
+
+.PHONY: all install netlist layout signoff test clean
+
+all: signoff
+
+install:
+	$(PYTHON) -m pip install -q -e '.[test]'
+
+netlist:
+	$(PYTHON) -m voutrim.netlist $(CELLS)
+
+layout:
+	$(PYTHON) layout/generate.py $(CELLS)
+
+signoff: install netlist layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: install netlist layout
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
