@@ -1,0 +1,54 @@
+# voutrim
+
+voutrim sizes micropower tunable OTA-C blocks on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1) at a 1.5 V supply. It starts from the weak-inversion equations of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region), refines the sizes with batch ngspice and returns a bias trim code for each corner. The proving block is a second-order OTA-C band-pass filter built from one unit OTA cell.
+
+The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and judged by the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Status
+
+| part | state |
+|---|---|
+| `ota` and `bias` cells | schematic, generated layout, benches `ota_ac` and `ota_offset` |
+| weak-inversion model, characterisation, studies | not built |
+| DACs, filter, trim, hand-over views, LDO | not built |
+
+Every open item is a row of `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice | every simulation, with the kit's `combined/sky130.lib.spice` |
+| xschem | schematics and their SPICE export in batch mode |
+| Magic | layout from the generated Tcl, GDS, extraction |
+| netgen | LVS |
+| KLayout | the kit's DRC deck and the project's own guard-ring check (through `$PYTHON_EXE`, a Python with the `klayout` module) |
+| signoff | sign-off of every configuration in `signoff/` |
+
+`PDK_ROOT` must hold sky130A. Python 3.10 or newer with pip is needed for the package and its tests.
+
+## Fresh machine
+
+Build every netlist and layout and run `signoff run` on every configuration:
+
+    make all
+
+Pass the tests:
+
+    make test
+
+Both install the package and its Python dependencies with pip first. `bash .ci/run` runs the tests and the sign-off as CI does.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `src/voutrim/` | the package (netlist export, layout generator) |
+| `cells/NAME/` | xschem schematic and symbol of each cell, `cells/sizes.toml` the device sizes |
+| `layout/` | layout generator entry point and the guard-ring check |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the specification's limits and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and the planted faults in `faults/` |
+| `doc/` | reference manual and the design review table |
+
+Built files go to `build/` and are never committed.
