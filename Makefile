@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias
 CONFIGS = signoff/ota.toml
 
-.PHONY: all install netlist layout signoff test clean
+.PHONY: all install netlist layout guard-ring signoff test clean
 
 all: signoff
 
@@ -16,7 +16,10 @@ netlist:
 layout:
 	$(PYTHON) layout/generate.py $(CELLS)
 
-signoff: install netlist layout
+guard-ring:
+	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+
+signoff: install netlist layout guard-ring
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: install netlist layout
