@@ -25,7 +25,7 @@ Every open item is a row of `signoff/pending`.
 | KLayout | the kit's DRC deck and the project's own guard-ring check (through `$PYTHON_EXE`, a Python with the `klayout` module) |
 | signoff | sign-off of every configuration in `signoff/` |
 
-`PDK_ROOT` must hold sky130A. Python 3.10 or newer with pip is needed for the package and its tests.
+`PDK_ROOT` must hold sky130A. Python 3.11 or newer with pip is needed for the package and its tests.
 
 ## Fresh machine
 
