@@ -1,0 +1,81 @@
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLISTS = ROOT / "build" / "netlist"
+TIMEOUT = 120
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"could not find a valid modelname|unable to find definition|unknown subckt",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class OutputError(Exception):
+    pass
+
+
+def models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set, so the kit models cannot be found"
+    library = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"no sky130A combined model library under {pdk_root}"
+    return library
+
+
+def netlist(cell):
+    path = NETLISTS / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing, run make netlist"
+    return path
+
+
+def header(process="tt"):
+    lines = [f".lib {models()} {process}"]
+    lines += [f".include {netlist(cell)}" for cell in ("ota", "bias")]
+    return "\n".join(lines)
+
+
+def figures(text, names):
+    """The last value printed as 'name = number' for each name, or OutputError."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not values:
+            raise OutputError(f"ngspice printed no value for {name}")
+        if not re.fullmatch(NUMBER, values[-1]) or not math.isfinite(float(values[-1])):
+            raise OutputError(f"ngspice printed {name} = {values[-1]}, which is not a number")
+        found[name] = float(values[-1])
+    return found
+
+
+def run_ngspice(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return the log text."""
+    executable = shutil.which("ngspice")
+    assert executable, "ngspice is not on PATH"
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+    try:
+        result = subprocess.run(
+            [executable, "-b", path.name], cwd=folder, env=environment,
+            capture_output=True, text=True, timeout=TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice did not finish {path.name} in {TIMEOUT} s")
+
+    text = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(text)
+    assert result.returncode == 0 and not ERRORS.search(text), f"ngspice failed on {path}:\n{text[-2000:]}"
+    return text
