@@ -1,0 +1,82 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from voutrim import layout
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "layout" / "generate.py"
+CASES = sorted((ROOT / "tests" / "cases" / "layout").glob("*.toml"))
+TIMEOUT = 900
+
+
+def generate(arguments, output):
+    command = [sys.executable, str(GENERATOR), *arguments, "--output", str(output)]
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"layout generator did not finish in {TIMEOUT} s")
+
+
+def mag_labels(path):
+    """Labels of a .mag file in order, each with its port index or None."""
+    labels = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "rlabel":
+            labels.append([fields[-1], None])
+        elif fields and fields[0] == "port" and labels:
+            labels[-1][1] = int(fields[1])
+    return labels
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
+def test_bad_size_table_stops_before_writing(case, tmp_path):
+    with open(case, "rb") as handle:
+        expect = tomllib.load(handle)
+    output = tmp_path / "build"
+
+    result = generate([*expect["run"]["cells"], "--sizes", str(case)], output)
+
+    assert result.returncode != 0
+    assert expect["expect"]["says"] in result.stderr
+    assert not output.exists(), "the generator wrote output for a table it refused"
+
+
+def test_size_change_reaches_the_script():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    sizes["ota"]["tail"] = {"w": 6, "l": 5}
+
+    lines, _ = layout.build_cell("ota", sizes["ota"])
+
+    assert any("{w 6 l 5 nf 1" in line for line in lines)
+    assert not any("{w 8 l 8 nf 1" in line for line in lines)
+
+
+def test_build_labels_every_port(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    output = tmp_path / "build"
+
+    result = generate(["ota", "bias"], output)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    for cell in ("ota", "bias"):
+        gds = output / "gds" / f"{cell}.gds"
+        assert gds.is_file() and gds.stat().st_size > 0
+        assert (output / "layout" / f"{cell}.tcl").is_file()
+
+        labels = mag_labels(output / "mag" / f"{cell}.mag")
+        ports = sorted((index, name) for name, index in labels if index is not None)
+        assert [name for _, name in ports] == layout.PINS[cell]
+        assert [index for index, _ in ports] == list(range(1, len(layout.PINS[cell]) + 1))
+        inner = {name for name, index in labels if index is None}
+        assert set(layout.INNER[cell]) <= inner
+
+    pair = (output / "mag" / "ota.mag").read_text()
+    assert re.search(rf"^use {layout.PAIR} ", pair, re.MULTILINE)
