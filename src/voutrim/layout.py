@@ -67,13 +67,13 @@ RING_HALF = 0.085
 WELL_SURROUND = 0.18
 
 # routing
-GAP = 0.6
+GAP = 0.7
 FINGER_GAP = 0.6
 PIN_FROM_STRIP_END = 0.2
-RING_PIN_OUTSIDE = 0.13
+PIN_OUTSIDE = 0.75
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.8
-VERTICAL_WIDTH = {"m2": 0.28, "m4": 0.3}
+VERTICAL_WIDTH = {"m2": 0.2, "m4": 0.3}
 SPACING = {"m2": 0.14, "m3": 0.3, "m4": 0.3}
 JOG = 0.5
 CHANNEL_CLEARANCE = 1.5
@@ -173,18 +173,19 @@ class Device:
             return self.ring_y + RING_HALF + WELL_SURROUND
         return self.gate_y + POLYCONT_HALF
 
-    def pins(self):
+    @property
+    def side(self):
         # nfet pins face up to the channel, pfet pins face down
-        side = 1 if self.kind == "nfet" else -1
+        return 1 if self.kind == "nfet" else -1
+
+    def pins(self):
         strip = max(self.w / 2 - PIN_FROM_STRIP_END, 0.0)
         sd_x = self.l / 2 + GATE_TO_DIFFCONT
-        pins = {
-            "d": (-sd_x, strip),
-            "s": (sd_x, strip),
-            "g": (0.0, side * self.gate_y),
-        }
+        pins = {"d": (-sd_x, strip), "s": (sd_x, strip), "g": (0.0, self.side * self.gate_y)}
         if self.guard:
-            pins["b"] = (-(self.ring_x + RING_PIN_OUTSIDE), side * self.ring_y)
+            # gate and body leave on either side of the ring, clear of the drain and source columns
+            pins["g"] = (sd_x + PIN_OUTSIDE, self.side * self.gate_y)
+            pins["b"] = (-(sd_x + PIN_OUTSIDE), self.side * self.ring_y)
         return pins
 
     def tcl(self):
@@ -193,11 +194,16 @@ class Device:
             options["viagt" if self.kind == "nfet" else "viagb"] = 100
         pairs = " ".join(f"{key} {value:g}" for key, value in options.items())
         kit = f"sky130::sky130_fd_pr__{self.kind}_01v8"
-        return [
-            f"load {self.name} -silent",
-            f"{kit}_draw [dict merge [{kit}_defaults] {{{pairs}}}]",
-            f"save {self.name}",
-        ]
+        lines = [f"load {self.name} -silent", f"{kit}_draw [dict merge [{kit}_defaults] {{{pairs}}}]"]
+        if self.guard:
+            # met1 stubs out to the gate and body pins
+            stub = Script()
+            gate_x, gate_y = self.pins()["g"]
+            body_x, body_y = self.pins()["b"]
+            stub.paint("m1", 0.0, gate_y - 0.115, gate_x + 0.18, gate_y + 0.115)
+            stub.paint("m1", body_x - 0.18, body_y - 0.115, -(self.ring_x - 0.3), body_y + 0.115)
+            lines += stub.lines
+        return lines + [f"save {self.name}"]
 
 
 # magic script
@@ -205,6 +211,8 @@ class Device:
 class Script:
     def __init__(self):
         self.lines = []
+        self.net = None
+        self.shapes = []
 
     def box(self, x0, y0, x1, y1):
         self.lines.append(f"box values {um(min(x0, x1))} {um(min(y0, y1))} {um(max(x0, x1))} {um(max(y0, y1))}")
@@ -212,6 +220,8 @@ class Script:
     def paint(self, layer, x0, y0, x1, y1):
         self.box(x0, y0, x1, y1)
         self.lines.append(f"paint {layer}")
+        if self.net is not None and layer in SPACING:
+            self.shapes.append((layer, self.net, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
     def centred(self, layer, x, y, width, height):
         self.paint(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -356,29 +366,25 @@ def assign_tracks(pins, nets):
     return {net: index for index, net in enumerate(order)}
 
 
-def route(script, pins, track_y, shapes):
+def route(script, pins, track_y):
+    # nfet pins rise on met2 to their track, pfet pins step down to met4 and fall to theirs
     for pin in pins:
+        script.net = pin.net
         y = track_y[pin.net]
+        half = VERTICAL_WIDTH["m2"] / 2
+        script.via1(pin.x, pin.y)
         if pin.side == "n":
-            script.via1(pin.x, pin.y)
-            script.paint("m2", pin.x - 0.14, pin.y, pin.x + 0.14, y)
+            script.paint("m2", pin.x - half, pin.y, pin.x + half, y)
             script.via2(pin.x, y)
-            shapes.append(("m2", pin.net, rect(pin.x, pin.y, y, 0.28, 0.38)))
         else:
-            script.via1(pin.x, pin.y)
             script.paint("m2", pin.x - 0.14, pin.y, pin.x + 0.14, pin.y - JOG)
             script.via2(pin.x, pin.y - JOG)
             script.paint("m3", pin.x - 0.21, pin.y - JOG, pin.x + 0.21, pin.y - 2 * JOG)
             script.via3(pin.x, pin.y - 2 * JOG)
-            script.paint("m4", pin.x - 0.15, pin.y - 2 * JOG, pin.x + 0.15, y)
+            half = VERTICAL_WIDTH["m4"] / 2
+            script.paint("m4", pin.x - half, pin.y - 2 * JOG, pin.x + half, y)
             script.via3(pin.x, y)
-            shapes.append(("m2", pin.net, rect(pin.x, pin.y, pin.y - JOG, 0.28, 0.38)))
-            shapes.append(("m3", pin.net, rect(pin.x, pin.y - JOG, pin.y - 2 * JOG, 0.42, 0.33)))
-            shapes.append(("m4", pin.net, rect(pin.x, pin.y - 2 * JOG, y, 0.33, 0.33)))
-
-
-def rect(x, y0, y1, width, pad):
-    return (x - width / 2, min(y0, y1) - pad / 2, x + width / 2, max(y0, y1) + pad / 2)
+    script.net = None
 
 
 def check_spacing(shapes):
@@ -437,14 +443,13 @@ def build_cell(cell, sizes):
     pfet_top = max(block.y + block.half_height for block in rows["pfet"])
     script.paint("nwell", 0.0, pfet_bottom, pfet_width, pfet_top)
 
-    shapes = []
-    route(script, pins, track_y, shapes)
+    route(script, pins, track_y)
     for net, y in track_y.items():
         xs = [pin.x for pin in pins if pin.net == net]
-        left, right = min(xs) - 0.5, max(xs) + 0.5
-        script.paint("m3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-        shapes.append(("m3", net, (left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)))
-    check_spacing(shapes)
+        script.net = net
+        script.paint("m3", min(xs) - 0.5, y - TRACK_WIDTH / 2, max(xs) + 0.5, y + TRACK_WIDTH / 2)
+    script.net = None
+    check_spacing(script.shapes)
 
     for net in nets:
         y = track_y[net]
