@@ -4,7 +4,7 @@ A listed miss is a planted fault or a test case that the checks do not catch. It
 
 ## Shorted PMOS output cascode
 
-`tests/faults/ota_pcascode_short.patch` joins the source (PC) and drain (OUT) of XMPCAS in the `ota` schematic with a 0 V source. The PMOS mirror XMPMIRA then drives OUT without its cascode at a VSD of 0.73 V to 0.88 V, and its own gm/gds of about 1,700 (2/18, 64.7 dB at tt) keeps the open-loop gain above the 60 dB rows at every corner. The 70 dB stretch rows fall short at 1 kHz everywhere and at 8 kHz at four corners, but stretch rows gate nothing.
+`tests/faults/ota_pcascode_short.patch` joins the source (PC) and drain (OUT) of XMPCAS in the `ota` schematic with a 0 V source. The PMOS mirror XMPMIRA then drives OUT without its cascode at a VSD of 0.73 V to 0.88 V, and its own gm/gds of about 1,700 (2/18, 64.7 dB at tt) keeps the open-loop gain above the 60 dB rows at every corner. The 70 dB stretch rows fall short at 1 kHz at every corner and at 8 kHz at ss_cold and ss_hot, but stretch rows gate nothing.
 
 | corner | gain_1k (dB) | gain_8k (dB) |
 |---|---|---|
