@@ -39,12 +39,16 @@ let vds_pair_1k = v(xdut_1k.da) - v(xdut_1k.tail)
 let vds_tail_1k = v(xdut_1k.tail)
 let vsd_pmirror_1k = v(vdd) - v(xdut_1k.pc)
 let vds_nmirror_1k = v(xdut_1k.nc)
+let vsd_pcascode_1k = v(xdut_1k.pc) - v(out_1k)
+let vds_ncascode_1k = v(out_1k) - v(xdut_1k.nc)
 let vds_pair_8k = v(xdut_8k.da) - v(xdut_8k.tail)
 let vds_tail_8k = v(xdut_8k.tail)
 let vsd_pmirror_8k = v(vdd) - v(xdut_8k.pc)
 let vds_nmirror_8k = v(xdut_8k.nc)
-print vds_pair_1k vds_tail_1k vsd_pmirror_1k vds_nmirror_1k
-print vds_pair_8k vds_tail_8k vsd_pmirror_8k vds_nmirror_8k
+let vsd_pcascode_8k = v(xdut_8k.pc) - v(out_8k)
+let vds_ncascode_8k = v(out_8k) - v(xdut_8k.nc)
+print vds_pair_1k vds_tail_1k vsd_pmirror_1k vds_nmirror_1k vsd_pcascode_1k vds_ncascode_1k
+print vds_pair_8k vds_tail_8k vsd_pmirror_8k vds_nmirror_8k vsd_pcascode_8k vds_ncascode_8k
 
 ac dec 10 1m 1meg
 let open_1k = db(v(out_1k) / (v(inp_1k) - v(inn_1k)))
