@@ -53,7 +53,7 @@ def test_size_change_reaches_the_script():
         sizes = tomllib.load(handle)
     sizes["ota"]["tail"] = {"w": 6, "l": 5}
 
-    lines, _ = layout.build_cell("ota", sizes["ota"])
+    lines = layout.build_cell("ota", sizes["ota"])
 
     assert any("{w 6 l 5 nf 1" in line for line in lines)
     assert not any("{w 8 l 8 nf 1" in line for line in lines)

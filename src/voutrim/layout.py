@@ -261,12 +261,11 @@ class Pin:
 
 
 class Block:
-    def __init__(self, cell, half_width, half_height, pins, kind):
+    def __init__(self, cell, half_width, half_height, pins):
         self.cell = cell
         self.half_width = half_width
         self.half_height = half_height
         self.pins = pins
-        self.kind = kind
         self.x = 0.0
         self.y = 0.0
 
@@ -311,7 +310,7 @@ def input_pair(cell, size, devices, script):
 
     half_width = ring_x + RING_HALF + WELL_SURROUND
     half_height = ring_y + RING_HALF + WELL_SURROUND
-    return Block(PAIR, half_width, half_height, pins, "nfet")
+    return Block(PAIR, half_width, half_height, pins)
 
 
 def dummy_tie(script, finger, x):
@@ -341,7 +340,7 @@ def device_block(cell, entry, sizes, devices):
     side = "n" if kind == "nfet" else "p"
     nets = {"d": drain, "g": gate, "s": source, "b": "VSS" if kind == "nfet" else "VDD"}
     pins = [Pin(nets[key], x, y, side) for key, (x, y) in device.pins().items()]
-    return Block(device.name, device.half_width, device.half_height, pins, kind)
+    return Block(device.name, device.half_width, device.half_height, pins)
 
 
 def place_row(blocks, align, y_edge):
@@ -403,7 +402,7 @@ def check_spacing(shapes):
 
 def build_cell(cell, sizes):
     devices = {}
-    cell_script = Script()
+    script = Script()
     pair_script = Script()
 
     rows = {}
@@ -416,11 +415,11 @@ def build_cell(cell, sizes):
                 rows[kind].append(device_block(cell, entry, sizes, devices))
 
     pins = []
-    nfet_width = place_row(rows["nfet"], "top", 0.0)
+    place_row(rows["nfet"], "top", 0.0)
     for block in rows["nfet"]:
         pins += [Pin(p.net, block.x + p.x, block.y + p.y, p.side) for p in block.pins]
     nets = PINS[cell] + INNER[cell]
-    tracks = assign_tracks(pins + pfet_pins_preview(rows["pfet"]), nets)
+    tracks = assign_tracks(pins + [pin for block in rows["pfet"] for pin in block.pins], nets)
 
     channel_bottom = 1.0
     track_y = {net: snap(channel_bottom + TRACK_PITCH * index) for net, index in tracks.items()}
@@ -433,7 +432,6 @@ def build_cell(cell, sizes):
     if missing:
         raise LayoutError(f"{cell}: no device reaches {', '.join(missing)}")
 
-    script = cell_script
     script.lines.append(f"load {cell} -silent")
     for row in rows.values():
         for block in row:
@@ -461,11 +459,7 @@ def build_cell(cell, sizes):
     lines = []
     for device in devices.values():
         lines += device.tcl()
-    return lines + pair_script.lines + script.lines, max(nfet_width, pfet_width)
-
-
-def pfet_pins_preview(blocks):
-    return [Pin(p.net, 0.0, 0.0, p.side) for block in blocks for p in block.pins]
+    return lines + pair_script.lines + script.lines
 
 
 def tcl_script(cell, body, gds_path):
@@ -521,7 +515,7 @@ def generate(cells, sizes_path, output):
     for folder in (tcl_dir, mag_dir, gds_dir):
         folder.mkdir(parents=True, exist_ok=True)
 
-    for cell, (body, _) in built.items():
+    for cell, body in built.items():
         # stale cells would be read back in and drawn over
         for stale in list(mag_dir.glob(f"{cell}.mag")) + list(mag_dir.glob(f"{cell}_*.mag")):
             stale.unlink()
