@@ -3,6 +3,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias
 CONFIGS = signoff/ota.toml
 
+# the tree's own package comes first, so a patched copy builds from its own sources
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 .PHONY: all install netlist layout guard-ring signoff test clean
 
 all: signoff
