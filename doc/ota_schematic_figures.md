@@ -89,10 +89,10 @@ From the project root, after `make netlist`, at each corner NAME:
     signoff sim signoff/ota.toml ota_offset --schematic --samples 40 -j 3 --out build/sim/ota_offset
     signoff sim signoff/ota.toml ota_ac --schematic --corner ss_cold --at vcm=0.65 -j 1 --out build/sim/ota_ac_vcm_ss_cold
 
-The fault figures come from a copy of commit 5c3e322 with the patch applied:
+The NMOS short figures come from a copy of commit 5c3e322 with its patch applied, and the PMOS short figures from the commands listed with that miss in `tests/misses.md`:
 
-    git archive 5c3e322 | tar -x -C /tmp/ncas
-    cd /tmp/ncas
+    mkdir ../ncas && git archive 5c3e322 | tar -x -C ../ncas
+    cd ../ncas
     patch -p1 < tests/faults/ota_ncascode_short.schematic.patch
     PYTHONPATH=$PWD/src make netlist
     PYTHONPATH=$PWD/src signoff sim signoff/ota.toml ota_ac --schematic --corner NAME -j 1 --out build/sim/ac_NAME

@@ -20,8 +20,8 @@ A listed miss is a planted fault or a test case that the checks do not catch. It
 
 The figures come from a patched copy of commit 290f5f1, at each corner NAME:
 
-    git archive 290f5f1 | tar -x -C /tmp/pcas
-    cd /tmp/pcas
+    mkdir ../pcas && git archive 290f5f1 | tar -x -C ../pcas
+    cd ../pcas
     patch -p1 < tests/faults/ota_pcascode_short.patch
     PYTHONPATH=$PWD/src make netlist
     PYTHONPATH=$PWD/src signoff sim signoff/ota.toml ota_ac --schematic --corner NAME -j 1 --out build/sim/ac_NAME
