@@ -384,6 +384,11 @@ Planted faults
 
 The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leaves 68.3 dB to 69.6 dB, because the long PMOS mirror alone has that gain, so the gain rows do not catch it. It is a listed miss, with its figures, in ``tests/misses.md``.
 
+Continuous integration
+----------------------
+
+``.ci/run`` runs the tests and the whole ``signoff run signoff/ota.toml``. On a clean clone of commit 481495b, ``CI=true HOME=$(mktemp -d) bash .ci/run`` took 58 s with the run held to two of the machine's eight cores by ``taskset -c 0,1``, and 60 s on all eight. The limit is 60 minutes on two cores.
+
 Open rows
 ---------
 

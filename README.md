@@ -8,7 +8,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 
 | part | state |
 |---|---|
-| `ota` and `bias` cells | schematic, generated layout, benches `ota_ac` and `ota_offset` |
+| `ota` and `bias` cells | schematic, generated layout, DRC, LVS and extraction clean, gain and offset rows met after extraction at nine corners; the five model rows wait for `wi_model` (see `doc/ota.rst`) |
 | weak-inversion model, characterisation, studies | not built |
 | DACs, filter, trim, hand-over views, LDO | not built |
 
