@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below gives the failing case, its severity, the change that closes it and the bench, fault or test that shows it closed. Status is one of covered (the named check runs in CI and holds), open (the check runs and the row is not met yet) or not built (the part that will carry the check does not exist yet, and its row stands in ``signoff/pending``).
+Each finding of the design review of the plan is listed with the failing case, its severity, the change that closes it and the bench, fault or test that shows it closed. Status is one of covered (the named check runs in CI and holds), open (the check runs and the row is not met yet) or not built (the part that will carry the check does not exist yet, and its row stands in ``signoff/pending``).
 
 First review
 ------------
