@@ -12,7 +12,13 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="write Magic Tcl and build .mag and GDS")
     layout.add_argument("cells", nargs="+")
 
+    characterise = commands.add_parser("characterise", help="sweep nfet_01v8 and pfet_01v8 of the ota cell at every corner")
+    from voutrim import characterise as characterisation
+    characterisation.add_arguments(characterise)
+
     args = parser.parse_args(argv)
+    if args.command == "characterise":
+        return characterisation.command(args)
     if args.command == "netlist":
         from voutrim import netlist as module
     else:

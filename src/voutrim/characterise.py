@@ -1,0 +1,497 @@
+import concurrent.futures
+import csv
+import math
+import os
+import pathlib
+import re
+import shutil
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from voutrim import spice
+from voutrim.model import ModelError, slope_factor, slope_profile, thermal_voltage
+
+LIMITS = "signoff/ota.limits.toml"
+SIZES = "cells/sizes.toml"
+OUTPUT = "build/char"
+CELL = "ota"
+TYPES = {
+    "input": "nfet",
+    "tail": "nfet",
+    "nmirror": "nfet",
+    "ncascode": "nfet",
+    "load": "pfet",
+    "pmirror": "pfet",
+    "pcascode": "pfet",
+}
+VDS = 0.5
+SWEEP = (0.0, 1.0, 0.005)
+PLOTTED = ("tt_cold", "tt", "tt_hot")
+PLOT_FROM = 1e-14
+DATA = "sweep.dat"
+DECK = "char"
+
+# weak inversion holds the points whose own slope factor is within this ratio of n
+WEAK_INVERSION = 1.05
+# I_do may move by this much (max/min - 1, percent) over the weak-inversion points
+STEADY = 15.0
+
+SWEEP_COLUMNS = ("device", "type", "w", "l", "vgs", "id", "vth", "gm_ngspice", "gm_id", "id_per_square")
+SUMMARY_COLUMNS = ("corner", "process", "temp", "device", "type", "w", "l", "n", "vgs_at_n", "id_at_n",
+                   "i_do", "i_do_per_square", "i_do_spread")
+NUMBER = re.compile(spice.NUMBER)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    groups: tuple
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.type}_01v8"
+
+    def vector(self, quantity):
+        return f"@m.x{self.name}.m{self.model}[{quantity}]"
+
+    @property
+    def squares(self):
+        return self.w / self.l
+
+
+def number(text):
+    if not NUMBER.fullmatch(text):
+        return None
+    value = float(text)
+    return value if math.isfinite(value) else None
+
+
+# size table
+
+def devices(path, cell=CELL):
+    """Devices of one cell, one entry for each type and size."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no size table {path}")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not TOML ({error})")
+
+    section = table.get(cell)
+    if not isinstance(section, dict):
+        raise CharacteriseError(f"{path}: no [{cell}] table")
+    missing = [group for group in TYPES if group not in section]
+    if missing:
+        raise CharacteriseError(f"{path}: [{cell}] has no {', '.join(missing)}")
+    unknown = [group for group in section if group not in TYPES]
+    if unknown:
+        raise CharacteriseError(f"{path}: [{cell}] {', '.join(unknown)} has no device type")
+
+    groups = {}
+    for group, size in section.items():
+        sides = [size.get(key) if isinstance(size, dict) else None for key in ("w", "l")]
+        if not all(isinstance(side, (int, float)) and not isinstance(side, bool) and side > 0 for side in sides):
+            raise CharacteriseError(f"{path}: [{cell}] {group} needs a positive w and l")
+        groups.setdefault((TYPES[group], float(sides[0]), float(sides[1])), []).append(group)
+    return [Device("_".join(names), kind, w, l, tuple(names)) for (kind, w, l), names in groups.items()]
+
+
+def select(found, names):
+    if not names:
+        return found
+    unknown = [name for name in names if not any(name == device.name or name in device.groups for device in found)]
+    if unknown:
+        raise CharacteriseError(f"no device {', '.join(unknown)} in [{CELL}]")
+    return [device for device in found if device.name in names or set(device.groups) & set(names)]
+
+
+def grid(start, stop, step):
+    if step <= 0 or stop <= start:
+        raise CharacteriseError(f"VGS sweep {start:g} to {stop:g} V in {step:g} V steps does not rise")
+    count = int(round((stop - start) / step)) + 1
+    if count < 3 or not math.isclose(start + (count - 1) * step, stop, abs_tol=step * 1e-6):
+        raise CharacteriseError(f"VGS sweep {start:g} to {stop:g} V is not three or more whole {step:g} V steps")
+    return np.round(start + step * np.arange(count), 12)
+
+
+# deck and data file
+
+def deck(corner, chosen, library, vgs):
+    lines = [
+        f"nfet_01v8 and pfet_01v8 of the {CELL} cell at {corner['name']}",
+        f".lib {library} {corner['process']}",
+        f".temp {corner['temp']:g}",
+        "",
+        "* the pfet runs at negative voltages with its source and body at 0",
+        "vg g 0 0",
+        "ep gp 0 g 0 -1",
+        f"vdn dn 0 {VDS:g}",
+        f"vdp dp 0 {-VDS:g}",
+        "",
+    ]
+
+    # diffusion of one finger as the xschem symbols give it
+    for device in chosen:
+        drain, gate = ("dn", "g") if device.type == "nfet" else ("dp", "gp")
+        area = 0.29 * device.w
+        perimeter = 2 * (device.w + 0.29)
+        lines.append(f"x{device.name} {drain} {gate} 0 0 {device.model} w={device.w:g} l={device.l:g} nf=1 "
+                     f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
+                     f"nrd={0.29 / device.w:.6g} nrs={0.29 / device.w:.6g} sa=0 sb=0 sd=0 mult=1")
+
+    vectors = [device.vector(quantity) for device in chosen for quantity in ("id", "gm", "vth")]
+    lines += [""] + [f".save {vector}" for vector in vectors]
+    step = vgs[1] - vgs[0]
+    lines += [
+        f".dc vg {vgs[0]:g} {vgs[-1]:g} {step:g}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+        "run",
+        f"wrdata {DATA} " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_data(path, chosen, vgs):
+    """Columns of a wrdata file: VGS, then id, gm and vth of each device."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"ngspice wrote no sweep file {path}")
+    lines = path.read_text().splitlines()
+
+    names = ["v-sweep"] + [device.vector(quantity) for device in chosen for quantity in ("id", "gm", "vth")]
+    if not lines or [field.lower() for field in lines[0].split()] != names:
+        raise CharacteriseError(f"{path} line 1: not the header of the saved vectors")
+    rows = []
+    for index, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CharacteriseError(f"{path} line {index}: {len(fields)} columns, not {len(names)}")
+        values = [number(field) for field in fields]
+        if None in values:
+            raise CharacteriseError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
+        rows.append(values)
+
+    table = np.array(rows, dtype=float).reshape(-1, len(names))
+    if len(table) != len(vgs) or not np.allclose(table[:, 0], vgs, rtol=0, atol=1e-9):
+        raise CharacteriseError(f"{path}: {len(table)} points, not the {len(vgs)} of the VGS sweep")
+    sweeps = {}
+    for position, device in enumerate(chosen):
+        column = 1 + 3 * position
+        sweeps[device.name] = {
+            "id": np.abs(table[:, column]),
+            "gm": np.abs(table[:, column + 1]),
+            "vth": np.abs(table[:, column + 2]),
+        }
+    return sweeps
+
+
+# analysis
+
+def steepest(profile):
+    return int(np.argmin(profile))
+
+
+def weak_run(gm_id, n, vt, at):
+    """Contiguous points around index at whose own slope factor stays within WEAK_INVERSION of n."""
+    inside = 1 / (vt * gm_id) <= WEAK_INVERSION * n
+    first = last = at
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < len(inside) - 1 and inside[last + 1]:
+        last += 1
+    return first, last
+
+
+def spread(values):
+    return 100 * (float(np.max(values)) / float(np.min(values)) - 1)
+
+
+def analyse(vgs, ids, vth, temp, device):
+    """n, the point it is taken at, I_do of equation (1) and gm/ID of one sweep."""
+    vt = thermal_voltage(temp)
+    n = slope_factor(vgs, ids, vt)
+    current, profile = slope_profile(vgs, ids, vt)
+    at = steepest(profile)
+    gm_id = np.gradient(np.log(ids), vgs, edge_order=2)
+
+    saturation = 1 - math.exp(-VDS / vt)
+    i_do = ids * np.exp(-(vgs - vth) / (n * vt)) / saturation
+    vgs_at_n = (vgs[at] + vgs[at + 1]) / 2
+    vth_at_n = (vth[at] + vth[at + 1]) / 2
+    i_do_at_n = current[at] * math.exp(-(vgs_at_n - vth_at_n) / (n * vt)) / saturation
+
+    first, last = weak_run(gm_id, n, vt, at)
+    if last - first < 2:
+        raise CharacteriseError("fewer than three points in weak inversion")
+    return {
+        "n": n,
+        "vgs_at_n": vgs_at_n,
+        "id_at_n": float(current[at]),
+        "i_do": i_do_at_n,
+        "i_do_per_square": i_do_at_n / device.squares,
+        "i_do_spread": spread(i_do[first:last + 1]),
+        "weak": (float(vgs[first]), float(vgs[last])),
+        "gm_id": gm_id,
+        "gm_id_peak": float(np.max(gm_id)),
+        "vt": vt,
+    }
+
+
+# one corner
+
+def run_corner(corner, chosen, library, folder, vgs):
+    spice.run(deck(corner, chosen, library, vgs), folder, DECK)
+    sweeps = read_data(pathlib.Path(folder) / DATA, chosen, vgs)
+    results = {}
+    for device in chosen:
+        sweep = sweeps[device.name]
+        try:
+            found = analyse(vgs, sweep["id"], sweep["vth"], corner["temp"], device)
+        except (ModelError, CharacteriseError) as error:
+            raise CharacteriseError(f"{corner['name']} {device.name}: {error}")
+        if found["i_do_spread"] > STEADY:
+            raise CharacteriseError(f"{corner['name']} {device.name}: I_do moves by {found['i_do_spread']:.1f} % "
+                                    f"over the weak-inversion points, more than {STEADY:g} %")
+        results[device.name] = dict(found, **sweep)
+    return results
+
+
+def write_sweeps(path, chosen, vgs, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(SWEEP_COLUMNS)
+        for device in chosen:
+            result = results[device.name]
+            for index, value in enumerate(vgs):
+                writer.writerow([device.name, device.type, f"{device.w:g}", f"{device.l:g}", f"{value:.6g}",
+                                 f"{result['id'][index]:.10g}", f"{result['vth'][index]:.10g}",
+                                 f"{result['gm'][index]:.10g}", f"{result['gm_id'][index]:.10g}",
+                                 f"{result['id'][index] / device.squares:.10g}"])
+
+
+def write_summary(path, corners, chosen, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(SUMMARY_COLUMNS)
+        for corner in corners:
+            for device in chosen:
+                found = results[corner["name"]][device.name]
+                writer.writerow([corner["name"], corner["process"], f"{corner['temp']:g}", device.name, device.type,
+                                 f"{device.w:g}", f"{device.l:g}", f"{found['n']:.6g}", f"{found['vgs_at_n']:.6g}",
+                                 f"{found['id_at_n']:.6g}", f"{found['i_do']:.6g}",
+                                 f"{found['i_do_per_square']:.6g}", f"{found['i_do_spread']:.3g}"])
+
+
+def plot(folder, corners, chosen, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    shown = [corner for name in PLOTTED for corner in corners if corner["name"] == name]
+    if not shown:
+        return []
+    written = []
+    for device in chosen:
+        figure, axes = plt.subplots(figsize=(6.4, 4.4))
+        for corner, colour in zip(shown, ("tab:blue", "tab:green", "tab:red")):
+            found = results[corner["name"]][device.name]
+            axes.semilogx(found["id"] / device.squares, found["gm_id"], color=colour,
+                          label=f"{corner['name']}, {corner['temp']:g} °C, n = {found['n']:.3f}")
+            axes.axhline(1 / (found["n"] * found["vt"]), color=colour, linestyle=":", linewidth=0.8)
+        axes.set_xlim(left=PLOT_FROM)
+        axes.set_xlabel("ID/(W/L) (A)")
+        axes.set_ylabel("gm/ID (1/V)")
+        axes.set_title(f"{device.name}: {device.type}_01v8 W/L = {device.w:g}/{device.l:g} um, |VDS| = {VDS:g} V")
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(title="dotted: 1/(n VT)", fontsize="small")
+        figure.tight_layout()
+        path = pathlib.Path(folder) / f"gm_id_{device.name}.png"
+        figure.savefig(path, dpi=110)
+        plt.close(figure)
+        written.append(path)
+    return written
+
+
+# whole run
+
+def characterise(limits=LIMITS, sizes=SIZES, output=OUTPUT, names=None, jobs=None, kit=None, chosen_names=None,
+                 sweep=SWEEP, report=print):
+    corners = spice.corners(limits, names)
+    kit = kit or corners[0]["kit"]
+    library = spice.model_library(kit)
+    chosen = select(devices(sizes), chosen_names)
+    vgs = grid(*sweep)
+    jobs = jobs or min(4, os.cpu_count() or 1)
+    if jobs < 1:
+        raise CharacteriseError(f"--jobs {jobs} is not a positive count")
+
+    output = pathlib.Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    staging = pathlib.Path(tempfile.mkdtemp(prefix=f".{output.name}-", dir=output.parent))
+    try:
+        results = simulate(corners, chosen, library, staging / "runs", vgs, jobs)
+        for corner in corners:
+            write_sweeps(staging / f"{corner['name']}.csv", chosen, vgs, results[corner["name"]])
+        write_summary(staging / "summary.csv", corners, chosen, results)
+        plot(staging, corners, chosen, results)
+        install(staging, output)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+
+    for corner in corners:
+        for device in chosen:
+            found = results[corner["name"]][device.name]
+            report(f"{corner['name']} {device.name} {device.type} {device.w:g}/{device.l:g}: "
+                   f"n {found['n']:.4f} at VGS {found['vgs_at_n']:.4f} V, ID {found['id_at_n']:.3e} A, "
+                   f"I_do {found['i_do']:.3e} A, I_do/(W/L) {found['i_do_per_square']:.3e} A, "
+                   f"I_do spread {found['i_do_spread']:.2f} % over VGS {found['weak'][0]:g} to {found['weak'][1]:g} V, "
+                   f"peak gm/ID {found['gm_id_peak']:.2f} /V = {found['gm_id_peak'] * found['n'] * found['vt']:.3f}/(n VT)")
+    report(f"wrote {output}")
+    return results
+
+
+def simulate(corners, chosen, library, runs, vgs, jobs):
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_corner, corner, chosen, library, runs / corner["name"], vgs): corner["name"]
+                   for corner in corners}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
+
+
+def install(staging, output):
+    """Put the staging folder in place of the output folder."""
+    if output.exists() and not output.is_dir():
+        raise CharacteriseError(f"{output} is not a folder")
+    old = None
+    if output.exists():
+        old = output.with_name(f"{staging.name}-old")
+        output.rename(old)
+    staging.rename(output)
+    if old is not None:
+        shutil.rmtree(old)
+
+
+# tables for the reference manual
+
+def read_rows(path, columns, numeric):
+    """Rows of a CSV file written here, with every number checked."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no file {path}")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or tuple(lines[0]) != columns:
+        raise CharacteriseError(f"{path} line 1: not the header {','.join(columns)}")
+    rows = []
+    for index, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise CharacteriseError(f"{path} line {index}: {len(fields)} columns, not {len(columns)}")
+        row = dict(zip(columns, fields))
+        for column in numeric:
+            value = number(row[column])
+            if value is None:
+                raise CharacteriseError(f"{path} line {index}: {column} {row[column]!r} is not a number")
+            row[column] = value
+        if row["type"] not in ("nfet", "pfet"):
+            raise CharacteriseError(f"{path} line {index}: type {row['type']!r} is neither nfet nor pfet")
+        rows.append(row)
+    if not rows:
+        raise CharacteriseError(f"{path}: no rows")
+    return rows
+
+
+def read_sweeps(path):
+    return read_rows(path, SWEEP_COLUMNS, SWEEP_COLUMNS[2:])
+
+
+def read_summary(path):
+    return read_rows(path, SUMMARY_COLUMNS, ("temp",) + SUMMARY_COLUMNS[5:])
+
+
+def table(rows, column, title, scale, digits):
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    names = list(dict.fromkeys(row["device"] for row in rows))
+    by_key = {(row["corner"], row["device"]): row for row in rows}
+    missing = [f"{corner} {name}" for corner in corners for name in names if (corner, name) not in by_key]
+    if missing:
+        raise CharacteriseError(f"summary has no row for {', '.join(missing)}")
+
+    sizes = {row["device"]: f"{row['w']:g}/{row['l']:g}" for row in rows}
+    header = ["corner", "T (°C)"] + [f"{name} {sizes[name]}" for name in names]
+    body = []
+    for corner in corners:
+        first = by_key[(corner, names[0])]
+        body.append([corner, f"{first['temp']:g}"]
+                    + [f"{by_key[(corner, name)][column] * scale:.{digits}f}" for name in names])
+    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [title, "", rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    return lines + [rule, ""]
+
+
+def tables(summary):
+    rows = read_summary(summary)
+    lines = table(rows, "n", "Slope factor n", 1, 3)
+    lines += table(rows, "i_do_per_square", "I_do/(W/L) (nA)", 1e9, 1)
+    lines += table(rows, "i_do_spread", "Spread of I_do over the weak-inversion points (%)", 1, 1)
+    return "\n".join(lines)
+
+
+# command line
+
+def add_arguments(parser):
+    parser.add_argument("--limits", default=LIMITS, help="limits file whose corners are swept")
+    parser.add_argument("--sizes", default=SIZES, help="size table holding the [ota] devices")
+    parser.add_argument("--output", default=OUTPUT, help="output folder, replaced only by a whole run")
+    parser.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners to sweep")
+    parser.add_argument("--device", nargs="+", action="extend", metavar="NAME", help="device groups to sweep")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default min(4, cores))")
+    parser.add_argument("--kit", help="kit name in place of the limits file's own")
+    parser.add_argument("--vgs", nargs=3, type=float, default=SWEEP, metavar=("START", "STOP", "STEP"),
+                        help="|VGS| sweep in V")
+    parser.add_argument("--table", action="store_true",
+                        help="print the tables of OUTPUT/summary.csv as reStructuredText and simulate nothing")
+
+
+def command(args):
+    try:
+        if args.table:
+            text = tables(pathlib.Path(args.output) / "summary.csv")
+            print(text)
+        else:
+            characterise(args.limits, args.sizes, args.output, args.corner, args.jobs, args.kit, args.device,
+                         tuple(args.vgs))
+    except (CharacteriseError, spice.SpiceError, ModelError, OSError) as error:
+        lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+        print(f"voutrim characterise: {' | '.join(lines[:2])}", file=sys.stderr)
+        return 1
+    return 0
