@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -8,7 +9,8 @@ import tomllib
 KITS = {"sky130": "sky130A"}
 TIMEOUT = 600
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+# ngspice prints names in lower case, and a garbled value must fail rather than read as absent
+ASSIGNED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|could not find|no such (vector|node)|simulation\(s\) aborted|doAnalyses", re.IGNORECASE)
 
 
@@ -101,14 +103,19 @@ def run(deck, folder, name="run", timeout=TIMEOUT):
 
 def printed(output, names):
     """Values printed as 'name = number'; every name must be there exactly once."""
+    wanted = {name.lower(): name for name in names}
     values = {}
     for line in output.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1).lower() in names:
-            key = match.group(1).lower()
-            if key in values:
-                raise SpiceError(f"{key} printed twice")
-            values[key] = float(match.group(2))
+        match = ASSIGNED.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = wanted[match.group(1).lower()]
+        if name in values:
+            raise SpiceError(f"{name} printed twice")
+        text = match.group(2)
+        if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
+            raise SpiceError(f"ngspice printed {name} = {text}, which is not a number")
+        values[name] = float(text)
     missing = [name for name in names if name not in values]
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)}")

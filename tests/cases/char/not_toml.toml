@@ -1,0 +1,4 @@
+kit: sky130
+corners:
+  - name: tt
+    temp: 27
