@@ -184,9 +184,11 @@ def read_data(path, chosen, vgs):
     rows = []
     for index, line in enumerate(lines[1:], start=2):
         fields = line.split()
+        values = [number(field) for field in fields]
+        if len(fields) != len(names) and None in values:
+            raise CharacteriseError(f"{path} line {index}: unparsed line {line.strip()!r}")
         if len(fields) != len(names):
             raise CharacteriseError(f"{path} line {index}: {len(fields)} columns, not {len(names)}")
-        values = [number(field) for field in fields]
         if None in values:
             raise CharacteriseError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
         rows.append(values)
