@@ -6,7 +6,7 @@ CONFIGS = signoff/ota.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install netlist layout guard-ring signoff test clean
+.PHONY: all install netlist layout guard-ring signoff test characterise clean
 
 all: signoff
 
@@ -27,6 +27,9 @@ signoff: install netlist layout guard-ring
 
 test: install netlist layout
 	$(PYTHON) -m pytest -q
+
+characterise:
+	$(PYTHON) -m voutrim.cli characterise
 
 clean:
 	rm -rf build
