@@ -247,7 +247,7 @@ def test_table_of_the_committed_summary(tmp_path, capsys):
     assert cli.main(["characterise", "--output", str(output), "--table"]) == 0
     text = capsys.readouterr().out
     assert "input 10/2" in text
-    assert "1.439" in text and "347.8" in text
+    assert "1.439" in text and "0.348" in text
 
 
 @pytest.mark.parametrize("source, message", [

@@ -463,7 +463,7 @@ def table(rows, column, title, scale, digits):
 def tables(summary):
     rows = read_summary(summary)
     lines = table(rows, "n", "Slope factor n", 1, 3)
-    lines += table(rows, "i_do_per_square", "I_do/(W/L) (nA)", 1e9, 1)
+    lines += table(rows, "i_do_per_square", "I_do/(W/L) (µA)", 1e6, 3)
     lines += table(rows, "i_do_spread", "Spread of I_do over the weak-inversion points (%)", 1, 1)
     return "\n".join(lines)
 
