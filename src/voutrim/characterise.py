@@ -454,9 +454,11 @@ def table(rows, column, title, scale, digits):
         body.append([corner, f"{first['temp']:g}"]
                     + [f"{by_key[(corner, name)][column] * scale:.{digits}f}" for name in names])
     widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [title, "", rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    rule = "   " + "  ".join("=" * width for width in widths)
+    lines = [f".. table:: {title}", "", rule]
+    lines += ["   " + "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [header]]
+    lines += [rule]
+    lines += ["   " + "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
     return lines + [rule, ""]
 
 
