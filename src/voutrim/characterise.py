@@ -229,7 +229,11 @@ def spread(values):
 
 
 def analyse(vgs, ids, vth, temp, device):
-    """n, the point it is taken at, I_do of equation (1) and gm/ID of one sweep."""
+    """n, the point it is taken at, I_do and gm/ID of one sweep.
+
+    I_do is that of equation (1) of A Micropower Continuous-Time CMOS OTA Filter
+    Operating in Subthreshold Region, with V_th the model's own vth at each point.
+    """
     vt = thermal_voltage(temp)
     n = slope_factor(vgs, ids, vt)
     current, profile = slope_profile(vgs, ids, vt)
