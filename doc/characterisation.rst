@@ -41,7 +41,7 @@ The devices are read from the ``[ota]`` table of ``cells/sizes.toml``. Groups of
      - pfet_01v8
      - 4/1
 
-Every device sits at \|VDS\| = 0.5 V with its body tied to its source, and \|VGS\| is swept from 0 to 1.0 V in 5 mV steps. The pfet is biased at negative voltages with its source and body at 0. One ngspice run holds every device of a corner, with the models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The runs are spread over ``--jobs`` workers (default the lesser of 4 and the core count), each in its own folder with one ngspice thread. The drain current, gm and vth of each instance (``@m.xDEVICE.msky130_fd_pr__nfet_01v8[id]``, ``[gm]`` and ``[vth]``) are written with ``wrdata`` and read back by a parser that rejects any line that is not a row of numbers of the expected width. Currents and voltages of the pfet are reported as magnitudes.
+Every device sits at \|VDS\| = 0.5 V with its body tied to its source, and \|VGS\| is swept from 0 to 1.5 V in 5 mV steps. The pfet is biased at negative voltages with its source and body at 0. One ngspice run holds every device of a corner, with the models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The runs are spread over ``--jobs`` workers (default the lesser of 4 and the core count), each in its own folder with one ngspice thread. The drain current, gm and vth of each instance (``@m.xDEVICE.msky130_fd_pr__nfet_01v8[id]``, ``[gm]`` and ``[vth]``) are written with ``wrdata`` and read back by a parser that rejects any line that is not a row of numbers of the expected width. Currents and voltages of the pfet are reported as magnitudes.
 
 Extraction
 ----------
@@ -142,11 +142,11 @@ The plots of that run are ``build/char/gm_id_input.png``, ``gm_id_tail.png``, ``
 
 n lies between 1.395 and 1.438 for the nfet sizes and between 1.258 and 1.264 for the pfet sizes, and it barely moves with process or temperature. The steepest slope is found within 30 mV of VGS = 0 at every corner. The kit's ``[id]`` holds no junction leakage, so ln ID stays straight down to the bottom of the sweep, and n rises slowly with current. At the input finger's own current at tt (0.56 nA at the 1 kHz unit tail and 4.5 nA at the 8 kHz tail) n is 1.451 and 1.478, and it is within 0.01 of those figures at ``tt_cold`` and ``tt_hot``.
 
-At the lowest current gm/ID equals 1/(n VT) at every corner and device. Over the weak-inversion points the numeric derivative agrees with ngspice's gm/ID within 0.01 %, and within 2 % up to VGS = 1.0 V. For the input device the plateau is 34.7 /V at -40 °C, 26.9 /V at 27 °C and 22.5 /V at 85 °C. The nfet curves stay within 5 % of the plateau up to about 3 nA/(W/L) and fall to 80 % of it near 0.2 µA/(W/L). The pfet curves leave the plateau more than two decades lower in current (95 % of it near 10 pA/(W/L) at tt).
+At the lowest current gm/ID equals 1/(n VT) at every corner and device. Over the weak-inversion points the numeric derivative agrees with ngspice's gm/ID within 0.01 %, within 2 % up to VGS = 1.0 V and within 5 % up to 1.5 V, where the 5 mV step meets the curvature of strong inversion. For the input device the plateau is 34.7 /V at -40 °C, 26.9 /V at 27 °C and 22.5 /V at 85 °C. The nfet curves stay within 5 % of the plateau up to about 3 nA/(W/L) and fall to 80 % of it near 0.2 µA/(W/L). The pfet curves leave the plateau more than two decades lower in current (95 % of it near 10 pA/(W/L) at tt).
 
-The pfet model's vth is 0.95 V to 1.15 V for 4/18, so \|VGS\| = 1.0 V drives only 1.2 nA through the 4/18 device at ``tt_cold``. The loads and mirrors of the ``ota`` cell carry about 2.3 nA at the 1 kHz tail and 18 nA at the 8 kHz tail, so at -40 °C they work above the swept range. At tt the 1 kHz load current needs \|VGS\| = 0.89 V, where gm/ID is 17 /V against a plateau of 30.6 /V.
+The pfet model's vth is 0.95 V to 1.15 V for 4/18. The loads and mirrors of the ``ota`` cell carry about 2.3 nA at the 1 kHz tail and 18 nA at the 8 kHz tail. At tt the 1 kHz load current needs \|VGS\| = 0.89 V, where gm/ID is 17 /V against a plateau of 30.6 /V. At ``tt_cold`` the two currents need 1.035 V and 1.13 V, where gm/ID is 21 /V against 39.4 /V, so the loads work in moderate inversion.
 
-The model's vth does not move I_do within a sweep. It changes by less than 0.1 µV over the weak-inversion points and by under 0.8 mV up to VGS = 1.0 V. The spread of 9 % to 10.5 % comes from n rising with VGS. Between process corners at one temperature vth follows the shift of the device, so I_do of every size stays within 7 % from ss to ff. Between temperatures I_do falls from -40 °C to 85 °C by a factor of 3.3 to 4.1 for the nfet sizes and 17 to 20 for the pfet sizes. The subthreshold current of the BSIM4 model is referred to vth plus the offset voff, not to vth alone, so I_do of equation (1) carries a factor exp(-voff/(n VT)) that grows as VT falls. I_do must therefore be taken from the corner at hand and never scaled from tt.
+The model's vth does not move I_do within a sweep. It changes by less than 0.1 µV over the weak-inversion points and by under 3.3 mV up to VGS = 1.5 V. The spread of 9 % to 10.5 % comes from n rising with VGS. Between process corners at one temperature vth follows the shift of the device, so I_do of every size stays within 7 % from ss to ff. Between temperatures I_do falls from -40 °C to 85 °C by a factor of 3.3 to 4.1 for the nfet sizes and 17 to 20 for the pfet sizes. The subthreshold current of the BSIM4 model is referred to vth plus the offset voff, not to vth alone, so I_do of equation (1) carries a factor exp(-voff/(n VT)) that grows as VT falls. I_do must therefore be taken from the corner at hand and never scaled from tt.
 
 Checks
 ------

@@ -270,3 +270,12 @@ def test_summary_with_a_non_number(tmp_path):
     path.write_text(text)
     with pytest.raises(CharacteriseError, match="line 2: n '1.43887.1' is not a number"):
         characterise.read_summary(path)
+
+
+@pytest.mark.parametrize("spread_pct, steady", [(14.9, True), (15.1, False), (float("nan"), False)])
+def test_steady_limit(spread_pct, steady):
+    if steady:
+        characterise.check_steady("tt input", spread_pct)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="I_do moves"):
+            characterise.check_steady("tt input", spread_pct)

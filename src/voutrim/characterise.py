@@ -29,7 +29,7 @@ TYPES = {
     "pcascode": "pfet",
 }
 VDS = 0.5
-SWEEP = (0.0, 1.0, 0.005)
+SWEEP = (0.0, 1.5, 0.005)
 PLOTTED = ("tt_cold", "tt", "tt_hot")
 PLOT_FROM = 1e-14
 DATA = "sweep.dat"
@@ -263,6 +263,12 @@ def analyse(vgs, ids, vth, temp, device):
     }
 
 
+def check_steady(name, spread_pct):
+    if not spread_pct <= STEADY:
+        raise CharacteriseError(f"{name}: I_do moves by {spread_pct:.1f} % over the weak-inversion points, "
+                                f"more than {STEADY:g} %")
+
+
 # one corner
 
 def run_corner(corner, chosen, library, folder, vgs):
@@ -275,9 +281,7 @@ def run_corner(corner, chosen, library, folder, vgs):
             found = analyse(vgs, sweep["id"], sweep["vth"], corner["temp"], device)
         except (ModelError, CharacteriseError) as error:
             raise CharacteriseError(f"{corner['name']} {device.name}: {error}")
-        if found["i_do_spread"] > STEADY:
-            raise CharacteriseError(f"{corner['name']} {device.name}: I_do moves by {found['i_do_spread']:.1f} % "
-                                    f"over the weak-inversion points, more than {STEADY:g} %")
+        check_steady(f"{corner['name']} {device.name}", found["i_do_spread"])
         results[device.name] = dict(found, **sweep)
     return results
 
