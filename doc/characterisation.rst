@@ -83,7 +83,7 @@ The command stops with a one-line message and exit status 1, and leaves no outpu
 Results
 -------
 
-The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit d42b107 by
+The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit 5272cd6 by
 
 ::
 
