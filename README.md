@@ -9,7 +9,9 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | part | state |
 |---|---|
 | `ota` and `bias` cells | schematic, generated layout, DRC, LVS and extraction clean, gain and offset rows met after extraction at nine corners; the five model rows wait for `wi_model` (see `doc/ota.rst`) |
-| weak-inversion model, characterisation, studies | not built |
+| device characterisation | `voutrim characterise`: n, I_do and gm/ID of every `ota` device size at nine corners (see `doc/characterisation.rst`) |
+| weak-inversion model and `wi_model` bench | in progress |
+| spread and tanh studies | not built |
 | DACs, filter, trim, hand-over views, LDO | not built |
 
 Every open item is a row of `signoff/pending`.
@@ -36,6 +38,10 @@ Build every netlist and layout and run `signoff run` on every configuration:
 Pass the tests:
 
     make test
+
+Characterise the OTA's devices at every corner (tables and gm/ID plots in `build/char/`):
+
+    make characterise
 
 Both install the package and its Python dependencies with pip first. `bash .ci/run` runs the tests and the sign-off as CI does.
 
