@@ -68,8 +68,8 @@ First review
      - a square-law K' fitted to the sweep reproduces gm and passes
      - minor
      - K' from the kit's mobility and oxide thickness
-     - ``[[fault]]`` on gm_model_1k and f0_model_1k
-     - not built
+     - ``[[fault]]`` on gm_model_1k (caught at every corner); the entry on f0_model_1k comes with the filter's model bench
+     - covered
    * - R10
      - decks cannot tell ff_hot from ff_hot_slow_passives
      - serious

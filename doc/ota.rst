@@ -130,7 +130,7 @@ Testbenches
 Results
 -------
 
-The figures below are for the extracted netlists of commit fd2da6a. The gain and operating-point tables come from ``signoff sim signoff/ota.toml ota_ac -j 4``, the offset from ``signoff sim signoff/ota.toml ota_offset -j 4`` (40 samples at tt), and ``signoff run signoff/ota.toml`` on the same commit gave the same row figures.
+The figures below are for the extracted netlists of commit d49e6ef. The gain and operating-point tables come from ``signoff sim signoff/ota.toml ota_ac -j 4``, the offset from ``signoff sim signoff/ota.toml ota_offset -j 4`` (40 samples at tt), and ``signoff run signoff/ota.toml -v -j 4`` on the same tree gave the same row figures and ended SIGNOFF PASS. Every bench runs with ``gmin`` set to 1e-15 S. ngspice's default of 1 pS across every junction would add a conductance comparable with the output conductance at the 1 kHz tail and read the gain about 6 dB low (83.3 dB against 89.0 dB at tt).
 
 .. list-table::
    :header-rows: 1
@@ -140,32 +140,32 @@ The figures below are for the extracted netlists of commit fd2da6a. The gain and
      - gain_1k (dB)
      - gain_8k (dB)
    * - tt
-     - 83.33
-     - 86.46
+     - 89.01
+     - 87.28
    * - ss_cold
-     - 82.42
-     - 81.36
+     - 86.28
+     - 81.74
    * - ff_hot
-     - 82.48
-     - 87.22
+     - 88.50
+     - 88.28
    * - ss_cold_fast_passives
-     - 82.75
-     - 81.82
+     - 86.74
+     - 82.21
    * - ff_hot_slow_passives
-     - 82.48
-     - 87.22
+     - 88.50
+     - 88.28
    * - tt_cold
-     - 83.49
-     - 83.84
+     - 87.90
+     - 84.33
    * - tt_hot
-     - 82.66
-     - 87.22
+     - 88.87
+     - 88.27
    * - ss_hot
-     - 82.58
-     - 86.71
+     - 88.78
+     - 87.72
    * - ff_cold
-     - 83.86
-     - 84.96
+     - 88.53
+     - 85.53
 
 ff_hot and ff_hot_slow_passives differ only in the passives, which the cell does not contain, so their figures are equal.
 
@@ -200,11 +200,11 @@ Drain-source voltages in mV (source-drain for PMOS) at the 1 kHz tail:
      - 215
      - 445
      - 160
-     - 566
+     - 565
      - 326
      - 373
    * - ss_cold_fast_passives
-     - 283
+     - 284
      - 253
      - 111
      - 765
@@ -214,7 +214,7 @@ Drain-source voltages in mV (source-drain for PMOS) at the 1 kHz tail:
      - 215
      - 445
      - 160
-     - 566
+     - 565
      - 326
      - 373
    * - tt_cold
@@ -243,7 +243,7 @@ Drain-source voltages in mV (source-drain for PMOS) at the 1 kHz tail:
      - 276
      - 138
      - 588
-     - 202
+     - 201
      - 498
 
 At the 8 kHz tail:
@@ -335,14 +335,14 @@ Against 4 VT (80 mV at -40 °C, 103 mV at 27 °C, 123 mV at 85 °C) every device
      - mean - 3 sigma (mV)
      - mean + 3 sigma (mV)
    * - offset_1k
-     - -0.94
+     - -0.92
      - 1.25
-     - -4.69
-     - 2.80
+     - -4.67
+     - 2.82
    * - offset_8k
-     - -0.79
+     - -0.78
      - 1.24
-     - -4.50
+     - -4.49
      - 2.93
 
 
@@ -377,19 +377,19 @@ Planted faults
      - result in ``signoff run``
    * - ``tests/faults/ota_ncascode_short.patch``
      - NMOS output cascode shorted, drain to source, in the schematic and the layout generator
-     - gain_1k 49.50 dB to 49.84 dB at the nine corners, caught (hand value 49.7 dB)
+     - gain_1k 49.70 dB to 49.99 dB at the nine corners, caught (hand value 49.7 dB)
    * - ``tests/faults/no_guard_ring.patch``
      - input pair drawn without its guard ring
      - ``make guard-ring`` fails with "no p-tap guard ring around ota_input_pair"
 
-The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leaves 68.3 dB to 69.6 dB, because the long PMOS mirror alone has that gain, so the gain rows do not catch it. It is a listed miss, with its figures, in ``tests/misses.md``.
+The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leaves 70.2 dB to 71.1 dB at 1 kHz, because the long PMOS mirror alone has that gain, so the gain rows do not catch it. It is a listed miss, with its figures, in ``tests/misses.md``.
 
 Continuous integration
 ----------------------
 
 ``.ci/run`` runs the tests and the whole ``signoff run signoff/ota.toml``. On a clean clone of commit 481495b, ``CI=true HOME=$(mktemp -d) bash .ci/run`` took 58 s with the run held to two of the machine's eight cores by ``taskset -c 0,1``, and 60 s on all eight. The limit is 60 minutes on two cores.
 
-Open rows
----------
+Weak-inversion model
+--------------------
 
-The five weak-inversion model rows (gm_model_1k, gm_model_8k, gbw_model_1k, gbw_model_8k, pole_model_1k) wait for the bench ``wi_model`` and stand in ``signoff/pending``.
+The bench ``wi_model`` holds the equations of the reference paper against the extracted cell at every corner. It is described, with its figures, in the model reference page (Weak-inversion model, section Results). All five model rows are met, so nothing of the ``ota`` configuration stands in ``signoff/pending``.
