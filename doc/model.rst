@@ -69,7 +69,7 @@ The deck runs three analyses: an operating point, a dc sweep of the finger and a
 * The pole is the -3 dB frequency of the same response against its value at 10 uHz. At 10 uHz the 1e18 H inductor has 63 Tohm, in quadrature with the 0.46 Tohm output, so it moves the magnitude by less than 1e-4.
 * Itail is @m[id] of the tail device. The tail, the output mirrors and the cascodes are found in SIGNOFF_NETLIST by their gate and their pair of drain and source nets (inner nets tail, da, pc, nm, nc, ports out, vdd, vss), in either order of drain and source, because extraction renumbers the devices. The same code finds XMTAIL and the other schematic names.
 
-ngspice places its gmin across every device junction. With the default of 1 pS at the two cascode drains the output sees 2 pS, which is as large as the stack's own conductance at the 1 kHz tail (R_out of 0.46 Tohm). The first runs read a pole of 33.4 mHz against 17.4 mHz predicted at tt, and an open-loop gain of 83.3 dB instead of 89.0 dB. The deck therefore sets gmin to 1 fS, which leaves the figures within 0.1 % of the devices' own. Note that ``benches/ota_ac.sp`` keeps the default, so its gain figures include this load.
+ngspice places its gmin across every device junction. With the default of 1 pS at the two cascode drains the output sees 2 pS, which is as large as the stack's own conductance at the 1 kHz tail (R_out of 0.46 Tohm). The first runs read a pole of 33.4 mHz against 17.4 mHz predicted at tt, and an open-loop gain of 83.3 dB instead of 89.0 dB. The deck therefore sets gmin to 1 fS, which leaves the figures within 0.1 % of the devices' own. The sign-off configuration sets the same gmin for every bench through its ``[spice]`` options, so ``ota_ac`` reads the devices' own gain as well.
 
 The bench exits non-zero with its reason when a corner variable is missing, a file named by signoff is absent, a device cannot be found or is found twice, ngspice fails, or a value cannot be read.
 
@@ -119,7 +119,7 @@ Every figure is printed for both tails, with the tag 1k or 8k in place of TAG.
 Results
 -------
 
-The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` in a copy whose ``signoff/ota.toml`` holds the bench with ``cell = ["ota", "bias"]``. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
+The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` with the bench entered as it now stands in ``signoff/ota.toml`` (``cell = ["ota", "bias"]``). ``signoff run signoff/ota.toml -v -j 4`` at commit d49e6ef gave the same ranges for the five rows. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
 
 .. list-table::
    :header-rows: 1

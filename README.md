@@ -10,7 +10,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 |---|---|
 | `ota` and `bias` cells | schematic, generated layout, DRC, LVS and extraction clean, gain and offset rows met after extraction at nine corners; `signoff run signoff/ota.toml` ends SIGNOFF PASS (see `doc/ota.rst`) |
 | device characterisation | `voutrim characterise`: n, I_do and gm/ID of every `ota` device size at nine corners (see `doc/characterisation.rst`) |
-| weak-inversion model and `wi_model` bench | equations (2), (7), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
+| weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
 | spread and tanh studies | not built |
 | DACs, filter, trim, hand-over views, LDO | not built |
 
