@@ -16,9 +16,17 @@ def main(argv=None):
     from voutrim import characterise as characterisation
     characterisation.add_arguments(characterise)
 
+    study = commands.add_parser("study", help="the drain-current spread and tanh studies")
+    studies = study.add_subparsers(dest="study", required=True)
+    from voutrim import spread, tanh
+    spread.add_arguments(studies.add_parser("spread", help="ID spread of 24 nfet and 24 pfet against VGS"))
+    tanh.add_arguments(studies.add_parser("tanh", help="large-signal transfer of the ota cell and its tanh fit"))
+
     args = parser.parse_args(argv)
     if args.command == "characterise":
         return characterisation.command(args)
+    if args.command == "study":
+        return (spread if args.study == "spread" else tanh).command(args)
     if args.command == "netlist":
         from voutrim import netlist as module
     else:

@@ -1,0 +1,10 @@
+import sys
+
+
+def add_arguments(parser):
+    pass
+
+
+def command(args):
+    print("tanh study: not built yet", file=sys.stderr)
+    return 1
