@@ -6,7 +6,7 @@ CONFIGS = signoff/ota.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install netlist layout guard-ring signoff test characterise clean
+.PHONY: all install netlist layout guard-ring signoff test characterise study clean
 
 all: signoff
 
@@ -28,8 +28,13 @@ signoff: install netlist layout guard-ring
 test: install netlist layout
 	$(PYTHON) -m pytest -q
 
-characterise:
+characterise: install
 	$(PYTHON) -m voutrim.cli characterise
+
+# both studies read build/char/summary.csv, so characterise must have run first
+study: install netlist
+	$(PYTHON) -m voutrim.cli study spread
+	$(PYTHON) -m voutrim.cli study tanh
 
 clean:
 	rm -rf build

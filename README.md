@@ -11,7 +11,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | `ota` and `bias` cells | schematic, generated layout, DRC, LVS and extraction clean, gain and offset rows met after extraction at nine corners; `signoff run signoff/ota.toml` ends SIGNOFF PASS (see `doc/ota.rst`) |
 | device characterisation | `voutrim characterise`: n, I_do and gm/ID of every `ota` device size at nine corners (see `doc/characterisation.rst`) |
 | weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
-| spread and tanh studies | not built |
+| spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
 | DACs, filter, trim, hand-over views, LDO | not built |
 
 Every open item is a row of `signoff/pending`.
@@ -39,17 +39,23 @@ Pass the tests:
 
     make test
 
+`bash .ci/run` runs the tests and the sign-off as CI does.
+
 Characterise the OTA's devices at every corner (tables and gm/ID plots in `build/char/`):
 
     make characterise
 
-Both install the package and its Python dependencies with pip first. `bash .ci/run` runs the tests and the sign-off as CI does.
+Run the drain-current spread study and the tanh study of the `ota` cell (CSV tables and plots in `build/study/spread/` and `build/study/tanh/`). Both read `build/char/summary.csv`, so `make characterise` must have run first:
+
+    make study
+
+Every make target above installs the package and its Python dependencies with pip first. The studies do not run in CI, but their tests do.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `src/voutrim/` | the package (netlist export, layout generator) |
+| `src/voutrim/` | the package (netlist export, layout generator, characterisation, model, studies) |
 | `cells/NAME/` | xschem schematic and symbol of each cell, `cells/sizes.toml` the device sizes |
 | `layout/` | layout generator entry point and the guard-ring check |
 | `benches/` | ngspice testbenches |
