@@ -19,7 +19,7 @@ First review
    * - R1
      - PMOS loads of 1/2 um give a 3 sigma offset of 15.6 mV against the 10 mV row
      - serious
-     - PMOS loads and mirrors 2/18, NMOS mirror 3/12
+     - PMOS loads and mirrors 2/18 (drawn 4/18 for the input pair's headroom), NMOS mirror 3/12
      - ``ota_offset``, 40 samples, rows offset_1k and offset_8k
      - covered
    * - R2

@@ -279,3 +279,16 @@ def test_steady_limit(spread_pct, steady):
     else:
         with pytest.raises(characterise.CharacteriseError, match="I_do moves"):
             characterise.check_steady("tt input", spread_pct)
+
+
+def test_installed_output_is_readable_by_everyone(tmp_path):
+    staging = pathlib.Path(characterise.tempfile.mkdtemp(dir=tmp_path))
+    (staging / "summary.csv").write_text("x\n")
+    output = tmp_path / "char"
+    output.mkdir()
+    (output / "old.csv").write_text("y\n")
+
+    characterise.install(staging, output)
+
+    assert output.stat().st_mode & 0o777 == 0o755
+    assert [path.name for path in output.iterdir()] == ["summary.csv"]

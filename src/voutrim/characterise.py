@@ -400,6 +400,8 @@ def install(staging, output):
     """Put the staging folder in place of the output folder."""
     if output.exists() and not output.is_dir():
         raise CharacteriseError(f"{output} is not a folder")
+    # mkdtemp makes the staging folder owner-only, but the output is read by everyone
+    staging.chmod(0o755)
     old = None
     if output.exists():
         old = output.with_name(f"{staging.name}-old")
