@@ -3,7 +3,7 @@ Studies
 
 Two studies repeat on the kit's devices and on the project's own ``ota`` cell what the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) shows in Fig. 7 and Fig. 8. The drain-current spread of equally sized devices sets the area of the mirrors and of the input pair, and the large-signal transfer of the OTA sets the distortion at a given input level. Both read the characterised slope factor from ``build/char/summary.csv``, so ``make characterise`` must have run first. Both are run by ``make study`` and write into ``build/study/``. They do not run in CI, but their tests do (``tests/test_spread.py`` and ``tests/test_tanh.py``).
 
-Every figure on this page comes from one ``make study`` at commit 060c6e7, run on the characterisation table of ``make characterise`` at commit 7bca4cc. The plots ``doc/spread.png`` and ``doc/tanh.png`` are generated files, copied from ``build/study/spread/spread.png`` and ``build/study/tanh/tanh.png``.
+Every figure on this page comes from one ``make study`` at commit 060c6e7, run on the characterisation table of ``make characterise`` at commit 7bca4cc. A clean clone of commit ba10983 gave the same figures with ``make characterise`` followed by ``make study``. The plots ``doc/spread.png`` and ``doc/tanh.png`` are generated files, copied from ``build/study/spread/spread.png`` and ``build/study/tanh/tanh.png``.
 
 Drain-current spread
 --------------------
