@@ -68,34 +68,9 @@ class Device:
         return f"{self.name[0]}.{instance}.{self.name}"
 
 
-def subcircuit(text, cell):
-    """Lines of one .subckt, continuations joined and in lower case."""
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    body = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            body = []
-        elif body is not None and words[0] == ".ends":
-            return body
-        elif body is not None:
-            body.append(line)
-    if body is None:
-        raise BenchError(f"the netlist holds no subcircuit {cell}")
-    raise BenchError(f"the subcircuit {cell} has no .ends")
-
-
 def devices(text, cell=CELL):
     found = []
-    for line in subcircuit(text, cell):
+    for line in spice.subcircuit(text, cell):
         words = line.split()
         if not words[0].startswith(("x", "m")) or len(words) < 6:
             continue

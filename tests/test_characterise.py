@@ -178,7 +178,7 @@ def test_short_sweep_without_ngspice(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("source, message", [
-    (None, "ngspice wrote no sweep file"),
+    (None, "ngspice wrote no file"),
     ("unparsed_line.dat", "sweep.dat line 4: unparsed line 'Warning: singular matrix'"),
     ("short_row.dat", "sweep.dat line 4: 3 columns, not 4"),
     ("not_a_number.dat", "sweep.dat line 4: 5.0573111738e-1l is not a number"),

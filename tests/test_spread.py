@@ -194,16 +194,16 @@ def test_parser_of_a_good_file():
     assert found["p01"]["vth"] == pytest.approx([1.041662923] * 3)
 
 
-@pytest.mark.parametrize("source, message", [
-    ("missing.dat", "ngspice wrote no sweep file"),
-    ("not_a_number.dat", "not_a_number.dat line 3: 1.3693447409e-1l is not a number"),
-    ("short_row.dat", "short_row.dat line 3: 4 columns, not 5"),
-    ("unparsed_line.dat", "unparsed_line.dat line 3: unparsed line 'Warning: singular matrix'"),
-    ("zero_current.dat", "p01 has a drain current of zero"),
-    ("stats.csv", "stats.csv line 1: not the header of the saved vectors"),
+@pytest.mark.parametrize("source, error, message", [
+    ("missing.dat", spice.SpiceError, "ngspice wrote no file"),
+    ("not_a_number.dat", spice.SpiceError, "not_a_number.dat line 3: 1.3693447409e-1l is not a number"),
+    ("short_row.dat", spice.SpiceError, "short_row.dat line 3: 4 columns, not 5"),
+    ("unparsed_line.dat", spice.SpiceError, "unparsed_line.dat line 3: unparsed line 'Warning: singular matrix'"),
+    ("zero_current.dat", SpreadError, "p01 has a drain current of zero"),
+    ("stats.csv", spice.SpiceError, "stats.csv line 1: not the header v-sweep @m.xn01"),
 ])
-def test_parser_of_a_bad_file(source, message):
-    with pytest.raises(SpreadError, match=re.escape(message)):
+def test_parser_of_a_bad_file(source, error, message):
+    with pytest.raises(error, match=re.escape(message)):
         spread.read_data(CASES / source, PAIR, GRID)
 
 

@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+from conftest import netlist
 from voutrim import cli, spice, tanh
 from voutrim.characterise import CharacteriseError
 from voutrim.model import thermal_voltage
@@ -13,7 +14,6 @@ from voutrim.tanh import TanhError
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tanh"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
-NETLIST = CASES / "netlist"
 VT = thermal_voltage(27)
 ITAIL = 4.51e-9
 N_CHAR = 1.43505
@@ -22,7 +22,7 @@ TAIL = "m.xdut.xmtail.msky130_fd_pr__nfet_01v8"
 
 
 def arguments(tmp_path, *extra, char=CASES / "summary.csv"):
-    return ["study", "tanh", "--limits", str(LIMITS), "--char", str(char), "--netlist", str(NETLIST),
+    return ["study", "tanh", "--limits", str(LIMITS), "--char", str(char), "--netlist", str(netlist("ota").parent),
             "--output", str(tmp_path / "study" / "tanh"), *extra]
 
 
@@ -71,16 +71,16 @@ def test_fit_with_no_tail_current_fails():
 
 # curve files
 
-@pytest.mark.parametrize("name, message", [
-    ("empty.dat", "is empty"),
-    ("header_only.dat", "0 points"),
-    ("non_number.dat", "line 5: -nan is not a number"),
-    ("missing_column.dat", "line 7: 1 columns, not 2"),
-    ("summary.csv", "line 1: not the header v-sweep i\\(vhold\\)"),
-    ("absent.dat", "no curve file"),
+@pytest.mark.parametrize("name, error, message", [
+    ("empty.dat", spice.SpiceError, "is empty"),
+    ("header_only.dat", TanhError, "0 points"),
+    ("non_number.dat", spice.SpiceError, "line 5: -nan is not a number"),
+    ("missing_column.dat", spice.SpiceError, "line 7: 1 columns, not 2"),
+    ("summary.csv", spice.SpiceError, "line 1: not the header v-sweep i\\(vhold\\)"),
+    ("absent.dat", spice.SpiceError, "ngspice wrote no file"),
 ])
-def test_bad_curve(name, message):
-    with pytest.raises(TanhError, match=message):
+def test_bad_curve(name, error, message):
+    with pytest.raises(error, match=message):
         tanh.read_curve(CASES / name)
 
 
@@ -138,25 +138,25 @@ def test_bad_characterisation(name, error, message):
 
 # netlist
 
-def test_tail_device_of_the_case_netlist():
-    assert tanh.tail_device((NETLIST / "ota.spice").read_text()) == TAIL
+def test_tail_device_of_the_built_netlist():
+    assert tanh.tail_device(netlist("ota").read_text()) == TAIL
 
 
 def test_netlist_without_a_tail():
-    text = (NETLIST / "ota.spice").read_text().replace("XMTAIL TAIL VBN", "XMTAIL TAIL VCN")
+    text = netlist("ota").read_text().replace("XMTAIL TAIL VBN", "XMTAIL TAIL VCN")
     with pytest.raises(TanhError, match="0 devices fit the tail"):
         tanh.tail_device(text)
 
 
 def test_netlist_with_two_tails():
-    text = (NETLIST / "ota.spice").read_text().replace(".ends", "XMTWO VSS VBN TAIL VSS sky130_fd_pr__nfet_01v8\n.ends")
+    text = netlist("ota").read_text().replace(".ends", "XMTWO VSS VBN TAIL VSS sky130_fd_pr__nfet_01v8\n.ends")
     with pytest.raises(TanhError, match="2 devices fit the tail"):
         tanh.tail_device(text)
 
 
 def test_netlist_without_the_ota():
-    with pytest.raises(TanhError, match="no subcircuit ota"):
-        tanh.tail_device((NETLIST / "bias.spice").read_text())
+    with pytest.raises(spice.SpiceError, match="no subcircuit ota"):
+        tanh.tail_device(netlist("bias").read_text())
 
 
 # printed tail currents

@@ -62,7 +62,7 @@ def test_finder_with_two_cascodes_fails():
 
 
 def test_finder_without_the_cell_fails():
-    with pytest.raises(wi_model.BenchError, match="no subcircuit ota"):
+    with pytest.raises(wi_model.spice.SpiceError, match="no subcircuit ota"):
         wi_model.find_devices(".subckt bias VDD VSS IDAC VBN VCN VCP\n.ends\n")
 
 

@@ -3,7 +3,6 @@ import csv
 import math
 import os
 import pathlib
-import re
 import shutil
 import sys
 import tempfile
@@ -43,7 +42,6 @@ STEADY = 15.0
 SWEEP_COLUMNS = ("device", "type", "w", "l", "vgs", "id", "vth", "gm_ngspice", "gm_id", "id_per_square")
 SUMMARY_COLUMNS = ("corner", "process", "temp", "device", "type", "w", "l", "n", "vgs_at_n", "id_at_n",
                    "i_do", "i_do_per_square", "i_do_spread")
-NUMBER = re.compile(spice.NUMBER)
 
 
 class CharacteriseError(Exception):
@@ -68,13 +66,6 @@ class Device:
     @property
     def squares(self):
         return self.w / self.l
-
-
-def number(text):
-    if not NUMBER.fullmatch(text):
-        return None
-    value = float(text)
-    return value if math.isfinite(value) else None
 
 
 # size table
@@ -173,27 +164,8 @@ def deck(corner, chosen, library, vgs):
 
 def read_data(path, chosen, vgs):
     """Columns of a wrdata file: VGS, then id, gm and vth of each device."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"ngspice wrote no sweep file {path}")
-    lines = path.read_text().splitlines()
-
     names = ["v-sweep"] + [device.vector(quantity) for device in chosen for quantity in ("id", "gm", "vth")]
-    if not lines or [field.lower() for field in lines[0].split()] != names:
-        raise CharacteriseError(f"{path} line 1: not the header of the saved vectors")
-    rows = []
-    for index, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        values = [number(field) for field in fields]
-        if len(fields) != len(names) and None in values:
-            raise CharacteriseError(f"{path} line {index}: unparsed line {line.strip()!r}")
-        if len(fields) != len(names):
-            raise CharacteriseError(f"{path} line {index}: {len(fields)} columns, not {len(names)}")
-        if None in values:
-            raise CharacteriseError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
-        rows.append(values)
-
-    table = np.array(rows, dtype=float).reshape(-1, len(names))
+    table = spice.read_wrdata(path, names)
     if len(table) != len(vgs) or not np.allclose(table[:, 0], vgs, rtol=0, atol=1e-9):
         raise CharacteriseError(f"{path}: {len(table)} points, not the {len(vgs)} of the VGS sweep")
     sweeps = {}
@@ -428,7 +400,7 @@ def read_rows(path, columns, numeric):
             raise CharacteriseError(f"{path} line {index}: {len(fields)} columns, not {len(columns)}")
         row = dict(zip(columns, fields))
         for column in numeric:
-            value = number(row[column])
+            value = spice.number(row[column])
             if value is None:
                 raise CharacteriseError(f"{path} line {index}: {column} {row[column]!r} is not a number")
             row[column] = value

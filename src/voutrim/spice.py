@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import tomllib
 
+import numpy as np
+
 KITS = {"sky130": "sky130A"}
 TIMEOUT = 600
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -120,6 +122,65 @@ def printed(output, names):
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)}")
     return values
+
+
+def number(text):
+    """A finite number in SPICE's plain notation, or None."""
+    if not re.fullmatch(NUMBER, text):
+        return None
+    value = float(text)
+    return value if math.isfinite(value) else None
+
+
+def read_wrdata(path, names):
+    """Rows of a wrdata file written with wr_vecnames and wr_singlescale, under exactly the given header."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    names = [name.lower() for name in names]
+    if [field.lower() for field in lines[0].split()] != names:
+        raise SpiceError(f"{path} line 1: not the header {' '.join(names)}")
+
+    rows = []
+    for index, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        values = [number(field) for field in fields]
+        if len(fields) != len(names) and None in values:
+            raise SpiceError(f"{path} line {index}: unparsed line {line.strip()!r}")
+        if len(fields) != len(names):
+            raise SpiceError(f"{path} line {index}: {len(fields)} columns, not {len(names)}")
+        if None in values:
+            raise SpiceError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
+        rows.append(values)
+    return np.array(rows, dtype=float).reshape(-1, len(names))
+
+
+def subcircuit(text, cell):
+    """Lines of one .subckt, continuations joined and in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif body is not None and words[0] == ".ends":
+            return body
+        elif body is not None:
+            body.append(line)
+    if body is None:
+        raise SpiceError(f"the netlist holds no subcircuit {cell}")
+    raise SpiceError(f"the subcircuit {cell} has no .ends")
 
 
 def tail(text, lines=10):

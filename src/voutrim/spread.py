@@ -124,27 +124,8 @@ def deck(corner, library, members, seed, vgs):
 
 def read_data(path, members, vgs):
     """id and vth of every member at every VGS point of a wrdata file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SpreadError(f"ngspice wrote no sweep file {path}")
-    lines = path.read_text().splitlines()
-
     names = ["v-sweep"] + [member.vector(quantity) for member in members for quantity in ("id", "vth")]
-    if not lines or [field.lower() for field in lines[0].split()] != names:
-        raise SpreadError(f"{path} line 1: not the header of the saved vectors")
-    rows = []
-    for index, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        values = [characterise.number(field) for field in fields]
-        if len(fields) != len(names) and None in values:
-            raise SpreadError(f"{path} line {index}: unparsed line {line.strip()!r}")
-        if len(fields) != len(names):
-            raise SpreadError(f"{path} line {index}: {len(fields)} columns, not {len(names)}")
-        if None in values:
-            raise SpreadError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
-        rows.append(values)
-
-    table = np.array(rows, dtype=float).reshape(-1, len(names))
+    table = spice.read_wrdata(path, names)
     if len(table) != len(vgs) or not np.allclose(table[:, 0], vgs, rtol=0, atol=1e-9):
         raise SpreadError(f"{path}: {len(table)} points, not the {len(vgs)} of the VGS sweep")
     found = {}

@@ -1,7 +1,5 @@
 import csv
-import math
 import pathlib
-import re
 import shutil
 import sys
 import tempfile
@@ -38,20 +36,12 @@ HEADER = ("v-sweep", "i(vhold)")
 CURVE_COLUMNS = ("setting", "itail", "vid", "iout", "iout_fit", "residual_pct")
 FIT_COLUMNS = ("setting", "itail", "n_fit", "offset_pct", "residual_max_pct", "vid_at_max", "n_char",
                "n_difference_pct")
-NUMBER = re.compile(spice.NUMBER)
 # data markers every 10 mV of Vid
 MARK_EVERY = 0.01
 
 
 class TanhError(Exception):
     pass
-
-
-def number(text):
-    if not NUMBER.fullmatch(text):
-        return None
-    value = float(text)
-    return value if math.isfinite(value) else None
 
 
 # inputs
@@ -73,35 +63,10 @@ def characterised_n(path, corner):
     return row["n"]
 
 
-def subcircuit(text, cell):
-    """Lines of one .subckt, continuations joined and in lower case."""
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    body = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            body = []
-        elif body is not None and words[0] == ".ends":
-            return body
-        elif body is not None:
-            body.append(words)
-    if body is None:
-        raise TanhError(f"the netlist holds no subcircuit {cell}")
-    raise TanhError(f"the subcircuit {cell} has no .ends")
-
-
 def tail_device(text, instance=INSTANCE):
     """ngspice path of the tail nfet (gate vbn, drain and source tail and vss) inside one ota instance."""
     found = []
-    for words in subcircuit(text, "ota"):
+    for words in (line.split() for line in spice.subcircuit(text, "ota")):
         if len(words) < 6 or not words[0].startswith(("x", "m")):
             continue
         drain, gate, source = words[1:4]
@@ -123,7 +88,7 @@ def netlists(folder):
     for cell, path in paths.items():
         if not path.is_file():
             raise TanhError(f"no netlist {path}")
-    subcircuit(paths["bias"].read_text(), "bias")
+    spice.subcircuit(paths["bias"].read_text(), "bias")
     return paths, tail_device(paths["ota"].read_text())
 
 
@@ -193,28 +158,9 @@ def tail_currents(output):
 
 def read_curve(path):
     """Vid and Iout of a wrdata file with the columns v-sweep and i(vhold)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TanhError(f"no curve file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise TanhError(f"{path} is empty")
-    if tuple(field.lower() for field in lines[0].split()) != HEADER:
-        raise TanhError(f"{path} line 1: not the header {' '.join(HEADER)}")
-
-    rows = []
-    for index, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise TanhError(f"{path} line {index}: {len(fields)} columns, not {len(HEADER)}")
-        values = [number(field) for field in fields]
-        if None in values:
-            raise TanhError(f"{path} line {index}: {fields[values.index(None)]} is not a number")
-        rows.append(values)
-    if len(rows) < 3:
-        raise TanhError(f"{path}: {len(rows)} points, a curve needs three or more")
-
-    table = np.array(rows, dtype=float)
+    table = spice.read_wrdata(path, HEADER)
+    if len(table) < 3:
+        raise TanhError(f"{path}: {len(table)} points, a curve needs three or more")
     vid, iout = table[:, 0], table[:, 1]
     if np.any(np.diff(vid) <= 0):
         raise TanhError(f"{path}: Vid does not rise from point to point")
