@@ -38,7 +38,7 @@ First review
      - an exhaustive code search cannot end within 60 minutes on two cores
      - serious
      - predicted search in the window 16 to 63, offline stored codes
-     - CI time on a clean clone, 6 min 14 s on two cores at commit ba10983 with the OTA cells, model bench and study tests (OTA and bias cells, section Continuous integration); the filter's search is not built yet and will be timed again with it
+     - CI time on a clean clone, 4 min 1 s on two cores at commit 9bdf463 with the OTA cells, model bench and study tests (OTA and bias cells, section Continuous integration); the filter's search is not built yet and will be timed again with it
      - covered
    * - R5
      - a shorted PMOS output cascode still gives about 67 dB and passes gain_1k

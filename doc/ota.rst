@@ -387,7 +387,7 @@ The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leav
 Continuous integration
 ----------------------
 
-``.ci/run`` runs the tests and the whole ``signoff run signoff/ota.toml``. On a clean clone of commit ba10983, ``CI=true HOME=$(mktemp -d) bash .ci/run`` took 6 min 14 s with the run held to two of the machine's eight cores by ``taskset -c 0,1``. The tests took 122 s of that and the sign-off with its three faults the rest. The limit is 60 minutes on two cores.
+``.ci/run`` runs the tests and the whole ``signoff run signoff/ota.toml``. On a clean clone of commit 9bdf463, ``CI=true HOME=$(mktemp -d) bash .ci/run`` took 4 min 1 s with the run held to two of the machine's eight cores by ``taskset -c 0,1``. An earlier clean clone of commit ba10983 took 6 min 14 s on the same two cores. The limit is 60 minutes on two cores.
 
 Weak-inversion model
 --------------------
