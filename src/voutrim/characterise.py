@@ -61,7 +61,7 @@ class Device:
         return f"sky130_fd_pr__{self.type}_01v8"
 
     def vector(self, quantity):
-        return f"@m.x{self.name}.m{self.model}[{quantity}]"
+        return vector(self.name, self.model, quantity)
 
     @property
     def squares(self):
@@ -120,11 +120,13 @@ def grid(start, stop, step):
 
 # deck and data file
 
-def deck(corner, chosen, library, vgs):
-    lines = [
-        f"nfet_01v8 and pfet_01v8 of the {CELL} cell at {corner['name']}",
-        f".lib {library} {corner['process']}",
-        f".temp {corner['temp']:g}",
+def vector(name, model, quantity):
+    return f"@m.x{name}.m{model}[{quantity}]"
+
+
+def sweep_deck(head, devices, quantities, vgs):
+    """VGS sweep at |VDS| = VDS of (name, type, model, w, l) devices, written with wrdata."""
+    lines = head + [
         "",
         "* the pfet runs at negative voltages with its source and body at 0",
         "vg g 0 0",
@@ -135,19 +137,18 @@ def deck(corner, chosen, library, vgs):
     ]
 
     # diffusion of one finger as the xschem symbols give it
-    for device in chosen:
-        drain, gate = ("dn", "g") if device.type == "nfet" else ("dp", "gp")
-        area = 0.29 * device.w
-        perimeter = 2 * (device.w + 0.29)
-        lines.append(f"x{device.name} {drain} {gate} 0 0 {device.model} w={device.w:g} l={device.l:g} nf=1 "
+    for name, kind, model, w, l in devices:
+        drain, gate = ("dn", "g") if kind == "nfet" else ("dp", "gp")
+        area = 0.29 * w
+        perimeter = 2 * (w + 0.29)
+        lines.append(f"x{name} {drain} {gate} 0 0 {model} w={w:g} l={l:g} nf=1 "
                      f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
-                     f"nrd={0.29 / device.w:.6g} nrs={0.29 / device.w:.6g} sa=0 sb=0 sd=0 mult=1")
+                     f"nrd={0.29 / w:.6g} nrs={0.29 / w:.6g} sa=0 sb=0 sd=0 mult=1")
 
-    vectors = [device.vector(quantity) for device in chosen for quantity in ("id", "gm", "vth")]
+    vectors = [vector(name, model, quantity) for name, _, model, _, _ in devices for quantity in quantities]
     lines += [""] + [f".save {vector}" for vector in vectors]
-    step = vgs[1] - vgs[0]
     lines += [
-        f".dc vg {vgs[0]:g} {vgs[-1]:g} {step:g}",
+        f".dc vg {vgs[0]:g} {vgs[-1]:g} {vgs[1] - vgs[0]:g}",
         "",
         ".control",
         "set wr_singlescale",
@@ -160,6 +161,16 @@ def deck(corner, chosen, library, vgs):
         "",
     ]
     return "\n".join(lines)
+
+
+def deck(corner, chosen, library, vgs):
+    head = [
+        f"nfet_01v8 and pfet_01v8 of the {CELL} cell at {corner['name']}",
+        f".lib {library} {corner['process']}",
+        f".temp {corner['temp']:g}",
+    ]
+    devices = [(device.name, device.type, device.model, device.w, device.l) for device in chosen]
+    return sweep_deck(head, devices, ("id", "gm", "vth"), vgs)
 
 
 def read_data(path, chosen, vgs):

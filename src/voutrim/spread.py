@@ -23,7 +23,7 @@ GROUPS = {"nfet": "input", "pfet": "load"}
 COUNT = 24
 VDS = 0.5
 SWEEP = (0.1, 1.0, 0.01)
-DATA = "sweep.dat"
+DATA = characterise.DATA
 DECK = "spread"
 
 # the partition and the seeds stay fixed whatever --jobs is, so every invocation draws the same samples
@@ -65,7 +65,7 @@ class Instance:
         return f"sky130_fd_pr__{self.type}_01v8"
 
     def vector(self, quantity):
-        return f"@m.x{self.name}.m{self.model}[{quantity}]"
+        return characterise.vector(self.name, self.model, quantity)
 
 
 def instances(chosen, count=COUNT, runs=RUNS):
@@ -82,44 +82,14 @@ def instances(chosen, count=COUNT, runs=RUNS):
 def deck(corner, library, members, seed, vgs):
     # the kit draws its AGAUSS mismatch while ngspice reads the netlist, so the seed goes in an
     # .option ahead of .lib, because set rndseed in .control would come after the draw
-    lines = [
+    head = [
         f"spread study at {corner['name']}, seed {seed}",
         f".option seed={seed}",
         f".lib {library} {corner['process']}_mm",
         f".temp {corner['temp']:g}",
-        "",
-        "vg g 0 0",
-        "ep gp 0 g 0 -1",
-        f"vdn dn 0 {VDS:g}",
-        f"vdp dp 0 {-VDS:g}",
-        "",
     ]
-
-    for member in members:
-        device = member.device
-        drain, gate = ("dn", "g") if member.type == "nfet" else ("dp", "gp")
-        area = 0.29 * device.w
-        perimeter = 2 * (device.w + 0.29)
-        lines.append(f"x{member.name} {drain} {gate} 0 0 {member.model} w={device.w:g} l={device.l:g} nf=1 "
-                     f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
-                     f"nrd={0.29 / device.w:.6g} nrs={0.29 / device.w:.6g} sa=0 sb=0 sd=0 mult=1")
-
-    vectors = [member.vector(quantity) for member in members for quantity in ("id", "vth")]
-    lines += [""] + [f".save {vector}" for vector in vectors]
-    lines += [
-        f".dc vg {vgs[0]:g} {vgs[-1]:g} {vgs[1] - vgs[0]:g}",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=10",
-        "run",
-        f"wrdata {DATA} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    devices = [(member.name, member.type, member.model, member.device.w, member.device.l) for member in members]
+    return characterise.sweep_deck(head, devices, ("id", "vth"), vgs)
 
 
 def read_data(path, members, vgs):
