@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CELLS = ota bias
+CELLS = ota bias dampbias dac6 dacq4 bpf
+LAYOUT_CELLS = ota bias
 CONFIGS = signoff/ota.toml
 
 # the tree's own package comes first, so a patched copy builds from its own sources
@@ -17,7 +18,7 @@ netlist:
 	$(PYTHON) -m voutrim.netlist $(CELLS)
 
 layout:
-	$(PYTHON) layout/generate.py $(CELLS)
+	$(PYTHON) layout/generate.py $(LAYOUT_CELLS)
 
 guard-ring:
 	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/ota.gds

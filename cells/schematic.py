@@ -16,6 +16,13 @@ PINS = {
         ("VDD", "iopin"), ("VSS", "iopin"), ("IDAC", "iopin"),
         ("VBN", "opin"), ("VCN", "opin"), ("VCP", "opin"),
     ],
+    "dampbias": [("VDD", "iopin"), ("VSS", "iopin"), ("IDAC", "iopin"), ("VBN", "opin")],
+    "dac6": [("VSS", "iopin"), ("IREF", "iopin"), ("IDAC", "iopin")] + [(f"F{bit}", "ipin") for bit in range(6)],
+    "dacq4": [("VSS", "iopin"), ("VBN", "ipin"), ("IDAC", "iopin")] + [(f"Q{bit}", "ipin") for bit in range(4)],
+    "bpf": [
+        ("VDD", "iopin"), ("VSS", "iopin"), ("VIN", "ipin"), ("VCM", "ipin"),
+        ("BP", "opin"), ("LP", "opin"), ("IREF", "iopin"),
+    ] + [(f"F{bit}", "ipin") for bit in range(6)] + [(f"Q{bit}", "ipin") for bit in range(4)],
 }
 
 
@@ -49,6 +56,69 @@ def bias_devices(sizes):
         ("MVBN", "nfet", "vbn", "VBN", "VBN", "VSS", 1, 2),
         ("MVCNM", "nfet", "vcn_mirror", "NX", "NX", "VSS", 2, 2),
         ("MVCPS", "nfet", "vcp_sink", "VCP", "VBN", "VSS", 3, 2),
+    ]
+
+
+def dampbias_devices(sizes):
+    return [
+        ("MTURN", "pfet", "turnaround", "IDAC", "IDAC", "VDD", 0, 0),
+        ("MPMIR", "pfet", "pmirror", "VBN", "IDAC", "VDD", 1, 0),
+        ("MVBN", "nfet", "vbn", "VBN", "VBN", "VSS", 1, 1),
+    ]
+
+
+def dac6_devices(sizes):
+    devices = [(f"MREF{index + 1}", "nfet", "unit", "IREF", "IREF", "VSS", index % 16, index // 16) for index in range(32)]
+
+    # branch units from row 2 on, sixteen a row
+    position = 32
+    for bit in range(6):
+        for index in range(2 ** bit):
+            devices.append((f"MU{bit}_{index + 1}", "nfet", "unit", f"D{bit}", "IREF", "VSS", position % 16, position // 16))
+            position += 1
+    for bit in range(6):
+        devices.append((f"MSW{bit}", "nfet", "switch", "IDAC", f"F{bit}", f"D{bit}", 3 * bit, 8))
+    return devices
+
+
+def dacq4_devices(sizes):
+    devices = [("MFIX", "nfet", "fixed", "IDAC", "VBN", "VSS", 0, 0)]
+    column = 1
+    for bit in range(4):
+        for index in range(2 ** bit):
+            devices.append((f"MTOP{bit}_{index + 1}", "nfet", "sixteenth", f"S{bit}", "VBN", f"M{bit}", column, 1))
+            devices.append((f"MBOT{bit}_{index + 1}", "nfet", "sixteenth", f"M{bit}", "VBN", "VSS", column, 2))
+            column += 1
+    for bit in range(4):
+        devices.append((f"MSW{bit}", "nfet", "switch", "IDAC", f"Q{bit}", f"S{bit}", 1 + 4 * bit, 0))
+    return devices
+
+
+# (name, cell, nets in the cell's port order, column, row)
+def bpf_instances(sizes):
+    ota = lambda name, inp, inn, out, vbn, column, row: (
+        name, "ota", ["VDD", "VSS", inp, inn, out, vbn, "VCN", "VCP"], column, row)
+    return [
+        ota("xa", "VIN", "VCM", "BP", "VBN", 0, 0),
+        ota("xd", "VCM", "BP", "BP", "VBND", 1, 0),
+        ota("xb1", "BP", "VCM", "LP", "VBN", 2, 0),
+        ota("xb2", "BP", "VCM", "LP", "VBN", 3, 0),
+        ota("xc1", "VCM", "LP", "BP", "VBN", 4, 0),
+        ota("xc2", "VCM", "LP", "BP", "VBN", 5, 0),
+        ("xbias", "bias", ["VDD", "VSS", "IDAC", "VBN", "VCN", "VCP"], 0, 1),
+        ("xdamp", "dampbias", ["VDD", "VSS", "IDAMP", "VBND"], 1, 1),
+        ("xdac", "dac6", ["VSS", "IREF", "IDAC"] + [f"F{bit}" for bit in range(6)], 2, 1),
+        ("xdacq", "dacq4", ["VSS", "VBN", "IDAMP"] + [f"Q{bit}" for bit in range(4)], 3, 1),
+    ]
+
+
+# top plate first, bottom plate on VSS
+def bpf_capacitors(sizes):
+    count = sizes["capacitor"]["count"]
+    return [
+        (f"C{node}_{index + 1}", top, "VSS", index, 2 + node)
+        for node, top in ((1, "BP"), (2, "LP"))
+        for index in range(count)
     ]
 
 
@@ -90,11 +160,28 @@ class Sheet:
             self.wire(x + px, y + py, x + px + dx, y + py + dy, net)
             self.label(x + px + dx, y + py + dy, net, rotation, flip)
 
+    def instance(self, name, cell, pins, nets, x, y):
+        self.lines.append(f"C {{{cell}/{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for (pin, _), net in zip(pins, nets):
+            px, py, side = pin_position(pins, pin)
+            dx = 20 * side
+            self.wire(x + px, y + py, x + px + dx, y + py, net)
+            self.label(x + px + dx, y + py, net, 0, 1 if side > 0 else 0)
+
+    def capacitor(self, name, size, top, bottom, x, y):
+        self.lines.append(
+            f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+            f"W={number(size['w'])} L={number(size['l'])} MF=1 spiceprefix=X}}"
+        )
+        for net, py, dy, rotation in ((top, -30, -20, 1), (bottom, 30, 20, 3)):
+            self.wire(x, y + py, x, y + py + dy, net)
+            self.label(x, y + py + dy, net, rotation, 0)
+
     def text(self, body, x, y, size=0.4):
         self.lines.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
-def schematic(cell, pins, devices, sizes):
+def schematic(cell, pins, devices, sizes, instances=(), capacitors=()):
     sheet = Sheet()
     sheet.text(NOTE, -400, -200)
 
@@ -105,15 +192,33 @@ def schematic(cell, pins, devices, sizes):
     for name, kind, group, drain, gate, source, column, row in devices:
         sheet.device(name, kind, sizes[group], drain, gate, source, 200 * column, 200 * row)
 
+    for name, child, nets, column, row in instances:
+        sheet.instance(name, child, PINS[child], nets, 400 * column, 600 * row)
+
+    for name, top, bottom, column, row in capacitors:
+        sheet.capacitor(name, sizes["capacitor"], top, bottom, 200 * column, 600 * row)
+
     header = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(header + sheet.lines) + "\n"
 
 
-def symbol(cell, pins):
+def sides(pins):
     left = [net for net, kind in pins if kind == "ipin" or net in ("VDD", "VSS")]
     right = [net for net, _ in pins if net not in left]
     height = 40 * max(len(left), len(right))
-    top = -height // 2
+    return left, right, height, -height // 2
+
+
+def pin_position(pins, net):
+    """Pin end of a generated symbol, and -1 or 1 for the side it leaves on."""
+    left, right, _, top = sides(pins)
+    if net in left:
+        return -80, top + 20 + 40 * left.index(net), -1
+    return 80, top + 20 + 40 * right.index(net), 1
+
+
+def symbol(cell, pins):
+    _, _, height, top = sides(pins)
     lines = [
         VERSION,
         "G {}",
@@ -130,12 +235,8 @@ def symbol(cell, pins):
     # pin boxes in port order, which sets the .subckt line
     directions = {"ipin": "in", "opin": "out", "iopin": "inout"}
     for net, kind in pins:
-        if net in left:
-            y = top + 20 + 40 * left.index(net)
-            x, end, align = -80, -60, 0
-        else:
-            y = top + 20 + 40 * right.index(net)
-            x, end, align = 80, 60, 1
+        x, y, side = pin_position(pins, net)
+        end, align = (-60, 0) if side < 0 else (60, 1)
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={directions[kind]}}}")
         lines.append(f"L 4 {x} {y} {end} {y} {{}}")
         offset = 5 if align == 0 else -5
@@ -147,16 +248,29 @@ def symbol(cell, pins):
     return "\n".join(lines) + "\n"
 
 
+BUILDERS = {
+    "ota": ota_devices,
+    "bias": bias_devices,
+    "dampbias": dampbias_devices,
+    "dac6": dac6_devices,
+    "dacq4": dacq4_devices,
+}
+
+
+def sheet(cell, sizes):
+    if cell == "bpf":
+        return schematic(cell, PINS[cell], [], sizes[cell], bpf_instances(sizes[cell]), bpf_capacitors(sizes[cell]))
+    return schematic(cell, PINS[cell], BUILDERS[cell](sizes[cell]), sizes[cell])
+
+
 def main():
     with open(HERE / "sizes.toml", "rb") as handle:
         sizes = tomllib.load(handle)
 
-    builders = {"ota": ota_devices, "bias": bias_devices}
-    for cell, build in builders.items():
+    for cell in PINS:
         folder = HERE / cell
         folder.mkdir(exist_ok=True)
-        devices = build(sizes[cell])
-        (folder / f"{cell}.sch").write_text(schematic(cell, PINS[cell], devices, sizes[cell]))
+        (folder / f"{cell}.sch").write_text(sheet(cell, sizes))
         (folder / f"{cell}.sym").write_text(symbol(cell, PINS[cell]))
     return 0
 

@@ -11,6 +11,9 @@ from conftest import ROOT, netlist
 PORTS = {
     "ota": "VDD VSS INP INN OUT VBN VCN VCP",
     "bias": "VDD VSS IDAC VBN VCN VCP",
+    "dampbias": "VDD VSS IDAC VBN",
+    "dac6": "VSS IREF IDAC F0 F1 F2 F3 F4 F5",
+    "dacq4": "VSS VBN IDAC Q0 Q1 Q2 Q3",
 }
 
 # name: (type, size group, drain, gate, source)
@@ -38,7 +41,38 @@ DEVICES = {
         "XMVCNM": ("nfet", "vcn_mirror", "NX", "NX", "VSS"),
         "XMVCPS": ("nfet", "vcp_sink", "VCP", "VBN", "VSS"),
     },
+    "dampbias": {
+        "XMTURN": ("pfet", "turnaround", "IDAC", "IDAC", "VDD"),
+        "XMPMIR": ("pfet", "pmirror", "VBN", "IDAC", "VDD"),
+        "XMVBN": ("nfet", "vbn", "VBN", "VBN", "VSS"),
+    },
+    "dac6": {
+        **{f"XMREF{index}": ("nfet", "unit", "IREF", "IREF", "VSS") for index in range(1, 33)},
+        **{f"XMU{bit}_{index}": ("nfet", "unit", f"D{bit}", "IREF", "VSS") for bit in range(6) for index in range(1, 2 ** bit + 1)},
+        **{f"XMSW{bit}": ("nfet", "switch", "IDAC", f"F{bit}", f"D{bit}") for bit in range(6)},
+    },
+    "dacq4": {
+        "XMFIX": ("nfet", "fixed", "IDAC", "VBN", "VSS"),
+        **{f"XMTOP{bit}_{index}": ("nfet", "sixteenth", f"S{bit}", "VBN", f"M{bit}") for bit in range(4) for index in range(1, 2 ** bit + 1)},
+        **{f"XMBOT{bit}_{index}": ("nfet", "sixteenth", f"M{bit}", "VBN", "VSS") for bit in range(4) for index in range(1, 2 ** bit + 1)},
+        **{f"XMSW{bit}": ("nfet", "switch", "IDAC", f"Q{bit}", f"S{bit}") for bit in range(4)},
+    },
 }
+
+# instance: (cell, nets in port order)
+FILTER = {
+    "xa": ("ota", "VDD VSS VIN VCM BP VBN VCN VCP"),
+    "xd": ("ota", "VDD VSS VCM BP BP VBND VCN VCP"),
+    "xb1": ("ota", "VDD VSS BP VCM LP VBN VCN VCP"),
+    "xb2": ("ota", "VDD VSS BP VCM LP VBN VCN VCP"),
+    "xc1": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
+    "xc2": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
+    "xbias": ("bias", "VDD VSS IDAC VBN VCN VCP"),
+    "xdamp": ("dampbias", "VDD VSS IDAMP VBND"),
+    "xdac": ("dac6", "VSS IREF IDAC F0 F1 F2 F3 F4 F5"),
+    "xdacq": ("dacq4", "VSS VBN IDAMP Q0 Q1 Q2 Q3"),
+}
+FILTER_PORTS = "VDD VSS VIN VCM BP LP IREF F0 F1 F2 F3 F4 F5 Q0 Q1 Q2 Q3"
 
 
 def sizes():
@@ -101,6 +135,33 @@ def test_devices_and_sizes(cell):
 
     if cell == "ota":
         assert sum(name.startswith("XMINA") for name in found) == table["input"]["fingers"]
+
+
+def test_filter_instances_and_capacitors():
+    lines = cards("bpf")
+    start = lines.index(".subckt bpf " + FILTER_PORTS)
+    end = lines.index(".ends", start)
+    body = lines[start + 1:end]
+
+    instances = {line.split()[0]: line.split() for line in body if line.startswith("x")}
+    assert sorted(instances) == sorted(FILTER)
+    for name, (cell, nets) in FILTER.items():
+        assert instances[name][1:] == [*nets.split(), cell], name
+        assert "m=" not in " ".join(instances[name]), f"{name}: m= on an own subcircuit"
+
+    # two capacitors of 20 pF, top plate on the node and bottom plate on VSS
+    table = sizes()["bpf"]["capacitor"]
+    capacitors = [line.split() for line in body if line.startswith("XC")]
+    assert len(capacitors) == 2 * table["count"]
+    assert sorted(words[1] for words in capacitors) == ["BP"] * table["count"] + ["LP"] * table["count"]
+    for words in capacitors:
+        assert words[2:4] == ["VSS", "sky130_fd_pr__cap_mim_m3_1"], words
+        values = parameters(" ".join(words))
+        assert float(values["W"]) == table["w"] and float(values["L"]) == table["l"] and values["m"] == "1"
+    area = table["count"] * (table["w"] + 0.15) * (table["l"] + 0.15)
+    assert 2e-15 * area == pytest.approx(20e-12, rel=0.01)
+
+    assert len(body) == len(FILTER) + 2 * table["count"], "cards other than the instances and capacitors"
 
 
 def export(tmp_path, *cells, environment=None):

@@ -14,15 +14,13 @@ def generator():
     return module
 
 
-@pytest.mark.parametrize("cell", ["ota", "bias"])
+@pytest.mark.parametrize("cell", ["ota", "bias", "dampbias", "dac6", "dacq4", "bpf"])
 def test_committed_views_match_generator(cell):
     module = generator()
     with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
         sizes = tomllib.load(handle)
-    builders = {"ota": module.ota_devices, "bias": module.bias_devices}
-    devices = builders[cell](sizes[cell])
 
-    schematic = module.schematic(cell, module.PINS[cell], devices, sizes[cell])
+    schematic = module.sheet(cell, sizes)
     symbol = module.symbol(cell, module.PINS[cell])
     assert (ROOT / "cells" / cell / f"{cell}.sch").read_text() == schematic, "rerun cells/schematic.py"
     assert (ROOT / "cells" / cell / f"{cell}.sym").read_text() == symbol, "rerun cells/schematic.py"

@@ -7,7 +7,7 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-CELLS = ("ota", "bias")
+CELLS = ("ota", "bias", "dampbias", "dac6", "dacq4", "bpf")
 TIMEOUT = 120
 
 
@@ -39,7 +39,7 @@ def export(cell, cells_dir, output_dir):
         command = [
             "xschem", "-n", "-s", "-q", "-x",
             "--rcfile", str(xschemrc()),
-            "--tcl", "set undo_type memory; set top_is_subckt 1",
+            "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{cells_dir.resolve()}",
             "-o", scratch, "-N", f"{cell}.spice", str(schematic),
         ]
         try:
