@@ -1,0 +1,81 @@
+import importlib.util
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, figures, models, netlist, run_ngspice
+
+# characterised n of the nfet_01v8 10/2 input finger at the 1 kHz unit tail, tt 27 °C
+N_1K = 1.451
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("bpf_ac", ROOT / "benches" / "bpf_ac.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_deck_matches_generator():
+    assert (ROOT / "benches" / "bpf_ac.sp").read_text() == generator().deck(), "rerun benches/bpf_ac.py"
+
+
+def capacitance():
+    import tomllib
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        unit = tomllib.load(handle)["bpf"]["capacitor"]
+    # 2 fF/um2 on the drawn size grown by 0.15 um, the kit's nominal MIM
+    return unit["count"] * 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    text = (ROOT / "benches" / "bpf_ac.sp").read_text()
+    body = [line for line in text.splitlines()[1:] if not line.startswith((".lib", ".include"))]
+    deck = "\n".join([
+        text.splitlines()[0],
+        f".lib {models()} tt",
+        f".include {netlist('bpf')}",
+        ".option gmin=1e-15",
+        *body,
+    ])
+    return run_ngspice(deck, tmp_path_factory.mktemp("bpf_ac"), "bpf_ac")
+
+
+def readings(text, name):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    assert len(values) == 2, f"{name}: expected a loaded and an unloaded reading, found {values}"
+    return [float(value) for value in values]
+
+
+def test_both_readings_found(typical):
+    for tag in ("1k", "8k"):
+        assert readings(typical, f"no_code_{tag}") == [0, 0]
+        for name in (f"f0_{tag}_hz", f"q_{tag}", f"gain_{tag}_db"):
+            assert all(math.isfinite(value) for value in readings(typical, name))
+
+
+def test_load_lowers_f0_by_one_percent(typical):
+    # 0.2 pF on each 20 pF node lowers f0 by about 1 %
+    for tag in ("1k", "8k"):
+        loaded, unloaded = readings(typical, f"f0_{tag}_hz")
+        assert 0.005 < 1 - loaded / unloaded < 0.015, (tag, loaded, unloaded)
+
+
+def test_f0_against_hand_calculation(typical):
+    idac = 3.61e-9 * 41 / 32
+    thermal = BOLTZMANN * 300.15 / CHARGE
+    hand = idac / (2 * math.pi * N_1K * thermal * capacitance())
+    _, unloaded = readings(typical, "f0_1k_hz")
+    assert hand == pytest.approx(975.4, rel=0.002)
+    assert unloaded == pytest.approx(hand, rel=0.10)
+
+
+def test_headroom_printed(typical):
+    names = [f"{quantity}_{label}_{tag}" for tag in ("1k", "8k") for label in ("d", "unit")
+             for quantity in ("vds_pair", "vsd_pmirror", "vds_nmirror")]
+    values = figures(typical, names)
+    assert all(0 < value < 1.5 for value in values.values()), values
