@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias dampbias dac6 dacq4 bpf
 LAYOUT_CELLS = ota bias
-CONFIGS = signoff/ota.toml
+CONFIGS = signoff/ota.toml signoff/bpf.toml
 
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
