@@ -26,14 +26,14 @@ First review
      - Q spread of about 4 % sigma puts some of 40 samples outside ±10 %
      - serious
      - 4-bit Q code on the damping OTA, searched per corner and sample
-     - rows q_1k_mc, q_8k_mc (``bpf_ac``), trim_q_1k, trim_q_8k (``bpf_trim``)
-     - not built
+     - rows q_1k_mc, q_8k_mc (``bpf_ac``), trim_q_1k, trim_q_8k (``bpf_trim``). The 40 samples run at the fixed Q code until the search is built
+     - open
    * - R3
      - mirror-pole excess phase raises Q and the gain at f0
      - serious
      - separate input and damping OTAs, 20 pF capacitors
-     - rows q_1k, q_8k, gain_f0_1k, gain_f0_8k, tune_q_300, tune_q_20k
-     - not built
+     - rows q_1k, q_8k, gain_f0_1k, gain_f0_8k (``bpf_ac`` at nine corners, fixed codes), tune_q_300, tune_q_20k (``bpf_tune``, not built)
+     - open
    * - R4
      - an exhaustive code search cannot end within 60 minutes on two cores
      - serious
@@ -114,7 +114,7 @@ Two further cases were found by reading the plan and the specification. Both hol
      - BP and LP are bare 20 pF integrator nodes with no stated load, so 2 pF at BP moves f0 at 1 kHz to 953 Hz and a 10 MOhm probe ruins Q, while the unloaded benches pass
      - serious
      - state the largest load of BP and LP in the filter's pin table, run the filter benches and the stored-code generation with that load and unloaded, buffer any output that must drive more
-     - filter benches with the stated load
+     - ``bpf_ac`` reads every figure with 0.2 pF and 10 GOhm on BP and LP and again unloaded, under the same names. The stored-code generation with the load comes with ``voutrim trim``
      - not built
    * - S2
      - the LDO has no voltage reference, so an ideal source in its bench hides the reference's spread and current
@@ -122,3 +122,67 @@ Two further cases were found by reading the plan and the specification. Both hol
      - a transistor-level reference inside ``ldo`` with budgets for current, spread and drift, which size the 4-bit trim, and no ideal reference in the LDO benches
      - LDO rows vout_trim, vout_trim_mc and iq with the reference included
      - not built
+
+Third review
+------------
+
+The third review read the filter's plan against probe simulations of the landed cells. R21 was found by a later probe of a plain ``dac6``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - R14
+     - OTA A's excess phase puts the zero phase of BP 2.1 % (tt, 1 kHz) to 2.85 % (ss cold, 8 kHz) below the centre, so a search on the phase misses the ±3 % window
+     - serious
+     - f0 from the -3 dB points, Q from their difference, the phase as a diagnostic only
+     - ``tests/test_bandpass.py`` with a known centre and an input phase offset, ``bpf_ac`` at nine corners
+     - covered
+   * - R15
+     - the stated load moves f0 by 1 %, which with the rounding at codes 28 to 30 nearly fills the window
+     - minor
+     - the f0 search keeps the code whose worse reading, loaded or unloaded, is nearest the target
+     - ``bpf_ac`` prints both readings under the same names (load shift 0.9 % to 1.2 % at commit b5215d2). The search is not built
+     - not built
+   * - R16
+     - each OTA draws twice its tail, so the supply budget was low by about half
+     - minor
+     - budget table counts both branches, damping unit up to 1.94 tails
+     - ``bpf_idd`` at nine corners
+     - not built
+   * - R17
+     - the square-law and opened-C2 faults carried hand values of the earlier 10 pF plan
+     - minor
+     - 4.7 uS against 63 nS, 2.07 kHz at code 16 and 4.9 kHz near code 41, an entry on f0_model_1k
+     - the ``[[fault]]`` entries of ``signoff/bpf.toml`` with their notes
+     - not built
+   * - R18
+     - the CI budget left out the unloaded re-measure and the layout faults
+     - minor
+     - both counted, the whole run stays near 30 minutes on two cores
+     - CI time of a clean clone after each filter issue (Band-pass filter, section Continuous integration)
+     - covered
+   * - R19
+     - 95 DAC units in separate guard rings would not fit the area row
+     - minor
+     - one common-centroid array in one guard ring, units of one size (2/16)
+     - the ``area`` row after the filter layout
+     - not built
+   * - R20
+     - OTA D at up to 1.94 tails keeps about 9 mV less input VDS than a unit, near 4 VT at ss cold and 8 kHz
+     - minor
+     - the filter benches print OTA D's input VDS at every corner
+     - ``bpf_ac`` at commit b5215d2: 81 mV at ss_cold and 75 mV at ff_cold against 87 mV and 82 mV for a unit, at or under 4 VT
+     - open
+   * - R21
+     - the reference diode's low VDS reads the DAC high by 3 % to 10 %, differently at each corner
+     - minor
+     - units of 2/16 with less barrier lowering, the plain reference kept, and a code-40 band of 0.95 to 1.08 from the barrier lowering of the unit
+     - rows dac_gain_1k and dac_gain_8k of ``dac6_dc`` at nine corners (0.968 to 1.040 at commit b5215d2), and the hand comparison in ``tests/test_dac_bench.py``
+     - covered

@@ -1,0 +1,371 @@
+Band-pass filter
+================
+
+``bpf`` is the second-order OTA-C band-pass of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region), built as a two-integrator loop of ``ota`` units and two grounded MIM capacitors of 20 pF. Gm is the transconductance of two units and C = C1 = C2, so that
+
+.. code-block:: text
+
+   H(s) = (GmA/C) s / (s^2 + (GmD/C) s + Gm^2/C^2)
+   f0 = Gm / (2 pi C),  Q = Gm / GmD,  |H(f0)| = GmA / GmD
+
+The input OTA A and the damping OTA D are separate units. The mirror poles of every unit add excess phase, which raises Q, and with one OTA for input and damping the gain at f0 would follow Q. With a separate damping OTA the Q code restores Q and the gain follows, because |H(f0)| = Q GmA/Gm.
+
+IREF sets the band and two codes trim it. ``dac6`` sinks IDAC = IREF x code / 32 from the units' ``bias``, whose turnaround feeds the tail diode, and every unit tail mirrors IDAC 1:1. ``dacq4`` sinks a fixed unit tail plus q sixteenths of a unit tail from the damping bias ``dampbias``, so OTA D's tail is IDAC x (16 + q) / 16. OTA D shares the units' VCN and VCP.
+
+The schematics are written by ``cells/schematic.py`` from ``cells/sizes.toml`` as xschem sheets and symbols, and ``make netlist`` exports the netlists hierarchically. ``build/netlist/bpf.spice`` holds ``bpf`` and every subcircuit below it. No cell of the filter has a layout yet.
+
+Instances
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 30
+
+   * - instance
+     - INP
+     - INN
+     - OUT
+     - tail gate
+     - role
+   * - xa (OTA A)
+     - VIN
+     - VCM
+     - BP
+     - VBN
+     - input
+   * - xd (OTA D)
+     - VCM
+     - BP
+     - BP
+     - VBND
+     - damping, tail scaled by the Q code
+   * - xb1, xb2 (OTA B)
+     - BP
+     - VCM
+     - LP
+     - VBN
+     - integrator, two units
+   * - xc1, xc2 (OTA C)
+     - VCM
+     - LP
+     - BP
+     - VBN
+     - feedback, two units
+   * - C1_1 to C1_4
+     - BP
+     - 
+     - 
+     - 
+     - C1, bottom plate on VSS
+   * - C2_1 to C2_4
+     - LP
+     - 
+     - 
+     - 
+     - C2, bottom plate on VSS
+
+The other instances are ``xbias`` (``bias``, IDAC to VBN, VCN and VCP), ``xdamp`` (``dampbias``, IDAMP to VBND), ``xdac`` (``dac6``, IREF to IDAC) and ``xdacq`` (``dacq4``, VBN to IDAMP). Parallel units are separate instances, because ngspice can drop ``m=`` on a subcircuit.
+
+Each capacitor is four ``cap_mim_m3_1`` of 50 x 50 um. The kit's model gives 2 fF/um² on the drawn size grown by 0.15 um, with no perimeter term, so each node has 4 x 2 fF x 50.15² = 20.12 pF at the nominal corner. The high and low capacitor corners give 2.23 and 1.78 fF/um².
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - pin
+     - direction
+     - meaning
+   * - VDD, VSS
+     - supply
+     - 1.5 V nominal, 1.425 V to 1.575 V
+   * - VIN
+     - input
+     - signal around VCM
+   * - VCM
+     - input
+     - common-mode reference, 0.70 V
+   * - BP
+     - output
+     - band-pass output, load at most 0.2 pF to VSS and at least 10 GOhm
+   * - LP
+     - output
+     - low-pass output, same load limit as BP
+   * - IREF
+     - input
+     - reference current sunk by the block, drawn from VDD by its source
+   * - F0 to F5
+     - input
+     - f0 code, 1.5 V logic, F5 is the MSB
+   * - Q0 to Q3
+     - input
+     - Q code, 1.5 V logic, Q3 is the MSB
+
+BP and LP are the integrator nodes themselves. The stated load adds 1 % to each capacitor, so a heavier load needs a buffer outside the block.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 12 12
+
+   * - cell
+     - devices
+     - type
+     - W/L (um)
+   * - dac6
+     - unit, 32 in the reference diode and 1, 2, 4, 8, 16 and 32 in the branches
+     - nfet_01v8
+     - 2/16
+   * - dac6
+     - series switch, one a branch
+     - nfet_01v8
+     - 0.42/8
+   * - dacq4
+     - fixed branch, a copy of the unit tail
+     - nfet_01v8
+     - 8/8
+   * - dacq4
+     - sixteenth, two in series (1, 2, 4 and 8 sixteenths in the branches)
+     - nfet_01v8
+     - 2/16
+   * - dacq4
+     - series switch, one a switched branch
+     - nfet_01v8
+     - 0.42/8
+   * - dampbias
+     - turnaround diode and mirror
+     - pfet_01v8
+     - 2/18
+   * - dampbias
+     - damping tail diode
+     - nfet_01v8
+     - 8/8
+   * - bpf
+     - capacitor unit, four a node
+     - cap_mim_m3_1
+     - 50/50
+
+DAC design
+----------
+
+The unit of ``dac6`` is 2/16 um. With the kit's mismatch parameter for ``nfet_01v8`` (3.356 mV um) and its geometry factors, one unit has a threshold sigma of 0.643 mV. In weak inversion at nVT = 37.5 mV that is a current sigma of 1.71 %, under the 3 % target. Code 40 against the 32-unit reference then has a sigma of 0.41 %. The 95 units have 3040 um² of gate area, and they will be drawn as one common-centroid array inside one guard ring.
+
+The reference is a plain diode of 32 units. The DAC output sits at the node of the bias turnaround, between 0.24 V and 0.67 V over the corners at code 40, while the reference diode sits at its own VGS, between 0.21 V and 0.49 V. The difference in VDS, at most about -0.25 V to +0.6 V, times the drain-induced barrier lowering of the unit (10 % to 13 % a volt) moves IDAC by -3 % to +8 %. This sets the band of the code-40 rows, 0.95 to 1.08. The error is nearly the same fraction at every code, so the code search absorbs it. The 2/16 unit was chosen over 4/8 because its longer channel has less barrier lowering, and its lower W/L keeps the reference VGS at 0.16 V rather than 0.09 V at ff, 85 °C and the 300 Hz setting. A cascode on the reference and the branches would remove most of the error, but the output sits at only 0.24 V at ss_cold and the 8 kHz setting, which leaves no room for it.
+
+The switches are 0.42/8. The off leakage of all six branches stays at 0.171 LSB at ff_hot and the 300 Hz setting (IREF 1.08 nA, LSB 34 pA), under a quarter LSB.
+
+``dacq4`` mirrors the units' VBN. Its fixed branch is an 8/8 copy of the unit tail. Each sixteenth is two 2/16 devices in series, W/L 1/16 of the tail, drawn from the same unit as ``dac6``. The narrow devices carry 0.81 to 1.05 of a nominal sixteenth over the corners, so a Q step lies between 5.1 % and 6.6 % of a unit tail.
+
+The damping bias is a cell of its own rather than a variant of ``bias``. OTA D's tail never exceeds twice a unit, so it can share the units' VCN and VCP, and ``dampbias`` needs only a PMOS turnaround and the tail diode. The VCN and VCP branches of a second ``bias`` would draw two more currents for nothing, and the ``bias`` cell and its layout stay as they are.
+
+Reading f0, Q and the gain
+--------------------------
+
+f0 is the geometric mean of the two -3 dB frequencies of BP, Q is f0 over their difference, and the gain at f0 is read at that frequency. This is exact for a second-order band-pass. The zero crossing of the phase of BP against VIN is not the centre, because OTA A has the same excess phase as the loop. At tt the phase is -5.0 ° at the 1 kHz centre and -6.4 ° at 8 kHz, so the phase is printed only as a diagnostic. The peak is found with ``max`` over the magnitude. When a -3 dB point is missing, f0 is the frequency of the largest magnitude and ``no_code = 1`` is printed, so the row fails on its figure and the run is not voided. Q is then read from the one edge found, taking the other as f0² over it, and with no edge at all Q is not printed.
+
+The reading is ngspice control code written by ``src/voutrim/bandpass.py``. It uses vector operations only and interpolates the edges in log frequency. Its tests read decks under ``tests/cases/bandpass`` with a known centre, a phase offset at the input, a missing edge and a flat response.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 70
+
+   * - bench
+     - what it does
+   * - ``bpf_ac``
+     - four filter copies, loaded and unloaded at the 1 kHz and 8 kHz settings, one AC sweep from 10 Hz to 1 MHz at 100 points a decade, readings under the same figure names, and the input VDS and mirror VDS of OTA D and of a unit at each setting
+   * - ``dac6_dc``
+     - IDAC over IREF x 32 at codes 16 to 63 and all bits off, at the 300 Hz, 1 kHz and 8 kHz references, each DAC sinking from a ``bias`` turnaround
+   * - ``dacq4_dc``
+     - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
+
+``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. ``bpf_ac`` reads the probe codes, f0 code 41 at both settings, Q code 6 at 1 kHz and 8 at 8 kHz, until the code search is built. IREF is 3.61 nA and 28.9 nA.
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 4`` on the schematic of commit b5215d2. Each entry gives the loaded and the unloaded reading. At these fixed codes f0 moves with temperature and the capacitor corner by -22 % to +35 %, which is what the code search must remove.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 10 12 14 10 12
+
+   * - corner
+     - f0 1k (Hz)
+     - Q 1k
+     - gain 1k (dB)
+     - f0 8k (Hz)
+     - Q 8k
+     - gain 8k (dB)
+   * - tt
+     - 1006 to 1017
+     - 1.94, 1.95
+     - -0.21, -0.16
+     - 7517 to 7590
+     - 2.01, 2.02
+     - 0.08, 0.13
+   * - ss_cold
+     - 1050 to 1060
+     - 2.13, 2.14
+     - 0.61, 0.65
+     - 7685 to 7752
+     - 2.21, 2.22
+     - 0.93, 0.97
+   * - ff_hot
+     - 994 to 1005
+     - 1.86, 1.87
+     - -0.57, -0.52
+     - 7303 to 7382
+     - 1.95, 1.96
+     - -0.17, -0.12
+   * - ss_cold_fast_passives
+     - 1355 to 1371
+     - 2.29, 2.31
+     - 1.24, 1.31
+     - 10125 to 10234
+     - 2.45, 2.48
+     - 1.79, 1.88
+   * - ff_hot_slow_passives
+     - 792 to 799
+     - 1.75, 1.75
+     - -1.12, -1.08
+     - 5832 to 5883
+     - 1.79, 1.79
+     - -0.92, -0.88
+   * - tt_cold
+     - 1208 to 1220
+     - 2.13, 2.15
+     - 0.62, 0.67
+     - 9008 to 9095
+     - 2.22, 2.24
+     - 0.95, 1.01
+   * - tt_hot
+     - 886 to 895
+     - 1.82, 1.83
+     - -0.76, -0.71
+     - 6566 to 6629
+     - 1.89, 1.90
+     - -0.45, -0.41
+   * - ss_hot
+     - 872 to 881
+     - 1.87, 1.88
+     - -0.52, -0.47
+     - 6428 to 6490
+     - 1.95, 1.96
+     - -0.16, -0.12
+   * - ff_cold
+     - 1200 to 1212
+     - 2.10, 2.11
+     - 0.47, 0.52
+     - 8725 to 8809
+     - 2.18, 2.19
+     - 0.79, 0.83
+
+The load lowers f0 by 0.9 % to 1.2 % and Q by under 1 %. In 40 samples at tt and the same codes (``signoff run signoff/bpf.toml`` at commit b5215d2), f0 ran from 942 Hz to 1080 Hz and from 7228 Hz to 8075 Hz, and Q from 1.81 to 2.16 and from 1.85 to 2.18.
+
+A hand value checks the f0 reading. At tt and code 41 the unit tail is 3.61 nA x 41/32 = 4.63 nA, and with n = 1.451 from the project's characterisation at that current, f0 = IDAC / (2 pi n VT C) = 975 Hz for 20.12 pF. The bench reads 1017 Hz unloaded. The DAC's code-40 gain at tt (1.025) accounts for most of the difference. ``tests/test_bpf_ac.py`` holds the two within 10 %.
+
+The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --schematic -j 2`` and ``dacq4_dc`` at commit b5215d2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 14 12 12
+
+   * - corner
+     - step 1k (LSB)
+     - step 8k (LSB)
+     - code 40, 1k
+     - code 40, 8k
+     - leak 300 Hz (LSB)
+     - Q step 1k
+     - Q step 8k
+   * - tt
+     - 1.016
+     - 0.986
+     - 1.025
+     - 1.003
+     - 0.004
+     - 0.957
+     - 0.920
+   * - ss_cold
+     - 0.980
+     - 0.951
+     - 0.989
+     - 0.968
+     - 0.000
+     - 0.836
+     - 0.813
+   * - ff_hot
+     - 1.024
+     - 0.995
+     - 1.036
+     - 1.012
+     - 0.171
+     - 1.050
+     - 1.001
+   * - ss_cold_fast_passives
+     - 1.000
+     - 0.971
+     - 1.008
+     - 0.987
+     - 0.000
+     - 0.846
+     - 0.824
+   * - ff_hot_slow_passives
+     - 1.024
+     - 0.995
+     - 1.036
+     - 1.012
+     - 0.171
+     - 1.050
+     - 1.001
+   * - tt_cold
+     - 0.994
+     - 0.967
+     - 1.002
+     - 0.981
+     - 0.000
+     - 0.896
+     - 0.870
+   * - tt_hot
+     - 1.030
+     - 0.996
+     - 1.040
+     - 1.016
+     - 0.126
+     - 1.004
+     - 0.958
+   * - ss_hot
+     - 1.020
+     - 0.984
+     - 1.030
+     - 1.007
+     - 0.099
+     - 0.951
+     - 0.908
+   * - ff_cold
+     - 0.988
+     - 0.962
+     - 0.996
+     - 0.975
+     - 0.000
+     - 0.948
+     - 0.916
+
+The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a code-40 ratio from 0.95 to 1.08 and a leakage of at most 0.25 LSB. ``tests/test_dac_bench.py`` compares the code-40 ratio at tt with the barrier lowering of a single unit, simulated at the reference's VGS and the output's VDS.
+
+Headroom
+--------
+
+OTA D carries up to 1.94 unit tails on the units' VCN and VCP, so its input pair keeps less VDS than a unit. At the 8 kHz setting the pair of OTA D keeps 81 mV at ss_cold and 75 mV at ff_cold, against 87 mV and 82 mV for a unit, which is at or under 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 118 mV at ss_cold. The margin is printed by ``bpf_ac`` at every corner, and whether a row is lost to it can be judged only once the search sets the codes. A lower VCM or wider loads in OTA D are the fix if a row fails on it.
+
+Open rows
+---------
+
+Every row of f0, Q and gain at f0 fails at the fixed probe codes, as the table shows, and stands in ``signoff/pending`` until the code search of ``bpf_ac`` is built. The Q rows of the 40 samples are met at the fixed codes. The trim, supply, THD and model rows wait for their benches, and every row waits for the filter's layout.
