@@ -7,12 +7,16 @@ CONFIGS = signoff/ota.toml signoff/bpf.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install netlist layout guard-ring signoff test characterise study clean
+.PHONY: all install schematic netlist layout guard-ring signoff test characterise study clean
 
 all: signoff
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
+
+# the sheets are committed, so this is only needed after an edit of the generator or the sizes
+schematic:
+	$(PYTHON) cells/schematic.py
 
 netlist:
 	$(PYTHON) -m voutrim.netlist $(CELLS)

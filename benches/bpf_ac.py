@@ -2,37 +2,41 @@
 import pathlib
 import sys
 
-from voutrim.bandpass import reading, report
+from voutrim.search import Setting, search
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-# tag, IREF, f0 code, Q code
-SETTINGS = [("1k", "3.61n", 41, 6), ("8k", "28.9n", 41, 8)]
+# tag, IREF, f0 target (Hz), Q target
+SETTINGS = [("1k", "3.61n", 1000, 2.0), ("8k", "28.9n", 8000, 2.0)]
 LOAD_C = "0.2p"
 LOAD_R = "10G"
+
+# the unloaded reading sets the load capacitors to zero and the resistors to this
+OPEN_R = "1e30"
+NETLIST = "../build/netlist/bpf.spice"
+
+# the search starts from these codes
+F0_CODE = 40
+Q_CODE = 4
 
 
 def bits(prefix, code, count):
     return [(f"{prefix}{bit}", (code >> bit) & 1) for bit in range(count)]
 
 
-def setting(tag, iref, f0_code, q_code):
-    f0_bits = bits("F", f0_code, 6)
-    q_bits = bits("Q", q_code, 4)
-    lines = [f"* {tag} setting, f0 code {f0_code}, Q code {q_code}"]
+def setting(tag, iref):
+    f0_bits = bits("F", F0_CODE, 6)
+    q_bits = bits("Q", Q_CODE, 4)
+    lines = [f"* {tag} setting"]
     for name, value in f0_bits + q_bits:
         lines.append(f"v{name.lower()}_{tag} {name}_{tag.upper()} VSS {{{'vdd' if value else 0}}}")
     pins = " ".join(f"{name}_{tag.upper()}" for name, _ in f0_bits + q_bits)
 
-    # loaded copy first, then the same filter with nothing on BP and LP
-    for copy in ("", "_open"):
-        node = f"{tag.upper()}{copy.upper()}"
-        lines.append(f"iref_{tag}{copy} VDD IREF_{node} {iref}")
-        lines.append(f"x{tag}{copy} VDD VSS VIN VCM BP_{node} LP_{node} IREF_{node} {pins} bpf")
-        if not copy:
-            for out in ("BP", "LP"):
-                lines.append(f"c{out.lower()}_{tag} {out}_{node} VSS {LOAD_C}")
-                lines.append(f"r{out.lower()}_{tag} {out}_{node} VSS {LOAD_R}")
+    lines.append(f"iref_{tag} VDD IREF_{tag.upper()} {iref}")
+    lines.append(f"x{tag} VDD VSS VIN VCM BP_{tag.upper()} LP_{tag.upper()} IREF_{tag.upper()} {pins} bpf")
+    for out in ("BP", "LP"):
+        lines.append(f"c{out.lower()}_{tag} {out}_{tag.upper()} VSS {LOAD_C}")
+        lines.append(f"r{out.lower()}_{tag} {out}_{tag.upper()} VSS {LOAD_R}")
     return lines
 
 
@@ -50,15 +54,26 @@ def headroom(tag):
     return lines
 
 
-def deck():
+def searched(tag, f0_target, q_target):
+    return Setting(
+        tag=tag, f0_target=f0_target, q_target=q_target,
+        f0_sources=[f"vf{bit}_{tag}" for bit in range(6)],
+        q_sources=[f"vq{bit}_{tag}" for bit in range(4)],
+        output=f"v(bp_{tag})",
+        loads=[(f"{kind}{out}_{tag}", loaded, unloaded)
+               for out in ("bp", "lp") for kind, loaded, unloaded in (("c", LOAD_C, 0), ("r", LOAD_R, OPEN_R))],
+    )
+
+
+def deck(settings=SETTINGS, netlist=NETLIST, probes=True):
     lines = [
-        "bpf band-pass reading at the 1 kHz and 8 kHz settings, loaded and unloaded",
+        "bpf f0 and Q code search at the 1 kHz and 8 kHz settings, loaded and unloaded",
         "",
         ".param vdd=1.5",
         ".param vcm=0.70",
         "",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".include ../build/netlist/bpf.spice",
+        f".include {netlist}",
         "",
         "vdd VDD 0 {vdd}",
         "vss VSS 0 0",
@@ -66,20 +81,17 @@ def deck():
         "vin VIN VCM dc 0 ac 1",
         "",
     ]
-    for tag, iref, f0_code, q_code in SETTINGS:
-        lines += setting(tag, iref, f0_code, q_code) + [""]
+    for tag, iref, *_ in settings:
+        lines += setting(tag, iref) + [""]
 
-    lines += [".control", "op"]
-    for tag, _, f0_code, q_code in SETTINGS:
-        lines += [f"let f0_code_{tag} = {f0_code}", f"let q_code_{tag} = {q_code}", f"print f0_code_{tag} q_code_{tag}"]
-        lines += headroom(tag)
+    lines.append(".control")
+    lines += search([searched(tag, f0, q) for tag, _, f0, q in settings])
 
-    lines += ["", "ac dec 100 10 1meg"]
-    for tag, *_ in SETTINGS:
-        for copy, words in (("", "loaded"), ("_open", "unloaded")):
-            lines += ["", f"echo {tag} setting {words}"]
-            lines += reading(f"v(bp_{tag}{copy})", "v(vin)", tag)
-            lines += report(tag)
+    # operating point at the kept codes
+    if probes:
+        lines += ["", "op"]
+        for tag, *_ in settings:
+            lines += headroom(tag)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -66,12 +66,22 @@ def test_load_lowers_f0_by_one_percent(typical):
 
 
 def test_f0_against_hand_calculation(typical):
-    idac = 3.61e-9 * 41 / 32
+    code = figures(typical, ["f0_code_1k"])["f0_code_1k"]
+    idac = 3.61e-9 * code / 32
     thermal = BOLTZMANN * 300.15 / CHARGE
     hand = idac / (2 * math.pi * N_1K * thermal * capacitance())
     _, unloaded = readings(typical, "f0_1k_hz")
-    assert hand == pytest.approx(975.4, rel=0.002)
-    assert unloaded == pytest.approx(hand, rel=0.10)
+    assert unloaded == pytest.approx(hand, rel=0.10), (code, hand)
+
+
+def test_search_keeps_codes_in_the_window(typical):
+    found = figures(typical, [f"{name}_{tag}" for tag in ("1k", "8k")
+                              for name in ("f0_code", "q_code", "analyses", "no_f0_code", "no_q_code")])
+    for tag in ("1k", "8k"):
+        assert 16 <= found[f"f0_code_{tag}"] <= 63
+        assert 0 <= found[f"q_code_{tag}"] <= 15
+        assert found[f"analyses_{tag}"] == 16
+        assert found[f"no_f0_code_{tag}"] == found[f"no_q_code_{tag}"] == 0
 
 
 def test_headroom_printed(typical):
