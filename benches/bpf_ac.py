@@ -67,7 +67,7 @@ def searched(tag, f0_target, q_target):
 
 def deck(settings=SETTINGS, netlist=NETLIST, probes=True):
     lines = [
-        "bpf f0 and Q code search at the 1 kHz and 8 kHz settings, loaded and unloaded",
+        "bpf f0 and Q code search, loaded and unloaded",
         "",
         ".param vdd=1.5",
         ".param vcm=0.70",

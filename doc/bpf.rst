@@ -179,95 +179,180 @@ Testbenches
    * - bench
      - what it does
    * - ``bpf_ac``
-     - four filter copies, loaded and unloaded at the 1 kHz and 8 kHz settings, one AC sweep from 10 Hz to 1 MHz at 100 points a decade, readings under the same figure names, and the input VDS and mirror VDS of OTA D and of a unit at each setting
+     - one filter at each of the 1 kHz and 8 kHz settings, the f0 and Q code search with every step read loaded and unloaded, one AC sweep from 10 Hz to 1 MHz at 100 points a decade for each reading, the kept readings under the rows' figure names, and the input VDS and mirror VDS of OTA D and of a unit at the kept codes
    * - ``dac6_dc``
      - IDAC over IREF x 32 at codes 16 to 63 and all bits off, at the 300 Hz, 1 kHz and 8 kHz references, each DAC sinking from a ``bias`` turnaround
    * - ``dacq4_dc``
      - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
 
-``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. ``bpf_ac`` reads the probe codes, f0 code 41 at both settings, Q code 6 at 1 kHz and 8 at 8 kHz, until the code search is built. IREF is 3.61 nA and 28.9 nA.
+``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples its f0 differed from the loaded copy by up to 10 %.
+
+Code search
+-----------
+
+The search runs in the control section of ``bpf_ac`` at every corner and in every mismatch sample, as a production trim does. Both settings are searched in step, so that one AC sweep serves both filters. Each step sets the codes, then reads the filter loaded and unloaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 20 40
+
+   * - step
+     - f0 code
+     - Q code
+     - kept
+   * - 1, 2
+     - 40
+     - 4, 12
+     - f0 at code 40 and 1/Q at both Q codes
+   * - 3 to 5
+     - predicted
+     - interpolated, -1, +1
+     - the Q code whose worse Q reading is nearest the target
+   * - 6, 7
+     - predicted -1, +1
+     - kept
+     - the f0 code whose worse f0 reading is nearest the target
+   * - 8
+     - kept
+     - kept
+     - the printed figures
+
+1/Q is linear in the damping current, so in the Q code, and the Q code for the target is interpolated from steps 1 and 2, rounded and held within 0 to 15. f0 at code 40 is interpolated to that Q code, because the centre moves by about 0.6 % between Q codes 0 and 5, and the f0 code is predicted from f0 proportional to the code and held within 16 to 63. The Q code is therefore chosen before the last f0 step. The worse reading is the one of the loaded and unloaded pair that lies farther from the target. A reading that lacks a -3 dB point on either pair counts as a miss, so it is never kept over a full one.
+
+A setting costs eight code settings and 16 AC sweeps. The kept codes are printed as ``f0_code_1k``, ``q_code_1k``, ``f0_code_8k`` and ``q_code_8k`` with ``analyses_1k`` and ``analyses_8k``. When the kept f0 code misses its target by more than 3 % in its worse reading, ``no_f0_code_1k`` or ``no_f0_code_8k`` is 1, and ``no_q_code_1k`` or ``no_q_code_8k`` is 1 for a Q miss of more than 10 %. The figures of the kept codes are still printed and the run goes on, so the row fails on its figure. The search and the reading use vector operations only and no ``meas``, so no measure can fail and the bench has no ``may_fail`` list. Every division in the search is guarded, because ngspice stops the control section on a division by zero.
+
+``tests/test_search.py`` runs the deck of ``benches/bpf_ac.py`` on ideal gm-C stand-ins whose best codes are known by hand.
 
 Results
 -------
 
-The figures below are from ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 4`` on the schematic of commit b5215d2. Each entry gives the loaded and the unloaded reading. At these fixed codes f0 moves with temperature and the capacitor corner by -22 % to +35 %, which is what the code search must remove.
+The figures below are from ``signoff sim signoff/bpf.toml bpf_ac --schematic -j 4`` on the schematic of commit efa9e51. Each entry gives the kept f0 and Q codes and the loaded and the unloaded reading.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 10 12 14 10 12
+   :widths: 20 8 12 9 11 8 12 9 11
 
    * - corner
+     - codes 1k
      - f0 1k (Hz)
      - Q 1k
      - gain 1k (dB)
+     - codes 8k
      - f0 8k (Hz)
      - Q 8k
      - gain 8k (dB)
    * - tt
+     - 41, 6
      - 1006 to 1017
      - 1.94, 1.95
      - -0.21, -0.16
-     - 7517 to 7590
-     - 2.01, 2.02
-     - 0.08, 0.13
+     - 44, 8
+     - 8047 to 8125
+     - 2.02, 2.03
+     - 0.14, 0.18
    * - ss_cold
-     - 1050 to 1060
-     - 2.13, 2.14
-     - 0.61, 0.65
-     - 7685 to 7752
-     - 2.21, 2.22
-     - 0.93, 0.97
+     - 39, 7
+     - 1000 to 1009
+     - 2.02, 2.03
+     - 0.14, 0.18
+     - 43, 10
+     - 8038 to 8108
+     - 2.02, 2.03
+     - 0.15, 0.19
    * - ff_hot
+     - 41, 5
      - 994 to 1005
-     - 1.86, 1.87
-     - -0.57, -0.52
-     - 7303 to 7382
-     - 1.95, 1.96
-     - -0.17, -0.12
+     - 1.98, 1.99
+     - -0.05, 0.01
+     - 45, 8
+     - 7982 to 8069
+     - 1.97, 1.98
+     - -0.09, -0.04
    * - ss_cold_fast_passives
-     - 1355 to 1371
-     - 2.29, 2.31
-     - 1.24, 1.31
-     - 10125 to 10234
-     - 2.45, 2.48
-     - 1.79, 1.88
+     - 30, 8
+     - 999 to 1011
+     - 2.01, 2.02
+     - 0.09, 0.15
+     - 32, 11
+     - 7968 to 8055
+     - 2.04, 2.05
+     - 0.19, 0.24
    * - ff_hot_slow_passives
-     - 792 to 799
-     - 1.75, 1.75
-     - -1.12, -1.08
-     - 5832 to 5883
-     - 1.79, 1.79
-     - -0.92, -0.88
+     - 52, 4
+     - 997 to 1006
+     - 1.99, 2.00
+     - 0.03, 0.07
+     - 57, 6
+     - 7986 to 8056
+     - 2.06, 2.06
+     - 0.30, 0.33
    * - tt_cold
-     - 1208 to 1220
-     - 2.13, 2.15
-     - 0.62, 0.67
-     - 9008 to 9095
-     - 2.22, 2.24
-     - 0.95, 1.01
+     - 34, 7
+     - 1006 to 1017
+     - 1.99, 2.01
+     - 0.02, 0.08
+     - 36, 10
+     - 7948 to 8025
+     - 1.97, 1.98
+     - -0.07, -0.04
    * - tt_hot
-     - 886 to 895
-     - 1.82, 1.83
-     - -0.76, -0.71
-     - 6566 to 6629
-     - 1.89, 1.90
-     - -0.45, -0.41
+     - 46, 5
+     - 991 to 1001
+     - 1.94, 1.95
+     - -0.20, -0.15
+     - 50, 7
+     - 7948 to 8025
+     - 2.03, 2.04
+     - 0.20, 0.23
    * - ss_hot
-     - 872 to 881
-     - 1.87, 1.88
-     - -0.52, -0.47
-     - 6428 to 6490
-     - 1.95, 1.96
-     - -0.16, -0.12
+     - 47, 5
+     - 995 to 1005
+     - 2.00, 2.01
+     - 0.04, 0.09
+     - 51, 8
+     - 7920 to 7997
+     - 1.99, 2.00
+     - 0.01, 0.05
    * - ff_cold
-     - 1200 to 1212
-     - 2.10, 2.11
-     - 0.47, 0.52
-     - 8725 to 8809
-     - 2.18, 2.19
-     - 0.79, 0.83
+     - 34, 7
+     - 1001 to 1011
+     - 1.96, 1.96
+     - -0.14, -0.10
+     - 37, 9
+     - 7927 to 8004
+     - 2.05, 2.05
+     - 0.23, 0.27
 
-The load lowers f0 by 0.9 % to 1.2 % and Q by under 1 %. In 40 samples at tt and the same codes (``signoff run signoff/bpf.toml`` at commit b5215d2), f0 ran from 942 Hz to 1080 Hz and from 7228 Hz to 8075 Hz, and Q from 1.81 to 2.16 and from 1.85 to 2.18.
+At fixed codes (f0 code 41, Q code 6 at 1 kHz and 8 at 8 kHz, commit b5215d2), f0 ran from 792 Hz to 1371 Hz and from 5.83 kHz to 10.2 kHz over the corners, and Q from 1.75 to 2.48. The kept codes run from 30 to 52 at 1 kHz and from 32 to 57 at 8 kHz, inside the window of 16 to 63, and the Q codes from 4 to 11.
+
+In 40 samples at tt, in the same run, the search kept f0 codes 38 to 43 and Q codes 4 to 7 at 1 kHz, and 41 to 45 and 7 to 10 at 8 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 14 20 14
+
+   * - figure
+     - 1 kHz setting
+     - sigma
+     - 8 kHz setting
+     - sigma
+   * - f0 (Hz)
+     - 983 to 1018
+     - 9.3
+     - 7879 to 8126
+     - 66
+   * - Q
+     - 1.94 to 2.07
+     - 0.035
+     - 1.94 to 2.06
+     - 0.033
+   * - gain at f0 (dB)
+     - -0.48 to 0.56
+     - 0.26
+     - -0.38 to 0.55
+     - 0.23
+
+The load lowers f0 by 0.9 % to 1.2 % and Q by under 1 % (fixed codes, commit b5215d2).
 
 A hand value checks the f0 reading. At tt and code 41 the unit tail is 3.61 nA x 41/32 = 4.63 nA, and with n = 1.451 from the project's characterisation at that current, f0 = IDAC / (2 pi n VT C) = 975 Hz for 20.12 pF. The bench reads 1017 Hz unloaded. The DAC's code-40 gain at tt (1.025) accounts for most of the difference. ``tests/test_bpf_ac.py`` holds the two within 10 %.
 
@@ -363,9 +448,14 @@ The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a 
 Headroom
 --------
 
-OTA D carries up to 1.94 unit tails on the units' VCN and VCP, so its input pair keeps less VDS than a unit. At the 8 kHz setting the pair of OTA D keeps 81 mV at ss_cold and 75 mV at ff_cold, against 87 mV and 82 mV for a unit, which is at or under 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 118 mV at ss_cold. The margin is printed by ``bpf_ac`` at every corner, and whether a row is lost to it can be judged only once the search sets the codes. A lower VCM or wider loads in OTA D are the fix if a row fails on it.
+OTA D carries up to 1.94 unit tails on the units' VCN and VCP, so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes (commit efa9e51), the pair of OTA D keeps 78 mV at ss_cold and 76 mV at ff_cold, against 86 mV and 85 mV for a unit, which is under 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 117 mV at ss_cold. Every row of the filter is met at these corners on the schematic, so the margin is followed rather than restored. A lower VCM or wider loads in OTA D are the fix if a row fails on it after extraction.
+
+Planted fault
+-------------
+
+``tests/faults/c2_open.patch`` removes C2 from the schematic generator, and the ``[[fault]]`` entry ``c2_open`` rebuilds the sheets and netlists and runs row f0_1k on the schematic. LP then keeps only the capacitance of the OTAs and of the 0.2 pF bench load, about 0.2 pF, so f0 is about 2.07 kHz at code 16, the bottom of the window, and 4.9 kHz near code 41 (Design review, R8 and R17). The search keeps code 16 at every corner with ``no_f0_code_1k = 1``, and the loaded and unloaded readings run from 1.85 kHz to 3.0 kHz (``signoff run signoff/bpf.toml --only faults`` at commit efa9e51, 2.09 kHz loaded at tt), so the row fails. The search cannot reach below code 16, so it cannot hide the fault by lowering the current.
 
 Open rows
 ---------
 
-Every row of f0, Q and gain at f0 fails at the fixed probe codes, as the table shows, and stands in ``signoff/pending`` until the code search of ``bpf_ac`` is built. The Q rows of the 40 samples are met at the fixed codes. The trim, supply, THD and model rows wait for their benches, and every row waits for the filter's layout.
+The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, are met on the schematic and wait for the filter's layout in ``signoff/pending``. The trim, supply, THD and model rows wait for their benches, and the stretch rows for ``bpf_tune``, ``bpf_thd`` and the layout.

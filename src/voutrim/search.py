@@ -100,6 +100,9 @@ class Search:
         # the reading's vectors go with its plot, so the figures are copied to the constants plot
         p = f"s_{s.tag}_"
         return [
+            # cleared first, so a failed reading cannot pass on the figures of the step before
+            f"let {p}e{copy} = 0",
+            f"let {p}f{copy} = 0",
             f"let {p}e{copy} = bp_{tag}_edges",
             f"let {p}f{copy} = f0_{tag}_hz",
             f"let {p}q{copy} = 0",
