@@ -113,8 +113,7 @@ class Search:
 
     def errors(self, s):
         p = f"s_{s.tag}_"
-        lines = [f"let {p}ok = ({p}el eq 2) * ({p}eu eq 2)"]
-        lines += self.judged(s)
+        lines = self.judged(s)
         lines += [
             f"let {p}fmean = sqrt({p}fl*{p}fu)",
             f"let {p}iq = 0",
@@ -132,6 +131,7 @@ class Search:
         q_low = f"abs({p}ql/{s.q_target:g} - 1)"
         q_high = f"abs({p}qu/{s.q_target:g} - 1)"
         return [
+            f"let {p}ok = ({p}el eq 2) * ({p}eu eq 2)",
             f"let {p}ferr = {largest(f_low, f_high)} + {MISSING}*(1 - {p}ok)",
             f"let {p}qerr = {largest(q_low, q_high)} + {MISSING}*(1 - {p}ok)",
         ]
@@ -249,7 +249,6 @@ class Search:
                 out.append("destroy all")
         for s in self.settings:
             p = f"s_{s.tag}_"
-            out += [f"let {p}ok = ({p}el eq 2) * ({p}eu eq 2)"]
             out += self.judged(s)
             out += [
                 f"let f0_code_{s.tag} = {p}kept",
