@@ -7,6 +7,7 @@ import re
 import pytest
 
 from conftest import OutputError, ROOT, figures, models, run_ngspice
+from voutrim.filterbench import searched
 from voutrim.search import search
 
 CASES = ROOT / "tests" / "cases" / "search"
@@ -322,7 +323,7 @@ def test_missing_subcircuit_fails_the_run(tmp_path):
 # argument checks
 
 def setting(**changes):
-    return dataclasses.replace(BPF_AC.searched("good", 1000, 2.0), **changes)
+    return dataclasses.replace(searched("good", 1000, 2.0), **changes)
 
 
 def test_good_setting_is_accepted():
@@ -344,6 +345,8 @@ def test_good_setting_is_accepted():
     {"output": "v(bp_good)\nv(lp_good)"},
     {"loads": []},
     {"loads": [("cbp_good", "0.2p")]},
+    {"source": ""},
+    {"source": "v(vin)\nv(vcm)"},
 ], ids=str)
 def test_bad_setting(changes):
     with pytest.raises(ValueError):
@@ -351,7 +354,6 @@ def test_bad_setting(changes):
 
 
 @pytest.mark.parametrize("arguments", [
-    {"source": ""},
     {"analysis": "ac dec 100 10 1meg\nop"},
     {"high": "\r"},
 ], ids=str)

@@ -22,12 +22,14 @@ class Setting:
     q_sources: list
     output: str
     loads: list
+    source: str = "v(vin)"
     f0_tolerance: float = 0.03
     q_tolerance: float = 0.10
 
     def check(self):
         check_tag(self.tag)
         check_node(self.output)
+        check_node(self.source)
         if not self.loads or any(len(load) != 3 for load in self.loads):
             raise ValueError(f"setting {self.tag} needs its loads as (device, loaded value, unloaded value)")
         if len(self.f0_sources) != 6 or len(self.q_sources) != 4:
@@ -55,16 +57,14 @@ def rounded(value):
 class Search:
     """ngspice control lines that search the f0 and Q codes of every setting in step."""
 
-    def __init__(self, settings, source, analysis, high):
+    def __init__(self, settings, analysis, high):
         self.settings = list(settings)
         for setting in self.settings:
             setting.check()
         if len({setting.tag for setting in self.settings}) != len(self.settings):
             raise ValueError("setting tags must differ")
-        check_node(source)
         check_node(analysis)
         check_node(high)
-        self.source = source
         self.analysis = analysis
         self.high = high
 
@@ -144,7 +144,7 @@ class Search:
             lines += self.loaded(on)
             lines += [self.analysis, "let analyses = analyses + 1"]
             for s in self.settings:
-                lines += reading(s.output, self.source, f"{s.tag}_{copy}")
+                lines += reading(s.output, s.source, f"{s.tag}_{copy}")
                 lines += self.kept(s, copy, f"{s.tag}_{copy}")
             lines.append("destroy all")
         for s in self.settings:
@@ -242,7 +242,7 @@ class Search:
             out += [self.analysis, "let analyses = analyses + 1"]
             for s in self.settings:
                 out += ["", f"echo {s.tag} setting {words}"]
-                out += reading(s.output, self.source, s.tag)
+                out += reading(s.output, s.source, s.tag)
                 out += report(s.tag)
                 out += self.kept(s, copy, s.tag)
             if on:
@@ -262,5 +262,5 @@ class Search:
         return out
 
 
-def search(settings, source="v(vin)", analysis="ac dec 100 10 1meg", high="@vdd[dc]"):
-    return Search(settings, source, analysis, high).lines()
+def search(settings, analysis="ac dec 100 10 1meg", high="@vdd[dc]"):
+    return Search(settings, analysis, high).lines()
