@@ -445,6 +445,99 @@ The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --sche
 
 The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a code-40 ratio from 0.95 to 1.08 and a leakage of at most 0.25 LSB. ``tests/test_dac_bench.py`` compares the code-40 ratio at tt with the barrier lowering of a single unit, simulated at the reference's VGS and the output's VDS.
 
+Supply current
+--------------
+
+``bpf_idd`` searches its own codes at the 2 kHz setting (IREF 7.22 nA, target 2 kHz, Q = 2) and reads the current of the VDD source at the operating point of the kept codes. IREF is drawn from VDD, so the figure contains it. Each symmetric unit draws twice its tail, the units' ``bias`` four unit currents and ``dampbias`` two damping tails, so with the unit tail I = IREF x code / 32 and the damping factor k = (16 + q) / 16
+
+.. code-block:: text
+
+   IDD = 5 x 2 I + 2 k I + 4 I + 2 k I + IREF = (14 + 4 k) I + IREF
+
+which is 187.7 nA at code 40 and Q code 8. At tt the search kept code 41 and Q code 6, for which the sum gives 187.6 nA, and the bench read 189.6 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners (``signoff sim signoff/bpf.toml bpf_idd --schematic -j 2`` at commit 13fc2a0) the supply current runs from 139 nA at ss_cold_fast_passives (code 30) to 247 nA at ff_hot_slow_passives (code 53), against the limit of 0.5 uA.
+
+Tuning range
+------------
+
+``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit 13fc2a0, with the loaded and unloaded readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 14 12 8 14 12
+
+   * - corner
+     - codes 300
+     - f0 300 (Hz)
+     - Q 300
+     - codes 20k
+     - f0 20k (Hz)
+     - Q 20k
+   * - tt
+     - 39, 4
+     - 296, 299
+     - 1.99, 2.01
+     - 45, 10
+     - 19724, 19913
+     - 2.02, 2.03
+   * - ss_cold
+     - 38, 6
+     - 302, 305
+     - 1.96, 1.98
+     - 47, 15
+     - 19608, 19776
+     - 2.13, 2.13
+   * - ff_hot
+     - 39, 3
+     - 298, 302
+     - 2.03, 2.07
+     - 48, 10
+     - 19966, 20181
+     - 2.04, 2.05
+   * - ss_cold_fast_passives
+     - 29, 6
+     - 298, 302
+     - 2.01, 2.05
+     - 33, 14
+     - 19798, 20010
+     - 1.96, 1.97
+   * - ff_hot_slow_passives
+     - 49, 3
+     - 296, 299
+     - 1.95, 1.97
+     - 60, 9
+     - 19547, 19715
+     - 2.02, 2.02
+   * - tt_cold
+     - 33, 5
+     - 301, 305
+     - 2.04, 2.07
+     - 38, 12
+     - 20096, 20288
+     - 1.98, 2.00
+   * - tt_hot
+     - 44, 3
+     - 298, 302
+     - 2.00, 2.03
+     - 52, 9
+     - 19752, 19942
+     - 2.03, 2.05
+   * - ss_hot
+     - 45, 4
+     - 300, 303
+     - 1.93, 1.96
+     - 54, 11
+     - 19655, 19843
+     - 1.98, 1.99
+   * - ff_cold
+     - 33, 5
+     - 301, 304
+     - 2.01, 2.04
+     - 42, 15
+     - 19927, 20116
+     - 2.10, 2.10
+
+All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 98 mV to 144 mV of source-drain voltage, 4.4 VT to 6.5 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.2 % to 1.3 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps only 47 mV (ss_cold) and 44 mV (ff_cold), against 61 mV and 60 mV for a unit. The damping transconductance falls, and the search reaches Q code 15, the top of its window, with Q at 2.13 and 2.10. A 20 kHz setting at the cold corners therefore has no Q margin left, and a lower VCM or wider loads in OTA D would be needed to hold it after extraction.
+
 Headroom
 --------
 
