@@ -454,12 +454,12 @@ Supply current
 
    IDD = 5 x 2 I + 2 k I + 4 I + 2 k I + IREF = (14 + 4 k) I + IREF
 
-which is 187.7 nA at code 40 and Q code 8. At tt the search kept code 41 and Q code 6, for which the sum gives 187.6 nA, and the bench read 189.6 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners (``signoff sim signoff/bpf.toml bpf_idd --schematic -j 2`` at commit 13fc2a0) the supply current runs from 139 nA at ss_cold_fast_passives (code 30) to 247 nA at ff_hot_slow_passives (code 53), against the limit of 0.5 uA.
+which is 187.7 nA at code 40 and Q code 8. At tt the search kept code 41 and Q code 6, for which the sum gives 187.6 nA, and the bench read 189.6 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners (``signoff sim signoff/bpf.toml bpf_idd --schematic -j 2`` at commit e9b1039) the supply current runs from 139 nA at ss_cold_fast_passives (code 30) to 247 nA at ff_hot_slow_passives (code 53), against the limit of 0.5 uA.
 
 Tuning range
 ------------
 
-``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit 13fc2a0, with the loaded and unloaded readings.
+``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit e9b1039, with the loaded and unloaded readings.
 
 .. list-table::
    :header-rows: 1
@@ -547,6 +547,11 @@ Planted fault
 -------------
 
 ``tests/faults/c2_open.patch`` removes C2 from the schematic generator, and the ``[[fault]]`` entry ``c2_open`` rebuilds the sheets and netlists and runs row f0_1k on the schematic. LP then keeps only the capacitance of the OTAs and of the 0.2 pF bench load, about 0.2 pF, so f0 is about 2.07 kHz at code 16, the bottom of the window, and 4.9 kHz near code 41 (Design review, R8 and R17). The search keeps code 16 at every corner with ``no_f0_code_1k = 1``, and the loaded and unloaded readings run from 1.85 kHz to 3.0 kHz (``signoff run signoff/bpf.toml --only faults`` at commit efa9e51, 2.09 kHz loaded at tt), so the row fails. The search cannot reach below code 16, so it cannot hide the fault by lowering the current.
+
+Continuous integration
+----------------------
+
+``bash .ci/run`` on a clean clone, with an empty HOME and two cores, ran the tests and both sign-off configurations in 7 min 43 s at commit 2dbe9ea (fixed codes) and in 11 min 29 s at commit 2be53d9, with the code search in 49 runs of ``bpf_ac`` (nine corners and 40 samples) and the opened-C2 fault. Both ended SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``, against the budget of 60 minutes.
 
 Open rows
 ---------
