@@ -38,7 +38,7 @@ First review
      - an exhaustive code search cannot end within 60 minutes on two cores
      - serious
      - predicted search in the window 16 to 63, offline stored codes
-     - CI time on a clean clone, 4 min 1 s on two cores at commit 9bdf463 with the OTA cells, model bench and study tests (OTA and bias cells, section Continuous integration); the filter's search is not built yet and will be timed again with it
+     - CI time on a clean clone on two cores, 4 min 1 s at commit 9bdf463 with the OTA cells alone and 11 min 29 s at commit 2be53d9 with the filter's code search in 49 runs of ``bpf_ac`` (Band-pass filter, section Continuous integration)
      - covered
    * - R5
      - a shorted PMOS output cascode still gives about 67 dB and passes gain_1k
@@ -154,8 +154,8 @@ The third review read the filter's plan against probe simulations of the landed 
      - each OTA draws twice its tail, so the supply budget was low by about half
      - minor
      - budget table counts both branches, damping unit up to 1.94 tails
-     - ``bpf_idd`` at nine corners
-     - not built
+     - ``bpf_idd`` at nine corners, 139 nA to 247 nA (commit e9b1039), and the hand sum of the branch currents within 5 % at tt in ``tests/test_filter_benches.py``
+     - covered
    * - R17
      - the square-law and opened-C2 faults carried hand values of the earlier 10 pF plan
      - minor
