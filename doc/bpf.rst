@@ -354,7 +354,7 @@ In 40 samples at tt, in the same run, the search kept f0 codes 38 to 43 and Q co
 
 The load lowers f0 by 0.9 % to 1.2 % and Q by under 1 % (fixed codes, commit b5215d2).
 
-A hand value checks the f0 reading. At tt and code 41 the unit tail is 3.61 nA x 41/32 = 4.63 nA, and with n = 1.451 from the project's characterisation at that current, f0 = IDAC / (2 pi n VT C) = 975 Hz for 20.12 pF. The bench reads 1017 Hz unloaded. The DAC's code-40 gain at tt (1.025) accounts for most of the difference. ``tests/test_bpf_ac.py`` holds the two within 10 %.
+A hand value checks the f0 reading. At tt and code 41 the unit tail is 3.61 nA x 41/32 = 4.63 nA, and with n = 1.451 from the project's characterisation at that current and zero source-bulk voltage, f0 = IDAC / (2 pi n VT C) = 975 Hz for 20.12 pF. The bench reads 1017 Hz unloaded. The DAC's code-40 gain at tt (1.025) and the lower n of the input finger at its own source-bulk voltage (1.380, from ``bpf_model``) account for the difference. ``tests/test_bpf_ac.py`` holds the two within 10 %.
 
 The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --schematic -j 2`` and ``dacq4_dc`` at commit b5215d2).
 
@@ -538,6 +538,136 @@ Tuning range
 
 All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 98 mV to 144 mV of source-drain voltage, 4.4 VT to 6.5 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.2 % to 1.3 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps only 47 mV (ss_cold) and 44 mV (ff_cold), against 61 mV and 60 mV for a unit. The damping transconductance falls, and the search reaches Q code 15, the top of its window, with Q at 2.13 and 2.10. A 20 kHz setting at the cold corners therefore has no Q margin left, and a lower VCM or wider loads in OTA D would be needed to hold it after extraction.
 
+Distortion
+----------
+
+``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 7 periods to settle and 8 periods to record, at 128 points a period. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. The post script ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
+
+The THD figure is checked once against the tanh law (7). One ``ota`` unit at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py``, against x²/12 = 0.333 % with x = V/(2 n VT) and n = 1.451 (``tests/test_thd.py``).
+
+The figures below are from ``signoff run signoff/bpf.toml -j 6`` on the schematic of commit 0bd7bb5. The 15 mV columns give the loaded and the unloaded record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 14
+
+   * - corner
+     - THD 1k, 15 mV (%)
+     - THD 8k, 15 mV (%)
+     - THD 1k, 75 mV (%)
+     - THD 8k, 75 mV (%)
+   * - tt
+     - 0.39, 0.30
+     - 0.28, 0.27
+     - 1.93
+     - 1.98
+   * - ss_cold
+     - 0.59, 0.46
+     - 0.41, 0.39
+     - 2.96
+     - 3.21
+   * - ff_hot
+     - 0.33, 0.26
+     - 0.21, 0.21
+     - 1.55
+     - 1.51
+   * - ss_cold_fast_passives
+     - 0.71, 0.54
+     - 0.51, 0.50
+     - 3.27
+     - 3.29
+   * - ff_hot_slow_passives
+     - 0.29, 0.23
+     - 0.18, 0.18
+     - 1.38
+     - 1.43
+   * - tt_cold
+     - 0.61, 0.45
+     - 0.42, 0.41
+     - 2.99
+     - 2.96
+   * - tt_hot
+     - 0.31, 0.24
+     - 0.21, 0.21
+     - 1.42
+     - 1.43
+   * - ss_hot
+     - 0.30, 0.24
+     - 0.19, 0.18
+     - 1.44
+     - 1.41
+   * - ff_cold
+     - 0.55, 0.39
+     - 0.39, 0.38
+     - 2.88
+     - 3.25
+
+The 15 mV rows (1 % at most) are met at every corner, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates (HD2 0.39 % and HD3 0.07 % at tt, 1 kHz, loaded). The loaded record is higher at 1 kHz. The 10 GOhm load draws about 70 pA from each node, which the OTAs can supply only with an input offset near 1 mV at the 1 kHz tail, and an offset on a tanh input adds second harmonic. This cause was not isolated in a separate run. The stretch rows at 75 mV are missed by the plain input pair at every corner (1.4 % to 3.3 %), and they need a linearised input stage, which is not built.
+
+Model
+-----
+
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one 10/2 input finger at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 10 10
+
+   * - corner
+     - f0 error 1k (%)
+     - f0 error 8k (%)
+     - n 1k
+     - n 8k
+   * - tt
+     - 3.34
+     - 3.79
+     - 1.380
+     - 1.419
+   * - ss_cold
+     - 4.87
+     - 7.52
+     - 1.399
+     - 1.445
+   * - ff_hot
+     - 2.76
+     - 4.70
+     - 1.366
+     - 1.405
+   * - ss_cold_fast_passives
+     - 4.44
+     - 4.88
+     - 1.396
+     - 1.435
+   * - ff_hot_slow_passives
+     - 2.57
+     - 4.40
+     - 1.369
+     - 1.411
+   * - tt_cold
+     - 3.97
+     - 4.53
+     - 1.395
+     - 1.437
+   * - tt_hot
+     - 2.31
+     - 3.36
+     - 1.369
+     - 1.409
+   * - ss_hot
+     - 2.59
+     - 4.33
+     - 1.371
+     - 1.412
+   * - ff_cold
+     - 4.49
+     - 7.43
+     - 1.394
+     - 1.436
+
+The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm, and most at 8 kHz at the cold corners, where the input finger keeps about 85 mV of VDS. The rows allow ±20 %. At tt the bench predicts 1050.5 Hz against 1016.5 Hz. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2), IDAC / (n VT) / (2 pi C) with n = 1.379, within 5 %.
+
+The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness, 2.489 mA/V² for one side of the pair. One side then gives 4.86 uS against 66.4 nS at the 1 kHz tail, and f0_error_1k_pct reads +6312 % to +8651 % over the corners, so row f0_model_1k fails.
+
 Headroom
 --------
 
@@ -556,4 +686,4 @@ Continuous integration
 Open rows
 ---------
 
-The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, are met on the schematic and wait for the filter's layout in ``signoff/pending``. The trim, supply, THD and model rows wait for their benches, and the stretch rows for ``bpf_tune``, ``bpf_thd`` and the layout.
+The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The stored-code rows wait for ``voutrim trim`` and ``bpf_trim``. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.

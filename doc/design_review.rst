@@ -68,13 +68,13 @@ First review
      - a square-law K' fitted to the sweep reproduces gm and passes
      - minor
      - K' from the kit's mobility and oxide thickness
-     - ``[[fault]]`` on gm_model_1k (caught at every corner); the entry on f0_model_1k comes with the filter's model bench
+     - ``[[fault]]`` on gm_model_1k (caught at every corner), and ``[[fault]]`` square_law_f0 on f0_model_1k of the filter (+6312 % to +8651 %)
      - covered
    * - R10
      - decks cannot tell ff_hot from ff_hot_slow_passives
      - serious
      - ``bpf_trim`` is a command bench that reads SIGNOFF_CORNER
-     - ``bpf_trim`` codes at those two corners
+     - ``bpf_idd``, ``bpf_thd``, ``bpf_model`` and ``bpf_tune`` search their own codes at every corner, so no deck needs to know the corner. ``bpf_trim`` with the stored codes, which must read SIGNOFF_CORNER, is not built
      - not built
    * - R11
      - the DAC sinks IDAC while the tail diode must be fed
@@ -86,8 +86,8 @@ First review
      - figure names missing from the filter benches
      - minor
      - locked rows name ``bpf_tune``, ``bpf_thd`` prints four figures
-     - ``signoff run`` with no row lacking its figure
-     - not built
+     - ``signoff run signoff/bpf.toml`` measures every binding row on the schematic and prints the stretch rows tune_300, tune_20k, tune_q_300, tune_q_20k, thd75_1k and thd75_8k with their figures. Only the trim rows lack their bench ``bpf_trim``
+     - covered
    * - R13
      - a fixed cascode bias starves the NMOS mirror at ss and -40 °C (65.6 dB and 55.1 dB)
      - serious
@@ -160,8 +160,8 @@ The third review read the filter's plan against probe simulations of the landed 
      - the square-law and opened-C2 faults carried hand values of the earlier 10 pF plan
      - minor
      - 4.7 uS against 63 nS, 2.07 kHz at code 16 and 4.9 kHz near code 41, an entry on f0_model_1k
-     - the ``[[fault]]`` entries of ``signoff/bpf.toml`` with their notes
-     - not built
+     - the ``[[fault]]`` entries c2_open (2.09 kHz at code 16 at tt) and square_law_f0 (+7459 % at tt) of ``signoff/bpf.toml``, each with its hand value in the patch and the entry's comment
+     - covered
    * - R18
      - the CI budget left out the unloaded re-measure and the layout faults
      - minor

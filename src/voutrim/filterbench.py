@@ -52,14 +52,23 @@ def filter_lines(tag, iref, vin="VIN"):
     return lines
 
 
+def loads(tag):
+    """The load devices of one setting, each with its loaded and unloaded value."""
+    return [(f"{kind}{out}_{tag}", loaded, unloaded)
+            for out in ("bp", "lp") for kind, loaded, unloaded in (("c", LOAD_C, 0), ("r", LOAD_R, OPEN_R))]
+
+
+def load_lines(tag, loaded):
+    return [f"alter {device} = {value_on if loaded else value_off}" for device, value_on, value_off in loads(tag)]
+
+
 def searched(tag, f0_target, q_target, source="v(vin)"):
     return Setting(
         tag=tag, f0_target=f0_target, q_target=q_target,
         f0_sources=[f"vf{bit}_{tag}" for bit in range(6)],
         q_sources=[f"vq{bit}_{tag}" for bit in range(4)],
         output=f"v(bp_{tag})",
-        loads=[(f"{kind}{out}_{tag}", loaded, unloaded)
-               for out in ("bp", "lp") for kind, loaded, unloaded in (("c", LOAD_C, 0), ("r", LOAD_R, OPEN_R))],
+        loads=loads(tag),
         source=source,
     )
 

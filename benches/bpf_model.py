@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+# the tree's own package and benches first, so that a patched copy runs its own code
+sys.path[:0] = [str(ROOT / "src"), str(ROOT / "benches")]
+
+import numpy as np  # noqa: E402
+
+from voutrim import filterbench, model, spice  # noqa: E402
+from wi_model import (SWEEP_SPAN, SWEEP_STEP, BenchError, environment, find_devices,  # noqa: E402
+                      finger_size, table)
+
+CELL = "bpf"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
+# tag, IREF (A), f0 target (Hz), Q target
+SETTINGS = [("1k", 3.61e-9, 1000, 2.0), ("8k", 28.9e-9, 8000, 2.0)]
+
+# integrator nodes and the two units that drive each
+NODES = {"bp": "C1", "lp": "C2"}
+LOOP = {"lp": ("xb1", "xb2"), "bp": ("xc1", "xc2")}
+
+# n is taken from a finger of xb1, whose INP is BP
+SWEPT = ("xb1", "bp")
+
+
+def parameters(words):
+    found = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        found[key] = value
+    return found
+
+
+def capacitors(text, cell=CELL):
+    """MIM units of the cell by integrator node, each as (w, l, m) with w and l in um."""
+    found = {node: [] for node in NODES}
+    for line in spice.subcircuit(text, cell):
+        words = line.split()
+        if CAPACITOR not in words:
+            continue
+        place = words.index(CAPACITOR)
+        nodes, sizes = words[1:place], parameters(words[place + 1:])
+        if len(nodes) != 2 or "vss" not in nodes:
+            raise BenchError(f"{words[0]} lies between {' and '.join(nodes)}, not from a node to VSS")
+        node = nodes[0] if nodes[1] == "vss" else nodes[1]
+        if node not in found:
+            raise BenchError(f"{words[0]} is on {node}, not on {' or '.join(name.upper() for name in NODES)}")
+        size = [spice.number(sizes.get(key, default)) for key, default in (("w", ""), ("l", ""), ("m", "1"))]
+        if None in size or min(size) <= 0:
+            raise BenchError(f"{words[0]} has no plain positive w, l and m: {' '.join(words[place + 1:])}")
+        found[node].append(tuple(size))
+    missing = [f"{NODES[node]} ({node.upper()})" for node, units in found.items() if not units]
+    if missing:
+        raise BenchError(f"{cell} has no {CAPACITOR} for {' or '.join(missing)}")
+    return found
+
+
+def drawn_sizes(found):
+    return sorted({(w, l) for units in found.values() for w, l, _ in units})
+
+
+def node_capacitance(found, unit):
+    """Capacitance of each node from the kit's value for one unit of each drawn size."""
+    return {node: sum(m * unit[(w, l)] for w, l, m in units) for node, units in found.items()}
+
+
+def deck(corner, sizes, tail, finger, width, length):
+    circuit = ["* one finger of the swept unit at each setting, as in wi_model", "vsweep SWEEP VSS 0"]
+    for tag, *_ in SETTINGS:
+        circuit += [
+            f"vsource_{tag} FS_{tag} VSS 0",
+            f"vdrain_{tag} FD_{tag} FS_{tag} 0",
+            f"egate_{tag} FGS_{tag} FS_{tag} SWEEP VSS 1",
+            f"vgate_{tag} FG_{tag} FGS_{tag} 0",
+            f"xfinger_{tag} FD_{tag} FG_{tag} FS_{tag} VSS sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1",
+        ]
+
+    # both plates on VSS, so the units load nothing and read the corner's own capacitance
+    circuit.append("* one capacitor unit of each drawn size")
+    for index, (w, l) in enumerate(sizes):
+        circuit.append(f"xunit_{index} VSS VSS {CAPACITOR} w={w:g} l={l:g}")
+
+    # the model has no load, so the operating point is taken unloaded as well
+    after = ["", "* operating point at the kept codes, unloaded"]
+    for tag, _, f0, q in SETTINGS:
+        after += [f"alter {device} = {unloaded}" for device, _, unloaded in filterbench.searched(tag, f0, q).loads]
+    after += ["op", "let vdd_supply = v(vdd)"]
+    names = ["vdd_supply"]
+    for index in range(len(sizes)):
+        after.append(f"let c_unit_{index} = @c.xunit_{index}.c1[capacitance]")
+        names.append(f"c_unit_{index}")
+
+    unit, gate = SWEPT
+    for tag, *_ in SETTINGS:
+        path = f"x{tag}.{unit}"
+        after += [
+            f"let vsb_{tag} = v({path}.tail)",
+            f"let vgs_{tag} = v({gate}_{tag}) - v({path}.tail)",
+            f"let vds_{tag} = v({path}.da) - v({path}.tail)",
+            f"alter vsource_{tag} dc = $&vsb_{tag}",
+            f"alter vgate_{tag} dc = $&vgs_{tag}",
+            f"alter vdrain_{tag} dc = $&vds_{tag}",
+            f"let finger_gm_{tag} = @{finger.path(path)}[gm]",
+        ]
+        names += [f"vsb_{tag}", f"vgs_{tag}", f"vds_{tag}", f"finger_gm_{tag}"]
+        for units in LOOP.values():
+            for instance in units:
+                after.append(f"let tail_{instance}_{tag} = @{tail.path(f'x{tag}.{instance}')}[id]")
+                names.append(f"tail_{instance}_{tag}")
+    after += ["print " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
+    after += [
+        "set wr_singlescale",
+        f"dc vsweep {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}",
+        "wrdata sweep.txt " + " ".join(f"i(vdrain_{tag})" for tag, *_ in SETTINGS),
+    ]
+
+    text = filterbench.searched_deck(f"bpf_model at {corner['SIGNOFF_CORNER']}", SETTINGS,
+                                     f'"{corner["SIGNOFF_NETLIST"]}"', after=after)
+    lines = text.splitlines()
+    if lines.count(filterbench.MODELS) != 1 or lines.count(".control") != 1:
+        raise BenchError("the searched deck no longer has one model line and one control section")
+
+    # the header comes after the deck's default .param vdd, so the corner's supply wins
+    lines[lines.index(filterbench.MODELS)] = f'.include "{corner["SIGNOFF_HEADER"]}"'
+    place = lines.index(".control")
+    lines[place:place] = circuit + [""]
+    return "\n".join(lines) + "\n", names
+
+
+def readings(output, name):
+    """Every value printed under one name, in order."""
+    values = []
+    for line in output.splitlines():
+        match = spice.ASSIGNED.match(line)
+        if match and match.group(1).lower() == name:
+            value = spice.number(match.group(2))
+            if value is None:
+                raise BenchError(f"ngspice printed {name} = {match.group(2)}, which is not a number")
+            values.append(value)
+    return values
+
+
+def simulated_f0(output, tag):
+    # the search prints the kept codes loaded and then unloaded
+    values = readings(output, f"f0_{tag}_hz")
+    if len(values) != 2:
+        raise BenchError(f"f0_{tag}_hz was printed {len(values)} times, a loaded and an unloaded reading are needed")
+    return values[1]
+
+
+def measure(corner):
+    folder = pathlib.Path(corner["SIGNOFF_DIR"])
+    netlist_text = pathlib.Path(corner["SIGNOFF_NETLIST"]).read_text()
+    found = capacitors(netlist_text)
+    sizes = drawn_sizes(found)
+    roles, fingers = find_devices(netlist_text)
+    width, length, count = finger_size()
+    if len(fingers) != count or any((finger.sizes.get("w"), finger.sizes.get("l")) != (width, length)
+                                    for finger in fingers):
+        raise BenchError(f"the INP fingers of ota are not {count} of {width:g}/{length:g} as in cells/sizes.toml")
+
+    text, names = deck(corner, sizes, roles["tail"], fingers[0], width, length)
+    output = spice.run(text, folder, "bpf_model")
+    values = spice.printed(output, names + [f"{kind}_code_{tag}" for tag, *_ in SETTINGS for kind in ("f0", "q")])
+    sweep = table(folder / "sweep.txt", 1 + len(SETTINGS))
+    if abs(values["vdd_supply"] - corner["SIGNOFF_VDD"]) > 1e-6:
+        raise BenchError(f"the deck ran at {values['vdd_supply']:g} V, not at the corner's {corner['SIGNOFF_VDD']:g} V")
+
+    unit = {size: values[f"c_unit_{index}"] for index, size in enumerate(sizes)}
+    capacitance = node_capacitance(found, unit)
+    c_loop = math.sqrt(capacitance["bp"] * capacitance["lp"])
+
+    vt = model.thermal_voltage(corner["SIGNOFF_TEMP"])
+    figures = {f"{NODES[node].lower()}_pf": value * 1e12 for node, value in capacitance.items()}
+    if len(sizes) == 1:
+        figures["c_unit_pf"] = unit[sizes[0]] * 1e12
+    for index, (tag, iref, *_) in enumerate(SETTINGS):
+        tails = {instance: abs(values[f"tail_{instance}_{tag}"]) for units in LOOP.values() for instance in units}
+
+        # n of one finger at its own current, VDS and VSB
+        vgs = values[f"vgs_{tag}"] + sweep[:, 0]
+        current = np.abs(sweep[:, 1 + index])
+        n = model.slope_factor(vgs, current, vt, at_current=tails[SWEPT[0]] / (2 * count))
+
+        # (9) for each unit, the units of an integrator in parallel, the two integrators in the loop
+        gm = {node: sum(model.unit_transconductance(tails[instance], n, vt) for instance in units)
+              for node, units in LOOP.items()}
+        gm_loop = math.sqrt(gm["bp"] * gm["lp"])
+        predicted = gm_loop / (2 * math.pi * c_loop)
+        simulated = simulated_f0(output, tag)
+        code = values[f"f0_code_{tag}"]
+
+        figures.update({
+            f"f0_error_{tag}_pct": model.error_pct(predicted, simulated),
+            f"f0_predicted_{tag}_hz": predicted,
+            f"f0_simulated_{tag}_hz": simulated,
+            f"f0_code_{tag}": code,
+            f"q_code_{tag}": values[f"q_code_{tag}"],
+            f"n_{tag}": n,
+            f"itail_{tag}_na": sum(tails.values()) / len(tails) * 1e9,
+            f"idac_{tag}_na": iref * code / 32 * 1e9,
+            f"gm_loop_{tag}_ns": gm_loop * 1e9,
+            f"gm_finger_{tag}_ns": abs(values[f"finger_gm_{tag}"]) * 1e9,
+            f"vsb_{tag}_mv": values[f"vsb_{tag}"] * 1e3,
+            f"vds_finger_{tag}_mv": values[f"vds_{tag}"] * 1e3,
+        })
+    return figures
+
+
+def main():
+    try:
+        corner = environment()
+        figures = measure(corner)
+    except (BenchError, model.ModelError, spice.SpiceError, OSError, UnicodeDecodeError) as error:
+        print(f"bpf_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"bpf_model: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

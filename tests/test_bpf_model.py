@@ -1,0 +1,168 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, figures, header, netlist
+
+CASES = ROOT / "tests" / "cases" / "bpf_model"
+BENCH = ROOT / "benches" / "bpf_model.py"
+TIMEOUT = 300
+
+# kit nominal MIM: 2 fF/um2 on the drawn size grown by 0.15 um
+UNIT = 2e-15 * 50.15 ** 2
+C_NODE = 4 * UNIT
+
+# n of the input finger at the 1 kHz unit tail, tt, from wi_model (doc/model.rst)
+N_1K = 1.379
+IREF_1K = 3.61e-9
+THERMAL_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+ROWS = ["f0_error_1k_pct", "f0_error_8k_pct"]
+
+spec = importlib.util.spec_from_file_location("bpf_model", BENCH)
+bpf_model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bpf_model)
+
+
+# capacitor reader
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def without(text, prefix):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(prefix)) + "\n"
+
+
+def test_reader_finds_four_units_a_node():
+    found = bpf_model.capacitors(case("bpf.spice"))
+    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 4}
+    assert bpf_model.drawn_sizes(found) == [(50, 50)]
+    capacitance = bpf_model.node_capacitance(found, {(50, 50): UNIT})
+    assert capacitance["bp"] == pytest.approx(20.12e-12, rel=1e-3)
+    assert capacitance["lp"] == pytest.approx(C_NODE)
+
+
+def test_reader_on_the_schematic():
+    found = bpf_model.capacitors(netlist("bpf").read_text())
+    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 4}
+
+
+def test_reader_with_one_unit_missing():
+    found = bpf_model.capacitors(case("bpf_one_missing.spice"))
+    assert len(found["bp"]) == 4 and len(found["lp"]) == 3
+    capacitance = bpf_model.node_capacitance(found, {(50, 50): UNIT})
+    assert capacitance["lp"] / capacitance["bp"] == pytest.approx(0.75)
+
+
+def test_reader_counts_the_multiplier():
+    text = case("bpf.spice").replace("XC2_4 LP VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1",
+                                     "XC2_4 VSS LP sky130_fd_pr__cap_mim_m3_1 W=50 L=50 m=2")
+    found = bpf_model.capacitors(text)
+    assert bpf_model.node_capacitance(found, {(50, 50): UNIT})["lp"] == pytest.approx(5 * UNIT)
+
+
+def test_reader_without_c2_fails():
+    with pytest.raises(bpf_model.BenchError, match="no sky130_fd_pr__cap_mim_m3_1 for C2"):
+        bpf_model.capacitors(without(case("bpf.spice"), "XC2_"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cap_mim_m3_1 W=50 L=50 MF=1 m=1", "cap_mim_m3_1 W={wc} L=50 MF=1 m=1", "no plain positive"),
+    ("cap_mim_m3_1 W=50 L=50 MF=1 m=1", "cap_mim_m3_1 W=50 MF=1 m=1", "no plain positive"),
+    ("XC1_2 BP VSS", "XC1_2 BP LP", "between bp and lp"),
+    ("XC1_2 BP VSS", "XC1_2 VCM VSS", "is on vcm"),
+])
+def test_reader_rejects_a_garbled_unit(old, new, message):
+    text = case("bpf.spice")
+    assert old in text
+    with pytest.raises(bpf_model.BenchError, match=message):
+        bpf_model.capacitors(text.replace(old, new, 1))
+
+
+# the bench under a corner's environment
+
+def corner_environment(folder, netlist_path, **changes):
+    header_path = folder / "header.spice"
+    header_path.write_text(header().split("\n")[0] + "\n.option gmin=1e-15\n.temp 27\n.param vdd=1.5\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.5", "SIGNOFF_TEMP": "27",
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
+    })
+    for key, value in changes.items():
+        if value is None:
+            environment.pop(key)
+        else:
+            environment[key] = value
+    return environment
+
+
+def run_bench(environment):
+    try:
+        return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"bpf_model did not finish in {TIMEOUT} s")
+
+
+def test_bench_without_temperature_fails(tmp_path):
+    result = run_bench(corner_environment(tmp_path, netlist("bpf"), SIGNOFF_TEMP=None))
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP not set" in result.stderr
+
+
+def test_bench_without_netlist_fails(tmp_path):
+    result = run_bench(corner_environment(tmp_path, tmp_path / "missing.spice"))
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST names" in result.stderr and "not a file" in result.stderr
+
+
+def test_bench_without_capacitors_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(without(netlist("bpf").read_text(), "XC"))
+    result = run_bench(corner_environment(tmp_path, path))
+    assert result.returncode != 0
+    assert "bpf has no sky130_fd_pr__cap_mim_m3_1 for C1 (BP) or C2 (LP)" in result.stderr
+
+
+def test_bench_with_a_failing_simulation_fails(tmp_path):
+    environment = corner_environment(tmp_path, netlist("bpf"))
+    broken = tmp_path / "nokit.spice"
+    broken.write_text(header().split("\n")[0].rsplit(" ", 1)[0] + " nokit\n.temp 27\n.param vdd=1.5\n")
+    environment["SIGNOFF_HEADER"] = str(broken)
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert result.stderr.startswith("bpf_model: ") and "nokit" in result.stderr
+
+
+# the bench at tt on the schematic
+
+@pytest.fixture(scope="module")
+def bench_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bpf_model")
+    result = run_bench(corner_environment(folder, netlist("bpf")))
+    assert result.returncode == 0, result.stderr
+    names = ROWS + ["c1_pf", "c2_pf", "f0_code_1k", "f0_predicted_1k_hz", "n_1k", "itail_1k_na"]
+    return figures(result.stdout, names)
+
+
+@pytest.mark.parametrize("row", ROWS)
+def test_model_rows_at_tt(bench_figures, row):
+    assert -20 <= bench_figures[row] <= 20
+
+
+def test_capacitance_at_tt(bench_figures):
+    assert bench_figures["c1_pf"] == pytest.approx(C_NODE * 1e12, rel=1e-4)
+    assert bench_figures["c2_pf"] == pytest.approx(C_NODE * 1e12, rel=1e-4)
+
+
+def test_prediction_against_hand_calculation(bench_figures):
+    # two units of Itail / (2 n VT) each, with the DAC's nominal tail at the kept code
+    idac = IREF_1K * bench_figures["f0_code_1k"] / 32
+    hand = idac / (N_1K * THERMAL_27C) / (2 * math.pi * C_NODE)
+    assert bench_figures["f0_predicted_1k_hz"] == pytest.approx(hand, rel=0.05)

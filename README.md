@@ -12,8 +12,8 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | device characterisation | `voutrim characterise`: n, I_do and gm/ID of every `ota` device size at nine corners (see `doc/characterisation.rst`) |
 | weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
 | spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
-| `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic, f0 and Q code search in `bpf_ac` at nine corners and in 40 samples, f0, Q and gain rows met on the schematic, DAC rows met; `signoff run signoff/bpf.toml` ends SIGNOFF OPEN because no filter cell has a layout yet (see `doc/bpf.rst`) |
-| filter layout, stored trim codes, supply, THD and model benches, hand-over views, LDO | not built |
+| `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic, f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, supply, THD and model rows met on the schematic, DAC rows met, tuning stretch rows met and 75 mV THD stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF OPEN because no filter cell has a layout yet (see `doc/bpf.rst`) |
+| filter layout, stored trim codes, hand-over views, LDO | not built |
 
 Every open item is a row of `signoff/pending`.
 
