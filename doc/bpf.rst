@@ -545,7 +545,7 @@ Distortion
 
 The THD figure is checked once against the tanh law (7). One ``ota`` unit at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py``, against x²/12 = 0.333 % with x = V/(2 n VT) and n = 1.451 (``tests/test_thd.py``).
 
-The figures below are from ``signoff run signoff/bpf.toml -j 6`` on the schematic of commit 0bd7bb5. The 15 mV columns give the loaded and the unloaded record.
+The figures below are from ``signoff run signoff/bpf.toml -j 6`` on the schematic of commit c162902. The 15 mV columns give the loaded and the unloaded record.
 
 .. list-table::
    :header-rows: 1
