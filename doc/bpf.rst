@@ -607,7 +607,7 @@ The 15 mV rows (1 % at most) are met at every corner, with the largest figure at
 Model
 -----
 
-``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one 10/2 input finger at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model.
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one 10/2 input finger at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +666,7 @@ Model
 
 The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm, and most at 8 kHz at the cold corners, where the input finger keeps about 85 mV of VDS. The rows allow ±20 %. At tt the bench predicts 1050.5 Hz against 1016.5 Hz. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2), IDAC / (n VT) / (2 pi C) with n = 1.379, within 5 %.
 
-The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness, 2.489 mA/V² for one side of the pair. One side then gives 4.86 uS against 66.4 nS at the 1 kHz tail, and f0_error_1k_pct reads +6312 % to +8651 % over the corners, so row f0_model_1k fails.
+The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness, 2.489 mA/V² for one side of the pair. One side then gives 4.86 uS against 66.4 nS at the 1 kHz tail, and f0_error_1k_pct reads +6312 % to +8651 % over the corners (``signoff run --only spec,faults`` on a copy of the configuration cut down to the model rows, with the bench as committed at c162902), so row f0_model_1k fails. The whole run above caught the fault as well.
 
 Headroom
 --------
