@@ -149,6 +149,7 @@ def post(folder):
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "run", folder)
+    (folder / "deck.out").rename(folder / "run.log")
     return folder
 
 

@@ -63,7 +63,8 @@ def write_run(folder):
         for name, percent in zip(RUN_FILES, thds):
             time, value = record(frequency, split(percent), periods, 32, settle)
             write(folder / name.format(tag=tag), f"record_{tag}", time, value)
-    (folder / "run.log").write_text("\n".join(log) + "\n")
+    # the log is stored as deck.out, because the project ignores *.log, and the test renames it
+    (folder / "deck.out").write_text("\n".join(log) + "\n")
 
 
 def main():
