@@ -7,7 +7,7 @@ CONFIGS = signoff/ota.toml signoff/bpf.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist layout guard-ring signoff test characterise study clean
+.PHONY: all install schematic netlist trim layout guard-ring signoff test characterise study clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ characterise: install
 study: install netlist
 	$(PYTHON) -m voutrim.cli study spread
 	$(PYTHON) -m voutrim.cli study tanh
+
+# writes trim/codes.csv, which is committed with the netlists it names; never run in CI
+trim: install netlist
+	$(PYTHON) -m voutrim.cli trim $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

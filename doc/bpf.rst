@@ -445,6 +445,82 @@ The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --sche
 
 The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a code-40 ratio from 0.95 to 1.08 and a leakage of at most 0.25 LSB. ``tests/test_dac_bench.py`` compares the code-40 ratio at tt with the barrier lowering of a single unit, simulated at the reference's VGS and the output's VDS.
 
+Stored codes
+------------
+
+``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below was written by ``voutrim trim -j 4`` at commit e5f6a7b in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 10 10
+
+   * - corner
+     - 300 Hz
+     - 1 kHz
+     - 2 kHz
+     - 8 kHz
+     - 20 kHz
+   * - tt
+     - 39, 4
+     - 41, 6
+     - 41, 6
+     - 44, 8
+     - 45, 10
+   * - ss_cold
+     - 38, 6
+     - 39, 7
+     - 40, 8
+     - 43, 10
+     - 47, 15
+   * - ff_hot
+     - 39, 3
+     - 41, 5
+     - 42, 6
+     - 45, 8
+     - 48, 10
+   * - ss_cold_fast_passives
+     - 29, 6
+     - 30, 8
+     - 30, 9
+     - 32, 11
+     - 33, 14
+   * - ff_hot_slow_passives
+     - 49, 3
+     - 52, 4
+     - 53, 5
+     - 57, 6
+     - 60, 9
+   * - tt_cold
+     - 33, 5
+     - 34, 7
+     - 34, 8
+     - 36, 10
+     - 38, 12
+   * - tt_hot
+     - 44, 3
+     - 46, 5
+     - 47, 5
+     - 50, 7
+     - 52, 9
+   * - ss_hot
+     - 45, 4
+     - 47, 5
+     - 48, 6
+     - 51, 8
+     - 54, 11
+   * - ff_cold
+     - 33, 5
+     - 34, 7
+     - 35, 7
+     - 37, 9
+     - 42, 15
+
+ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 41 and 52 at 1 kHz. The stored code of tt at 1 kHz is 41, against 40 from the hand prediction with f0 proportional to the code (f0 = 1000 Hz at code 40 from (2) with n = 1.380 and 20.12 pF).
+
+``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
+
+The stored codes meet the trim rows at every corner on the schematic (``signoff run signoff/bpf.toml -j 5`` at commit e5f6a7b). Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.9 kHz at the stored code by hand, and the run read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 41 of tt sinks the current of code 25 and f0 falls to about 613 Hz by hand. The run read 621 Hz and 627 Hz at tt. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, and f0 stays at 1011 Hz there, so the fault is caught at the other eight corners.
+
 Supply current
 --------------
 
@@ -686,4 +762,4 @@ Continuous integration
 Open rows
 ---------
 
-The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The stored-code rows wait for ``voutrim trim`` and ``bpf_trim``. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.
+The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The stored-code rows are met on the schematic as well. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.

@@ -56,13 +56,13 @@ First review
      - a fault build that reruns ``voutrim trim`` hides a halved MSB
      - serious
      - fault builds never remake ``trim/codes.csv``
-     - ``[[fault]]`` on trim_1k
-     - not built
+     - ``[[fault]]`` dac6_halved_msb on trim_1k, caught at eight corners (621 Hz at tt), whose build remakes the netlists but not ``trim/codes.csv``, and the stale-code test of ``tests/test_trim.py``
+     - covered
    * - R8
      - an opened C2 can be undone by a search that goes below code 16
      - minor
      - window from code 16, second entry on trim_1k
-     - ``[[fault]]`` c2_open on f0_1k, caught on the schematic with code 16 kept at every corner (commit efa9e51). The entry on trim_1k comes with the stored codes
+     - ``[[fault]]`` entries c2_open on f0_1k (code 16 kept at every corner) and c2_open_trim on trim_1k (5.05 kHz at the stored code at tt)
      - covered
    * - R9
      - a square-law K' fitted to the sweep reproduces gm and passes
@@ -74,8 +74,8 @@ First review
      - decks cannot tell ff_hot from ff_hot_slow_passives
      - serious
      - ``bpf_trim`` is a command bench that reads SIGNOFF_CORNER
-     - ``bpf_idd``, ``bpf_thd``, ``bpf_model`` and ``bpf_tune`` search their own codes at every corner, so no deck needs to know the corner. ``bpf_trim`` with the stored codes, which must read SIGNOFF_CORNER, is not built
-     - not built
+     - ``bpf_trim`` reads SIGNOFF_CORNER and meets the trim rows with the stored codes, which are 41 at ff_hot and 52 at ff_hot_slow_passives at 1 kHz. The other filter benches search their own codes at every corner
+     - covered
    * - R11
      - the DAC sinks IDAC while the tail diode must be fed
      - minor

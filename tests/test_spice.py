@@ -16,8 +16,11 @@ def test_corners_of_the_limits_file():
         "tt_cold", "tt_hot", "ss_hot", "ff_cold",
     ]
     by_name = {corner["name"]: corner for corner in found}
-    assert by_name["tt"] == {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 27.0, "kit": "sky130"}
+    assert by_name["tt"] == {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 27.0, "kit": "sky130",
+                             "res": "nom", "cap": "nom"}
     assert by_name["ss_cold"]["temp"] == -40.0
+    assert (by_name["ff_hot"]["res"], by_name["ff_hot"]["cap"]) == ("low", "low")
+    assert (by_name["ff_hot_slow_passives"]["res"], by_name["ff_hot_slow_passives"]["cap"]) == ("high", "high")
     assert by_name["ff_hot"]["process"] == "ff"
     assert {corner["temp"] for corner in found} == {27.0, -40.0, 85.0}
 

@@ -22,7 +22,13 @@ def main(argv=None):
     spread.add_arguments(studies.add_parser("spread", help="ID spread of 24 nfet and 24 pfet against VGS"))
     tanh.add_arguments(studies.add_parser("tanh", help="large-signal transfer of the ota cell and its tanh fit"))
 
+    trim = commands.add_parser("trim", help="search the f0 and Q codes of every corner and setting into trim/codes.csv")
+    from voutrim import trim as trimming
+    trimming.add_arguments(trim)
+
     args = parser.parse_args(argv)
+    if args.command == "trim":
+        return trimming.command(args)
     if args.command == "characterise":
         return characterisation.command(args)
     if args.command == "study":

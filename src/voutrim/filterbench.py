@@ -1,3 +1,4 @@
+from voutrim.bandpass import reading, report
 from voutrim.search import Setting, search
 
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
@@ -34,10 +35,10 @@ def header(title, netlist=NETLIST):
     ]
 
 
-def filter_lines(tag, iref, vin="VIN"):
+def filter_lines(tag, iref, vin="VIN", f0_code=F0_CODE, q_code=Q_CODE):
     """Code sources, reference current, the filter and its load at one setting."""
-    f0_bits = bits("F", F0_CODE, 6)
-    q_bits = bits("Q", Q_CODE, 4)
+    f0_bits = bits("F", f0_code, 6)
+    q_bits = bits("Q", q_code, 4)
     node = tag.upper()
     lines = [f"* {tag} setting"]
     for name, value in f0_bits + q_bits:
@@ -109,5 +110,27 @@ def searched_deck(title, settings, netlist=NETLIST, inputs=None, after=()):
     lines.append(".control")
     lines += search(chosen)
     lines += list(after)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def coded_deck(title, settings, netlist=NETLIST):
+    """Deck of filters at (tag, IREF, f0 code, Q code), read loaded and then unloaded under
+    the same figure names."""
+    lines = header(title, netlist) + ["vin VIN VCM dc 0 ac 1", ""]
+    for tag, iref, f0_code, q_code in settings:
+        lines += filter_lines(tag, iref, "VIN", f0_code, q_code) + [""]
+
+    lines.append(".control")
+    for loaded, words in ((True, "loaded"), (False, "unloaded")):
+        for tag, *_ in settings:
+            lines += load_lines(tag, loaded)
+        lines.append("ac dec 100 10 1meg")
+        for tag, *_ in settings:
+            lines += ["", f"echo {tag} setting {words}"]
+            lines += reading(f"v(bp_{tag})", "v(vin)", tag)
+            lines += report(tag)
+        if loaded:
+            lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -63,7 +63,8 @@ def corners(limits_path, names=None):
         if not all(isinstance(corner[key], (int, float)) for key in ("vdd", "temp")):
             raise SpiceError(f"{path}: corner {corner['name']} has a vdd or temp that is not a number")
         found.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]),
-                      "temp": float(corner["temp"]), "kit": kit})
+                      "temp": float(corner["temp"]), "kit": kit,
+                      "res": corner.get("res", "nom"), "cap": corner.get("cap", "nom")})
     if not found:
         raise SpiceError(f"{path}: no corners")
 

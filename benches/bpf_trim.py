@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+# the tree's own package first, so that a patched copy runs its own code
+sys.path.insert(0, str(ROOT / "src"))
+
+from voutrim import filterbench, spice, trim  # noqa: E402
+from wi_model import BenchError, environment  # noqa: E402
+
+# tag, IREF
+SETTINGS = [("1k", "3.61n"), ("8k", "28.9n")]
+FIGURES = ("f0_{tag}_hz", "q_{tag}", "gain_{tag}_db", "no_code_{tag}")
+
+
+def codes_path():
+    return pathlib.Path(os.environ.get("VOUTRIM_CODES", ROOT / "trim" / "codes.csv"))
+
+
+def deck(corner, codes):
+    settings = []
+    for tag, iref in SETTINGS:
+        row = trim.stored(codes, corner["SIGNOFF_CORNER"], tag)
+        settings.append((tag, iref, row["f0_code"], row["q_code"]))
+    text = filterbench.coded_deck(f"bpf_trim at {corner['SIGNOFF_CORNER']} with the stored codes", settings,
+                                  f'"{corner["SIGNOFF_NETLIST"]}"')
+    lines = text.splitlines()
+    if lines.count(filterbench.MODELS) != 1:
+        raise BenchError("the coded deck no longer has one model line")
+
+    # the header comes after the deck's default .param vdd, so the corner's supply wins
+    lines[lines.index(filterbench.MODELS)] = f'.include "{corner["SIGNOFF_HEADER"]}"'
+    return "\n".join(lines) + "\n", settings
+
+
+def readings(output, name):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", output)
+    if len(values) != 2:
+        raise BenchError(f"{name} was printed {len(values)} times, a loaded and an unloaded reading are needed")
+    numbers = [spice.number(value) for value in values]
+    if None in numbers:
+        raise BenchError(f"{name} is not a number: {values}")
+    return numbers
+
+
+def measure(corner):
+    codes, _ = trim.read_codes(codes_path())
+    text, settings = deck(corner, codes)
+    output = spice.run(text, corner["SIGNOFF_DIR"], "bpf_trim")
+
+    lines = []
+    for tag, _, f0_code, q_code in settings:
+        lines += [f"f0_code_{tag} = {f0_code}", f"q_code_{tag} = {q_code}"]
+        for template in FIGURES:
+            name = template.format(tag=tag)
+            lines += [f"{name} = {value:.6g}" for value in readings(output, name)]
+    return lines
+
+
+def main():
+    try:
+        corner = environment()
+        lines = measure(corner)
+    except (BenchError, trim.TrimError, spice.SpiceError, OSError, UnicodeDecodeError) as error:
+        print(f"bpf_trim: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        if not math.isfinite(float(line.split("=")[1])):
+            print(f"bpf_trim: {line}", file=sys.stderr)
+            return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

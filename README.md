@@ -13,7 +13,8 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
 | spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
 | `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic, f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, supply, THD and model rows met on the schematic, DAC rows met, tuning stretch rows met and 75 mV THD stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF OPEN because no filter cell has a layout yet (see `doc/bpf.rst`) |
-| filter layout, stored trim codes, hand-over views, LDO | not built |
+| stored trim codes | `voutrim trim` writes `trim/codes.csv` for nine corners and five settings, and `bpf_trim` meets the trim rows with them on the schematic |
+| filter layout, hand-over views, LDO | not built |
 
 Every open item is a row of `signoff/pending`.
 
@@ -50,6 +51,10 @@ Run the drain-current spread study and the tanh study of the `ota` cell (CSV tab
 
     make study
 
+Search the f0 and Q codes of every corner and f0 setting on nominal models and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists it was made from, and the tests fail when a cell changes without new codes:
+
+    make trim
+
 Every make target above installs the package and its Python dependencies with pip first. The studies do not run in CI, but their tests do.
 
 ## Layout of the repository
@@ -59,7 +64,8 @@ Every make target above installs the package and its Python dependencies with pi
 | `src/voutrim/` | the package (netlist export, layout generator, characterisation, model, studies, band-pass reading and code search) |
 | `cells/NAME/` | xschem schematic and symbol of each cell, written by `cells/schematic.py` (`make schematic`) from the device sizes in `cells/sizes.toml` |
 | `layout/` | layout generator entry point and the guard-ring check |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches and their generators |
+| `trim/` | the stored codes written by `voutrim trim` |
 | `signoff/` | sign-off configurations, the specification's limits and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | `doc/` | reference manual and the design review table |
