@@ -448,7 +448,7 @@ The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a 
 Stored codes
 ------------
 
-``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below was written by ``voutrim trim -j 4`` at commit e5f6a7b in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
+``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below was written by ``voutrim trim -j 4`` at commit 6a92563 in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +519,7 @@ ff_hot and ff_hot_slow_passives share process, supply and temperature and differ
 
 ``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
-The stored codes meet the trim rows at every corner on the schematic (``signoff run signoff/bpf.toml -j 5`` at commit e5f6a7b). Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.9 kHz at the stored code by hand, and the run read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 41 of tt sinks the current of code 25 and f0 falls to about 613 Hz by hand. The run read 621 Hz and 627 Hz at tt. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, and f0 stays at 1011 Hz there, so the fault is caught at the other eight corners.
+The stored codes meet the trim rows at every corner on the schematic (``signoff run signoff/bpf.toml -j 5`` at commit 6a92563). Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.9 kHz at the stored code by hand, and the run read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 41 of tt sinks the current of code 25 and f0 falls to about 613 Hz by hand. The run read 621 Hz and 627 Hz at tt. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, and f0 stays at 1011 Hz there, so the fault is caught at the other eight corners.
 
 Supply current
 --------------
