@@ -1,7 +1,7 @@
 Device characterisation
 =======================
 
-``voutrim characterise`` sweeps the ``nfet_01v8`` and ``pfet_01v8`` devices of the ``ota`` cell at every corner of ``signoff/ota.limits.toml`` and extracts the figures of the weak-inversion model of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region). These are the slope factor n and the current I_do of equation (1), and the gm/ID curve that equation (2) describes at low current. Each corner sets the model section (its process, ``tt``, ``ss`` or ``ff``) and the temperature. Supply, resistor and capacitor corners play no part, so corners that differ only in those give identical figures.
+``voutrim characterise`` sweeps the ``nfet_01v8`` and ``pfet_01v8`` devices of the ``ota`` cell at every corner of ``signoff/ota.limits.toml`` and extracts the figures of the weak-inversion model of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region). These are the slope factor n and the current I_do of equation (1), and the gm/ID curve that equation (2) describes at low current. n, VGS and gm/ID are also read at the current that each device carries in the cell at every tuning setting, for the sizing of the cell. Each corner sets the model section (its process, ``tt``, ``ss`` or ``ff``) and the temperature. Supply, resistor and capacitor corners play no part, so corners that differ only in those give identical figures.
 
 Devices and bias
 ----------------
@@ -41,7 +41,7 @@ The devices are read from the ``[ota]`` table of ``cells/sizes.toml``. Groups of
      - pfet_01v8
      - 4/1
 
-Every device sits at \|VDS\| = 0.5 V with its body tied to its source, and \|VGS\| is swept from 0 to 1.5 V in 5 mV steps. The pfet is biased at negative voltages with its source and body at 0. One ngspice run holds every device of a corner, with the models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The runs are spread over ``--jobs`` workers (default the lesser of 4 and the core count), each in its own folder with one ngspice thread. The drain current, gm and vth of each instance (``@m.xDEVICE.msky130_fd_pr__nfet_01v8[id]``, ``[gm]`` and ``[vth]``) are written with ``wrdata`` and read back by a parser that rejects any line that is not a row of numbers of the expected width. Currents and voltages of the pfet are reported as magnitudes.
+Every device sits at \|VDS\| = 0.5 V with its body tied to its source, and \|VGS\| is swept from 0 to 1.5 V in 5 mV steps. The pfet is biased at negative voltages with its source and body at 0. One ngspice run holds every device of a corner, with the models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The runs are spread over ``--jobs`` (``-j``) workers (default the lesser of 4 and the core count), each in its own folder with one ngspice thread. The drain current, gm and vth of each instance (``@m.xDEVICE.msky130_fd_pr__nfet_01v8[id]``, ``[gm]`` and ``[vth]``) are written with ``wrdata`` and read back by a parser that rejects any line that is not a row of numbers of the expected width. Currents and voltages of the pfet are reported as magnitudes.
 
 Extraction
 ----------
@@ -55,6 +55,49 @@ I_do follows from equation (1) at every point, with the model's own vth of that 
 The reported I_do is the value at the point where n is taken. The weak-inversion points are the contiguous points around it whose own slope factor, 1 / (VT gm/ID), is within 5 % of n. I_do must stay within 15 % (largest over smallest) over those points, or the command stops.
 
 gm/ID is the derivative of ln ID with respect to VGS, taken by second-order central differences. ngspice's own gm is saved beside it as ``gm_ngspice``.
+
+Operating points
+----------------
+
+Each device is also read at its own drain current in the symmetric OTA, at the unit tail of every tuning setting at code 40. The nominal tail is used at every corner, so the DAC's own error at code 40 is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14
+
+   * - setting
+     - 300
+     - 1k
+     - 2k
+     - 8k
+     - 20k
+   * - unit tail (nA)
+     - 1.35
+     - 4.51
+     - 9.02
+     - 36.1
+     - 90.2
+
+The current of one device follows from its group in ``[ota]``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - group
+     - current of one device
+   * - input
+     - Itail / (2 × fingers), with ``fingers`` of the input entry (4)
+   * - tail
+     - Itail
+   * - load, pmirror, pcascode, nmirror, ncascode
+     - Itail / 2
+
+At the 1 kHz tail an input finger therefore carries 4.51 / 8 = 0.564 nA. A device that serves groups with different currents is given one row for each current.
+
+VGS and gm/ID are interpolated linearly in ln ID between the two sweep points around the current. n is ``slope_factor`` with ``at_current``, the slope between neighbouring points interpolated in ln ID at their geometric mean currents. gm/ID is the sweep's own gm/ID column, not 1/(n VT), although the two agree within 0.02 % at every row of a full run. A current outside the swept range stops the command, so a narrowed ``--vgs`` must still reach the largest current of every device.
+
+The sweep holds the source on the body at \|VDS\| = 0.5 V, whereas the input fingers and the cascodes sit above their body in the cell. The body effect lowers n there. At tt and the 1 kHz tail the ``wi_model`` bench reads n = 1.379 for an input finger at its own VSB (356 mV) and VDS (256 mV), against 1.451 in the table.
 
 Outputs
 -------
@@ -71,14 +114,40 @@ Outputs
      - every point of every device (device, type, w, l, vgs, id, vth, gm_ngspice, gm_id, id_per_square)
    * - ``build/char/summary.csv``
      - one row for each corner and device (corner, process, temp, device, type, w, l, n, vgs_at_n, id_at_n, i_do, i_do_per_square, i_do_spread)
+   * - ``build/char/operating.csv``
+     - one row for each corner, device and setting (corner, process, temp, device, type, w, l, setting, tail_na, id_na, vgs, n, gm_id)
    * - ``build/char/gm_id_DEVICE.png``
      - gm/ID against ID/(W/L) at ``tt_cold``, ``tt`` and ``tt_hot``, with 1/(n VT) dotted
    * - ``build/char/runs/CORNER/``
      - the deck, the ngspice log and ``sweep.dat``
 
-Currents are in A, voltages in V, gm in S and gm/ID in 1/V. ``i_do_spread`` is in percent. The plots are built and never committed.
+Currents are in A, voltages in V, gm in S and gm/ID in 1/V, except ``tail_na`` and ``id_na``, which are in nA. ``i_do_spread`` is in percent. The plots are built and never committed.
 
-The command stops with a one-line message and exit status 1, and leaves no output, when ngspice writes no sweep file, when a sweep file or CSV file holds an unparsed line, a row of the wrong width or a value that is not a number, when a corner is missing or has no temperature, when the kit is unknown (``--kit`` overrides the kit of the limits file) or when ``[ota]`` lacks a device group.
+The figures of each table are read at these currents:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - file
+     - figures
+     - current
+   * - ``CORNER.csv``
+     - every column
+     - each point of the sweep
+   * - ``summary.csv``
+     - n, vgs_at_n, id_at_n, i_do, i_do_per_square
+     - the steepest slope of the sweep, at the geometric mean current of its two points (``id_at_n``)
+   * - ``summary.csv``
+     - i_do_spread
+     - the weak-inversion points around the steepest slope
+   * - ``operating.csv``
+     - vgs, n, gm_id
+     - the device's own current at the setting (``id_na``)
+
+``voutrim.characterise.read_operating`` reads ``operating.csv`` for ``voutrim size``. It raises ``CharacteriseError`` when the file is missing, when the header differs from the columns above (naming any missing column), when a row has the wrong width or when a value is not a number.
+
+The command stops with a one-line message and exit status 1, and leaves no output, when ngspice writes no sweep file, when a sweep file or CSV file holds an unparsed line, a row of the wrong width or a value that is not a number, when a corner is missing or has no temperature, when the kit is unknown (``--kit`` overrides the kit of the limits file), when ``[ota]`` lacks a device group or the input's ``fingers``, or when the sweep does not reach the operating current of a device.
 
 Results
 -------
@@ -140,7 +209,23 @@ The plots of that run are ``build/char/gm_id_input.png``, ``gm_id_tail.png``, ``
    ff_cold                -40     10.2        10.0      10.3               10.5          9.8           9.9
    =====================  ======  ==========  ========  =================  ============  ============  ============
 
-n lies between 1.395 and 1.438 for the nfet sizes and between 1.258 and 1.264 for the pfet sizes, and it barely moves with process or temperature. The steepest slope is found within 30 mV of VGS = 0 at every corner. The kit's ``[id]`` holds no junction leakage, so ln ID stays straight down to the bottom of the sweep, and n rises slowly with current. At the input finger's own current at tt (0.56 nA at the 1 kHz unit tail and 4.5 nA at the 8 kHz tail) n is 1.451 and 1.478, and it is within 0.01 of those figures at ``tt_cold`` and ``tt_hot``.
+n lies between 1.395 and 1.438 for the nfet sizes and between 1.258 and 1.264 for the pfet sizes, and it barely moves with process or temperature. The steepest slope is found within 30 mV of VGS = 0 at every corner. The kit's ``[id]`` holds no junction leakage, so ln ID stays straight down to the bottom of the sweep, and n rises slowly with current. It is therefore higher at every operating current than in the summary.
+
+The operating table of the input device comes from ``voutrim characterise -j 2`` at commit 9268c68 with the table added, which reproduced the summary tables above. Its file is committed as ``tests/cases/size/operating.csv``. At tt and the 1 kHz tail the input finger has n = 1.451 (1.45051 in the file), against 1.435 at the steepest slope.
+
+.. table:: Input device 10/2 at its operating current
+
+   =======  =======  ===========  =====  =========  ========
+   setting  ID (nA)  VGS, tt (V)  n, tt  n, -40 °C  n, 85 °C
+   =======  =======  ===========  =====  =========  ========
+   300      0.169    0.205        1.443  1.445      1.443
+   1k       0.564    0.250        1.451  1.453      1.450
+   2k       1.128    0.276        1.457  1.461      1.456
+   8k       4.51     0.329        1.478  1.486      1.476
+   20k      11.28    0.364        1.501  1.514      1.498
+   =======  =======  ===========  =====  =========  ========
+
+The -40 °C and 85 °C columns are ``tt_cold`` and ``tt_hot``. The other process corners lie within 0.001 of the column at their temperature. For the pfet 4/18 the table gives n of 1.78 to 2.61, which is the local slope in moderate inversion rather than a weak-inversion slope factor, and at -40 °C it falls from the 300 Hz to the 2 kHz setting before it rises again.
 
 At the lowest current gm/ID equals 1/(n VT) at every corner and device. Over the weak-inversion points the numeric derivative agrees with ngspice's gm/ID within 0.01 %, within 2 % up to VGS = 1.0 V and within 5 % up to 1.5 V, where the 5 mV step meets the curvature of strong inversion. For the input device the plateau is 34.7 /V at -40 °C, 26.9 /V at 27 °C and 22.5 /V at 85 °C. The nfet curves stay within 5 % of the plateau up to about 3 nA/(W/L) and fall to 80 % of it near 0.2 µA/(W/L). The pfet curves leave the plateau more than two decades lower in current (95 % of it near 10 pA/(W/L) at tt).
 
@@ -168,4 +253,14 @@ Checks
    * - steepest slope, its point, the weak-inversion points and the spread, with the extreme first and last
      - exact
    * - every failure of the command, with its message and no output left
+     - exact
+   * - current of an input finger at the 1 kHz tail against 4.51 / 8 nA, and of every other group against Itail or Itail / 2
+     - exact
+   * - n of the committed sweep at 0.564 nA against (VGS2 - VGS1) / (VT ln(ID2/ID1)) from its points at 0.245 V and 0.255 V
+     - 0.2 %
+   * - gm/ID at 0.564 nA against 1/(n VT) and against ngspice's gm/ID at 0.250 V
+     - 0.1 % and 0.2 %
+   * - operating table of a fresh tt run of the input device (``--vgs 0.15 0.4 0.005``) against ``tests/cases/characterise/operating.csv``
+     - 1e-5
+   * - a current outside the sweep, a size table without ``fingers``, and the reader on a missing file, a missing column and an unparsed value
      - exact

@@ -12,6 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 SIZES = ROOT / "cells" / "sizes.toml"
 CASES = ROOT / "tests" / "cases" / "char"
+OPERATING = ROOT / "tests" / "cases" / "characterise"
+FIXTURE = ROOT / "tests" / "cases" / "size" / "operating.csv"
 INPUT = Device("input", "nfet", 10.0, 2.0, ("input",))
 CASE_SIZES = """[ota]
 input = { w = 10, l = 2, fingers = 4 }
@@ -81,23 +83,29 @@ def test_gm_id_against_ngspice_gm(tmp_path):
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(CASE_SIZES)
     output = tmp_path / "char"
-    characterise.characterise(LIMITS, sizes, output, ["tt"], 1, None, ["input"], (0.15, 0.30, 0.005),
+    characterise.characterise(LIMITS, sizes, output, ["tt"], 1, None, ["input"], (0.15, 0.40, 0.005),
                               report=lambda line: None)
     assert files_under(output) == [
-        "gm_id_input.png", "runs/tt/.spiceinit", "runs/tt/char.out", "runs/tt/char.sp", "runs/tt/sweep.dat",
-        "summary.csv", "tt.csv",
+        "gm_id_input.png", "operating.csv", "runs/tt/.spiceinit", "runs/tt/char.out", "runs/tt/char.sp",
+        "runs/tt/sweep.dat", "summary.csv", "tt.csv",
     ]
 
     rows = characterise.read_sweeps(output / "tt.csv")
     point = next(row for row in rows if math.isclose(row["vgs"], 0.25))
     assert point["gm_id"] == pytest.approx(point["gm_ngspice"] / point["id"], rel=0.02)
 
-    # the committed sweep still comes out of the kit
+    # the committed sweeps still come out of the kit
     committed = characterise.read_sweeps(CASES / "tt.csv")
-    assert len(committed) == len(rows)
+    assert len(committed) == 31 and len(rows) == 51
     for fresh, stored in zip(rows, committed):
         assert fresh["vgs"] == pytest.approx(stored["vgs"])
         assert fresh["id"] == pytest.approx(stored["id"], rel=1e-6)
+    fresh = characterise.read_operating(output / "operating.csv")
+    stored = characterise.read_operating(OPERATING / "operating.csv")
+    assert [row["setting"] for row in fresh] == [row["setting"] for row in stored]
+    for row, expected in zip(fresh, stored):
+        for column in ("id_na", "vgs", "n", "gm_id"):
+            assert row[column] == pytest.approx(expected[column], rel=1e-5)
 
 
 # picks in both orders
@@ -147,15 +155,120 @@ def test_weak_run_around_the_point_of_n(inside, at, run):
     assert characterise.weak_run(gm_id, 1.3, vt, at) == run
 
 
+# operating points
+
+@pytest.mark.parametrize("group, share", [("input", 1 / 8), ("tail", 1), ("load", 1 / 2), ("pmirror", 1 / 2),
+                                          ("pcascode", 1 / 2), ("nmirror", 1 / 2), ("ncascode", 1 / 2)])
+def test_current_of_each_role_at_the_1k_tail(group, share):
+    device = next(device for device in characterise.devices(SIZES) if group in device.groups)
+    fingers = characterise.input_fingers(SIZES)
+    assert fingers == 4
+    assert characterise.currents(device, 4.51e-9, fingers) == [pytest.approx(4.51e-9 * share)]
+
+
+def test_input_finger_by_hand():
+    assert characterise.currents(INPUT, characterise.TAILS["1k"], 4) == [pytest.approx(0.56375e-9)]
+
+
+def test_one_size_in_two_roles_gives_both_currents():
+    shared = Device("tail_nmirror", "nfet", 8.0, 8.0, ("tail", "nmirror"))
+    assert characterise.currents(shared, 4.51e-9, 4) == [pytest.approx(2.255e-9), pytest.approx(4.51e-9)]
+
+
+def test_size_table_without_fingers():
+    with pytest.raises(CharacteriseError, match=r"\[ota\] input needs a whole number of fingers"):
+        characterise.input_fingers(OPERATING / "no_fingers.sizes.toml")
+
+
+def test_n_at_the_operating_current_by_hand():
+    rows = characterise.read_sweeps(CASES / "tt.csv")
+    vgs, ids, gm_id = columns(rows, "vgs", "id", "gm_id")
+    vt = 0.025865
+    found = characterise.operating_point(vgs, ids, gm_id, vt, 4.51e-9 / 8)
+
+    # points at VGS 0.245 V and 0.255 V of the file, either side of 0.564 nA
+    id_low, id_high = 4.92778701e-10, 6.43296095e-10
+    assert ids[19] == id_low and ids[21] == id_high
+    hand = (0.255 - 0.245) / (vt * math.log(id_high / id_low))
+    assert found["n"] == pytest.approx(hand, rel=2e-3)
+    assert found["n"] == pytest.approx(1.4505, abs=1e-3)
+
+    # the steepest slope of the same sweep lies 0.8 % lower
+    assert characterise.read_summary(CASES / "summary.csv")[0]["n"] < 0.995 * found["n"]
+
+    assert 0.250 < found["vgs"] < 0.255
+    assert found["gm_id"] == pytest.approx(1 / (found["n"] * vt), rel=1e-3)
+    assert found["gm_id"] == pytest.approx(rows[20]["gm_ngspice"] / rows[20]["id"], rel=2e-3)
+
+
+@pytest.mark.parametrize("current", [1e-12, 1e-8])
+def test_current_outside_the_sweep(current):
+    rows = characterise.read_sweeps(CASES / "tt.csv")
+    vgs, ids, gm_id = columns(rows, "vgs", "id", "gm_id")
+    with pytest.raises(CharacteriseError, match="outside the swept currents"):
+        characterise.operating_point(vgs, ids, gm_id, 0.025865, current)
+
+
+def test_operating_table_of_a_short_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", fake_run("input_tt.dat", OPERATING))
+    status, output = command(tmp_path, *COVERING)
+    assert status == 0, capsys.readouterr().err
+
+    header = (output / "operating.csv").read_text().splitlines()[0]
+    assert header == "corner,process,temp,device,type,w,l,setting,tail_na,id_na,vgs,n,gm_id"
+    rows = characterise.read_operating(output / "operating.csv")
+    assert [row["setting"] for row in rows] == ["300", "1k", "2k", "8k", "20k"]
+    assert [row["tail_na"] for row in rows] == [1.35, 4.51, 9.02, 36.1, 90.2]
+    assert all(row["id_na"] == pytest.approx(row["tail_na"] / 8) for row in rows)
+    assert all((row["corner"], row["device"], row["temp"]) == ("tt", "input", 27) for row in rows)
+
+    # n rises with current, from the steepest slope of the summary upwards
+    summary = characterise.read_summary(output / "summary.csv")
+    n = [row["n"] for row in rows]
+    assert summary[0]["n"] < n[0] and n == sorted(n)
+    assert (output / "operating.csv").read_text() == (OPERATING / "operating.csv").read_text()
+
+
+def test_sweep_that_misses_an_operating_current(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", fake_run("good.dat"))
+    status, _ = command(tmp_path, *SHORT)
+    error = capsys.readouterr().err
+    assert status == 1
+    assert "tt input at the 300 setting: 1.6875e-10 A lies outside the swept currents" in error
+    assert error.count("\n") == 1
+    assert files_under(tmp_path) == []
+
+
+@pytest.mark.parametrize("source, message", [
+    ("missing.csv", "no file .*missing.csv"),
+    ("no_gm_id.csv", r"no_gm_id.csv line 1: not the header .* \(no gm_id\)"),
+    ("unparsed_n.csv", "unparsed_n.csv line 3: n '1.45051x' is not a number"),
+])
+def test_garbled_operating_table(source, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_operating(OPERATING / source)
+
+
+def test_fixture_of_the_size_command():
+    rows = characterise.read_operating(FIXTURE)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    assert len(corners) == 9 and len(rows) == 9 * 6 * 5
+    keys = {(row["corner"], row["device"], row["setting"]) for row in rows}
+    assert len(keys) == len(rows)
+    input_1k = next(row for row in rows if (row["corner"], row["device"], row["setting"]) == ("tt", "input", "1k"))
+    assert input_1k["id_na"] == pytest.approx(4.51 / 8)
+    assert input_1k["n"] == pytest.approx(1.4505, abs=1e-3)
+
+
 # failures
 
-def fake_run(source):
+def fake_run(source, cases=CASES):
     def run(deck, folder, name="run", timeout=None):
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.sp").write_text(deck)
         if source:
-            shutil.copy(CASES / source, folder / characterise.DATA)
+            shutil.copy(cases / source, folder / characterise.DATA)
         return ""
     return run
 
@@ -167,13 +280,16 @@ def command(tmp_path, *extra, limits=LIMITS, sizes=SIZES):
 
 
 SHORT = ("--corner", "tt", "--device", "input", "--vgs", "0.15", "0.165", "0.005")
+# reaches the input current of every setting at tt
+COVERING = ("--corner", "tt", "--device", "input", "--vgs", "0.15", "0.4", "0.005")
 
 
 def test_short_sweep_without_ngspice(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(spice, "run", fake_run("good.dat"))
-    status, output = command(tmp_path, *SHORT)
+    monkeypatch.setattr(spice, "run", fake_run("input_tt.dat", OPERATING))
+    status, output = command(tmp_path, *COVERING)
     assert status == 0, capsys.readouterr().err
-    assert files_under(output) == ["gm_id_input.png", "runs/tt/char.sp", "runs/tt/sweep.dat", "summary.csv", "tt.csv"]
+    assert files_under(output) == ["gm_id_input.png", "operating.csv", "runs/tt/char.sp", "runs/tt/sweep.dat",
+                                   "summary.csv", "tt.csv"]
     assert files_under(output.parent) == [f"char/{name}" for name in files_under(output)]
 
 
@@ -194,8 +310,8 @@ def test_bad_sweep_file(tmp_path, monkeypatch, capsys, source, message):
 
 
 def test_failure_keeps_the_last_whole_output(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(spice, "run", fake_run("good.dat"))
-    assert command(tmp_path, *SHORT)[0] == 0
+    monkeypatch.setattr(spice, "run", fake_run("input_tt.dat", OPERATING))
+    assert command(tmp_path, *COVERING)[0] == 0
     before = {name: (tmp_path / "build" / name).read_bytes() for name in files_under(tmp_path / "build")}
 
     monkeypatch.setattr(spice, "run", fake_run("short_row.dat"))

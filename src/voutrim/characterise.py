@@ -34,6 +34,19 @@ PLOT_FROM = 1e-14
 DATA = "sweep.dat"
 DECK = "char"
 
+# unit tails at code 40 of each tuning setting
+TAILS = {"300": 1.35e-9, "1k": 4.51e-9, "2k": 9.02e-9, "8k": 36.1e-9, "20k": 90.2e-9}
+# share of the unit tail in one device of each group, the input's side split over its fingers
+SHARES = {
+    "input": 0.5,
+    "tail": 1.0,
+    "nmirror": 0.5,
+    "ncascode": 0.5,
+    "load": 0.5,
+    "pmirror": 0.5,
+    "pcascode": 0.5,
+}
+
 # weak inversion holds the points whose own slope factor is within this ratio of n
 WEAK_INVERSION = 1.05
 # I_do may move by this much (max/min - 1, percent) over the weak-inversion points
@@ -42,6 +55,8 @@ STEADY = 15.0
 SWEEP_COLUMNS = ("device", "type", "w", "l", "vgs", "id", "vth", "gm_ngspice", "gm_id", "id_per_square")
 SUMMARY_COLUMNS = ("corner", "process", "temp", "device", "type", "w", "l", "n", "vgs_at_n", "id_at_n",
                    "i_do", "i_do_per_square", "i_do_spread")
+OPERATING_COLUMNS = ("corner", "process", "temp", "device", "type", "w", "l", "setting", "tail_na", "id_na",
+                     "vgs", "n", "gm_id")
 
 
 class CharacteriseError(Exception):
@@ -70,8 +85,7 @@ class Device:
 
 # size table
 
-def devices(path, cell=CELL):
-    """Devices of one cell, one entry for each type and size."""
+def size_table(path, cell=CELL):
     path = pathlib.Path(path)
     if not path.is_file():
         raise CharacteriseError(f"no size table {path}")
@@ -90,14 +104,33 @@ def devices(path, cell=CELL):
     unknown = [group for group in section if group not in TYPES]
     if unknown:
         raise CharacteriseError(f"{path}: [{cell}] {', '.join(unknown)} has no device type")
+    return section
 
+
+def devices(path, cell=CELL):
+    """Devices of one cell, one entry for each type and size."""
     groups = {}
-    for group, size in section.items():
+    for group, size in size_table(path, cell).items():
         sides = [size.get(key) if isinstance(size, dict) else None for key in ("w", "l")]
         if not all(isinstance(side, (int, float)) and not isinstance(side, bool) and side > 0 for side in sides):
             raise CharacteriseError(f"{path}: [{cell}] {group} needs a positive w and l")
         groups.setdefault((TYPES[group], float(sides[0]), float(sides[1])), []).append(group)
     return [Device("_".join(names), kind, w, l, tuple(names)) for (kind, w, l), names in groups.items()]
+
+
+def input_fingers(path, cell=CELL):
+    """Input fingers on each side of the pair."""
+    size = size_table(path, cell)["input"]
+    count = size.get("fingers") if isinstance(size, dict) else None
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise CharacteriseError(f"{path}: [{cell}] input needs a whole number of fingers")
+    return count
+
+
+def currents(device, tail, fingers):
+    """Drain current of the device in each of its groups at one unit tail, each value once."""
+    found = {tail * SHARES[group] / (fingers if group == "input" else 1) for group in device.groups}
+    return sorted(found)
 
 
 def select(found, names):
@@ -252,6 +285,37 @@ def check_steady(name, spread_pct):
                                 f"more than {STEADY:g} %")
 
 
+def operating_point(vgs, ids, gm_id, vt, current):
+    """VGS, n and gm/ID of one sweep at one drain current, interpolated on ln ID."""
+    try:
+        n = slope_factor(vgs, ids, vt, at_current=current)
+    except ModelError as error:
+        raise CharacteriseError(str(error))
+    log_current = math.log(current)
+    log_ids = np.log(ids)
+    return {
+        "vgs": float(np.interp(log_current, log_ids, vgs)),
+        "n": n,
+        "gm_id": float(np.interp(log_current, log_ids, gm_id)),
+    }
+
+
+def operating_rows(corners, chosen, vgs, results, fingers, tails=TAILS):
+    rows = []
+    for corner in corners:
+        for device in chosen:
+            found = results[corner["name"]][device.name]
+            for setting, tail in tails.items():
+                for current in currents(device, tail, fingers):
+                    try:
+                        point = operating_point(vgs, found["id"], found["gm_id"], found["vt"], current)
+                    except CharacteriseError as error:
+                        raise CharacteriseError(f"{corner['name']} {device.name} at the {setting} setting: {error}")
+                    rows.append(dict(point, corner=corner, device=device, setting=setting, tail=tail,
+                                     current=current))
+    return rows
+
+
 # one corner
 
 def run_corner(corner, chosen, library, folder, vgs):
@@ -295,6 +359,18 @@ def write_summary(path, corners, chosen, results):
                                  f"{found['i_do_per_square']:.6g}", f"{found['i_do_spread']:.3g}"])
 
 
+def write_operating(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(OPERATING_COLUMNS)
+        for row in rows:
+            corner, device = row["corner"], row["device"]
+            writer.writerow([corner["name"], corner["process"], f"{corner['temp']:g}", device.name, device.type,
+                             f"{device.w:g}", f"{device.l:g}", row["setting"], f"{row['tail'] * 1e9:.6g}",
+                             f"{row['current'] * 1e9:.6g}", f"{row['vgs']:.6g}", f"{row['n']:.6g}",
+                             f"{row['gm_id']:.6g}"])
+
+
 def plot(folder, corners, chosen, results):
     import matplotlib
     matplotlib.use("Agg")
@@ -333,6 +409,7 @@ def characterise(limits=LIMITS, sizes=SIZES, output=OUTPUT, names=None, jobs=Non
     kit = kit or corners[0]["kit"]
     library = spice.model_library(kit)
     chosen = select(devices(sizes), chosen_names)
+    fingers = input_fingers(sizes)
     vgs = grid(*sweep)
     jobs = jobs or min(4, os.cpu_count() or 1)
     if jobs < 1:
@@ -346,6 +423,8 @@ def characterise(limits=LIMITS, sizes=SIZES, output=OUTPUT, names=None, jobs=Non
         for corner in corners:
             write_sweeps(staging / f"{corner['name']}.csv", chosen, vgs, results[corner["name"]])
         write_summary(staging / "summary.csv", corners, chosen, results)
+        operating = operating_rows(corners, chosen, vgs, results, fingers)
+        write_operating(staging / "operating.csv", operating)
         plot(staging, corners, chosen, results)
         install(staging, output)
     except BaseException:
@@ -360,6 +439,9 @@ def characterise(limits=LIMITS, sizes=SIZES, output=OUTPUT, names=None, jobs=Non
                    f"I_do {found['i_do']:.3e} A, I_do/(W/L) {found['i_do_per_square']:.3e} A, "
                    f"I_do spread {found['i_do_spread']:.2f} % over VGS {found['weak'][0]:g} to {found['weak'][1]:g} V, "
                    f"peak gm/ID {found['gm_id_peak']:.2f} /V = {found['gm_id_peak'] * found['n'] * found['vt']:.3f}/(n VT)")
+            points = [row for row in operating if row["corner"] is corner and row["device"] is device]
+            report(f"{corner['name']} {device.name} at its operating current: n "
+                   + ", ".join(f"{row['n']:.4f} ({row['setting']})" for row in points))
     report(f"wrote {output}")
     return results
 
@@ -404,7 +486,9 @@ def read_rows(path, columns, numeric):
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle))
     if not lines or tuple(lines[0]) != columns:
-        raise CharacteriseError(f"{path} line 1: not the header {','.join(columns)}")
+        missing = [column for column in columns if lines and column not in lines[0]]
+        lacking = f" (no {', '.join(missing)})" if missing else ""
+        raise CharacteriseError(f"{path} line 1: not the header {','.join(columns)}{lacking}")
     rows = []
     for index, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(columns):
@@ -429,6 +513,10 @@ def read_sweeps(path):
 
 def read_summary(path):
     return read_rows(path, SUMMARY_COLUMNS, ("temp",) + SUMMARY_COLUMNS[5:])
+
+
+def read_operating(path):
+    return read_rows(path, OPERATING_COLUMNS, ("temp", "w", "l") + OPERATING_COLUMNS[8:])
 
 
 def table(rows, column, title, scale, digits):
@@ -471,7 +559,7 @@ def add_arguments(parser):
     parser.add_argument("--output", default=OUTPUT, help="output folder, replaced only by a whole run")
     parser.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners to sweep")
     parser.add_argument("--device", nargs="+", action="extend", metavar="NAME", help="device groups to sweep")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default min(4, cores))")
+    parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default min(4, cores))")
     parser.add_argument("--kit", help="kit name in place of the limits file's own")
     parser.add_argument("--vgs", nargs=3, type=float, default=SWEEP, metavar=("START", "STOP", "STEP"),
                         help="|VGS| sweep in V")

@@ -22,11 +22,17 @@ def main(argv=None):
     spread.add_arguments(studies.add_parser("spread", help="ID spread of 24 nfet and 24 pfet against VGS"))
     tanh.add_arguments(studies.add_parser("tanh", help="large-signal transfer of the ota cell and its tanh fit"))
 
+    size = commands.add_parser("size", help="hand sizing of the ota cell from a target table, written as a size table")
+    from voutrim import size as sizing
+    sizing.add_arguments(size)
+
     trim = commands.add_parser("trim", help="search the f0 and Q codes of every corner and setting into trim/codes.csv")
     from voutrim import trim as trimming
     trimming.add_arguments(trim)
 
     args = parser.parse_args(argv)
+    if args.command == "size":
+        return sizing.command(args)
     if args.command == "trim":
         return trimming.command(args)
     if args.command == "characterise":
