@@ -13,6 +13,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
 | spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
 | `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic, f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, supply, THD and model rows met on the schematic, DAC rows met, tuning stretch rows met and 75 mV THD stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF OPEN because no filter cell has a layout yet (see `doc/bpf.rst`) |
+| `voutrim size` | sizes the `ota` cell from `specs/bpf.toml` and the characterisation at each device's operating current, with no simulation, and writes the sizes and sheets; compared with the hand sizes in `doc/size.rst` |
 | stored trim codes | `voutrim trim` writes `trim/codes.csv` for nine corners and five settings, and `bpf_trim` meets the trim rows with them on the schematic |
 | filter layout, hand-over views, LDO | not built |
 
@@ -50,6 +51,10 @@ Characterise the OTA's devices at every corner (tables and gm/ID plots in `build
 Run the drain-current spread study and the tanh study of the `ota` cell (CSV tables and plots in `build/study/spread/` and `build/study/tanh/`). Both read `build/char/summary.csv`, so `make characterise` must have run first:
 
     make study
+
+Size the `ota` cell from the filter's target table (sizes and sheets in `build/size/`, a report on the terminal). It reads `build/char/operating.csv`, so `make characterise` must have run first:
+
+    python3 -m voutrim.cli size specs/bpf.toml
 
 Search the f0 and Q codes of every corner and f0 setting on nominal models and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists it was made from, and the tests fail when a cell changes without new codes:
 
