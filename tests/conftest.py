@@ -4,6 +4,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -79,3 +80,37 @@ def run_ngspice(deck, folder, name="run"):
     (folder / f"{name}.out").write_text(text)
     assert result.returncode == 0 and not ERRORS.search(text), f"ngspice failed on {path}:\n{text[-2000:]}"
     return text
+
+
+def committed_deck(name, cell="bpf"):
+    """A committed bench deck at tt on the built netlist, as signoff would run it."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    body = [line for line in text.splitlines()[1:] if not line.startswith((".lib", ".include"))]
+    return "\n".join([text.splitlines()[0], f".lib {models()} tt", f".include {netlist(cell)}",
+                      ".option gmin=1e-15", *body])
+
+
+def corner_environment(folder, netlist_path, options="", **changes):
+    """The variables signoff gives a command bench at tt, with a header of its own; a change
+    to None removes that variable."""
+    header_path = folder / "header.spice"
+    header_path.write_text(header().split("\n")[0] + f"\n{options}.temp 27\n.param vdd=1.5\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.5", "SIGNOFF_TEMP": "27",
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
+    })
+    for key, value in changes.items():
+        if value is None:
+            environment.pop(key)
+        else:
+            environment[key] = value
+    return environment
+
+
+def run_command_bench(bench, environment, timeout=300):
+    try:
+        return subprocess.run([sys.executable, str(bench)], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{pathlib.Path(bench).name} did not finish in {timeout} s")

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, figures, models, netlist, run_ngspice
+from conftest import ROOT, committed_deck, figures, run_ngspice
 
 # characterised n of the nfet_01v8 10/2 input finger at the 1 kHz unit tail, tt 27 °C
 N_1K = 1.451
@@ -33,15 +33,7 @@ def capacitance():
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    text = (ROOT / "benches" / "bpf_ac.sp").read_text()
-    body = [line for line in text.splitlines()[1:] if not line.startswith((".lib", ".include"))]
-    deck = "\n".join([
-        text.splitlines()[0],
-        f".lib {models()} tt",
-        f".include {netlist('bpf')}",
-        ".option gmin=1e-15",
-        *body,
-    ])
+    deck = committed_deck("bpf_ac")
     return run_ngspice(deck, tmp_path_factory.mktemp("bpf_ac"), "bpf_ac")
 
 

@@ -1,12 +1,9 @@
 import importlib.util
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, figures, header, netlist
+from conftest import ROOT, corner_environment as plain_environment, figures, header, netlist, run_command_bench
 
 CASES = ROOT / "tests" / "cases" / "bpf_model"
 BENCH = ROOT / "benches" / "bpf_model.py"
@@ -86,30 +83,6 @@ def test_reader_rejects_a_garbled_unit(old, new, message):
 
 # the bench under a corner's environment
 
-def corner_environment(folder, netlist_path, **changes):
-    header_path = folder / "header.spice"
-    header_path.write_text(header().split("\n")[0] + "\n.option gmin=1e-15\n.temp 27\n.param vdd=1.5\n")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({
-        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.5", "SIGNOFF_TEMP": "27",
-        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
-    })
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key)
-        else:
-            environment[key] = value
-    return environment
-
-
-def run_bench(environment):
-    try:
-        return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"bpf_model did not finish in {TIMEOUT} s")
-
-
 def test_bench_without_temperature_fails(tmp_path):
     result = run_bench(corner_environment(tmp_path, netlist("bpf"), SIGNOFF_TEMP=None))
     assert result.returncode != 0
@@ -166,3 +139,11 @@ def test_prediction_against_hand_calculation(bench_figures):
     idac = IREF_1K * bench_figures["f0_code_1k"] / 32
     hand = idac / (N_1K * THERMAL_27C) / (2 * math.pi * C_NODE)
     assert bench_figures["f0_predicted_1k_hz"] == pytest.approx(hand, rel=0.05)
+
+
+def corner_environment(folder, netlist_path, **changes):
+    return plain_environment(folder, netlist_path, ".option gmin=1e-15\n", **changes)
+
+
+def run_bench(environment):
+    return run_command_bench(BENCH, environment, TIMEOUT)

@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from conftest import ROOT, figures, models, netlist, run_ngspice
+from conftest import ROOT, committed_deck, figures, run_ngspice
 
 IREF_2K = 7.22e-9
 
@@ -15,16 +15,7 @@ def generator(name):
 
 
 def typical(name, folder):
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    body = [line for line in text.splitlines()[1:] if not line.startswith((".lib", ".include"))]
-    deck = "\n".join([
-        text.splitlines()[0],
-        f".lib {models()} tt",
-        f".include {netlist('bpf')}",
-        ".option gmin=1e-15",
-        *body,
-    ])
-    return run_ngspice(deck, folder, name)
+    return run_ngspice(committed_deck(name), folder, name)
 
 
 @pytest.mark.parametrize("name", ["bpf_idd", "bpf_tune"])

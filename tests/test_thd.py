@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, figures, header, models, netlist, run_ngspice
+from conftest import ROOT, committed_deck, header, run_ngspice
 from voutrim import thd
 from voutrim.thd import ThdError
 
@@ -201,15 +201,7 @@ def test_deck_writes_every_record_the_post_script_reads():
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    text = (ROOT / "benches" / "bpf_thd.sp").read_text()
-    body = [line for line in text.splitlines()[1:] if not line.startswith((".lib", ".include"))]
-    deck = "\n".join([
-        text.splitlines()[0],
-        f".lib {models()} tt",
-        f".include {netlist('bpf')}",
-        ".option gmin=1e-15",
-        *body,
-    ])
+    deck = committed_deck("bpf_thd")
     folder = tmp_path_factory.mktemp("bpf_thd")
     output = run_ngspice(deck, folder, "bpf_thd")
     (folder / "run.log").write_text(output)

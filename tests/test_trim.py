@@ -1,12 +1,9 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, corner_environment, run_command_bench
 from voutrim import spice, trim
 
 CASES = ROOT / "tests" / "cases" / "trim"
@@ -167,13 +164,9 @@ def test_no_code_fits(standin):
 
 
 def bench(folder, netlist, codes, corner="tt"):
-    header = folder / "header.spice"
-    header.write_text(f".lib {spice.model_library('sky130')} tt\n.option gmin=1e-15\n.temp 27\n")
-    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.5",
-                       SIGNOFF_TEMP="27", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist), VOUTRIM_CODES=str(codes))
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=600)
+    environment = corner_environment(folder, netlist, ".option gmin=1e-15\n", SIGNOFF_CORNER=corner,
+                                     VOUTRIM_CODES=str(codes))
+    return run_command_bench(BENCH, environment, 600)
 
 
 def printed(text, name):

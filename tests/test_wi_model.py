@@ -1,12 +1,8 @@
 import importlib.util
-import os
-import pathlib
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, figures, header, netlist, run_ngspice
+from conftest import ROOT, corner_environment as plain_environment, figures, header, netlist, run_command_bench, run_ngspice
 
 CASES = ROOT / "tests" / "cases" / "wi_model"
 BENCH = ROOT / "benches" / "wi_model.py"
@@ -67,30 +63,6 @@ def test_finder_without_the_cell_fails():
 
 
 # the bench under a corner's environment
-
-def corner_environment(folder, netlist_path, **changes):
-    header_path = folder / "header.spice"
-    header_path.write_text(header().split("\n")[0] + "\n.temp 27\n.param vdd=1.5\n")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({
-        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.5", "SIGNOFF_TEMP": "27",
-        "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
-    })
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key)
-        else:
-            environment[key] = value
-    return environment
-
-
-def run_bench(environment):
-    try:
-        return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"wi_model did not finish in {TIMEOUT} s")
-
 
 def schematic_netlist(folder):
     path = folder / "cells.spice"
@@ -169,3 +141,11 @@ def dc_deck():
 def test_bench_gm_against_dc_slope(bench_figures, tmp_path):
     slope = figures(run_ngspice(dc_deck(), tmp_path), ["gm_dc_ns"])["gm_dc_ns"]
     assert abs(slope) == pytest.approx(bench_figures["gm_simulated_1k_ns"], rel=0.01)
+
+
+def corner_environment(folder, netlist_path, **changes):
+    return plain_environment(folder, netlist_path, "", **changes)
+
+
+def run_bench(environment):
+    return run_command_bench(BENCH, environment, TIMEOUT)
