@@ -757,7 +757,7 @@ Planted fault
 Continuous integration
 ----------------------
 
-``bash .ci/run`` on a clean clone, with an empty HOME and two cores, ran the tests and both sign-off configurations in 7 min 43 s at commit 2dbe9ea (fixed codes) and in 11 min 29 s at commit 2be53d9, with the code search in 49 runs of ``bpf_ac`` (nine corners and 40 samples) and the opened-C2 fault, and in 26 min 24 s at commit 4acccaa with the supply, distortion, model and tuning benches and the square-law fault. Each ended SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``, against the budget of 60 minutes.
+``bash .ci/run`` on a clean clone, with an empty HOME and two cores, ran the tests and both sign-off configurations in 7 min 43 s at commit 2dbe9ea (fixed codes) and in 11 min 29 s at commit 2be53d9, with the code search in 49 runs of ``bpf_ac`` (nine corners and 40 samples) and the opened-C2 fault, in 26 min 24 s at commit 4acccaa with the supply, distortion, model and tuning benches and the square-law fault, and in 29 min 31 s at commit bba3632 with ``bpf_trim`` on the stored codes and the two trim faults. Each ended SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``, against the budget of 60 minutes.
 
 Open rows
 ---------

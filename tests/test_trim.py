@@ -200,3 +200,9 @@ def test_bench_fails_on_a_bad_file(case, tmp_path):
 def test_bench_fails_on_a_missing_corner(tmp_path):
     result = bench(tmp_path, NETLISTS / "bpf.spice", CASES / "good.csv", corner="ff_hot")
     assert result.returncode != 0 and "ff_hot" in result.stderr
+
+
+def test_deck_runs_at_the_corner_supply():
+    corner = spice.corners(trim.LIMITS, ["ss_cold_fast_passives"])[0]
+    lines = trim.deck(corner, NETLISTS / "bpf.spice").splitlines()
+    assert lines.count(".param vdd=1.575") == 1 and ".param vdd=1.5" not in lines

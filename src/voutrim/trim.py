@@ -80,7 +80,10 @@ def deck(corner, netlist, settings=SETTINGS):
     if len(models) != 1:
         raise TrimError("the filter deck has no single model line to replace")
     lines[models[0]:models[0] + 1] = header(corner)
-    lines = [line.replace(".param vdd=1.5", f".param vdd={corner['vdd']:g}") for line in lines]
+    supplies = [index for index, line in enumerate(lines) if line == ".param vdd=1.5"]
+    if len(supplies) != 1:
+        raise TrimError("the filter deck has no single supply parameter to set")
+    lines[supplies[0]] = f".param vdd={corner['vdd']:g}"
     return "\n".join(lines) + "\n"
 
 
