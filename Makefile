@@ -30,8 +30,9 @@ guard-ring:
 signoff: install netlist layout guard-ring
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# one worker for each CPU this process may run on, and every module on one worker, so its module fixtures run once
 test: install netlist layout
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --dist loadfile
 
 characterise: install
 	$(PYTHON) -m voutrim.cli characterise

@@ -18,7 +18,8 @@ def deck(settings=SETTINGS, netlist=NETLIST, probes=True):
         after += ["", "op"]
         for tag, *_ in settings:
             after += headroom(tag)
-    return searched_deck("bpf f0 and Q code search, loaded and unloaded", settings, netlist, after=after)
+    return searched_deck("bpf f0 and Q code search, loaded and unloaded", settings, netlist, after=after,
+                         script="benches/bpf_ac.py")
 
 
 def main():

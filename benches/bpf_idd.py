@@ -14,13 +14,14 @@ AFTER = [
     "",
     "op",
     "let idd_2k_ua = -i(vdd) * 1e6",
-    "let iref_2k_na = @iref_2k[dc] * 1e9",
-    "print idd_2k_ua iref_2k_na",
+    "let iref_setting_2k_na = @iref_2k[dc] * 1e9",
+    "print idd_2k_ua iref_setting_2k_na",
 ]
 
 
 def deck():
-    return searched_deck("bpf supply current at the searched 2 kHz codes", SETTINGS, after=AFTER)
+    return searched_deck("bpf supply current at the searched 2 kHz codes", SETTINGS, after=AFTER,
+                         script="benches/bpf_idd.py")
 
 
 def main():

@@ -16,6 +16,9 @@ from wi_model import (SWEEP_SPAN, SWEEP_STEP, BenchError, environment, find_devi
 CELL = "bpf"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
+# ngspice prints seven figures, so 1 uV is the finest step it shows at 1.5 V
+SUPPLY_TOLERANCE = 1e-6
+
 # tag, IREF (A), f0 target (Hz), Q target
 SETTINGS = [("1k", 3.61e-9, 1000, 2.0), ("8k", 28.9e-9, 8000, 2.0)]
 
@@ -68,6 +71,15 @@ def node_capacitance(found, unit):
     return {node: sum(m * unit[(w, l)] for w, l, m in units) for node, units in found.items()}
 
 
+def readout(sizes):
+    """Names the deck prints at the operating point of the kept codes."""
+    names = ["vdd_supply"] + [f"c_unit_{index}" for index in range(len(sizes))]
+    for tag, *_ in SETTINGS:
+        names += [f"vsb_{tag}", f"vgs_{tag}", f"vds_{tag}", f"finger_gm_{tag}"]
+        names += [f"tail_{instance}_{tag}" for units in LOOP.values() for instance in units]
+    return names
+
+
 def deck(corner, sizes, tail, finger, width, length):
     circuit = ["* one finger of the swept unit at each setting, as in wi_model", "vsweep SWEEP VSS 0"]
     for tag, *_ in SETTINGS:
@@ -89,10 +101,8 @@ def deck(corner, sizes, tail, finger, width, length):
     for tag, _, f0, q in SETTINGS:
         after += [f"alter {device} = {unloaded}" for device, _, unloaded in filterbench.searched(tag, f0, q).loads]
     after += ["op", "let vdd_supply = v(vdd)"]
-    names = ["vdd_supply"]
     for index in range(len(sizes)):
         after.append(f"let c_unit_{index} = @c.xunit_{index}.c1[capacitance]")
-        names.append(f"c_unit_{index}")
 
     unit, gate = SWEPT
     for tag, *_ in SETTINGS:
@@ -106,11 +116,10 @@ def deck(corner, sizes, tail, finger, width, length):
             f"alter vdrain_{tag} dc = $&vds_{tag}",
             f"let finger_gm_{tag} = @{finger.path(path)}[gm]",
         ]
-        names += [f"vsb_{tag}", f"vgs_{tag}", f"vds_{tag}", f"finger_gm_{tag}"]
         for units in LOOP.values():
             for instance in units:
                 after.append(f"let tail_{instance}_{tag} = @{tail.path(f'x{tag}.{instance}')}[id]")
-                names.append(f"tail_{instance}_{tag}")
+    names = readout(sizes)
     after += ["print " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
     after += [
         "set wr_singlescale",
@@ -128,7 +137,7 @@ def deck(corner, sizes, tail, finger, width, length):
     lines[lines.index(filterbench.MODELS)] = f'.include "{corner["SIGNOFF_HEADER"]}"'
     place = lines.index(".control")
     lines[place:place] = circuit + [""]
-    return "\n".join(lines) + "\n", names
+    return "\n".join(lines) + "\n"
 
 
 def readings(output, name):
@@ -152,23 +161,38 @@ def simulated_f0(output, tag):
     return values[1]
 
 
+def check_fingers(fingers, width, length, count):
+    odd = [finger for finger in fingers if (finger.sizes.get("w"), finger.sizes.get("l")) != (width, length)]
+    if len(fingers) != count or odd:
+        drawn = ["/".join(f"{finger.sizes[key]:g}" if key in finger.sizes else "?" for key in ("w", "l"))
+                 for finger in fingers]
+        raise BenchError(f"the INP fingers of ota are {', '.join(drawn)}, "
+                         f"not {count} of {width:g}/{length:g} as in cells/sizes.toml")
+
+
 def measure(corner):
     folder = pathlib.Path(corner["SIGNOFF_DIR"])
     netlist_text = pathlib.Path(corner["SIGNOFF_NETLIST"]).read_text()
     found = capacitors(netlist_text)
-    sizes = drawn_sizes(found)
     roles, fingers = find_devices(netlist_text)
     width, length, count = finger_size()
-    if len(fingers) != count or any((finger.sizes.get("w"), finger.sizes.get("l")) != (width, length)
-                                    for finger in fingers):
-        raise BenchError(f"the INP fingers of ota are not {count} of {width:g}/{length:g} as in cells/sizes.toml")
+    check_fingers(fingers, width, length, count)
 
-    text, names = deck(corner, sizes, roles["tail"], fingers[0], width, length)
+    text = deck(corner, drawn_sizes(found), roles["tail"], fingers[0], width, length)
     output = spice.run(text, folder, "bpf_model")
-    values = spice.printed(output, names + [f"{kind}_code_{tag}" for tag, *_ in SETTINGS for kind in ("f0", "q")])
     sweep = table(folder / "sweep.txt", 1 + len(SETTINGS))
-    if abs(values["vdd_supply"] - corner["SIGNOFF_VDD"]) > 1e-6:
-        raise BenchError(f"the deck ran at {values['vdd_supply']:g} V, not at the corner's {corner['SIGNOFF_VDD']:g} V")
+    return evaluate(corner, output, sweep, found, (width, length, count))
+
+
+def evaluate(corner, output, sweep, found, finger):
+    """Figures from the printed output and the finger sweep of one run."""
+    width, length, count = finger
+    sizes = drawn_sizes(found)
+    codes = [f"{kind}_code_{tag}" for tag, *_ in SETTINGS for kind in ("f0", "q")]
+    values = spice.printed(output, readout(sizes) + codes)
+    if abs(values["vdd_supply"] - corner["SIGNOFF_VDD"]) > SUPPLY_TOLERANCE:
+        raise BenchError(f"the deck ran at {values['vdd_supply']:.7g} V, "
+                         f"not at the corner's {corner['SIGNOFF_VDD']:.7g} V")
 
     unit = {size: values[f"c_unit_{index}"] for index, size in enumerate(sizes)}
     capacitance = node_capacitance(found, unit)
@@ -202,7 +226,7 @@ def measure(corner):
             f"q_code_{tag}": values[f"q_code_{tag}"],
             f"n_{tag}": n,
             f"itail_{tag}_na": sum(tails.values()) / len(tails) * 1e9,
-            f"idac_{tag}_na": iref * code / 32 * 1e9,
+            f"idac_nominal_{tag}_na": iref * code / 32 * 1e9,
             f"gm_loop_{tag}_ns": gm_loop * 1e9,
             f"gm_finger_{tag}_ns": abs(values[f"finger_gm_{tag}"]) * 1e9,
             f"vsb_{tag}_mv": values[f"vsb_{tag}"] * 1e3,

@@ -80,7 +80,7 @@ def after(settings=SETTINGS):
 
 def deck(settings=SETTINGS, netlist=NETLIST):
     return searched_deck("bpf harmonic distortion at f0 after the code search", settings, netlist,
-                         inputs(settings), after(settings))
+                         inputs(settings), after(settings), script="benches/bpf_thd.py")
 
 
 def main():

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import pathlib
 import re
 import sys
@@ -15,10 +14,14 @@ from wi_model import BenchError, environment  # noqa: E402
 # tag, IREF
 SETTINGS = [("1k", "3.61n"), ("8k", "28.9n")]
 FIGURES = ("f0_{tag}_hz", "q_{tag}", "gain_{tag}_db", "no_code_{tag}")
+CODES = ROOT / "trim" / "codes.csv"
 
 
-def codes_path():
-    return pathlib.Path(os.environ.get("VOUTRIM_CODES", ROOT / "trim" / "codes.csv"))
+def codes_path(arguments):
+    # signoff passes no argument, and only the tests name a stand-in file
+    if len(arguments) > 1:
+        raise BenchError(f"one codes file at most, {len(arguments)} given: {' '.join(arguments)}")
+    return pathlib.Path(arguments[0]) if arguments else CODES
 
 
 def deck(corner, codes):
@@ -47,24 +50,24 @@ def readings(output, name):
     return numbers
 
 
-def measure(corner):
-    codes, _ = trim.read_codes(codes_path())
+def measure(corner, path):
+    codes, _ = trim.read_codes(path)
     text, settings = deck(corner, codes)
     output = spice.run(text, corner["SIGNOFF_DIR"], "bpf_trim")
 
     lines = []
     for tag, _, f0_code, q_code in settings:
-        lines += [f"f0_code_{tag} = {f0_code}", f"q_code_{tag} = {q_code}"]
+        lines += [f"stored_f0_code_{tag} = {f0_code}", f"stored_q_code_{tag} = {q_code}"]
         for template in FIGURES:
             name = template.format(tag=tag)
             lines += [f"{name} = {value:.6g}" for value in readings(output, name)]
     return lines
 
 
-def main():
+def main(arguments):
     try:
         corner = environment()
-        lines = measure(corner)
+        lines = measure(corner, codes_path(arguments))
     except (BenchError, trim.TrimError, spice.SpiceError, OSError, UnicodeDecodeError) as error:
         print(f"bpf_trim: {error}", file=sys.stderr)
         return 1
@@ -77,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -14,7 +14,8 @@ def deck():
     after = ["", "op"]
     for tag, *_ in SETTINGS:
         after += headroom(tag)
-    return searched_deck("bpf f0 and Q code search at the ends of the tuning range", SETTINGS, after=after)
+    return searched_deck("bpf f0 and Q code search at the ends of the tuning range", SETTINGS, after=after,
+                         script="benches/bpf_tune.py")
 
 
 def main():

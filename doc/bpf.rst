@@ -517,7 +517,7 @@ Stored codes
 
 ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 41 and 52 at 1 kHz. The stored code of tt at 1 kHz is 41, against 40 from the hand prediction with f0 proportional to the code (f0 = 1000 Hz at code 40 from (2) with n = 1.380 and 20.12 pF).
 
-``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
+``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
 The stored codes meet the trim rows at every corner on the schematic (``signoff run signoff/bpf.toml -j 5`` at commit 6a92563). Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.9 kHz at the stored code by hand, and the run read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 41 of tt sinks the current of code 25 and f0 falls to about 613 Hz by hand. The run read 621 Hz and 627 Hz at tt. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, and f0 stays at 1011 Hz there, so the fault is caught at the other eight corners.
 

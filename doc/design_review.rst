@@ -26,13 +26,13 @@ First review
      - Q spread of about 4 % sigma puts some of 40 samples outside ±10 %
      - serious
      - 4-bit Q code on the damping OTA, searched per corner and sample
-     - rows q_1k_mc and q_8k_mc, met on the schematic with the search in each of 40 samples (Q 1.94 to 2.07, ``bpf_ac`` at commit efa9e51). Rows trim_q_1k and trim_q_8k come with ``bpf_trim``
+     - rows q_1k_mc and q_8k_mc, met on the schematic with the search in each of 40 samples (Q 1.94 to 2.07, ``bpf_ac`` at commit efa9e51), and rows trim_q_1k and trim_q_8k, met on the schematic with the stored Q codes of ``bpf_trim`` (commit 6a92563)
      - covered
    * - R3
      - mirror-pole excess phase raises Q and the gain at f0
      - serious
      - separate input and damping OTAs, 20 pF capacitors
-     - rows q_1k, q_8k, gain_f0_1k, gain_f0_8k, met on the schematic at nine corners (``bpf_ac`` at commit efa9e51). Rows tune_q_300 and tune_q_20k come with ``bpf_tune``
+     - rows q_1k, q_8k, gain_f0_1k, gain_f0_8k, met on the schematic at nine corners (``bpf_ac`` at commit efa9e51), and the stretch rows tune_q_300 and tune_q_20k, met on the schematic by ``bpf_tune`` (commit e9b1039)
      - covered
    * - R4
      - an exhaustive code search cannot end within 60 minutes on two cores
@@ -86,7 +86,7 @@ First review
      - figure names missing from the filter benches
      - minor
      - locked rows name ``bpf_tune``, ``bpf_thd`` prints four figures
-     - ``signoff run signoff/bpf.toml`` measures every binding row on the schematic and prints the stretch rows tune_300, tune_20k, tune_q_300, tune_q_20k, thd75_1k and thd75_8k with their figures. Only the trim rows lack their bench ``bpf_trim``
+     - ``signoff run signoff/bpf.toml`` measures every binding row on the schematic and prints the stretch rows tune_300, tune_20k, tune_q_300, tune_q_20k, thd75_1k and thd75_8k with their figures, and ``bpf_trim`` prints the figures of the trim rows
      - covered
    * - R13
      - a fixed cascode bias starves the NMOS mirror at ss and -40 °C (65.6 dB and 55.1 dB)
@@ -114,8 +114,8 @@ Two further cases were found by reading the plan and the specification. Both hol
      - BP and LP are bare 20 pF integrator nodes with no stated load, so 2 pF at BP moves f0 at 1 kHz to 953 Hz and a 10 MOhm probe ruins Q, while the unloaded benches pass
      - serious
      - state the largest load of BP and LP in the filter's pin table, run the filter benches and the stored-code generation with that load and unloaded, buffer any output that must drive more
-     - ``bpf_ac`` reads every figure with 0.2 pF and 10 GOhm on BP and LP and again unloaded, under the same names. The stored-code generation with the load comes with ``voutrim trim``
-     - not built
+     - ``bpf_ac`` reads every figure with 0.2 pF and 10 GOhm on BP and LP and again unloaded, under the same names, and ``voutrim trim`` stores f0 and Q of each stored code loaded and unloaded in ``trim/codes.csv``, which ``bpf_trim`` reads again under the trim rows
+     - covered
    * - S2
      - the LDO has no voltage reference, so an ideal source in its bench hides the reference's spread and current
      - serious

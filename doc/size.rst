@@ -110,3 +110,5 @@ Tests
 -----
 
 ``tests/test_size.py`` runs every bad input of the list above, compares the unit tail for 1 kHz and 20 pF with 2 pi f0 C n VT, runs target tables 2 mV either side of the cold-corner headroom limit, checks that the report gives the input IC at every setting, and rebuilds the sheets from the written sizes.
+
+The input IC, the supply sum, the Q code from the excess phase and HD3 are each held within 1e-3 of a hand value worked from the stand-in characterisation and the kit's parameters. The window is judged on the unrounded code, and target tables that need codes 15.6 and 63.4 stop the command while 16.4 and 62.6 pass. Supply ranges 0.5 mV outside and inside the corners, a characterisation whose cold corner is at -39.9 °C, and cases in which a narrower finger first reaches IC = 0.1 or the pair falls short of headroom at two settings (in both orders) test each limit and each worst-corner pick.

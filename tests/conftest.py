@@ -20,6 +20,11 @@ ERRORS = re.compile(
 )
 
 
+KIT_LIBRARY = re.compile(r"(?im)^[ \t]*\.lib[ \t]+\S*sky130\.lib\.spice[ \t]+\w+[ \t]*(?:\n|$)")
+KIT_NAME = re.compile(r"sky130_fd_pr", re.IGNORECASE)
+INCLUDE = re.compile(r"(?im)^[ \t]*\.inc(?:lude)?[ \t]+[\"']?([^\s\"']+)")
+
+
 class OutputError(Exception):
     pass
 
@@ -57,12 +62,35 @@ def figures(text, names):
     return found
 
 
+def names_kit(deck, folder):
+    """Whether the deck, or a file it includes at any depth, names a sky130_fd_pr device or model."""
+    pending, seen = [(KIT_LIBRARY.sub("", deck), folder)], set()
+    while pending:
+        text, base = pending.pop()
+        if KIT_NAME.search(text):
+            return True
+        for name in INCLUDE.findall(text):
+            path = (base / name).resolve()
+            if path in seen:
+                continue
+            # a missing file keeps the library, and ngspice then reports the file
+            if not path.is_file():
+                return True
+            seen.add(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return False
+
+
 def run_ngspice(deck, folder, name="run"):
     """Run one deck in batch mode in its own folder and return the log text."""
     executable = shutil.which("ngspice")
     assert executable, "ngspice is not on PATH"
 
+    # the kit library takes about 4 s to load in ngspice-45, so a deck of ideal stand-ins runs without it.
+    # Its .option scale=1u touches only devices sized by w and l, which no stand-in has.
     folder.mkdir(parents=True, exist_ok=True)
+    if not names_kit(deck, folder):
+        deck = KIT_LIBRARY.sub("", deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -108,9 +136,9 @@ def corner_environment(folder, netlist_path, options="", **changes):
     return environment
 
 
-def run_command_bench(bench, environment, timeout=300):
+def run_command_bench(bench, environment, timeout=300, arguments=()):
     try:
-        return subprocess.run([sys.executable, str(bench)], cwd=ROOT, env=environment,
+        return subprocess.run([sys.executable, str(bench), *map(str, arguments)], cwd=ROOT, env=environment,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         pytest.fail(f"{pathlib.Path(bench).name} did not finish in {timeout} s")

@@ -4,6 +4,7 @@ import math
 import pytest
 
 from conftest import ROOT, corner_environment as plain_environment, figures, header, netlist, run_command_bench
+from voutrim import spice, trim
 
 CASES = ROOT / "tests" / "cases" / "bpf_model"
 BENCH = ROOT / "benches" / "bpf_model.py"
@@ -81,7 +82,78 @@ def test_reader_rejects_a_garbled_unit(old, new, message):
         bpf_model.capacitors(text.replace(old, new, 1))
 
 
+# the reader on a committed run
+
+# tt.out and tt_sweep.txt come from benches/bpf_model.py of commit b9fb21b at tt, on the netlist bpf=cd993f712986009c
+RUN = {"SIGNOFF_VDD": 1.5, "SIGNOFF_TEMP": 27.0}
+LOADED_1K = "f0_1k_hz = 1.006376e+03"
+UNLOADED_1K = "f0_1k_hz = 1.016512e+03"
+
+
+def evaluate(output=None, **changes):
+    sweep = bpf_model.table(CASES / "tt_sweep.txt", 3)
+    found = bpf_model.capacitors(case("bpf.spice"))
+    return bpf_model.evaluate(dict(RUN, **changes), case("tt.out") if output is None else output, sweep, found,
+                              (10.0, 2.0, 4))
+
+
+def test_committed_run_gives_its_figures():
+    found = evaluate()
+    assert found["f0_simulated_1k_hz"] == pytest.approx(1016.512, abs=1e-3)
+    assert found["f0_error_1k_pct"] == pytest.approx(100 * (found["f0_predicted_1k_hz"] / 1016.512 - 1))
+    assert found["f0_predicted_1k_hz"] == pytest.approx(1050.50, abs=0.01)
+    assert "idac_1k_na" not in found and found["idac_nominal_1k_na"] == pytest.approx(3.61 * 41 / 32)
+
+
+@pytest.mark.parametrize("vdd", [1.5000005, 1.4999995])
+def test_supply_inside_the_tolerance(vdd):
+    assert evaluate(SIGNOFF_VDD=vdd)["f0_error_1k_pct"] == pytest.approx(3.34354, abs=1e-4)
+
+
+@pytest.mark.parametrize("vdd", [1.500002, 1.499998])
+def test_supply_past_the_tolerance_fails(vdd):
+    with pytest.raises(bpf_model.BenchError, match=rf"ran at 1\.5 V, not at the corner's {vdd} V"):
+        evaluate(SIGNOFF_VDD=vdd)
+
+
+def test_without_the_supply_reading_fails():
+    output = case("tt.out").replace("vdd_supply = 1.500000e+00\n", "")
+    with pytest.raises(spice.SpiceError, match="printed no vdd_supply"):
+        evaluate(output)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (UNLOADED_1K + "\n", "", "printed 1 times"),
+    (LOADED_1K + "\n", "", "printed 1 times"),
+    (UNLOADED_1K + "\n", 2 * (UNLOADED_1K + "\n"), "printed 3 times"),
+    (UNLOADED_1K, "f0_1k_hz = 1.01x512e+03", "not a number"),
+], ids=["loaded_only", "unloaded_only", "three", "garbled"])
+def test_f0_readings_other_than_two_fail(old, new, message):
+    text = case("tt.out")
+    assert text.count(old) == 1
+    with pytest.raises(bpf_model.BenchError, match=message):
+        evaluate(text.replace(old, new))
+
+
 # the bench under a corner's environment
+
+SECOND_FINGER = "XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10 "
+
+
+@pytest.mark.parametrize("new, drawn", [
+    ("XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2.5 W=10 ", "10/2, 10/2.5, 10/2, 10/2"),
+    ("XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10.5 ", "10/2, 10.5/2, 10/2, 10/2"),
+    ("XMINA2 DA INN TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ", "10/2, 10/2, 10/2"),
+], ids=["long", "wide", "three"])
+def test_bench_with_an_odd_finger_fails(new, drawn, tmp_path):
+    text = netlist("bpf").read_text()
+    assert text.count(SECOND_FINGER) == 1
+    path = tmp_path / "cells.spice"
+    path.write_text(text.replace(SECOND_FINGER, new))
+    result = run_bench(corner_environment(tmp_path, path))
+    assert result.returncode != 0
+    assert f"the INP fingers of ota are {drawn}, not 4 of 10/2 as in cells/sizes.toml" in result.stderr
+
 
 def test_bench_without_temperature_fails(tmp_path):
     result = run_bench(corner_environment(tmp_path, netlist("bpf"), SIGNOFF_TEMP=None))
@@ -120,13 +192,26 @@ def bench_figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bpf_model")
     result = run_bench(corner_environment(folder, netlist("bpf")))
     assert result.returncode == 0, result.stderr
-    names = ROWS + ["c1_pf", "c2_pf", "f0_code_1k", "f0_predicted_1k_hz", "n_1k", "itail_1k_na"]
+    names = ROWS + ["c1_pf", "c2_pf", "f0_code_1k", "f0_predicted_1k_hz", "f0_simulated_1k_hz", "n_1k",
+                    "itail_1k_na"]
     return figures(result.stdout, names)
 
 
 @pytest.mark.parametrize("row", ROWS)
 def test_model_rows_at_tt(bench_figures, row):
     assert -20 <= bench_figures[row] <= 20
+
+
+def test_error_row_against_its_readings(bench_figures):
+    hand = 100 * (bench_figures["f0_predicted_1k_hz"] / bench_figures["f0_simulated_1k_hz"] - 1)
+    assert bench_figures["f0_error_1k_pct"] == pytest.approx(hand, abs=0.01)
+
+
+def test_simulated_f0_against_the_stored_codes(bench_figures):
+    codes, _ = trim.read_codes(ROOT / "trim" / "codes.csv")
+    stored = trim.stored(codes, "tt", "1k")
+    assert bench_figures["f0_simulated_1k_hz"] == pytest.approx(stored["f0_open_hz"], rel=0.01), \
+        (bench_figures["f0_code_1k"], stored["f0_code"])
 
 
 def test_capacitance_at_tt(bench_figures):

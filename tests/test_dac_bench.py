@@ -2,10 +2,11 @@ import re
 
 import pytest
 
-from conftest import OutputError, ROOT, figures, models, netlist, run_ngspice
+from conftest import OutputError, ROOT, figures, models, names_kit, netlist, run_ngspice
 
 DECK = ROOT / "benches" / "dac6_dc.sp"
 CASES = ROOT / "tests" / "cases" / "dac6"
+IDEAL_BIAS = CASES / "ideal_bias.spice"
 CODES = range(16, 64)
 IREF = {"300": 1.08e-9, "1k": 3.61e-9, "8k": 28.9e-9}
 
@@ -24,7 +25,7 @@ VOLTAGES = ["v_iref_1k", "v_idac40_1k", "v_iref_8k", "v_idac40_8k"]
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"
 
 
-def deck(dac):
+def deck(dac, bias=IDEAL_BIAS):
     lines = DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include)\b", line)]
     return "\n".join([
@@ -32,7 +33,7 @@ def deck(dac):
         f".lib {models()} tt",
         ".option gmin=1e-15",
         f".include {dac}",
-        f".include {netlist('bias')}",
+        f".include {bias}",
         *body,
         "",
     ])
@@ -43,15 +44,18 @@ def passes(name, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
+# The stand-ins sink into an ideal turnaround rather than the bias cell, so
+# their decks name no kit device and run without the kit library. The DAC
+# output is an ideal source, and the printed figures match the bias cell's.
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """Log of the deck on one DAC netlist, each run once for the module."""
     logs = {}
 
-    def run(dac):
-        if dac not in logs:
-            logs[dac] = run_ngspice(deck(dac), tmp_path_factory.mktemp(dac.stem))
-        return logs[dac]
+    def run(dac, bias=IDEAL_BIAS):
+        if (dac, bias) not in logs:
+            logs[dac, bias] = run_ngspice(deck(dac, bias), tmp_path_factory.mktemp(dac.stem))
+        return logs[dac, bias]
 
     return run
 
@@ -162,11 +166,47 @@ def test_open_output(bench):
         assert not passes(name, found[name]), name
 
 
+# kit library
+
+def test_stand_in_decks_name_no_kit_device(tmp_path):
+    for case in sorted(CASES.glob("*.spice")):
+        assert not names_kit(deck(case), tmp_path), case.name
+
+
+def test_bias_cell_or_real_dac_keeps_the_kit_library(tmp_path):
+    assert names_kit(deck(CASES / "ideal.spice", netlist("bias")), tmp_path)
+    assert names_kit(deck(netlist("dac6")), tmp_path)
+
+
+def test_kit_device_in_a_nested_include(tmp_path):
+    (tmp_path / "outer.spice").write_text(".include inner.spice\n")
+    (tmp_path / "inner.spice").write_text("xm1 D G S B SKY130_FD_PR__NFET_01V8 w=2 l=16\n")
+    assert names_kit(deck(tmp_path / "outer.spice"), tmp_path)
+    (tmp_path / "inner.spice").write_text("r1 D S 1k\n")
+    assert not names_kit(deck(tmp_path / "outer.spice"), tmp_path)
+
+
+def test_missing_include_keeps_the_kit_library(tmp_path):
+    assert names_kit(deck(tmp_path / "absent.spice"), tmp_path)
+
+
+def test_stand_in_reads_alike_on_the_bias_cell(tmp_path):
+    # unequal steps, so a shifted or swapped code would show
+    case = CASES / "two_steps_lower_first.spice"
+    names = NAMES + CODE_NAMES
+    ideal = figures(run_ngspice(deck(case), tmp_path / "ideal"), names)
+    cell = figures(run_ngspice(deck(case, netlist("bias")), tmp_path / "cell"), names)
+    assert ".lib" not in (tmp_path / "ideal" / "run.sp").read_text()
+    assert f".lib {models()} tt" in (tmp_path / "cell" / "run.sp").read_text()
+    assert ideal["step_min_1k_lsb"] == pytest.approx(0.3, abs=1e-5)
+    assert cell == pytest.approx(ideal, abs=1e-6)
+
+
 # real dac6 at tt
 
 @pytest.fixture(scope="module")
 def real(bench):
-    return figures(bench(netlist("dac6")), NAMES + VOLTAGES)
+    return figures(bench(netlist("dac6"), netlist("bias")), NAMES + VOLTAGES)
 
 
 def test_real_dac_meets_its_rows(real):

@@ -2,10 +2,12 @@ import re
 
 import pytest
 
-from conftest import OutputError, ROOT, figures, models, netlist, run_ngspice
+from conftest import OutputError, ROOT, figures, models, names_kit, netlist, run_ngspice
 
 DECK = ROOT / "benches" / "dacq4_dc.sp"
 CASES = ROOT / "tests" / "cases" / "dacq4"
+IDEAL_BIAS = CASES / "ideal_bias.spice"
+IDEAL_DAMPBIAS = CASES / "ideal_dampbias.spice"
 SETTINGS = ("1k", "8k")
 IUNIT = {"1k": 4.51e-9, "8k": 36.1e-9}
 
@@ -17,7 +19,7 @@ FIXED = "sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"
 
 
-def deck(dacq4, bias):
+def deck(dacq4, bias=IDEAL_BIAS, dampbias=IDEAL_DAMPBIAS):
     lines = DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include)\b", line)]
     return "\n".join([
@@ -25,7 +27,7 @@ def deck(dacq4, bias):
         f".lib {models()} tt",
         f".include {dacq4}",
         f".include {bias}",
-        f".include {netlist('dampbias')}",
+        f".include {dampbias}",
         *body,
         "",
     ])
@@ -38,21 +40,24 @@ def passes(name, value):
 # The stand-ins run on an ideal bias cell that puts VBN at 0.1 V per nanoampere
 # of unit tail. The real cell sets VBN on a subthreshold diode, from which a B
 # source cannot recover the tail exactly enough for the 0.49 and 0.51 cases.
+# They sink into an ideal damping bias as well, so their decks name no kit
+# device and run without the kit library.
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     logs = {}
 
-    def run(dacq4, bias=CASES / "ideal_bias.spice"):
-        if dacq4 not in logs:
-            logs[dacq4] = run_ngspice(deck(dacq4, bias), tmp_path_factory.mktemp(dacq4.stem))
-        return logs[dacq4]
+    def run(dacq4, bias=IDEAL_BIAS, dampbias=IDEAL_DAMPBIAS):
+        key = (dacq4, bias, dampbias)
+        if key not in logs:
+            logs[key] = run_ngspice(deck(*key), tmp_path_factory.mktemp(dacq4.stem))
+        return logs[key]
 
     return run
 
 
 def failed_run(dacq4, folder):
     with pytest.raises(AssertionError, match="ngspice failed"):
-        run_ngspice(deck(dacq4, CASES / "ideal_bias.spice"), folder)
+        run_ngspice(deck(dacq4), folder)
     return (folder / "run.out").read_text()
 
 
@@ -111,11 +116,29 @@ def test_output_that_is_not_a_number(tmp_path):
     assert [name for name in ROWS if passes(name, found[name])] == []
 
 
+# kit library
+
+def test_stand_in_decks_name_no_kit_device(tmp_path):
+    for case in sorted(CASES.glob("*.spice")):
+        assert not names_kit(deck(case), tmp_path), case.name
+
+
+def test_stand_in_reads_alike_on_the_damping_bias_cell(tmp_path):
+    # the two settings' least steps differ, so a swapped setting would show
+    case = CASES / "early_1k_late_8k.spice"
+    ideal = figures(run_ngspice(deck(case), tmp_path / "ideal"), NAMES)
+    cell = figures(run_ngspice(deck(case, dampbias=netlist("dampbias")), tmp_path / "cell"), NAMES)
+    assert ".lib" not in (tmp_path / "ideal" / "run.sp").read_text()
+    assert f".lib {models()} tt" in (tmp_path / "cell" / "run.sp").read_text()
+    assert ideal["damp_step_min_8k"] == pytest.approx(0.6, abs=1e-5)
+    assert cell == pytest.approx(ideal, abs=1e-6)
+
+
 # real dacq4 at tt
 
 @pytest.fixture(scope="module")
 def real(bench):
-    return figures(bench(netlist("dacq4"), netlist("bias")), NAMES)
+    return figures(bench(netlist("dacq4"), netlist("bias"), netlist("dampbias")), NAMES)
 
 
 def test_real_dacq4_meets_its_rows(real):

@@ -20,8 +20,10 @@ POINTS = 100
 ANALYSES = 16
 
 # tag, IREF, f0 target (Hz), Q target
-WINDOW = [("inside", "1n", 30e3, 2.0), ("below", "1n", 15e3, 2.0), ("above", "1n", 65e3, 2.0)]
-Q_ENDS = [("zero", "1n", 30e3, 2.5), ("top", "1n", 30e3, 40 / 31), ("over", "1n", 30e3, 40 / 36)]
+WINDOW = [("inside", "1n", 30e3, 2.0), ("below", "1n", 15e3, 2.0), ("above", "1n", 65e3, 2.0),
+          ("edge_inside", "1n", 16e3 / 1.029, 2.0), ("edge_past", "1n", 16e3 / 1.031, 2.0)]
+Q_ENDS = [("zero", "1n", 30e3, 2.5), ("top", "1n", 30e3, 40 / 31), ("over", "1n", 30e3, 40 / 36),
+          ("q_inside", "1n", 30e3, 40 / 31 / 1.099), ("q_past", "1n", 30e3, 40 / 31 / 1.101)]
 LOAD = [("loaded", "1n", 40.2e3, 2.0), ("unloaded", "2n", 78.8e3, 2.0)]
 SPREAD = [("spread", "1n", 38.2e3, 1.98)]
 TIES = [("f0tie", "1n", 30.5e3, 2.0), ("qtie", "1n", 30e3, 40 / 20.9)]
@@ -30,9 +32,10 @@ LOST = [("lost", "1n", 27.86e3, 2.0)]
 PROBE = [("probe", "1n", 30e3, 40 / 22)]
 GARBLED = [("garbled", "1n", 40.2e3, 2.0)]
 STALE = [("stale", "1n", 30.3e3, 2.0)]
+SECOND = [("second", "1n", 30.45e3, 2.0), ("qsecond", "1n", 30e3, 1.94)]
 
 RUNS = [("ideal", WINDOW), ("ideal", Q_ENDS), ("ideal", LOAD), ("uneven", SPREAD), ("stuck", TIES),
-        ("offset", NEIGHBOURS), ("wide", LOST), ("probe", PROBE)]
+        ("offset", NEIGHBOURS), ("wide", LOST), ("probe", PROBE), ("lsb", SECOND)]
 
 STEP = re.compile(r"(?m)^search (\w+) step (\d) f0 code (\S+) Q code (\S+) f0 (\S+) (\S+) Q (\S+) (\S+)\s*$")
 Step = collections.namedtuple("Step", "code qcode f0_loaded f0_unloaded q_loaded q_unloaded")
@@ -71,6 +74,10 @@ def bench(tmp_path_factory):
 
 def target(settings, tag):
     return next(f0 for name, _, f0, _ in settings if name == tag)
+
+
+def q_target(settings, tag):
+    return next(q for name, _, _, q in settings if name == tag)
 
 
 def kept(text, tag):
@@ -169,6 +176,15 @@ def test_f0_target_outside_the_window(bench, tag, codes, edge):
     check_reading(text, tag, 1e3, edge, 4)
 
 
+@pytest.mark.parametrize("tag, miss, flag", [("edge_inside", 0.029, 0), ("edge_past", 0.031, 1)])
+def test_f0_flag_at_its_tolerance(bench, tag, miss, flag):
+    # code 16 reads 15.84 and 16.00 kHz, and the unloaded reading is the worse one for a target below both
+    text = bench("ideal", WINDOW)
+    assert kept(text, tag) == (16, 4, flag, 0)
+    readings = final(text, tag)["f0"]
+    assert max(abs(f0 / target(WINDOW, tag) - 1) for f0 in readings) == pytest.approx(miss, abs=1e-4)
+
+
 # Q code
 
 @pytest.mark.parametrize("tag, q_code", [("zero", 0), ("top", 15)])
@@ -186,6 +202,15 @@ def test_q_target_beyond_code_15(bench):
     assert [steps(text, "over")[step].qcode for step in (3, 4, 5)] == [15, 14, 15]
     assert kept(text, "over") == (30, 15, 0, 1)
     check_reading(text, "over", 1e3, 30, 15)
+
+
+@pytest.mark.parametrize("tag, miss, flag", [("q_inside", 0.099, 0), ("q_past", 0.101, 1)])
+def test_q_flag_at_its_tolerance(bench, tag, miss, flag):
+    # Q code 15 gives 40/31 = 1.290 by hand, and the readings are within 0.03 % of that
+    text = bench("ideal", Q_ENDS)
+    assert kept(text, tag) == (30, 15, 0, flag)
+    readings = final(text, tag)["q"]
+    assert max(abs(q / q_target(Q_ENDS, tag) - 1) for q in readings) == pytest.approx(miss, abs=5e-4)
 
 
 # loaded and unloaded
@@ -251,6 +276,32 @@ def test_first_candidate_kept_on_a_tie(bench):
     assert kept(text, "qtie") == (30, 5, 0, 0)
     check_reading(text, "f0tie", 1e3, 30, 4)
     check_reading(text, "qtie", 1e3, 30, 4)
+
+
+@pytest.mark.parametrize("tag, kind", [("second", "f0"), ("qsecond", "Q")])
+def test_second_candidate_beats_the_first_and_the_third(bench, tag, kind):
+    # lsb.spice reads each odd code 2 codes high, so the first candidate, when odd, is the worst.
+    # second: 40 * 30.45 / 39.80 predicts f0 code 31, which reads 33.00 kHz (8.4 % off). Code 30
+    # reads 29.70 and 30.00 kHz (2.5 %) and code 32 31.68 and 32.00 kHz (5.1 %).
+    # qsecond: the Q probes are at even codes, so Q 1.94 interpolates to Q code 4.6 and 5 is read
+    # first at 40/23 = 1.739 (10.4 % off), then 4 at 2.000 (3.1 %) and 6 at 1.818 (6.3 %).
+    # The third candidate beats the first but not the second, so a pick that compares each
+    # candidate with the first one instead of with the best so far keeps the third.
+    text = bench("lsb", SECOND)
+    found = steps(text, tag)
+    if kind == "f0":
+        errors = candidates(found, target(SECOND, tag))
+        order = [found[step].code for step in (3, 6, 7)]
+        assert order == [31, 30, 32]
+    else:
+        errors = q_candidates(found, q_target(SECOND, tag))
+        order = [found[step].qcode for step in (3, 4, 5)]
+        assert order == [5, 4, 6]
+    first, second, third = (max(errors[code]) for code in order)
+    assert second < third < first
+
+    assert kept(text, tag) == (30, 4, 0, 0)
+    check_reading(text, tag, 1e3, 30, 4)
 
 
 # lost -3 dB points

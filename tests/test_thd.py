@@ -108,6 +108,19 @@ def test_period_tolerance_is_held():
         thd.harmonics(time, value, outside)
 
 
+@pytest.mark.parametrize("excess, whole", [(0.5e-3, True), (-0.5e-3, True), (1.5e-3, False), (-1.5e-3, False)])
+def test_span_within_the_period_tolerance(excess, whole):
+    # 256 steps over 4 periods and excess of a period
+    time = np.arange(257) * (4 + excess) / (256 * FREQUENCY)
+    value = np.sin(2 * np.pi * FREQUENCY * time) + 0.02 * np.sin(6 * np.pi * FREQUENCY * time)
+    if whole:
+        assert thd.harmonics(time, value, FREQUENCY)[1] == 4
+        assert thd.thd(time, value, FREQUENCY) == pytest.approx(0.02, abs=1e-4)
+    else:
+        with pytest.raises(ThdError, match="not a whole number"):
+            thd.harmonics(time, value, FREQUENCY)
+
+
 def test_fewest_points_a_period_pass():
     time, value = grid(4, thd.MIN_POINTS_PER_PERIOD)
     assert thd.thd(time, value, FREQUENCY) == pytest.approx(0.02, rel=1e-6)
@@ -121,6 +134,31 @@ def test_uneven_samples_fail():
     time[10] += 0.01 * (time[1] - time[0])
     with pytest.raises(ThdError, match="evenly spaced"):
         thd.thd(time, value, FREQUENCY)
+
+
+@pytest.mark.parametrize("shift, even", [(0.5e-3, True), (-0.5e-3, True), (1.5e-3, False), (-1.5e-3, False)])
+def test_sample_time_within_the_step_tolerance(shift, even):
+    # moving one sample by shift of a step changes the steps on either side of it by that much
+    time, value = grid(4, 64)
+    time[10] += shift * (time[1] - time[0])
+    if even:
+        assert thd.thd(time, value, FREQUENCY) == pytest.approx(0.02, rel=1e-3)
+    else:
+        with pytest.raises(ThdError, match="evenly spaced"):
+            thd.thd(time, value, FREQUENCY)
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_fundamental_at_its_floor(share):
+    # a third harmonic of 1 V peak over a fundamental of share x 1e-9 V, so THD is 1e9/share by hand
+    time, _ = grid(4, 64)
+    value = np.sin(6 * np.pi * FREQUENCY * time) + share * 1e-9 * np.sin(2 * np.pi * FREQUENCY * time)
+    assert np.max(np.abs(value)) == pytest.approx(1, abs=1e-6)
+    if share < 1:
+        with pytest.raises(ThdError, match="no component"):
+            thd.thd(time, value, FREQUENCY)
+    else:
+        assert thd.thd(time, value, FREQUENCY) == pytest.approx(1e9 / share, rel=1e-4)
 
 
 def test_flat_record_fails():

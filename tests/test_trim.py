@@ -1,3 +1,4 @@
+import argparse
 import math
 import shutil
 
@@ -28,7 +29,10 @@ def test_good_file():
     ("f0_code_15", "outside 16 to 63"),
     ("f0_code_64", "outside 16 to 63"),
     ("q_code_16", "outside 0 to 15"),
+    ("q_code_minus_1", "outside 0 to 15"),
     ("bad_flag", "neither 0 nor 1"),
+    ("no_f0_code_minus_1", "neither 0 nor 1"),
+    ("no_q_code_minus_1", "neither 0 nor 1"),
     ("no_rows", "holds no codes"),
     ("empty", "is empty"),
     ("no_first_line", "how and from which netlists"),
@@ -135,6 +139,59 @@ def test_short_budget(tmp_path):
         trim.trim(limits=CASES / "tt.limits.toml", codes=tmp_path / "codes.csv", budget=trim.ANALYSES_PER_RUN - 1)
 
 
+# failed corner runs
+
+def standin_netlists(folder, standin):
+    netlists = folder / "netlist"
+    netlists.mkdir()
+    for cell in trim.CELLS:
+        shutil.copy(NETLISTS / f"{cell}.spice", netlists / f"{cell}.spice")
+    shutil.copy(standin, netlists / "bpf.spice")
+    return netlists
+
+
+def test_crashed_run_leaves_the_file(tmp_path):
+    # the nan stand-in rejects the loop gm of f0 code 41, which the search reads in step 7
+    codes = tmp_path / "codes.csv"
+    shutil.copy(CASES / "good.csv", codes)
+    netlists = standin_netlists(tmp_path, ROOT / "tests" / "cases" / "search" / "nan.spice")
+    with pytest.raises(spice.SpiceError, match="out of range"):
+        trim.trim(limits=CASES / "tt.limits.toml", netlists=netlists, codes=codes, runs=tmp_path / "runs", jobs=1,
+                  settings=[("garbled", "1n", 40.2e3, 2.0)], report=lambda line: None)
+    assert codes.read_bytes() == (CASES / "good.csv").read_bytes()
+
+
+# ideal.out is the ngspice output of the trim deck at tt on the ideal search stand-in, every setting
+IDEAL_OUT = (CASES / "ideal.out").read_text()
+
+
+def test_ideal_output_gives_every_row():
+    rows = trim.figures(IDEAL_OUT)
+    assert [row["setting"] for row in rows] == [setting for setting, *_ in trim.SETTINGS]
+    assert (rows[1]["f0_code"], rows[1]["q_code"], rows[1]["f0_hz"], rows[1]["q"]) == (16, 4, "57188", "1.999")
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("f0_1k_hz = 5.718789e+04", "f0_1k_hz = nan"),
+    ("f0_1k_hz = 5.776028e+04", "f0_1k_hz = -nan"),
+    ("q_1k = 1.998736e+00", "q_1k = 1.99x736e+00"),
+    ("q_1k = 1.998736e+00", ""),
+    ("f0_code_1k = 1.600000e+01", "f0_code_1k = 6.400000e+01"),
+    ("q_code_1k = 4.000000e+00", "q_code_1k = 4.500000e+00"),
+    ("no_f0_code_1k = 1.000000e+00", "no_f0_code_1k = -1.000000e+00"),
+], ids=lambda text: text.replace(" ", ""))
+def test_garbled_output_stops_the_command(line, garbled, monkeypatch, tmp_path, capsys):
+    assert IDEAL_OUT.count(line + "\n") == 1
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: IDEAL_OUT.replace(line + "\n", garbled + "\n"))
+    codes = tmp_path / "codes.csv"
+    shutil.copy(CASES / "good.csv", codes)
+    arguments = argparse.Namespace(limits=str(CASES / "tt.limits.toml"), codes=str(codes), jobs=1, budget=None,
+                                   corner=None)
+    assert trim.command(arguments) == 1
+    assert capsys.readouterr().err.startswith("voutrim trim: ")
+    assert codes.read_bytes() == (CASES / "good.csv").read_bytes()
+
+
 # no code fits, and bpf_trim on the stored codes
 
 SETTINGS = [("1k", "3.61n", 1000, 2.0), ("8k", "28.9n", 8000, 2.0)]
@@ -163,10 +220,9 @@ def test_no_code_fits(standin):
         assert row["f0_code"] == 16 and row["no_f0_code"] == 1
 
 
-def bench(folder, netlist, codes, corner="tt"):
-    environment = corner_environment(folder, netlist, ".option gmin=1e-15\n", SIGNOFF_CORNER=corner,
-                                     VOUTRIM_CODES=str(codes))
-    return run_command_bench(BENCH, environment, 600)
+def bench(folder, netlist, codes=None, corner="tt", **changes):
+    environment = corner_environment(folder, netlist, ".option gmin=1e-15\n", SIGNOFF_CORNER=corner, **changes)
+    return run_command_bench(BENCH, environment, 600, [] if codes is None else [codes])
 
 
 def printed(text, name):
@@ -182,12 +238,37 @@ def test_bench_fails_its_row_when_no_code_fits(standin, tmp_path):
     assert all(value > 1030 for value in readings)
 
 
-def test_bench_on_the_stored_codes(tmp_path):
-    result = bench(tmp_path, NETLISTS / "bpf.spice", trim.CODES)
-    assert result.returncode == 0, result.stderr
+@pytest.fixture(scope="module")
+def signoff_run(tmp_path_factory):
+    # run as signoff runs it, with no argument, and with the old variable naming other tt codes
+    folder = tmp_path_factory.mktemp("bpf_trim")
+    other = folder / "other_codes.csv"
+    other.write_text((CASES / "good.csv").read_text().replace("tt,1k,41,6,", "tt,1k,20,6,")
+                     .replace("tt,8k,44,8,", "tt,8k,20,8,"))
+    return bench(folder, NETLISTS / "bpf.spice", VOUTRIM_CODES=str(other))
+
+
+def test_bench_on_the_stored_codes(signoff_run):
+    assert signoff_run.returncode == 0, signoff_run.stderr
     for name, low, high in (("f0_1k_hz", 970, 1030), ("f0_8k_hz", 7760, 8240), ("q_1k", 1.8, 2.2), ("q_8k", 1.8, 2.2)):
-        values = printed(result.stdout, name)
+        values = printed(signoff_run.stdout, name)
         assert len(values) == 2 and all(low <= value <= high for value in values), (name, values)
+
+
+def test_bench_reads_the_stored_file_whatever_the_environment(signoff_run):
+    assert signoff_run.returncode == 0, signoff_run.stderr
+    codes, _ = trim.read_codes(ROOT / "trim" / "codes.csv")
+    for setting in ("1k", "8k"):
+        row = trim.stored(codes, "tt", setting)
+        assert printed(signoff_run.stdout, f"stored_f0_code_{setting}") == [row["f0_code"]]
+        assert printed(signoff_run.stdout, f"stored_q_code_{setting}") == [row["q_code"]]
+
+
+def test_bench_fails_on_two_codes_files(tmp_path):
+    environment = corner_environment(tmp_path, NETLISTS / "bpf.spice")
+    result = run_command_bench(BENCH, environment, 60, [CASES / "good.csv", trim.CODES])
+    assert result.returncode != 0 and "one codes file at most, 2 given" in result.stderr
+    assert "f0_1k_hz" not in result.stdout
 
 
 @pytest.mark.parametrize("case", ["absent", "empty", "not_a_number"])

@@ -486,7 +486,7 @@ class Sizing:
         for corner in self.corners:
             for setting in self.targets["settings"]:
                 for code in tails[(corner["name"], setting["name"])]["codes"]:
-                    if not DAC_WINDOW[0] <= round(code) <= DAC_WINDOW[1]:
+                    if not DAC_WINDOW[0] <= code <= DAC_WINDOW[1]:
                         raise SizeError(
                             f"the {setting['name']} setting needs f0 code {code:.1f} at {corner['name']}, outside the "
                             f"DAC window {DAC_WINDOW[0]} to {DAC_WINDOW[1]} for IREF {setting['iref'] * 1e9:g} nA")
@@ -633,6 +633,11 @@ class Sizing:
     def supply(self, tail, q, iref):
         damping = tail * (Q_STEPS + q) / Q_STEPS
         return 14 * tail + 4 * damping + iref
+
+    # tanh law (7): HD3 of the output current is x²/12 with x = V / (2 n VT)
+    def third_harmonic(self, corner, n):
+        x = self.targets["thd_input"] / (2 * n * thermal_voltage(corner["temp"]))
+        return x ** 2 / 12
 
 
 def run(spec, characterisation=CHARACTERISATION, sizes_path=SIZES):
@@ -782,8 +787,7 @@ def report(sizing, chosen, tails, spec, characterisation):
         row = [corner["name"]]
         for setting in settings:
             n = tails[(corner["name"], setting["name"])]["n"]
-            x = amplitude / (2 * n * thermal_voltage(corner["temp"]))
-            row.append(f"{x ** 2 / 12 * 100:.3f}")
+            row.append(f"{sizing.third_harmonic(corner, n) * 100:.3f}")
         rows.append(row)
     lines += table(["corner"] + [f"{setting['name']} (%)" for setting in settings], rows)
     lines.append("")

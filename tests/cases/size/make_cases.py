@@ -32,8 +32,8 @@ limits = "tests/cases/size/{limits}"
 q = 2
 capacitor = {{ value = 20, unit = "pF" }}
 vcm = {vcm}
-vdd_min = {{ value = 1.425, unit = "V" }}
-vdd_max = {{ value = 1.575, unit = "V" }}
+vdd_min = {{ value = {vdd_min}, unit = "V" }}
+vdd_max = {{ value = {vdd_max}, unit = "V" }}
 load_capacitance = {{ value = 0.2, unit = "pF" }}
 load_resistance = {{ value = 10, unit = "GOhm" }}
 idd = {{ value = 0.5, unit = "uA" }}
@@ -44,34 +44,20 @@ offset_samples = 40
 thd_input = {{ value = 15, unit = "mV" }}
 thd = {{ value = 1, unit = "%" }}
 
-[[setting]]
-name = "300"
-f0 = {{ value = 300, unit = "Hz" }}
-iref = {{ value = 1.08, unit = "nA" }}
-stretch = true
-
-[[setting]]
-name = "1k"
-f0 = {{ value = 1, unit = "kHz" }}
-iref = {{ value = {iref_1k}, unit = "nA" }}
-
-[[setting]]
-name = "2k"
-f0 = {{ value = 2, unit = "kHz" }}
-iref = {{ value = 7.22, unit = "nA" }}
-
-[[setting]]
-name = "8k"
-f0 = {{ value = 8, unit = "kHz" }}
-iref = {{ value = 28.9, unit = "nA" }}
-
-[[setting]]
-name = "20k"
-f0 = {{ value = 20, unit = "kHz" }}
-iref = {{ value = 72.2, unit = "nA" }}
-stretch = true
-"""
+{settings}"""
 VCM = '{ value = 0.70, unit = "V" }'
+
+# name, f0 and its unit, IREF in nA, stretch
+SETTINGS = [
+    ("300", 300, "Hz", 1.08, True),
+    ("1k", 1, "kHz", 3.61, False),
+    ("2k", 2, "kHz", 7.22, False),
+    ("8k", 8, "kHz", 28.9, False),
+    ("20k", 20, "kHz", 72.2, True),
+]
+
+# the highest setting of the inversion cases puts IC of a 2/2 finger just over the limit at ss_cold alone
+INVERSION_SETTING = ("77.8k", 77.8, "kHz", 281, True)
 
 
 def vgs(device, corner, current, squares):
@@ -80,7 +66,10 @@ def vgs(device, corner, current, squares):
     return start[name] + n * thermal_voltage(temp) * math.log(current / squares / 1e-9)
 
 
-def write_points(path):
+def write_points(path, temps=None, specific=None):
+    """The stand-in characterisation, with the temperature column of some corners replaced by temps, and with
+    specific (nA per square) the gm/ID of the load and the NMOS mirror falling as 2 / (1 + sqrt(1 + 4 IC))."""
+    temps = temps or {}
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
@@ -91,9 +80,43 @@ def write_points(path):
                 label, kind, w, l, share, n, _ = device
                 for setting, tail in TAILS.items():
                     current = tail * share
-                    writer.writerow([name, process, temp, label, kind, w, l, setting, f"{tail:g}", f"{current:.6g}",
-                                     f"{vgs(device, corner, current * 1e-9, w / l):.6f}", f"{n:g}",
-                                     f"{1 / (n * vt):.6f}"])
+                    gm_id = 1 / (n * vt)
+                    if specific and label != "input":
+                        gm_id *= 2 / (1 + math.sqrt(1 + 4 * current / (w / l) / specific))
+                    writer.writerow([name, process, temps.get(name, temp), label, kind, w, l, setting, f"{tail:g}",
+                                     f"{current:.6g}", f"{vgs(device, corner, current * 1e-9, w / l):.6f}", f"{n:g}",
+                                     f"{gm_id:.6f}"])
+
+
+def setting_text(settings):
+    blocks = []
+    for name, f0, unit, iref, stretch in settings:
+        lines = ["[[setting]]", f'name = "{name}"', f'f0 = {{ value = {f0:g}, unit = "{unit}" }}',
+                 f'iref = {{ value = {iref:.6g}, unit = "nA" }}']
+        if stretch:
+            lines.append("stretch = true")
+        blocks.append("\n".join(lines) + "\n")
+    return "\n".join(blocks)
+
+
+def target_text(limits="three.limits.toml", vcm=VCM, vdd_min=1.425, vdd_max=1.575, settings=SETTINGS):
+    if isinstance(vcm, float):
+        vcm = f'{{ value = {vcm:.4f}, unit = "V" }}'
+    text = TARGETS.format(limits=limits, vcm=vcm if vcm is not None else "", vdd_min=f"{vdd_min:g}",
+                          vdd_max=f"{vdd_max:g}", settings=setting_text(settings))
+    return text.replace("vcm = \n", "") if vcm is None else text
+
+
+def with_iref(name, iref):
+    return [(entry[:3] + (iref,) + entry[4:]) if entry[0] == name else entry for entry in SETTINGS]
+
+
+def code_iref(code, corner, f0, loaded):
+    """IREF at which the unit tail of f0 at a corner needs the given f0 code, f0 = Gm / (2 pi C) by hand."""
+    name, _, _, temp, _, cap = corner
+    capacitance = 4 * size.MIM_DENSITY[cap] * 1e-15 * (50 + size.MIM_GROWTH) ** 2 + (0.2e-12 if loaded else 0)
+    tail = 2 * math.pi * f0 * capacitance * DEVICES[0][5] * thermal_voltage(temp)
+    return size.DAC_SCALE * tail / code * 1e9
 
 
 def write_limits(path, kit, corners):
@@ -122,31 +145,49 @@ def boundary(sizes, kit):
 
 def main():
     write_points(HERE / "points.csv")
+    write_points(HERE / "cold_off.csv", temps={"ss_cold": -39.9})
+    write_points(HERE / "falling.csv", specific=50)
+    rows = (HERE / "points.csv").read_text().splitlines()
+    (HERE / "garbled.csv").write_text("\n".join(rows[:-1] + [",".join(rows[-1].split(",")[:9])]) + "\n")
     write_limits(HERE / "three.limits.toml", "sky130", CORNERS)
+    write_limits(HERE / "three_reversed.limits.toml", "sky130", CORNERS[::-1])
     write_limits(HERE / "nokit.limits.toml", "nokit", CORNERS[:1])
 
+    # the lowest f0 code of a setting falls at ss_cold unloaded, the highest at ff_hot loaded
+    reversed_order = {"limits": "three_reversed.limits.toml", "settings": SETTINGS[::-1]}
+    inversion = SETTINGS[:-1] + [INVERSION_SETTING]
     cases = {
         "good": {},
+        "reversed": reversed_order,
         "no_vcm": {"vcm": None},
         "bare_vcm": {"vcm": "0.70"},
         "vcm_in_ma": {"vcm": '{ value = 0.70, unit = "mA" }'},
-        "unreachable": {"iref_1k": "1.5"},
+        "unreachable": {"settings": with_iref("1k", 1.5)},
         "nokit": {"limits": "nokit.limits.toml"},
+        "code_15_6": {"settings": with_iref("1k", code_iref(15.6, CORNERS[1], 1e3, False))},
+        "code_16_4": {"settings": with_iref("1k", code_iref(16.4, CORNERS[1], 1e3, False))},
+        "code_62_6": {"settings": with_iref("1k", code_iref(62.6, CORNERS[2], 1e3, True))},
+        "code_63_4": {"settings": with_iref("1k", code_iref(63.4, CORNERS[2], 1e3, True))},
+        "vdd_min_past": {"vdd_min": 1.4255},
+        "vdd_min_inside": {"vdd_min": 1.4245},
+        "vdd_max_past": {"vdd_max": 1.4995},
+        "vdd_max_inside": {"vdd_max": 1.5005},
+        "inversion_limit": {"settings": inversion},
+        "inversion_limit_reversed": reversed_order | {"settings": inversion[::-1]},
+        "pair_short": {"vcm": 0.85},
+        "pair_short_reversed": reversed_order | {"vcm": 0.85},
+        "tail_short": {"vcm": 0.50},
+        "tail_short_reversed": reversed_order | {"vcm": 0.50},
     }
     for case, change in cases.items():
-        fields = {"limits": "three.limits.toml", "vcm": VCM, "iref_1k": "3.61"} | change
-        text = TARGETS.format(**{key: value if value is not None else "" for key, value in fields.items()})
-        if fields["vcm"] is None:
-            text = text.replace("vcm = \n", "")
-        (HERE / f"{case}.toml").write_text(text)
+        (HERE / f"{case}.toml").write_text(target_text(**change))
+    (HERE / "garbled.toml").write_text(target_text().replace('unit = "V" }\nvdd_min', 'unit = "V"\nvdd_min', 1))
 
     sizing, chosen, _ = size.run(HERE / "good.toml", HERE / "points.csv")
     edge = boundary(chosen, sizing.kit)
     for case, vcm in (("headroom_inside", edge - 0.002), ("headroom_past", edge + 0.002)):
-        text = TARGETS.format(limits="three.limits.toml", vcm=f'{{ value = {vcm:.4f}, unit = "V" }}', iref_1k="3.61")
-        (HERE / f"{case}.toml").write_text(text)
+        (HERE / f"{case}.toml").write_text(target_text(vcm=vcm))
     print(f"cold-corner headroom edge at VCM {edge:.5f} V")
-
 
 if __name__ == "__main__":
     main()

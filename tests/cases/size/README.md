@@ -19,3 +19,20 @@
 | `unreachable.toml` | IREF of 1.5 nA at the 1 kHz setting, so every corner needs a code above 63 |
 | `nokit.toml` | corners from `nokit.limits.toml`, whose kit is not installed |
 | `headroom_inside.toml`, `headroom_past.toml` | VCM 2 mV below and above the value at which the input pair keeps exactly 4 VT at ss_cold and the 8 kHz setting |
+| `reversed.toml` | `good.toml` with its settings in descending f0 over the corners of `three_reversed.limits.toml` (ff_hot, ss_cold, tt) |
+| `garbled.toml` | `good.toml` with the inline table of vcm left open |
+| `code_15_6.toml`, `code_16_4.toml` | IREF of the 1 kHz setting at which ss_cold unloaded needs f0 code 15.6 and 16.4 |
+| `code_62_6.toml`, `code_63_4.toml` | IREF of the 1 kHz setting at which ff_hot with the stated load needs f0 code 62.6 and 63.4 |
+| `vdd_min_past.toml`, `vdd_min_inside.toml` | vdd_min 0.5 mV above and below the 1.425 V of ss_cold and ff_hot |
+| `vdd_max_past.toml`, `vdd_max_inside.toml` | vdd_max 0.5 mV below and above the 1.5 V of tt |
+| `inversion_limit.toml`, `inversion_limit_reversed.toml` | the 20 kHz setting replaced by 77.8 kHz (IREF 281 nA), at which a 4 x 2/2 finger reaches IC 0.101 at ss_cold and stays under 0.1 at tt and ff_hot, in both orders |
+| `pair_short.toml`, `pair_short_reversed.toml` | VCM 0.85 V, where the input pair at ss_cold is short of 4 VT at every binding setting, in both orders |
+| `tail_short.toml`, `tail_short_reversed.toml` | VCM 0.50 V, where the tail is short of 4 VT at ss_cold and at tt 8 kHz, in both orders |
+
+The f0 codes of the window cases are set with f0 = Gm / (2 pi C) worked by hand, not by the command.
+
+| characterisation | content |
+|---|---|
+| `cold_off.csv` | `points.csv` with the temperature of the ss_cold rows given as -39.9 °C |
+| `garbled.csv` | `points.csv` with its last row cut after nine columns |
+| `falling.csv` | `points.csv` with the gm/ID of the load and the NMOS mirror falling as 2 / (1 + sqrt(1 + 4 IC)) for a specific current of 50 nA per square, so the 1 kHz setting gives the mirrors their largest share of the offset |
