@@ -7,7 +7,7 @@ CONFIGS = signoff/ota.toml signoff/bpf.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist trim layout guard-ring signoff test characterise study clean
+.PHONY: all install schematic netlist trim refine layout guard-ring signoff test characterise study clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ study: install netlist
 # writes trim/codes.csv, which is committed with the netlists it names; never run in CI
 trim: install netlist
 	$(PYTHON) -m voutrim.cli trim $(if $(JOBS),-j $(JOBS))
+
+# sizes from build/char/operating.csv as the start, so characterise must have run first; never run in CI
+refine: install netlist
+	$(PYTHON) -m voutrim.cli refine specs/bpf.toml $(if $(JOBS),-j $(JOBS)) $(if $(BUDGET),--budget $(BUDGET)) $(if $(SEED),--seed $(SEED))
 
 clean:
 	rm -rf build

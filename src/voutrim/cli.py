@@ -30,11 +30,17 @@ def main(argv=None):
     from voutrim import trim as trimming
     trimming.add_arguments(trim)
 
+    refine = commands.add_parser("refine", help="refine the ota cell's sizes with ngspice at every corner under Optuna")
+    from voutrim import refine as refinement
+    refinement.add_arguments(refine)
+
     args = parser.parse_args(argv)
     if args.command == "size":
         return sizing.command(args)
     if args.command == "trim":
         return trimming.command(args)
+    if args.command == "refine":
+        return refinement.command(args)
     if args.command == "characterise":
         return characterisation.command(args)
     if args.command == "study":

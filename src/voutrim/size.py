@@ -106,7 +106,8 @@ def read_targets(path):
         raise SizeError(f"{path}: not TOML ({error})")
 
     known = set(QUANTITIES) | {"limits", "q", "idd_setting", "offset_samples", "setting"}
-    unknown = sorted(set(table) - known)
+    # the refinement's own table, read by voutrim refine
+    unknown = sorted(set(table) - known - {"refine"})
     if unknown:
         raise SizeError(f"{path}: unknown key {', '.join(unknown)}")
     missing = sorted(known - set(table))
@@ -426,6 +427,21 @@ class Characterisation:
 
 # design
 
+def offset_terms(kit, sizes, fingers, gm_id):
+    """Input-referred offset sigma of each device pair and their quadrature sum, from the kit's
+    threshold mismatch and the pairs' gm/ID (keys input, load and nmirror)."""
+    finger, load, nmirror = sizes["input"], sizes["load"], sizes["nmirror"]
+    pair = math.sqrt(2)
+    load_term = pair * kit.mismatch("pfet", load["w"], load["l"]) * gm_id["load"] / gm_id["input"]
+    terms = {
+        "input": pair * kit.mismatch("nfet", finger["w"], finger["l"]) / math.sqrt(fingers),
+        "load A to PMOS mirror A": load_term,
+        "load B to PMOS mirror B": load_term,
+        "NMOS mirror": pair * kit.mismatch("nfet", nmirror["w"], nmirror["l"]) * gm_id["nmirror"] / gm_id["input"],
+    }
+    return terms, math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
 class Sizing:
     def __init__(self, targets, corners, kit, characterisation, landed):
         self.targets = targets
@@ -506,14 +522,8 @@ class Sizing:
         gm_id_input = self.char.point(corner, "input", side / self.fingers, squares(finger))["gm_id"]
         gm_id_load = self.char.point(corner, "load", side, squares(load))["gm_id"]
         gm_id_nmirror = self.char.point(corner, "nmirror", side, squares(nmirror))["gm_id"]
-        pair = math.sqrt(2)
-        terms = {
-            "input": pair * self.kit.mismatch("nfet", finger["w"], finger["l"]) / math.sqrt(self.fingers),
-            "load A to PMOS mirror A": pair * self.kit.mismatch("pfet", load["w"], load["l"]) * gm_id_load / gm_id_input,
-            "load B to PMOS mirror B": pair * self.kit.mismatch("pfet", load["w"], load["l"]) * gm_id_load / gm_id_input,
-            "NMOS mirror": pair * self.kit.mismatch("nfet", nmirror["w"], nmirror["l"]) * gm_id_nmirror / gm_id_input,
-        }
-        return terms, math.sqrt(sum(value ** 2 for value in terms.values()))
+        return offset_terms(self.kit, sizes, self.fingers,
+                            {"input": gm_id_input, "load": gm_id_load, "nmirror": gm_id_nmirror})
 
     def mirror(self, kind, ratio, allowed):
         """Smallest device of W/L ratio, L on the grid, whose threshold sigma is within allowed (V)."""
@@ -861,8 +871,10 @@ def generator(sizes_path):
     return module
 
 
-def size_text(landed_path, chosen):
-    """The landed size table with the decided groups of [ota] rewritten in place."""
+def size_text(landed_path, chosen, section_name="ota"):
+    """The landed size table with the given groups rewritten in place. chosen holds the groups of
+    one section, or with section_name None maps each section to its groups."""
+    changes = {section_name: chosen} if section_name else chosen
     section = None
     lines = []
     for line in pathlib.Path(landed_path).read_text().splitlines():
@@ -870,8 +882,8 @@ def size_text(landed_path, chosen):
         if header:
             section = header.group(1)
         entry = re.match(r"^(\w+)\s*=\s*\{.*\}\s*$", line)
-        if section == "ota" and entry and entry.group(1) in chosen:
-            size = chosen[entry.group(1)]
+        if section in changes and entry and entry.group(1) in changes[section]:
+            size = changes[section][entry.group(1)]
             fields = [f"w = {size['w']:g}", f"l = {size['l']:g}"]
             if "fingers" in size:
                 fields.append(f"fingers = {size['fingers']}")
@@ -880,12 +892,14 @@ def size_text(landed_path, chosen):
     return "\n".join(lines) + "\n"
 
 
-def outputs(landed_path, chosen, folder, sheets):
-    text = size_text(landed_path, chosen)
+def outputs(landed_path, chosen, folder, sheets, section_name="ota"):
+    changes = {section_name: chosen} if section_name else chosen
+    text = size_text(landed_path, changes, None)
     sizes = tomllib.loads(text)
-    for group, size in chosen.items():
-        if sizes["ota"][group] != size:
-            raise SizeError(f"{landed_path}: the [ota] {group} line could not be rewritten")
+    for section, groups in changes.items():
+        for group, size in groups.items():
+            if sizes.get(section, {}).get(group) != size:
+                raise SizeError(f"{landed_path}: the [{section}] {group} line could not be rewritten")
 
     module = generator(landed_path)
     files = {pathlib.Path(folder) / "sizes.toml": text}
