@@ -38,7 +38,7 @@ First review
      - an exhaustive code search cannot end within 60 minutes on two cores
      - serious
      - predicted search in the window 16 to 63, offline stored codes
-     - CI time on a clean clone on two cores, 4 min 1 s at commit 9bdf463 with the OTA cells alone 11 min 29 s at commit 2be53d9 with the filter's code search in 49 runs of ``bpf_ac``, and 29 min 31 s at commit bba3632 with every filter bench and seven faults (Band-pass filter, section Continuous integration)
+     - CI time on a clean clone on two cores, 4 min 1 s at commit 9bdf463 with the OTA cells alone, 11 min 29 s at commit 2be53d9 with the filter's code search in 49 runs of ``bpf_ac``, 29 min 31 s at commit bba3632 with every filter bench and seven faults, and 31 min 10 s at commit e8b7f34 with the tests on both cores (Band-pass filter, section Continuous integration)
      - covered
    * - R5
      - a shorted PMOS output cascode still gives about 67 dB and passes gain_1k

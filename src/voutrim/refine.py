@@ -660,9 +660,10 @@ def refine(spec, start="size", seed=1, budget=2000, batch=None, jobs=1, out=OUTP
         raise RefineError(f"{spec}: first corner {', '.join(unknown)} is not a corner of "
                           f"{size.limits_path(setup.targets)} ({', '.join(names)})")
     check_box(setup.kit, options["box"], options["grid"], setup.landed)
-    batch = batch or options["batch"] or 6
-    if not isinstance(batch, int) or batch < 1:
-        raise RefineError(f"batch {batch!r} must be a whole count of one or more")
+    batch = options["batch"] or 6 if batch is None else batch
+    for name, value in (("batch", batch), ("jobs", jobs)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise RefineError(f"{name} {value!r} must be a whole count of one or more")
     if budget < len(options["first"]):
         raise RefineError(f"a budget of {budget} runs is short of the {len(options['first'])} that one candidate "
                           f"needs at the first corners ({', '.join(options['first'])})")
