@@ -28,6 +28,8 @@ Command
      - ngspice runs at once, each on one thread
    * - ``--out FOLDER``
      - output folder (default ``build/refine``)
+   * - ``--evaluate SIZES``
+     - runs no optimiser, and prints every margin figure of the unit in the size table SIZES at every corner, with the same runs as a candidate
 
 ``make refine`` runs it with ``JOBS``, ``BUDGET`` and ``SEED`` taken from the make command line. Neither the command nor the target runs in CI.
 
@@ -126,3 +128,512 @@ Output
      - the least area meeting every margin against the runs spent
    * - ``build/refine/runs/``
      - a folder for each candidate with its sheets, netlist and one run folder for each corner
+
+Results
+-------
+
+``voutrim refine specs/bpf.toml --budget 2000 -j 6`` ran at commit ec6ed8c from the weak-inversion start with seed 1 and batches of 6. It spent 1998 of the 2000 runs on 305 candidates in 51 batches. No run failed. 157 candidates met every margin at every corner, 145 missed a margin and 3 were left unfinished by the budget. The first candidates to meet every margin came in the second batch, after 48 runs, with 674 um². The kept candidate 229 came in batch 39, after 1519 runs.
+
+.. image:: refine.png
+
+The start, the sizes of ``voutrim size`` with the landed cascodes, misses the offset margin (8.1 mV) and the low end of the Q code window (0.55 at ff_hot_slow_passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - group (W/L um)
+     - hand
+     - ``voutrim size``
+     - refined
+   * - input finger, four a side
+     - 10/2
+     - 2/2
+     - 13.85/1
+   * - diode loads and PMOS mirrors
+     - 4/18
+     - 1.8/9
+     - 2.95/5.5
+   * - NMOS mirror
+     - 3/12
+     - 1.875/7.5
+     - 6.05/12
+   * - PMOS cascode
+     - 4/1
+     - 4/1
+     - 3.4/1
+   * - NMOS cascode
+     - 4/1
+     - 4/1
+     - 5.1/4
+   * - VCP diode of ``bias``
+     - 0.5/10
+     - 0.5/10
+     - 0.5/12
+   * - gate area of the unit
+     - 592 um²
+     - 196.9 um²
+     - 408.7 um²
+   * - binding margin
+     - OTA D's pair VDS, 2.09 VT at ff_cold
+     - offset, 8.10 mV at ff_hot
+     - offset, 6.80 mV at ff_hot
+
+The refined input finger is short and wide, so the pair stays deep in weak inversion (IC 0.0026 at most). The loads and PMOS mirrors are wider and shorter than the hand sizes (W/L 0.54 against 0.22), so their VSG falls and OTA D's pair keeps 4.19 VT at ff_cold, against 2.09 VT with the hand sizes. Their smaller gate capacitance also lowers the excess phase, and the Q codes fall from about 4 to 12 (hand) to about 2 to 7. The smaller load area (16 um² against 72 um²) costs offset, 6.8 mV against the margin of 7 mV, and that margin binds.
+
+Each table below gives every margin figure of one design at every corner, from ``voutrim refine specs/bpf.toml --evaluate SIZES -j 2`` at commit f77dfce with the size table of each design (``cells/sizes.toml``, ``build/size/sizes.toml`` of ``voutrim size specs/bpf.toml`` and ``build/refine/sizes.toml`` of the run above). The headroom is that of OTA D at its largest tail of the 20 kHz setting.
+
+Hand sizes
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain 1k (dB)
+     - gain 8k (dB)
+     - offset 3σ (mV)
+     - pair VDS (VT)
+     - tail VDS (VT)
+     - PMOS A VSD (VT)
+     - PMOS B VSD (VT)
+     - NMOS VDS (VT)
+     - Q code 1k
+     - Q code 8k
+     - f0 code 1k
+     - f0 code 8k
+     - IC 20k
+   * - tt
+     - 89.0
+     - 87.3
+     - 3.73
+     - 5.57
+     - 9.53
+     - 7.37
+     - 36.50
+     - 21.53
+     - 5.48
+     - 8.09
+     - 40.73
+     - 43.61
+     - 0.0052
+   * - ss_cold
+     - 86.3
+     - 81.7
+     - 3.65
+     - 2.27
+     - 8.11
+     - 6.85
+     - 40.06
+     - 30.65
+     - 7.28
+     - 10.30
+     - 39.04
+     - 42.62
+     - 0.0052
+   * - ff_hot
+     - 88.5
+     - 88.3
+     - 3.91
+     - 3.12
+     - 10.24
+     - 6.99
+     - 29.96
+     - 16.26
+     - 4.83
+     - 7.66
+     - 41.24
+     - 44.88
+     - 0.0052
+   * - ss_cold_fast_passives
+     - 86.7
+     - 82.2
+     - 3.65
+     - 9.56
+     - 8.29
+     - 6.95
+     - 47.52
+     - 30.89
+     - 8.57
+     - 11.87
+     - 30.24
+     - 32.37
+     - 0.0040
+   * - ff_hot_slow_passives
+     - 88.5
+     - 88.3
+     - 3.91
+     - 3.12
+     - 10.24
+     - 6.99
+     - 29.96
+     - 16.26
+     - 3.71
+     - 6.04
+     - 51.74
+     - 56.20
+     - 0.0065
+   * - tt_cold
+     - 87.9
+     - 84.3
+     - 3.65
+     - 5.76
+     - 8.87
+     - 7.28
+     - 44.60
+     - 30.08
+     - 7.19
+     - 9.99
+     - 33.93
+     - 36.38
+     - 0.0045
+   * - tt_hot
+     - 88.9
+     - 88.3
+     - 3.91
+     - 5.56
+     - 9.88
+     - 7.21
+     - 31.85
+     - 16.79
+     - 4.37
+     - 7.00
+     - 46.23
+     - 49.93
+     - 0.0058
+   * - ss_hot
+     - 88.8
+     - 87.7
+     - 3.92
+     - 3.23
+     - 9.43
+     - 7.42
+     - 28.88
+     - 17.32
+     - 4.82
+     - 7.60
+     - 46.98
+     - 50.99
+     - 0.0059
+   * - ff_cold
+     - 88.5
+     - 85.5
+     - 3.65
+     - 2.09
+     - 9.33
+     - 7.56
+     - 41.67
+     - 29.26
+     - 6.86
+     - 9.86
+     - 34.15
+     - 37.54
+     - 0.0046
+The hand sizes (592 um² of gate area) miss the margin on OTA D's input-pair VDS at ss_cold, ff_hot, ff_hot_slow_passives, ss_hot and ff_cold.
+
+Sizes of voutrim size
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain 1k (dB)
+     - gain 8k (dB)
+     - offset 3σ (mV)
+     - pair VDS (VT)
+     - tail VDS (VT)
+     - PMOS A VSD (VT)
+     - PMOS B VSD (VT)
+     - NMOS VDS (VT)
+     - Q code 1k
+     - Q code 8k
+     - f0 code 1k
+     - f0 code 8k
+     - IC 20k
+   * - tt
+     - 88.0
+     - 85.9
+     - 7.71
+     - 8.63
+     - 7.32
+     - 7.38
+     - 36.32
+     - 21.73
+     - 1.09
+     - 2.14
+     - 41.35
+     - 45.02
+     - 0.0272
+   * - ss_cold
+     - 85.3
+     - 80.0
+     - 7.59
+     - 5.39
+     - 5.81
+     - 6.88
+     - 39.83
+     - 30.88
+     - 2.10
+     - 3.18
+     - 39.79
+     - 43.78
+     - 0.0299
+   * - ff_hot
+     - 87.7
+     - 87.1
+     - 8.10
+     - 6.03
+     - 8.18
+     - 7.00
+     - 29.83
+     - 16.41
+     - 0.85
+     - 1.88
+     - 41.88
+     - 45.75
+     - 0.0252
+   * - ss_cold_fast_passives
+     - 85.7
+     - 80.2
+     - 7.59
+     - 12.79
+     - 5.88
+     - 6.98
+     - 47.29
+     - 31.15
+     - 2.10
+     - 3.34
+     - 30.81
+     - 33.80
+     - 0.0231
+   * - ff_hot_slow_passives
+     - 87.7
+     - 87.1
+     - 8.10
+     - 6.03
+     - 8.18
+     - 7.00
+     - 29.83
+     - 16.41
+     - 0.55
+     - 1.45
+     - 52.73
+     - 57.61
+     - 0.0318
+   * - tt_cold
+     - 86.9
+     - 82.8
+     - 7.58
+     - 8.94
+     - 6.55
+     - 7.30
+     - 44.42
+     - 30.29
+     - 1.86
+     - 2.91
+     - 34.61
+     - 37.99
+     - 0.0261
+   * - tt_hot
+     - 88.0
+     - 86.9
+     - 8.10
+     - 8.54
+     - 7.73
+     - 7.23
+     - 31.68
+     - 16.98
+     - 0.66
+     - 1.67
+     - 47.14
+     - 51.44
+     - 0.0283
+   * - ss_hot
+     - 87.8
+     - 86.2
+     - 8.10
+     - 6.23
+     - 7.24
+     - 7.44
+     - 28.66
+     - 17.56
+     - 0.88
+     - 1.95
+     - 47.87
+     - 52.26
+     - 0.0286
+   * - ff_cold
+     - 87.7
+     - 84.5
+     - 7.57
+     - 5.11
+     - 7.22
+     - 7.58
+     - 41.56
+     - 29.40
+     - 1.88
+     - 2.87
+     - 34.64
+     - 38.11
+     - 0.0263
+The sizes of ``voutrim size`` (196.9 um²) miss the offset margin at every corner and the low end of the Q code window at most corners.
+
+Refined sizes
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain 1k (dB)
+     - gain 8k (dB)
+     - offset 3σ (mV)
+     - pair VDS (VT)
+     - tail VDS (VT)
+     - PMOS A VSD (VT)
+     - PMOS B VSD (VT)
+     - NMOS VDS (VT)
+     - Q code 1k
+     - Q code 8k
+     - f0 code 1k
+     - f0 code 8k
+     - IC 20k
+   * - tt
+     - 91.2
+     - 90.5
+     - 6.00
+     - 7.80
+     - 10.09
+     - 7.89
+     - 38.00
+     - 20.09
+     - 3.07
+     - 4.67
+     - 39.90
+     - 42.34
+     - 0.0021
+   * - ss_cold
+     - 88.2
+     - 86.4
+     - 5.53
+     - 4.35
+     - 8.92
+     - 7.45
+     - 41.75
+     - 29.19
+     - 4.34
+     - 5.92
+     - 38.21
+     - 40.68
+     - 0.0026
+   * - ff_hot
+     - 90.5
+     - 91.0
+     - 6.80
+     - 5.30
+     - 10.76
+     - 7.47
+     - 31.35
+     - 14.91
+     - 2.75
+     - 4.40
+     - 40.21
+     - 43.25
+     - 0.0019
+   * - ss_cold_fast_passives
+     - 88.8
+     - 86.8
+     - 5.53
+     - 11.74
+     - 9.00
+     - 7.57
+     - 49.21
+     - 29.31
+     - 4.90
+     - 6.77
+     - 29.62
+     - 31.36
+     - 0.0020
+   * - ff_hot_slow_passives
+     - 90.5
+     - 91.0
+     - 6.80
+     - 5.30
+     - 10.76
+     - 7.47
+     - 31.35
+     - 14.91
+     - 2.06
+     - 3.46
+     - 50.50
+     - 54.29
+     - 0.0023
+   * - tt_cold
+     - 90.0
+     - 88.2
+     - 5.52
+     - 7.95
+     - 9.60
+     - 7.89
+     - 46.24
+     - 28.54
+     - 4.15
+     - 5.78
+     - 33.26
+     - 35.29
+     - 0.0023
+   * - tt_hot
+     - 91.0
+     - 91.2
+     - 6.80
+     - 7.75
+     - 10.37
+     - 7.73
+     - 33.28
+     - 15.41
+     - 2.44
+     - 4.03
+     - 45.16
+     - 48.45
+     - 0.0021
+   * - ss_hot
+     - 91.0
+     - 90.9
+     - 6.80
+     - 5.39
+     - 9.94
+     - 7.97
+     - 30.36
+     - 15.90
+     - 2.79
+     - 4.43
+     - 45.86
+     - 49.27
+     - 0.0021
+   * - ff_cold
+     - 90.7
+     - 89.1
+     - 5.51
+     - 4.18
+     - 10.18
+     - 8.17
+     - 43.27
+     - 27.76
+     - 3.99
+     - 5.56
+     - 33.36
+     - 35.66
+     - 0.0023
+The refined sizes (408.7 um²) meet every margin at every corner.
+
+
+Offset against 40 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kept sizes were copied into ``cells/sizes.toml`` of a copy of commit f77dfce, and ``make schematic netlist`` and ``signoff sim signoff/ota.toml ota_offset --schematic -j 6`` were run on it. The 40 samples at tt gave sigma 1.81 mV at the 1 kHz tail and 1.77 mV at the 8 kHz tail, and the rows read 3 sigma about the mean from -6.21 mV to 4.67 mV and from -5.94 mV to 4.68 mV, which is 5.44 mV and 5.31 mV. The refinement's estimate at tt is 6.00 mV, 10 % above the sampled figure at the 1 kHz tail. ``tests/test_refine.py`` holds the estimate from the recorded tt run within 30 % of the recorded 40-sample figure. The kept sizes are not adopted into ``cells/sizes.toml``.
+
+Tests
+-----
+
+``tests/test_refine.py`` runs the refinement on a stand-in evaluation whose least-area point meeting every margin is known by hand (reached within 600 runs), checks that one and four workers write the same trials file, judges every margin just inside and just past its limit, picks the worst corner and the kept candidate from unequal values in both orders, refuses a failed run and a garbled figure while counting their runs, stops on every bad input before any run, and runs a real refinement of two runs at tt. CI runs these tests and never runs the refinement itself.

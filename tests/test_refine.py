@@ -372,3 +372,43 @@ def test_changes_copy_the_moved_groups():
     assert changed["bias"]["vcn_cascode"] == groups["ncascode"]
     assert changed["bias"]["vcp"] == {"w": landed["bias"]["vcp"]["w"], "l": 20.0}
     assert set(changed["bias"]) == {"vcn_mirror", "vcn_cascode", "vcp"}
+
+
+# offset estimate against the 40-sample run of the kept candidate
+
+def test_offset_estimate_against_forty_samples():
+    fixtures = ROOT / "tests" / "fixtures" / "refine"
+    setup = refine.setup_for(ROOT / "specs" / "bpf.toml", size.SIZES)
+    kept = size.read_sizes(fixtures / "kept_sizes.toml")
+    groups = {group: {key: kept["ota"][group][key] for key in ("w", "l")} for group in refine.GROUPS}
+    corner = next(corner for corner in setup.corners if corner["name"] == "tt")
+    _, names = refine.deck(setup, corner, "bpf.spice")
+    printed = spice.printed((fixtures / "kept_tt.out").read_text(), names)
+    estimate = refine.figures(setup, corner, printed, groups)["offset_3sigma_mv"]
+
+    # the row's statistic is 3 sigma about the mean, so half the span of its two printed values
+    with open(fixtures / "kept_offset_values.csv", newline="") as handle:
+        values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "offset_1k"]
+    assert len(values) == 2
+    sampled = (max(values) - min(values)) / 2
+    assert sampled == pytest.approx(5.440, abs=1e-3)
+    assert estimate == pytest.approx(sampled, rel=0.30)
+    assert estimate == pytest.approx(6.002, abs=1e-3)
+
+
+# evaluation of a size table
+
+def test_evaluate_refuses_a_mirror_unlike_the_load(tmp_path):
+    text = (ROOT / "cells" / "sizes.toml").read_text().replace("pmirror = { w = 4, l = 18 }", "pmirror = { w = 4, l = 17 }")
+    assert "l = 17" in text
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(refine.RefineError, match="PMOS mirror differs from the load"):
+        refine.evaluate_table(ROOT / "specs" / "bpf.toml", tmp_path / "sizes.toml", out=tmp_path / "out",
+                              report=lambda line: None)
+    assert not (tmp_path / "out").exists()
+
+
+def test_evaluate_refuses_a_missing_table(tmp_path):
+    with pytest.raises(refine.RefineError, match="no size table"):
+        refine.evaluate_table(ROOT / "specs" / "bpf.toml", tmp_path / "absent.toml", out=tmp_path / "out",
+                              report=lambda line: None)

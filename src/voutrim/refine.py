@@ -695,6 +695,34 @@ def refine(spec, start="size", seed=1, budget=2000, batch=None, jobs=1, out=OUTP
     return refinement, best, complete
 
 
+def evaluate_table(spec, sizes_path, jobs=1, out=OUTPUT / "evaluate", landed_path=size.SIZES, report=print):
+    """Every margin figure of the unit in a size table at every corner, with the refinement's own runs."""
+    setup = setup_for(spec, landed_path)
+    try:
+        table = size.read_sizes(sizes_path)
+    except size.SizeError as error:
+        raise RefineError(str(error))
+    groups = {group: {key: float(table["ota"][group][key]) for key in ("w", "l")} for group in GROUPS}
+    if table["ota"]["pmirror"] != table["ota"]["load"]:
+        raise RefineError(f"{sizes_path}: the PMOS mirror differs from the load, which the refinement never gives")
+    out = pathlib.Path(out)
+    netlist = netlist_for(groups, landed_path, out)
+
+    def one(corner):
+        return simulate(setup, groups, corner, netlist, out / corner["name"])
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip((corner["name"] for corner in setup.corners), pool.map(one, setup.corners)))
+    rows = [[name] + [f"{figures[figure]:.4g}" for figure in FIGURES] for name, figures in results.items()]
+    for line in size.table(["corner"] + list(FIGURES), rows):
+        report(line)
+    verdict = judge(results)
+    missed = [name for name, entry in verdict.items() if not entry["met"]]
+    report(f"gate area {area(groups, setup.landed):.1f} um², " +
+           (f"misses {', '.join(missed)}" if missed else "every margin met at every corner"))
+    return results, verdict
+
+
 def add_arguments(parser):
     parser.add_argument("spec", help="target table with a [refine] table, such as specs/bpf.toml")
     parser.add_argument("--start", choices=("size", "random"), default="size",
@@ -705,10 +733,15 @@ def add_arguments(parser):
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once, each on one thread")
     parser.add_argument("--out", default=str(OUTPUT), metavar="FOLDER")
     parser.add_argument("--characterisation", default=str(size.CHARACTERISATION), metavar="PATH")
+    parser.add_argument("--evaluate", metavar="SIZES",
+                        help="only print every margin figure of this size table's unit at every corner")
 
 
 def command(args):
     try:
+        if args.evaluate:
+            evaluate_table(args.spec, args.evaluate, args.jobs, pathlib.Path(args.out) / "evaluate")
+            return 0
         refine(args.spec, args.start, args.seed, args.budget, args.batch, args.jobs, args.out,
                characterisation=args.characterisation)
     except (RefineError, OSError) as error:
