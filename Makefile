@@ -7,7 +7,7 @@ CONFIGS = signoff/ota.toml signoff/bpf.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist trim refine layout guard-ring signoff test characterise study clean
+.PHONY: all install schematic netlist trim refine study-refine layout guard-ring signoff test characterise study clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ study: install netlist
 # writes trim/codes.csv, which is committed with the netlists it names; never run in CI
 trim: install netlist
 	$(PYTHON) -m voutrim.cli trim $(if $(JOBS),-j $(JOBS))
+
+# three seeds from each start at 400 runs each, about 2,400 ngspice runs; never run in CI
+study-refine: install netlist
+	$(PYTHON) -m voutrim.cli study refine-start specs/bpf.toml $(if $(JOBS),-j $(JOBS))
 
 # sizes from build/char/operating.csv as the start, so characterise must have run first; never run in CI
 refine: install netlist

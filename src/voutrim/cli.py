@@ -21,6 +21,9 @@ def main(argv=None):
     from voutrim import spread, tanh
     spread.add_arguments(studies.add_parser("spread", help="ID spread of 24 nfet and 24 pfet against VGS"))
     tanh.add_arguments(studies.add_parser("tanh", help="large-signal transfer of the ota cell and its tanh fit"))
+    from voutrim import startstudy
+    startstudy.add_arguments(studies.add_parser(
+        "refine-start", help="voutrim refine from the weak-inversion start against random starts"))
 
     size = commands.add_parser("size", help="hand sizing of the ota cell from a target table, written as a size table")
     from voutrim import size as sizing
@@ -44,7 +47,7 @@ def main(argv=None):
     if args.command == "characterise":
         return characterisation.command(args)
     if args.command == "study":
-        return (spread if args.study == "spread" else tanh).command(args)
+        return {"spread": spread, "tanh": tanh, "refine-start": startstudy}[args.study].command(args)
     if args.command == "netlist":
         from voutrim import netlist as module
     else:
