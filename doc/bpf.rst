@@ -759,7 +759,7 @@ Continuous integration
 
 ``bash .ci/run`` on a clean clone, with an empty HOME and two cores, ran the tests and both sign-off configurations in 7 min 43 s at commit 2dbe9ea (fixed codes) and in 11 min 29 s at commit 2be53d9, with the code search in 49 runs of ``bpf_ac`` (nine corners and 40 samples) and the opened-C2 fault, in 26 min 24 s at commit 4acccaa with the supply, distortion, model and tuning benches and the square-law fault, and in 29 min 31 s at commit bba3632 with ``bpf_trim`` on the stored codes and the two trim faults. Each ended SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``, against the budget of 60 minutes.
 
-At commit b9fb21b the clean clone took 33 min 45 s, of which 6 min 54 s were the tests, most of it spent in ngspice start-ups of about 5 s that loaded the kit's models for decks of ideal stand-ins. The tests now run under pytest-xdist with one worker for each CPU that the process may use, each test file on one worker so that its module fixtures run once, and a deck whose circuit names no kit device runs without the kit's model library. At commit e8b7f34 the clean clone took 31 min 10 s on two cores, of which 2 min 8 s were the 629 tests, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. The same two cores carried other test runs during part of its sign-off, so the sign-off part of that time is longer than on an idle machine.
+At commit b9fb21b the clean clone took 33 min 45 s, of which 6 min 54 s were the tests, most of it spent in ngspice start-ups of about 5 s that loaded the kit's models for decks of ideal stand-ins. The tests now run under pytest-xdist with one worker for each CPU that the process may use, each test file on one worker so that its module fixtures run once, and a deck whose circuit names no kit device runs without the kit's model library. At commit e8b7f34 the clean clone took 31 min 10 s on two cores, of which 2 min 8 s were the 629 tests, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. The same two cores carried other test runs during part of its sign-off, so the sign-off part of that time is longer than on an idle machine. At commit ca5f557, with ``voutrim refine`` and its 72 tests, the clean clone took 38 min 48 s on two cores, of which 3 min 28 s were the 702 tests, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. The other six cores of the machine were running the refinement's start study and a sign-off of a copy at the time.
 
 Open rows
 ---------

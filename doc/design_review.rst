@@ -186,3 +186,49 @@ The third review read the filter's plan against probe simulations of the landed 
      - units of 2/16 with less barrier lowering, the plain reference kept, and a code-40 band of 0.95 to 1.08 from the barrier lowering of the unit
      - rows dac_gain_1k and dac_gain_8k of ``dac6_dc`` at nine corners (0.968 to 1.040 at commit b5215d2), and the hand comparison in ``tests/test_dac_bench.py``
      - covered
+
+Fourth review
+-------------
+
+The fourth review read the plan's refinement, filter layout, hand-over views and CI budget after layout against the landed project, the locked limits and the kit's Magic and KLayout files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - R22
+     - under a layout fault only nets labelled in the top cell can be probed, and ``bpf_model`` reads devices by their schematic names, which the flat extracted netlist renumbers
+     - serious
+     - benches named by a fault probe only labelled top-cell nets, the headroom prints move to a bench of their own, and ``bpf_model`` finds its finger and tails by their flat names
+     - the fault entries caught on the extracted filter and ``bpf_model`` rows met after extraction
+     - not built
+   * - R23
+     - a Verilog-A loop of ideal tanh transconductors gives Q = 1.45 and -2.8 dB at f0 where the filter gives 1.94 and 0.98 V/V
+     - serious
+     - one mirror pole in each OTA, Cm and the code gain fitted once from the extracted filter, compared at the stored codes against written tolerances
+     - the model comparison bench at nine corners
+     - not built
+   * - R24
+     - margins on headroom alone favour a narrow input pair that leaves peak gm/ID, and ff_hot_slow_passives would find no f0 code after extraction
+     - serious
+     - f0 code from 20 to 58 at both settings and the input IC under 0.1 at the 20 kHz tail are margins of ``voutrim refine`` at every corner
+     - ``tests/test_refine.py`` with each margin just inside and just past its limit, and the kept candidate of the refinement run at commit ec6ed8c, whose f0 codes run from 29.6 to 54.3 and IC stays under 0.0026 over the nine corners (Refinement, section Results)
+     - covered
+   * - R25
+     - 30 x 30 um MIM units at the generator's pitch, with full dummy plates, take 60,000 um² or more, and a plate over 40 um is flagged by one of the kit's KLayout decks
+     - minor
+     - narrow edge dummies, units of 30 x 30 um or smaller, the area restated
+     - the ``area`` figure after the filter layout
+     - not built
+   * - R26
+     - batches told as they arrive give different candidates on six and on eight cores
+     - minor
+     - a fixed batch size written into the trials file, results told in candidate order once the batch is done
+     - ``tests/test_refine.py``, a stand-in refinement with one and four workers writing the same trials file byte for byte
+     - covered

@@ -1,0 +1,11 @@
+# Start study cases
+
+Trials files in the form that `voutrim refine` writes, cut down to the columns that the study reads.
+
+| file | content |
+|---|---|
+| `found.csv` | the first candidate meeting every margin comes in batch 2, after 18 runs in all; the least such area, 420 um², is held by candidates 5 and 6 |
+| `none.csv` | no candidate meets every margin, one run failed and one candidate was left unfinished |
+| `garbled.csv` | a count of runs written as a word |
+| `unordered.csv` | batch 2 ahead of batch 1 |
+| `no_heading.csv` | no first line naming voutrim refine |
