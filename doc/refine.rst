@@ -633,7 +633,56 @@ Offset against 40 samples
 
 The kept sizes were copied into ``cells/sizes.toml`` of a copy of commit f77dfce, and ``make schematic netlist`` and ``signoff sim signoff/ota.toml ota_offset --schematic -j 6`` were run on it. The 40 samples at tt gave sigma 1.81 mV at the 1 kHz tail and 1.77 mV at the 8 kHz tail, and the rows read 3 sigma about the mean from -6.21 mV to 4.67 mV and from -5.94 mV to 4.68 mV, which is 5.44 mV and 5.31 mV. The refinement's estimate at tt is 6.00 mV, 10 % above the sampled figure at the 1 kHz tail. ``tests/test_refine.py`` holds the estimate from the recorded tt run within 30 % of the recorded 40-sample figure. The kept sizes are not adopted into ``cells/sizes.toml``.
 
+Start study
+-----------
+
+``voutrim study refine-start specs/bpf.toml -j 5`` (``make study-refine``) ran ``voutrim refine`` from the weak-inversion start and from a uniform random point of the box, each with seeds 1, 2 and 3, a budget of 400 runs and batches of 6, at commit 11dfdb7. For each run it reads the trials file and counts the runs spent by the end of the batch that brought the first candidate meeting every margin at every corner. A run that finds none counts as its whole budget and is marked. The figure of the study is the median of those counts from the random start over the median from the weak-inversion start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 25 20 30
+
+   * - start
+     - seed
+     - runs to the first candidate
+     - best area at 400 runs
+     - binding margin at the end
+   * - weak-inversion
+     - 1
+     - 48
+     - 413.6 um²
+     - Q code at 1 kHz, 2.09 at ff_hot_slow_passives
+   * - weak-inversion
+     - 2
+     - 24
+     - 587.0 um²
+     - f0 code at 8 kHz, 55.5 at ff_hot_slow_passives
+   * - weak-inversion
+     - 3
+     - 30
+     - 388.7 um²
+     - f0 code at 8 kHz, 57.8 at ff_hot_slow_passives
+   * - random
+     - 1
+     - 48
+     - 403.0 um²
+     - f0 code at 8 kHz, 54.8 at ff_hot_slow_passives
+   * - random
+     - 2
+     - 24
+     - 545.1 um²
+     - f0 code at 8 kHz, 54.7 at ff_hot_slow_passives
+   * - random
+     - 3
+     - 30
+     - 440.4 um²
+     - f0 code at 8 kHz, 57.5 at ff_hot_slow_passives
+
+The median is 30 runs from both starts, with a spread of 24 to 48 runs over the seeds from each, so the ratio is 1.00. The study does not show that the weak-inversion start reaches a candidate sooner. The reason is in the trials files. The start is only the first candidate, and it misses two margins itself (offset 8.1 mV and the Q code at 0.55). The next candidates come from the TPE sampler's random start-up draws, which depend only on the seed, so candidates 2 to 10 are the same for both starts with the same seed, and in every seed the first candidate that met every margin was one of them. The best areas differ once the sampler models the results (medians 413.6 um² from the weak-inversion start and 440.4 um² from the random start), but three seeds cannot separate those spreads. A start that shapes the draws that follow it, for example start-up draws around the start point, would be needed to measure the claim, and is not built.
+
+.. image:: refine_start.png
+
 Tests
 -----
 
-``tests/test_refine.py`` runs the refinement on a stand-in evaluation whose least-area point meeting every margin is known by hand (reached within 600 runs), checks that one and four workers write the same trials file, judges every margin just inside and just past its limit, picks the worst corner and the kept candidate from unequal values in both orders, refuses a failed run and a garbled figure while counting their runs, stops on every bad input before any run, and runs a real refinement of two runs at tt. CI runs these tests and never runs the refinement itself.
+``tests/test_refine.py`` runs the refinement on a stand-in evaluation whose least-area point meeting every margin is known by hand (reached within 600 runs), checks that one and four workers write the same trials file, judges every margin just inside and just past its limit, picks the worst corner and the kept candidate from unequal values in both orders, refuses a failed run and a garbled figure while counting their runs, stops on every bad input before any run, and runs a real refinement of two runs at tt. CI runs these tests and never runs the refinement itself. ``tests/test_startstudy.py`` reads committed trials files with a known first batch and least area, one of which finds nothing within its budget, takes the ratio with the seeds in both orders and refuses a missing, unnamed, garbled or unordered trials file.

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import tomllib
 
 import pytest
 
@@ -137,22 +138,37 @@ def test_f0_readings_other_than_two_fail(old, new, message):
 
 # the bench under a corner's environment
 
-SECOND_FINGER = "XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10 "
+def live_finger():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        finger = tomllib.load(handle)["ota"]["input"]
+    return finger["w"], finger["l"], finger["fingers"]
 
 
-@pytest.mark.parametrize("new, drawn", [
-    ("XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2.5 W=10 ", "10/2, 10/2.5, 10/2, 10/2"),
-    ("XMINA2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10.5 ", "10/2, 10.5/2, 10/2, 10/2"),
-    ("XMINA2 DA INN TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ", "10/2, 10/2, 10/2"),
-], ids=["long", "wide", "three"])
-def test_bench_with_an_odd_finger_fails(new, drawn, tmp_path):
+def second_finger(gate, w, l):
+    return f"XMINA2 DA {gate} TAIL VSS sky130_fd_pr__nfet_01v8 L={l:g} W={w:g} "
+
+
+# the second INP finger of the built netlist made 0.5 um longer, 0.5 um wider, or moved to INN
+@pytest.mark.parametrize("change", ["long", "wide", "three"])
+def test_bench_with_an_odd_finger_fails(change, tmp_path):
+    w, l, count = live_finger()
+    assert count >= 2
+    new = {"long": second_finger("INP", w, l + 0.5), "wide": second_finger("INP", w + 0.5, l),
+           "three": second_finger("INN", w, l)}[change]
+    drawn = [f"{w:g}/{l:g}"] * count
+    if change == "three":
+        del drawn[1]
+    else:
+        drawn[1] = f"{w + 0.5:g}/{l:g}" if change == "wide" else f"{w:g}/{l + 0.5:g}"
+
     text = netlist("bpf").read_text()
-    assert text.count(SECOND_FINGER) == 1
+    assert text.count(second_finger("INP", w, l)) == 1
     path = tmp_path / "cells.spice"
-    path.write_text(text.replace(SECOND_FINGER, new))
+    path.write_text(text.replace(second_finger("INP", w, l), new))
     result = run_bench(corner_environment(tmp_path, path))
     assert result.returncode != 0
-    assert f"the INP fingers of ota are {drawn}, not 4 of 10/2 as in cells/sizes.toml" in result.stderr
+    assert (f"the INP fingers of ota are {', '.join(drawn)}, not {count} of {w:g}/{l:g} as in cells/sizes.toml"
+            in result.stderr)
 
 
 def test_bench_without_temperature_fails(tmp_path):

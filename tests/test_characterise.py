@@ -13,17 +13,9 @@ LIMITS = ROOT / "signoff" / "ota.limits.toml"
 SIZES = ROOT / "cells" / "sizes.toml"
 CASES = ROOT / "tests" / "cases" / "char"
 OPERATING = ROOT / "tests" / "cases" / "characterise"
+HAND = OPERATING / "hand.sizes.toml"
 FIXTURE = ROOT / "tests" / "cases" / "size" / "operating.csv"
 INPUT = Device("input", "nfet", 10.0, 2.0, ("input",))
-CASE_SIZES = """[ota]
-input = { w = 10, l = 2, fingers = 4 }
-tail = { w = 8, l = 8 }
-load = { w = 4, l = 18 }
-pmirror = { w = 4, l = 18 }
-nmirror = { w = 3, l = 12 }
-pcascode = { w = 4, l = 1 }
-ncascode = { w = 4, l = 1 }
-"""
 
 
 def columns(rows, *names):
@@ -47,7 +39,7 @@ def test_devices_of_the_ota_cell():
 
 
 def test_same_size_of_both_types_stays_apart():
-    cascodes = [device for device in characterise.devices(SIZES) if device.w == 4 and device.l == 1]
+    cascodes = [device for device in characterise.devices(HAND) if device.w == 4 and device.l == 1]
     assert sorted(device.type for device in cascodes) == ["nfet", "pfet"]
 
 
@@ -80,10 +72,8 @@ def test_i_do_of_equation_1_at_the_point_of_n():
 
 
 def test_gm_id_against_ngspice_gm(tmp_path):
-    sizes = tmp_path / "sizes.toml"
-    sizes.write_text(CASE_SIZES)
     output = tmp_path / "char"
-    characterise.characterise(LIMITS, sizes, output, ["tt"], 1, None, ["input"], (0.15, 0.40, 0.005),
+    characterise.characterise(LIMITS, HAND, output, ["tt"], 1, None, ["input"], (0.15, 0.40, 0.005),
                               report=lambda line: None)
     assert files_under(output) == [
         "gm_id_input.png", "operating.csv", "runs/tt/.spiceinit", "runs/tt/char.out", "runs/tt/char.sp",
@@ -273,7 +263,7 @@ def fake_run(source, cases=CASES):
     return run
 
 
-def command(tmp_path, *extra, limits=LIMITS, sizes=SIZES):
+def command(tmp_path, *extra, limits=LIMITS, sizes=HAND):
     output = tmp_path / "build" / "char"
     argv = ["characterise", "--limits", str(limits), "--sizes", str(sizes), "--output", str(output), "--jobs", "1"]
     return cli.main(argv + list(extra)), output

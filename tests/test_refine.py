@@ -11,6 +11,7 @@ from voutrim import refine, size, spice
 from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "refine"
+HAND = CASES / "hand.sizes.toml"
 
 # stand-in laws over the corners of three.limits.toml: offset scale, Q code scale and gain loss (dB)
 OFFSET_SCALE = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 1.05}
@@ -55,7 +56,7 @@ def run_standin(tmp_path, case="standin", evaluate=standin, **options):
     options.setdefault("start", "random")
     options.setdefault("seed", 1)
     return refine.refine(CASES / f"{case}.toml", evaluate=evaluate, prepare=no_sheets, out=tmp_path,
-                         report=lambda line: None, **options)
+                         landed_path=HAND, report=lambda line: None, **options)
 
 
 def rows(path):
@@ -218,7 +219,7 @@ def test_failed_run_is_counted_and_never_kept(error, tmp_path):
 @pytest.fixture(scope="module")
 def printed_text():
     """What one run at tt prints, with 1/Q of each filter 0.25 at Q code 0 and 1 at Q code 15."""
-    setup = refine.setup_for(CASES / "standin.toml", size.SIZES)
+    setup = refine.setup_for(CASES / "standin.toml", HAND)
     corner = setup.corners[0]
     _, names = refine.deck(setup, corner, "bpf.spice")
     values = {name: 1e-9 for name in names}
@@ -293,7 +294,7 @@ def test_bad_input_stops_before_any_run(case, budget, message, tmp_path):
     out = tmp_path / "out"
     with pytest.raises(refine.RefineError, match=message):
         refine.refine(CASES / f"{case}.toml", start="random", budget=budget, out=out, evaluate=evaluate,
-                      prepare=prepare, report=lambda line: None)
+                      prepare=prepare, landed_path=HAND, report=lambda line: None)
     assert calls == []
     assert not out.exists() or not any(out.iterdir())
 
@@ -306,7 +307,8 @@ def test_zero_batch_or_jobs_stops(batch, jobs, message, tmp_path):
     out = tmp_path / "out"
     with pytest.raises(refine.RefineError, match=message):
         refine.refine(CASES / "standin.toml", start="random", budget=60, batch=batch, jobs=jobs, out=out,
-                      evaluate=lambda candidate, corner, folder: inside(), report=lambda line: None)
+                      evaluate=lambda candidate, corner, folder: inside(), landed_path=HAND,
+                      report=lambda line: None)
     assert not out.exists()
 
 
@@ -351,18 +353,32 @@ def test_vcp_diode_follows_the_cascode():
     assert refine.vcp_size({"w": 2, "l": 1}, landed) == {"w": 0.5, "l": 20}
 
 
-def test_landed_area_against_hand_sum():
-    landed = size.read_sizes(size.SIZES)
-    groups = {group: landed["ota"][group] for group in refine.GROUPS}
+def counted_area(table):
+    """Gate area of the unit counted device by device: both input sides, two loads, two PMOS mirrors,
+    two NMOS mirror devices, one cascode of each type and the tail."""
+    ota = table["ota"]
+    gate = {group: ota[group]["w"] * ota[group]["l"] for group in ota}
+    return (2 * ota["input"]["fingers"] * gate["input"] + 2 * gate["load"] + 2 * gate["pmirror"]
+            + 2 * gate["nmirror"] + gate["pcascode"] + gate["ncascode"] + gate["tail"])
 
+
+def test_landed_area_against_hand_sum():
     # eight input fingers 10/2, four PMOS 4/18, two NMOS mirror 3/12, cascodes 4/1 and tail 8/8
+    hand_table = size.read_sizes(HAND)
     hand = 8 * 10 * 2 + 4 * 4 * 18 + 2 * 3 * 12 + 4 * 1 + 4 * 1 + 8 * 8
     assert hand == 592
-    assert refine.area(groups, landed) == pytest.approx(hand)
+    assert counted_area(hand_table) == pytest.approx(hand)
+    groups = {group: hand_table["ota"][group] for group in refine.GROUPS}
+    assert refine.area(groups, hand_table) == pytest.approx(hand)
+
+    # the same count over the live table
+    landed = size.read_sizes(size.SIZES)
+    groups = {group: landed["ota"][group] for group in refine.GROUPS}
+    assert refine.area(groups, landed) == pytest.approx(counted_area(landed))
 
 
 def test_changes_copy_the_moved_groups():
-    landed = size.read_sizes(size.SIZES)
+    landed = size.read_sizes(HAND)
     groups = {"input": {"w": 6.0, "l": 1.5}, "load": {"w": 2.5, "l": 14.0}, "nmirror": {"w": 1.5, "l": 9.0},
               "pcascode": {"w": 2.0, "l": 1.0}, "ncascode": {"w": 3.0, "l": 0.5}}
     changed = refine.changes(groups, landed)
@@ -378,7 +394,7 @@ def test_changes_copy_the_moved_groups():
 
 def test_offset_estimate_against_forty_samples():
     fixtures = ROOT / "tests" / "fixtures" / "refine"
-    setup = refine.setup_for(ROOT / "specs" / "bpf.toml", size.SIZES)
+    setup = refine.setup_for(ROOT / "specs" / "bpf.toml", HAND)
     kept = size.read_sizes(fixtures / "kept_sizes.toml")
     groups = {group: {key: kept["ota"][group][key] for key in ("w", "l")} for group in refine.GROUPS}
     corner = next(corner for corner in setup.corners if corner["name"] == "tt")
@@ -399,12 +415,12 @@ def test_offset_estimate_against_forty_samples():
 # evaluation of a size table
 
 def test_evaluate_refuses_a_mirror_unlike_the_load(tmp_path):
-    text = (ROOT / "cells" / "sizes.toml").read_text().replace("pmirror = { w = 4, l = 18 }", "pmirror = { w = 4, l = 17 }")
+    text = HAND.read_text().replace("pmirror = { w = 4, l = 18 }", "pmirror = { w = 4, l = 17 }")
     assert "l = 17" in text
     (tmp_path / "sizes.toml").write_text(text)
     with pytest.raises(refine.RefineError, match="PMOS mirror differs from the load"):
         refine.evaluate_table(ROOT / "specs" / "bpf.toml", tmp_path / "sizes.toml", out=tmp_path / "out",
-                              report=lambda line: None)
+                              landed_path=HAND, report=lambda line: None)
     assert not (tmp_path / "out").exists()
 
 

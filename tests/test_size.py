@@ -10,6 +10,7 @@ from voutrim import cli, size, spice
 from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "size"
+HAND = CASES / "hand.sizes.toml"
 POINTS = CASES / "points.csv"
 FALLING = CASES / "falling.csv"
 BOLTZMANN = 1.380649e-23
@@ -36,9 +37,21 @@ NFET_TOXE, PFET_TOXE, EPSROX = 4.148e-9, 4.23e-9, 3.9
 NFET_MISMATCH = 3.356e-3
 
 
+def hand_cells(folder):
+    # voutrim size writes the sheets with the schematic.py beside its size table, so the hand table
+    # goes into a folder of its own beside a copy of the project's
+    cells = folder / "hand"
+    cells.mkdir(parents=True, exist_ok=True)
+    shutil.copy(HAND, cells / "sizes.toml")
+    shutil.copy(ROOT / "cells" / "schematic.py", cells / "schematic.py")
+    return cells / "sizes.toml"
+
+
 def run(case, tmp_path, **options):
     lines = []
     options.setdefault("characterisation", POINTS)
+    if "sizes" not in options:
+        options["sizes"] = hand_cells(tmp_path)
     chosen = size.size(CASES / f"{case}.toml", out=tmp_path / "out", echo=lines.append, **options)
     return chosen, lines
 
@@ -59,7 +72,7 @@ def sizing_of(case, characterisation=POINTS):
     targets = size.read_targets(CASES / f"{case}.toml")
     corners = spice.corners(size.limits_path(targets))
     return size.Sizing(targets, corners, size.Kit("sky130"), size.Characterisation(characterisation, corners),
-                       size.read_sizes(size.SIZES))
+                       size.read_sizes(HAND))
 
 
 def table_rows(lines, header):
@@ -258,7 +271,7 @@ def test_unit_tail_against_hand_value(tmp_path):
     targets = size.read_targets(CASES / "good.toml")
     corners = spice.corners(size.limits_path(targets))
     sizing = size.Sizing(targets, corners, size.Kit("sky130"), size.Characterisation(POINTS, corners),
-                         size.read_sizes(size.SIZES))
+                         size.read_sizes(HAND))
     tail, n = sizing.tail(1000, 20e-12, sizing.tt, chosen["input"])
     assert n == pytest.approx(INPUT_N)
     assert tail == pytest.approx(hand, rel=1e-6)
@@ -475,7 +488,7 @@ def test_written_sizes_build_schematics(tmp_path):
     out = tmp_path / "out"
     with open(out / "sizes.toml", "rb") as handle:
         written = tomllib.load(handle)
-    with open(size.SIZES, "rb") as handle:
+    with open(HAND, "rb") as handle:
         landed = tomllib.load(handle)
 
     for group in size.DECIDED:
@@ -485,7 +498,9 @@ def test_written_sizes_build_schematics(tmp_path):
         for group, value in groups.items():
             if cell != "ota" or group not in size.DECIDED:
                 assert written[cell][group] == value, f"{cell} {group} must be kept"
-    assert (out / "sizes.toml").read_text().startswith("# widths and lengths in um")
+    heading = HAND.read_text().splitlines()[:3]
+    assert heading[1].startswith("# widths and lengths in um")
+    assert (out / "sizes.toml").read_text().splitlines()[:3] == heading
 
     module = generator(ROOT / "cells" / "schematic.py")
     for cell in module.PINS:
@@ -498,8 +513,8 @@ def test_written_sizes_build_schematics(tmp_path):
 def test_write_in_place(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
-    for name in ("sizes.toml", "schematic.py"):
-        shutil.copy(ROOT / "cells" / name, cells / name)
+    shutil.copy(HAND, cells / "sizes.toml")
+    shutil.copy(ROOT / "cells" / "schematic.py", cells / "schematic.py")
     before = (cells / "sizes.toml").read_text()
 
     with pytest.raises(size.SizeError, match="headroom short"):
@@ -516,13 +531,13 @@ def test_write_in_place(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-# the method's own figures for the landed cell against its schematic simulation (doc/ota.rst)
+# the method's own figures for the hand-sized cell against its schematic simulation (OTA and bias cells, Results)
 
 def test_landed_cell_against_simulation():
     targets = size.read_targets(ROOT / "specs" / "bpf.toml")
     corners = spice.corners(size.limits_path(targets))
     sizing = size.Sizing(targets, corners, size.Kit("sky130"),
-                         size.Characterisation(CASES / "operating.csv", corners), size.read_sizes(size.SIZES))
+                         size.Characterisation(CASES / "operating.csv", corners), size.read_sizes(HAND))
     landed = {group: sizing.landed["ota"][group] for group in size.DECIDED}
     by_name = {corner["name"]: corner for corner in corners}
 

@@ -13,8 +13,8 @@ from voutrim.spread import Instance, SpreadError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
-SIZES = ROOT / "cells" / "sizes.toml"
 CASES = ROOT / "tests" / "cases" / "spread"
+HAND = CASES / "hand.sizes.toml"
 INPUT = Device("input", "nfet", 10.0, 2.0, ("input",))
 LOAD = Device("load_pmirror", "pfet", 4.0, 18.0, ("load", "pmirror"))
 PAIR = [Instance("n01", "nfet", INPUT, 0), Instance("p01", "pfet", LOAD, 0)]
@@ -254,7 +254,7 @@ def checked(text):
 
 def command(tmp_path, *extra, char=CASES / "summary.csv"):
     output = tmp_path / "build" / "study" / "spread"
-    argv = ["study", "spread", "--limits", str(LIMITS), "--sizes", str(SIZES), "--char", str(char),
+    argv = ["study", "spread", "--limits", str(LIMITS), "--sizes", str(HAND), "--char", str(char),
             "--output", str(output), "--jobs", "2"]
     return cli.main(argv + list(extra)), output
 

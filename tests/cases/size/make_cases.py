@@ -183,7 +183,7 @@ def main():
         (HERE / f"{case}.toml").write_text(target_text(**change))
     (HERE / "garbled.toml").write_text(target_text().replace('unit = "V" }\nvdd_min', 'unit = "V"\nvdd_min', 1))
 
-    sizing, chosen, _ = size.run(HERE / "good.toml", HERE / "points.csv")
+    sizing, chosen, _ = size.run(HERE / "good.toml", HERE / "points.csv", HERE / "hand.sizes.toml")
     edge = boundary(chosen, sizing.kit)
     for case, vcm in (("headroom_inside", edge - 0.002), ("headroom_past", edge + 0.002)):
         (HERE / f"{case}.toml").write_text(target_text(vcm=vcm))

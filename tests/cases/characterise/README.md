@@ -4,7 +4,7 @@
 
     voutrim characterise --corner tt --device input --vgs 0.15 0.4 0.005 --output build/char-case
 
-`input_tt.dat` is that run's `runs/tt/sweep.dat`, which reaches the input current of every setting at tt. The other files are broken on purpose.
+`input_tt.dat` is that run's `runs/tt/sweep.dat`, which reaches the input current of every setting at tt. `hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, with the 10/2 input finger of these runs, and the tests read it in place of the live size table. The other files are broken on purpose.
 
 | file | fault |
 |---|---|

@@ -1,6 +1,6 @@
 # Sizing cases
 
-`make_cases.py` writes every file here except `operating.csv`, which holds the operating points of the landed cell from `voutrim characterise` at the nine corners of `signoff/ota.limits.toml`. `tests/test_size.py` holds the sizing's own figures for the landed cell against its schematic simulation with it.
+`make_cases.py` writes every file here except `operating.csv` and `hand.sizes.toml`. `hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, the size table every case here was written for, and both `make_cases.py` and the tests read it in place of the live table. `operating.csv` holds the operating points of that hand-sized cell from `voutrim characterise` at the nine corners of `signoff/ota.limits.toml`. `tests/test_size.py` holds the sizing's own figures for the hand-sized cell against its schematic simulation with it.
 
 `points.csv` stands in for a characterisation at the corners of `three.limits.toml` (tt, ss_cold and ff_hot). Each device follows the weak-inversion law VGS = V0 + n VT ln(ID / (W/L) / 1 nA) with a constant n, so every figure of `voutrim size` can be worked by hand.
 

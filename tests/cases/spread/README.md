@@ -1,6 +1,6 @@
 # Spread study cases
 
-`good.dat` holds the first three points of `runs/run1/sweep.dat` of `voutrim study spread`, cut to the columns of devices `n01` and `p01`. `summary.csv` holds the tt rows of `input` and `load_pmirror` from `build/char/summary.csv`. `stats.csv` is a synthetic table of four devices at two VGS points whose mean and sample standard deviation are worked by hand in the test. The other files are broken on purpose.
+`good.dat` holds the first three points of `runs/run1/sweep.dat` of `voutrim study spread`, cut to the columns of devices `n01` and `p01`. `summary.csv` holds the tt rows of `input` and `load_pmirror` from `build/char/summary.csv`. `stats.csv` is a synthetic table of four devices at two VGS points whose mean and sample standard deviation are worked by hand in the test. `hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, which holds the 10/2 input and 4/18 load of these rows, and the study reads it in place of the live size table. The other files are broken on purpose.
 
 | file | fault |
 |---|---|
