@@ -14,7 +14,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
 | `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic, f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, supply, THD and model rows met on the schematic, DAC rows met, tuning stretch rows met and 75 mV THD stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF OPEN because no filter cell has a layout yet (see `doc/bpf.rst`) |
 | `voutrim size` | sizes the `ota` cell from `specs/bpf.toml` and the characterisation at each device's operating current, with no simulation, and writes the sizes and sheets; compared with the hand sizes in `doc/size.rst` |
-| `voutrim refine` | refines the `ota` cell's sizes with ngspice at every corner under Optuna's TPE sampler, counted in runs, and writes the kept sizes to `build/refine/` (see `doc/refine.rst`); the start study and the adoption of a refined unit are not built |
+| `voutrim refine` | refines the `ota` cell's sizes with ngspice at every corner under Optuna's TPE sampler, counted in runs, and writes the kept sizes to `build/refine/`; its kept unit is the adopted design of `cells/sizes.toml`, and `voutrim study refine-start` compares the weak-inversion start with random starts (see `doc/refine.rst`) |
 | stored trim codes | `voutrim trim` writes `trim/codes.csv` for nine corners and five settings, and `bpf_trim` meets the trim rows with them on the schematic |
 | filter layout, hand-over views, LDO | not built |
 
@@ -60,6 +60,10 @@ Size the `ota` cell from the filter's target table (sizes and sheets in `build/s
 Refine the `ota` cell from the sizes of `voutrim size` with ngspice at every corner (kept sizes, trials and a plot in `build/refine/`; `JOBS=6` runs six ngspice at once, `BUDGET` counts ngspice runs). It starts from `build/char/operating.csv`, so `make characterise` must have run first:
 
     make refine
+
+Compare the refinement from the weak-inversion start with random starts, three seeds each at 400 runs (tables and a plot in `build/study/refine_start/`; about 2,400 ngspice runs):
+
+    make study-refine
 
 Search the f0 and Q codes of every corner and f0 setting on nominal models and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists it was made from, and the tests fail when a cell changes without new codes:
 
