@@ -152,7 +152,7 @@ The command stops with a one-line message and exit status 1, and leaves no outpu
 Results
 -------
 
-The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit 5272cd6 by
+The device sizes in these tables are the hand sizes of the unit that ``cells/sizes.toml`` held before the refined unit was adopted (Refinement, section Adoption). ``make characterise`` now sweeps the adopted sizes, and those tables have not been run into this document. The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit 5272cd6 by
 
 ::
 

@@ -631,7 +631,104 @@ The refined sizes (408.7 um²) meet every margin at every corner.
 Offset against 40 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kept sizes were copied into ``cells/sizes.toml`` of a copy of commit f77dfce, and ``make schematic netlist`` and ``signoff sim signoff/ota.toml ota_offset --schematic -j 6`` were run on it. The 40 samples at tt gave sigma 1.81 mV at the 1 kHz tail and 1.77 mV at the 8 kHz tail, and the rows read 3 sigma about the mean from -6.21 mV to 4.67 mV and from -5.94 mV to 4.68 mV, which is 5.44 mV and 5.31 mV. The refinement's estimate at tt is 6.00 mV, 10 % above the sampled figure at the 1 kHz tail. ``tests/test_refine.py`` holds the estimate from the recorded tt run within 30 % of the recorded 40-sample figure. The kept sizes are not adopted into ``cells/sizes.toml``.
+The kept sizes were copied into ``cells/sizes.toml`` of a copy of commit f77dfce, and ``make schematic netlist`` and ``signoff sim signoff/ota.toml ota_offset --schematic -j 6`` were run on it. The 40 samples at tt gave sigma 1.81 mV at the 1 kHz tail and 1.77 mV at the 8 kHz tail, and the rows read 3 sigma about the mean from -6.21 mV to 4.67 mV and from -5.94 mV to 4.68 mV, which is 5.44 mV and 5.31 mV. The refinement's estimate at tt is 6.00 mV, 10 % above the sampled figure at the 1 kHz tail. ``tests/test_refine.py`` holds the estimate from the recorded tt run within 30 % of the recorded 40-sample figure. The kept sizes were then adopted (section Adoption).
+
+Adoption
+--------
+
+The kept candidate was adopted into ``cells/sizes.toml`` at commit 6e4596f. The rule is that every binding row of both configurations keeps at least the room to its limit that the hand sizes leave at their worst corner, or that the candidate gains room where the hand sizes are tight (OTA D's headroom at 8 kHz and 20 kHz at the cold corners, the Q codes) without giving up more than half of any other row's room. The candidate was judged on a copy of commit 11dfdb7 with the kept sizes in ``cells/sizes.toml``, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``, by ``signoff run signoff/ota.toml`` (SIGNOFF PASS, on the extracted ``ota`` and ``bias``) and ``signoff run signoff/bpf.toml`` (every binding filter row met on the schematic). The hand sizes were judged by the same two runs in the clean-clone CI run of commit ca5f557. The copy's size table and stored codes are those that commit 6e4596f holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - row (room to the nearer limit at the worst corner or sample)
+     - hand sizes
+     - refined sizes
+     - change
+   * - gain_1k, gain_8k
+     - 26.3 dB, 21.7 dB
+     - 28.2 dB, 26.4 dB
+     - gained
+   * - offset_1k, offset_8k (40 samples)
+     - 5.33 mV, 5.51 mV
+     - 3.90 mV, 4.17 mV
+     - 27 % and 24 % given up
+   * - model rows of ``wi_model``
+     - 13.7 % to 19.9 %
+     - 15.7 % to 19.8 %
+     - kept within 1 %
+   * - f0_8k, f0_8k_mc, trim_8k
+     - 114.9 Hz, 114.5 Hz, 114.9 Hz
+     - 112.2 Hz, 110.1 Hz, 112.2 Hz
+     - 2 % to 4 % given up
+   * - every other f0, Q, gain at f0 and trim row
+     - met
+     - the same room or more, or at most 1 % less
+     - kept
+   * - idd_2k
+     - 253 nA
+     - 263 nA
+     - gained
+   * - thd_1k, thd_8k
+     - 0.286 %, 0.494 %
+     - 0.179 %, 0.346 %
+     - 37 % and 30 % given up
+   * - f0_model_1k, f0_model_8k
+     - 15.1 %, 12.5 %
+     - 15.5 %, 15.0 %
+     - gained
+   * - DAC rows
+     - unchanged cells
+     - unchanged cells
+     - kept
+
+No row gives up half of its room. The candidate gains where the hand sizes are tight. OTA D's input pair keeps 120 mV at 8 kHz at ss_cold and ff_cold (78 mV and 76 mV with the hand sizes, ``bpf_ac``) and 98 mV and 97 mV at 20 kHz (47 mV and 44 mV, ``bpf_tune``), above 4 VT (80 mV at -40 °C). The stored Q code at ss_cold and 20 kHz falls from 15, the top of the window, to 7. The candidate therefore qualifies. The distortion row gives up the most room because the Q codes are lower, and it is still met at 0.82 % at ss_cold_fast_passives. The copy's ``signoff run signoff/ota.toml`` also ran the ``ota`` faults, which were caught.
+
+The three designs side by side, from the runs named above (hand and refined) and from ``voutrim refine --evaluate`` and Sizing, section Sizes against the hand sizes (the sizes of ``voutrim size``, which were never laid out):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - hand
+     - ``voutrim size``
+     - refined (adopted)
+   * - gain at the worst corner, 1 kHz and 8 kHz tails
+     - 86.3 dB, 81.7 dB (extracted)
+     - 85.4 dB, 80.6 dB (schematic)
+     - 88.2 dB, 86.4 dB (extracted)
+   * - offset 3 sigma, 1 kHz tail, 40 samples
+     - 3.74 mV (extracted)
+     - 8.12 mV (schematic)
+     - 5.00 mV (extracted)
+   * - OTA D's input-pair VDS, ss_cold and ff_cold, 20 kHz setting
+     - 47 mV, 44 mV
+     - 5.1 VT to 12.8 VT over the corners (evaluation, section Results)
+     - 98 mV, 97 mV
+   * - stored Q codes over the corners, 1 kHz, 8 kHz and 20 kHz
+     - 4 to 8, 6 to 11, 9 to 15
+     - 1 to 2 and 2 to 3 kept by ``bpf_ac`` at 1 kHz and 8 kHz
+     - 2 to 5, 4 to 6, 4 to 7
+   * - stored f0 codes over the corners, 1 kHz, 8 kHz and 20 kHz
+     - 30 to 52, 32 to 57, 33 to 60
+     - not stored
+     - 29 to 51, 31 to 55, 32 to 57
+   * - supply at 2 kHz, worst corner
+     - 247 nA
+     - not run
+     - 237 nA
+   * - gate area of the unit
+     - 592 um²
+     - 196.9 um²
+     - 408.7 um²
+   * - ``ota`` layout area
+     - 2777 um²
+     - not laid out
+     - 2479 um²
+
+``signoff sim signoff/ota.toml ota_offset --samples 300 --seed 7 -j 5`` on the copy's extracted netlists gave sigma 1.90 mV at the 1 kHz tail and 1.86 mV at the 8 kHz tail, and 3 sigma about the mean from -6.42 mV to 5.01 mV and from -6.14 mV to 5.01 mV (5.71 mV and 5.58 mV). This is a score that gates nothing. The 40-sample row of the same copy read 5.00 mV and 4.88 mV, against the limit of 10 mV.
 
 Start study
 -----------

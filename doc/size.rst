@@ -99,7 +99,7 @@ The report predicts its own design well. It gave a Q code of 1.7 to 1.8 for the 
 
 The two designs trade the same quantities in opposite directions. The smaller mirrors of the sized cell carry less gate capacitance, so the excess phase falls from about 0.2 to 0.05 and the Q code drops to the bottom of its window. The narrower input pair runs at a higher VGS, so the pair keeps nearly twice the VDS at the cold corners and removes the headroom concern of the damping OTA (Design review, R20). The price is offset, 8.1 mV of the 10 mV limit against 4.2 mV.
 
-The hand sizes stay the signed-off design. The sized cell meets every row that was run, but it leaves two standard errors of margin on the offset row and no room below Q code 0, so a sample or corner that needs less damping than the fixed branch of ``dacq4`` gives cannot be trimmed (one sample already kept code 0). Its headroom gain is real, and a damping DAC with a smaller fixed branch would let the sized mirrors be used. Neither the sized cell's layout nor its extraction has been run.
+The sized cell was not adopted, and the hand sizes stayed the signed-off design until the refined sizes of ``voutrim refine`` replaced them (Refinement, section Adoption). The sized cell meets every row that was run, but it leaves two standard errors of margin on the offset row and no room below Q code 0, so a sample or corner that needs less damping than the fixed branch of ``dacq4`` gives cannot be trimmed (one sample already kept code 0). Its headroom gain is real, and a damping DAC with a smaller fixed branch would let the sized mirrors be used. Neither the sized cell's layout nor its extraction has been run.
 
 Square law
 ----------
