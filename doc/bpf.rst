@@ -108,6 +108,12 @@ BP and LP are the integrator nodes themselves. The stated load adds 1 % to each 
 Sizes
 -----
 
+Every OTA of the filter is an ``ota`` unit of the adopted sizes (OTA and bias cells, section Sizes). The input pair has four 13.85/1 fingers a side, the loads and PMOS mirrors are 2.95/5.5, the NMOS mirror is 6.05/12 and the cascodes are 3.4/1 (PMOS) and 5.1/4 (NMOS). The VCN stack of ``bias`` is 5.1/4 on 6.05/12 and its VCP diode is 0.5/12. ``voutrim refine`` kept these sizes as the least gate area that meets every design margin at every corner, and they were adopted at commit 6e4596f (Refinement, section Adoption). The former hand sizes had input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1.
+
+The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. It ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part had not reported when its figures were read, so no fault result of the adopted sizes is quoted.
+
+The table gives the sizes of the filter's own cells, which the adoption did not change.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 36 12 12
@@ -165,7 +171,7 @@ The damping bias is a cell of its own rather than a variant of ``bias``. OTA D's
 Reading f0, Q and the gain
 --------------------------
 
-f0 is the geometric mean of the two -3 dB frequencies of BP, Q is f0 over their difference, and the gain at f0 is read at that frequency. This is exact for a second-order band-pass. The zero crossing of the phase of BP against VIN is not the centre, because OTA A has the same excess phase as the loop. At tt the phase is -5.0 ° at the 1 kHz centre and -6.4 ° at 8 kHz, so the phase is printed only as a diagnostic. The peak is found with ``max`` over the magnitude. When a -3 dB point is missing, f0 is the frequency of the largest magnitude and ``no_code = 1`` is printed, so the row fails on its figure and the run is not voided. Q is then read from the one edge found, taking the other as f0² over it, and with no edge at all Q is not printed.
+f0 is the geometric mean of the two -3 dB frequencies of BP, Q is f0 over their difference, and the gain at f0 is read at that frequency. This is exact for a second-order band-pass. The zero crossing of the phase of BP against VIN is not the centre, because OTA A has the same excess phase as the loop. At tt and the kept codes of the adoption run, the loaded phase is -2.9 ° at the 1 kHz centre and -3.7 ° at 8 kHz, so the phase is printed only as a diagnostic. The peak is found with ``max`` over the magnitude. When a -3 dB point is missing, f0 is the frequency of the largest magnitude and ``no_code = 1`` is printed, so the row fails on its figure and the run is not voided. Q is then read from the one edge found, taking the other as f0² over it, and with no edge at all Q is not printed.
 
 The reading is ngspice control code written by ``src/voutrim/bandpass.py``. It uses vector operations only and interpolates the edges in log frequency. Its tests read decks under ``tests/cases/bandpass`` with a known centre, a phase offset at the input, a missing edge and a flat response.
 
@@ -185,7 +191,7 @@ Testbenches
    * - ``dacq4_dc``
      - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
 
-``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples its f0 differed from the loaded copy by up to 10 %.
+``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
 
 Code search
 -----------
@@ -217,7 +223,7 @@ The search runs in the control section of ``bpf_ac`` at every corner and in ever
      - kept
      - the printed figures
 
-1/Q is linear in the damping current, so in the Q code, and the Q code for the target is interpolated from steps 1 and 2, rounded and held within 0 to 15. f0 at code 40 is interpolated to that Q code, because the centre moves by about 0.6 % between Q codes 0 and 5, and the f0 code is predicted from f0 proportional to the code and held within 16 to 63. The Q code is therefore chosen before the last f0 step. The worse reading is the one of the loaded and unloaded pair that lies farther from the target. A reading that lacks a -3 dB point on either pair counts as a miss, so it is never kept over a full one.
+1/Q is linear in the damping current, so in the Q code, and the Q code for the target is interpolated from steps 1 and 2, rounded and held within 0 to 15. f0 at code 40 is interpolated to that Q code, because the centre moves with the damping current (by at most 0.05 % between Q codes 4 and 12 at the nine corners of the adoption run), and the f0 code is predicted from f0 proportional to the code and held within 16 to 63. The Q code is therefore chosen before the last f0 step. The worse reading is the one of the loaded and unloaded pair that lies farther from the target. A reading that lacks a -3 dB point on either pair counts as a miss, so it is never kept over a full one.
 
 A setting costs eight code settings and 16 AC sweeps. The kept codes are printed as ``f0_code_1k``, ``q_code_1k``, ``f0_code_8k`` and ``q_code_8k`` with ``analyses_1k`` and ``analyses_8k``. When the kept f0 code misses its target by more than 3 % in its worse reading, ``no_f0_code_1k`` or ``no_f0_code_8k`` is 1, and ``no_q_code_1k`` or ``no_q_code_8k`` is 1 for a Q miss of more than 10 %. The figures of the kept codes are still printed and the run goes on, so the row fails on its figure. The search and the reading use vector operations only and no ``meas``, so no measure can fail and the bench has no ``may_fail`` list. Every division in the search is guarded, because ngspice stops the control section on a division by zero.
 
@@ -226,7 +232,7 @@ A setting costs eight code settings and 16 AC sweeps. The kept codes are printed
 Results
 -------
 
-The figures below are from ``signoff sim signoff/bpf.toml bpf_ac --schematic -j 4`` on the schematic of commit efa9e51. Each entry gives the kept f0 and Q codes and the loaded and the unloaded reading.
+The figures below are from ``bpf_ac`` in the adoption run (section Sizes). Each entry gives the kept f0 and Q codes and the loaded and the unloaded reading.
 
 .. list-table::
    :header-rows: 1
@@ -242,90 +248,90 @@ The figures below are from ``signoff sim signoff/bpf.toml bpf_ac --schematic -j 
      - Q 8k
      - gain 8k (dB)
    * - tt
-     - 41, 6
-     - 1006 to 1017
-     - 1.94, 1.95
-     - -0.21, -0.16
-     - 44, 8
-     - 8047 to 8125
-     - 2.02, 2.03
-     - 0.14, 0.18
-   * - ss_cold
-     - 39, 7
-     - 1000 to 1009
-     - 2.02, 2.03
-     - 0.14, 0.18
-     - 43, 10
-     - 8038 to 8108
-     - 2.02, 2.03
-     - 0.15, 0.19
-   * - ff_hot
-     - 41, 5
-     - 994 to 1005
-     - 1.98, 1.99
-     - -0.05, 0.01
-     - 45, 8
-     - 7982 to 8069
-     - 1.97, 1.98
-     - -0.09, -0.04
-   * - ss_cold_fast_passives
-     - 30, 8
-     - 999 to 1011
-     - 2.01, 2.02
-     - 0.09, 0.15
-     - 32, 11
-     - 7968 to 8055
-     - 2.04, 2.05
-     - 0.19, 0.24
-   * - ff_hot_slow_passives
-     - 52, 4
-     - 997 to 1006
-     - 1.99, 2.00
-     - 0.03, 0.07
-     - 57, 6
-     - 7986 to 8056
-     - 2.06, 2.06
-     - 0.30, 0.33
-   * - tt_cold
-     - 34, 7
-     - 1006 to 1017
-     - 1.99, 2.01
-     - 0.02, 0.08
-     - 36, 10
-     - 7948 to 8025
-     - 1.97, 1.98
-     - -0.07, -0.04
-   * - tt_hot
-     - 46, 5
-     - 991 to 1001
-     - 1.94, 1.95
-     - -0.20, -0.15
-     - 50, 7
-     - 7948 to 8025
-     - 2.03, 2.04
-     - 0.20, 0.23
-   * - ss_hot
-     - 47, 5
-     - 995 to 1005
+     - 40, 3
+     - 1003 to 1013
      - 2.00, 2.01
-     - 0.04, 0.09
-     - 51, 8
-     - 7920 to 7997
-     - 1.99, 2.00
-     - 0.01, 0.05
-   * - ff_cold
-     - 34, 7
-     - 1001 to 1011
-     - 1.96, 1.96
-     - -0.14, -0.10
-     - 37, 9
-     - 7927 to 8004
+     - 0.06, 0.09
+     - 42, 5
+     - 7926 to 8004
+     - 1.96, 1.97
+     - -0.12, -0.10
+   * - ss_cold
+     - 38, 4
+     - 996 to 1005
+     - 2.02, 2.03
+     - 0.16, 0.19
+     - 41, 6
+     - 8057 to 8128
+     - 1.99, 1.99
+     - -0.01, 0.02
+   * - ff_hot
+     - 40, 3
+     - 995 to 1006
+     - 1.97, 1.97
+     - -0.11, -0.07
+     - 43, 4
+     - 7938 to 8025
      - 2.05, 2.05
-     - 0.23, 0.27
+     - 0.26, 0.28
+   * - ss_cold_fast_passives
+     - 29, 5
+     - 986 to 998
+     - 1.95, 1.97
+     - -0.15, -0.10
+     - 31, 6
+     - 7965 to 8053
+     - 2.05, 2.05
+     - 0.24, 0.27
+   * - ff_hot_slow_passives
+     - 51, 2
+     - 1002 to 1011
+     - 2.02, 2.03
+     - 0.15, 0.17
+     - 55, 4
+     - 8025 to 8095
+     - 1.96, 1.96
+     - -0.14, -0.12
+   * - tt_cold
+     - 33, 4
+     - 997 to 1007
+     - 2.00, 2.00
+     - 0.03, 0.06
+     - 35, 6
+     - 7965 to 8043
+     - 1.96, 1.96
+     - -0.13, -0.11
+   * - tt_hot
+     - 45, 3
+     - 993 to 1003
+     - 1.94, 1.95
+     - -0.22, -0.18
+     - 48, 4
+     - 7884 to 7961
+     - 2.01, 2.02
+     - 0.10, 0.13
+   * - ss_hot
+     - 46, 3
+     - 999 to 1009
+     - 1.99, 1.99
+     - -0.02, 0.01
+     - 49, 5
+     - 7908 to 7985
+     - 1.95, 1.96
+     - -0.16, -0.14
+   * - ff_cold
+     - 33, 4
+     - 994 to 1004
+     - 1.98, 1.99
+     - -0.05, -0.01
+     - 35, 5
+     - 7890 to 7967
+     - 2.04, 2.05
+     - 0.23, 0.25
 
-At fixed codes (f0 code 41, Q code 6 at 1 kHz and 8 at 8 kHz, commit b5215d2), f0 ran from 792 Hz to 1371 Hz and from 5.83 kHz to 10.2 kHz over the corners, and Q from 1.75 to 2.48. The kept codes run from 30 to 52 at 1 kHz and from 32 to 57 at 8 kHz, inside the window of 16 to 63, and the Q codes from 4 to 11.
+At the first step of the search (f0 code 40, Q code 4 at both settings), f0 ran from 792 Hz to 1367 Hz and from 5.89 kHz to 10.3 kHz over the corners, and Q from 1.78 to 2.32, loaded and unloaded. The kept codes run from 29 to 51 at 1 kHz and from 31 to 55 at 8 kHz, inside the window of 16 to 63, and the Q codes from 2 to 6.
 
-In 40 samples at tt, in the same run, the search kept f0 codes 38 to 43 and Q codes 4 to 7 at 1 kHz, and 41 to 45 and 7 to 10 at 8 kHz.
+In 40 samples at tt, in the same run, the search kept f0 codes 37 to 42 and Q codes 2 to 5 at 1 kHz, and 39 to 44 and 3 to 7 at 8 kHz. Each range below covers the loaded and the unloaded reading, and each sigma is taken over both.
 
 .. list-table::
    :header-rows: 1
@@ -337,26 +343,26 @@ In 40 samples at tt, in the same run, the search kept f0 codes 38 to 43 and Q co
      - 8 kHz setting
      - sigma
    * - f0 (Hz)
-     - 983 to 1018
-     - 9.3
-     - 7879 to 8126
+     - 982 to 1017
+     - 8.5
+     - 7881 to 8130
      - 66
    * - Q
-     - 1.94 to 2.07
-     - 0.035
      - 1.94 to 2.06
-     - 0.033
+     - 0.034
+     - 1.94 to 2.05
+     - 0.035
    * - gain at f0 (dB)
-     - -0.48 to 0.56
-     - 0.26
-     - -0.38 to 0.55
-     - 0.23
+     - -0.88 to 0.78
+     - 0.34
+     - -0.46 to 0.87
+     - 0.34
 
-The load lowers f0 by 0.9 % to 1.2 % and Q by under 1 % (fixed codes, commit b5215d2).
+At the kept codes of the nine corners, the load lowers f0 by 0.9 % to 1.2 % and Q by under 1 %.
 
-A hand value checks the f0 reading. At tt and code 41 the unit tail is 3.61 nA x 41/32 = 4.63 nA, and with n = 1.451 from the project's characterisation at that current and zero source-bulk voltage, f0 = IDAC / (2 pi n VT C) = 975 Hz for 20.12 pF. The bench reads 1017 Hz unloaded. The DAC's code-40 gain at tt (1.025) and the lower n of the input finger at its own source-bulk voltage (1.380, from ``bpf_model``) account for the difference. ``tests/test_bpf_ac.py`` holds the two within 10 %.
+A hand value checks the f0 reading. At tt the stored and the kept code at 1 kHz is 40, so the unit tail is IDAC = 3.61 nA x 40/32 = 4.51 nA. The adopted input finger has n = 1.356 at the unit's own source-bulk voltage (``n_1k`` of ``bpf_model`` at tt in the adoption run), and VT is 25.86 mV at 27 °C, so f0 = IDAC / (2 pi n VT C) = 1017.5 Hz for 20.12 pF. The bench reads 1012.9 Hz unloaded, 0.5 % lower. The DAC's code-40 gain at tt (1.025) raises the tail to the 4.63 nA that ``bpf_model`` reads, and the mirror loss of the loop takes about 3 % off the transconductance (section Model), so the two nearly cancel. ``tests/test_bpf_ac.py`` holds the unloaded reading within 10 % of a hand value of this form.
 
-The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --schematic -j 2`` and ``dacq4_dc`` at commit b5215d2).
+The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --schematic -j 2`` and ``dacq4_dc`` at commit b5215d2). The DAC cells did not change with the adoption, and the adoption run gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +454,7 @@ The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a 
 Stored codes
 ------------
 
-``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below was written by ``voutrim trim -j 4`` at commit 6a92563 in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
+``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below gives the stored codes of commit 6e4596f. They were written by ``voutrim trim -j 1`` (``make trim JOBS=1``) on the adopted netlists in the adoption run, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
 
 .. list-table::
    :header-rows: 1
@@ -461,65 +467,67 @@ Stored codes
      - 8 kHz
      - 20 kHz
    * - tt
-     - 39, 4
-     - 41, 6
-     - 41, 6
-     - 44, 8
-     - 45, 10
+     - 39, 2
+     - 40, 3
+     - 40, 4
+     - 42, 5
+     - 44, 6
    * - ss_cold
-     - 38, 6
-     - 39, 7
-     - 40, 8
-     - 43, 10
-     - 47, 15
+     - 37, 3
+     - 38, 4
+     - 39, 5
+     - 41, 6
+     - 42, 7
    * - ff_hot
-     - 39, 3
-     - 41, 5
-     - 42, 6
-     - 45, 8
-     - 48, 10
+     - 38, 2
+     - 40, 3
+     - 41, 3
+     - 43, 4
+     - 45, 5
    * - ss_cold_fast_passives
-     - 29, 6
-     - 30, 8
-     - 30, 9
-     - 32, 11
-     - 33, 14
+     - 28, 4
+     - 29, 5
+     - 30, 5
+     - 31, 6
+     - 32, 7
    * - ff_hot_slow_passives
-     - 49, 3
-     - 52, 4
-     - 53, 5
-     - 57, 6
-     - 60, 9
+     - 48, 1
+     - 51, 2
+     - 52, 3
+     - 55, 4
+     - 57, 4
    * - tt_cold
-     - 33, 5
-     - 34, 7
-     - 34, 8
-     - 36, 10
-     - 38, 12
+     - 32, 3
+     - 33, 4
+     - 34, 5
+     - 35, 6
+     - 36, 6
    * - tt_hot
-     - 44, 3
-     - 46, 5
-     - 47, 5
-     - 50, 7
-     - 52, 9
+     - 43, 2
+     - 45, 3
+     - 46, 3
+     - 48, 4
+     - 50, 5
    * - ss_hot
-     - 45, 4
-     - 47, 5
-     - 48, 6
-     - 51, 8
-     - 54, 11
+     - 44, 2
+     - 46, 3
+     - 47, 3
+     - 49, 5
+     - 51, 6
    * - ff_cold
-     - 33, 5
-     - 34, 7
-     - 35, 7
-     - 37, 9
-     - 42, 15
+     - 32, 3
+     - 33, 4
+     - 34, 4
+     - 35, 5
+     - 37, 6
 
-ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 41 and 52 at 1 kHz. The stored code of tt at 1 kHz is 41, against 40 from the hand prediction with f0 proportional to the code (f0 = 1000 Hz at code 40 from (2) with n = 1.380 and 20.12 pF).
+ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 51 at 1 kHz. The stored code of tt at 1 kHz is 40. The hand value of section Results (1017.5 Hz at code 40 from (2) with n = 1.356 and 20.12 pF) predicts code 39.3 for 1 kHz with f0 proportional to the code. The search keeps 40, because at tt the worse reading of code 39 (978 Hz loaded) lies farther from the target than that of code 40 (1012.9 Hz unloaded), as ``bpf_ac`` printed them in the adoption run.
 
 ``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
-The stored codes meet the trim rows at every corner on the schematic (``signoff run signoff/bpf.toml -j 5`` at commit 6a92563). Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.9 kHz at the stored code by hand, and the run read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 41 of tt sinks the current of code 25 and f0 falls to about 613 Hz by hand. The run read 621 Hz and 627 Hz at tt. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, and f0 stays at 1011 Hz there, so the fault is caught at the other eight corners.
+The stored codes meet the trim rows at every corner on the schematic in the adoption run, with f0 from 986 Hz to 1013 Hz at 1 kHz and from 7.88 kHz to 8.13 kHz at 8 kHz, and Q from 1.94 to 2.05.
+
+Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.8 kHz at the stored code 40 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 1002.6 Hz x 24/40 = 602 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
 
 Supply current
 --------------
@@ -530,12 +538,12 @@ Supply current
 
    IDD = 5 x 2 I + 2 k I + 4 I + 2 k I + IREF = (14 + 4 k) I + IREF
 
-which is 187.7 nA at code 40 and Q code 8. At tt the search kept code 41 and Q code 6, for which the sum gives 187.6 nA, and the bench read 189.6 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners (``signoff sim signoff/bpf.toml bpf_idd --schematic -j 2`` at commit e9b1039) the supply current runs from 139 nA at ss_cold_fast_passives (code 30) to 247 nA at ff_hot_slow_passives (code 53), against the limit of 0.5 uA.
+In the adoption run the search of ``bpf_idd`` kept code 40 and Q code 4 at tt, which are also the stored codes of tt at 2 kHz. With I = 7.22 nA x 40/32 = 9.03 nA and k = 20/16, the sum gives 178.7 nA, and the bench read 181.0 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners of the same run the supply current runs from 133 nA at ss_cold_fast_passives (code 30) to 237 nA at ff_hot_slow_passives (code 52), against the limit of 0.5 uA.
 
 Tuning range
 ------------
 
-``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit e9b1039, with the loaded and unloaded readings.
+``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``bpf_tune`` in the adoption run, with the loaded and unloaded readings.
 
 .. list-table::
    :header-rows: 1
@@ -549,79 +557,79 @@ Tuning range
      - f0 20k (Hz)
      - Q 20k
    * - tt
-     - 39, 4
-     - 296, 299
-     - 1.99, 2.01
-     - 45, 10
-     - 19724, 19913
-     - 2.02, 2.03
-   * - ss_cold
-     - 38, 6
-     - 302, 305
-     - 1.96, 1.98
-     - 47, 15
-     - 19608, 19776
-     - 2.13, 2.13
-   * - ff_hot
-     - 39, 3
-     - 298, 302
-     - 2.03, 2.07
-     - 48, 10
-     - 19966, 20181
-     - 2.04, 2.05
-   * - ss_cold_fast_passives
-     - 29, 6
-     - 298, 302
-     - 2.01, 2.05
-     - 33, 14
-     - 19798, 20010
-     - 1.96, 1.97
-   * - ff_hot_slow_passives
-     - 49, 3
-     - 296, 299
-     - 1.95, 1.97
-     - 60, 9
-     - 19547, 19715
-     - 2.02, 2.02
-   * - tt_cold
-     - 33, 5
+     - 39, 2
      - 301, 305
-     - 2.04, 2.07
-     - 38, 12
-     - 20096, 20288
+     - 2.01, 2.03
+     - 44, 6
+     - 20066, 20262
+     - 1.95, 1.95
+   * - ss_cold
+     - 37, 3
+     - 299, 303
+     - 2.02, 2.05
+     - 42, 7
+     - 19797, 19970
+     - 1.98, 1.98
+   * - ff_hot
+     - 38, 2
+     - 299, 303
      - 1.98, 2.00
+     - 45, 5
+     - 19988, 20208
+     - 2.04, 2.04
+   * - ss_cold_fast_passives
+     - 28, 4
+     - 293, 298
+     - 1.94, 1.96
+     - 32, 7
+     - 19930, 20149
+     - 2.04, 2.04
+   * - ff_hot_slow_passives
+     - 48, 1
+     - 298, 301
+     - 2.05, 2.07
+     - 57, 4
+     - 19988, 20163
+     - 2.05, 2.05
+   * - tt_cold
+     - 32, 3
+     - 297, 302
+     - 2.00, 2.02
+     - 36, 6
+     - 19817, 20011
+     - 2.05, 2.05
    * - tt_hot
-     - 44, 3
-     - 298, 302
-     - 2.00, 2.03
-     - 52, 9
-     - 19752, 19942
-     - 2.03, 2.05
+     - 43, 2
+     - 299, 303
+     - 1.95, 1.98
+     - 50, 5
+     - 19804, 19997
+     - 2.00, 2.01
    * - ss_hot
-     - 45, 4
-     - 300, 303
-     - 1.93, 1.96
-     - 54, 11
-     - 19655, 19843
-     - 1.98, 1.99
+     - 44, 2
+     - 301, 305
+     - 1.99, 2.01
+     - 51, 6
+     - 19799, 19993
+     - 1.95, 1.95
    * - ff_cold
-     - 33, 5
-     - 301, 304
-     - 2.01, 2.04
-     - 42, 15
-     - 19927, 20116
-     - 2.10, 2.10
+     - 32, 3
+     - 297, 301
+     - 1.99, 2.01
+     - 37, 6
+     - 19965, 20160
+     - 2.03, 2.03
 
-All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 98 mV to 144 mV of source-drain voltage, 4.4 VT to 6.5 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.2 % to 1.3 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps only 47 mV (ss_cold) and 44 mV (ff_cold), against 61 mV and 60 mV for a unit. The damping transconductance falls, and the search reaches Q code 15, the top of its window, with Q at 2.13 and 2.10. A 20 kHz setting at the cold corners therefore has no Q margin left, and a lower VCM or wider loads in OTA D would be needed to hold it after extraction.
+All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 107 mV to 154 mV of source-drain voltage, 4.7 VT to 6.8 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.1 % to 0.9 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps 98 mV (ss_cold) and 97 mV (ff_cold), against 103 mV and 102 mV for a unit. That is 4.8 VT, above the 4 VT margin of the refinement (80 mV at -40 °C). The search keeps Q code 7 at ss_cold and 6 at ff_cold, with Q at 1.98 and 2.03, and the Q codes at 20 kHz run from 4 to 7 over the corners, well inside the window of 0 to 15. With the former hand sizes (``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit e9b1039), the pair of OTA D kept only 47 mV and 44 mV there, and the search reached Q code 15, the top of its window, with Q at 2.13 and 2.10.
 
 Distortion
 ----------
 
 ``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 7 periods to settle and 8 periods to record, at 128 points a period. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. The post script ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
 
-The THD figure is checked once against the tanh law (7). One ``ota`` unit at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py``, against x²/12 = 0.333 % with x = V/(2 n VT) and n = 1.451 (``tests/test_thd.py``).
+The THD figure is checked once against the tanh law (7). One ``ota`` unit of the adopted sizes at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py`` (the tanh deck of ``tests/test_thd.py`` run on the adopted ``ota`` and ``bias`` netlists). The law gives x²/12 = 0.381 % with x = V/(2 n VT) and n = 1.356, the n of the adopted finger from ``bpf_model`` at tt in the adoption run. ``tests/test_thd.py`` holds the simulated HD3 within 0.8 to 1.25 times the law.
 
-The figures below are from ``signoff run signoff/bpf.toml -j 6`` on the schematic of commit c162902. The 15 mV columns give the loaded and the unloaded record.
+The figures below are from ``bpf_thd`` in the adoption run. The 15 mV columns give the loaded and the unloaded record.
 
 .. list-table::
    :header-rows: 1
@@ -633,57 +641,57 @@ The figures below are from ``signoff run signoff/bpf.toml -j 6`` on the schemati
      - THD 1k, 75 mV (%)
      - THD 8k, 75 mV (%)
    * - tt
-     - 0.39, 0.30
-     - 0.28, 0.27
-     - 1.93
-     - 1.98
+     - 0.49, 0.40
+     - 0.38, 0.37
+     - 2.04
+     - 1.86
    * - ss_cold
-     - 0.59, 0.46
-     - 0.41, 0.39
-     - 2.96
-     - 3.21
+     - 0.71, 0.58
+     - 0.50, 0.50
+     - 2.89
+     - 2.66
    * - ff_hot
-     - 0.33, 0.26
-     - 0.21, 0.21
-     - 1.55
-     - 1.51
+     - 0.42, 0.34
+     - 0.33, 0.32
+     - 1.69
+     - 1.58
    * - ss_cold_fast_passives
-     - 0.71, 0.54
-     - 0.51, 0.50
-     - 3.27
-     - 3.29
+     - 0.82, 0.65
+     - 0.65, 0.65
+     - 3.15
+     - 3.03
    * - ff_hot_slow_passives
-     - 0.29, 0.23
-     - 0.18, 0.18
-     - 1.38
-     - 1.43
+     - 0.37, 0.31
+     - 0.27, 0.27
+     - 1.53
+     - 1.31
    * - tt_cold
-     - 0.61, 0.45
-     - 0.42, 0.41
-     - 2.99
-     - 2.96
+     - 0.72, 0.57
+     - 0.55, 0.54
+     - 2.92
+     - 2.74
    * - tt_hot
-     - 0.31, 0.24
-     - 0.21, 0.21
-     - 1.42
-     - 1.43
+     - 0.39, 0.32
+     - 0.31, 0.30
+     - 1.57
+     - 1.46
    * - ss_hot
-     - 0.30, 0.24
-     - 0.19, 0.18
-     - 1.44
-     - 1.41
+     - 0.38, 0.32
+     - 0.28, 0.28
+     - 1.57
+     - 1.37
    * - ff_cold
-     - 0.55, 0.39
-     - 0.39, 0.38
-     - 2.88
-     - 3.25
+     - 0.67, 0.52
+     - 0.51, 0.50
+     - 2.82
+     - 2.75
 
-The 15 mV rows (1 % at most) are met at every corner, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates (HD2 0.39 % and HD3 0.07 % at tt, 1 kHz, loaded). The loaded record is higher at 1 kHz. The 10 GOhm load draws about 70 pA from each node, which the OTAs can supply only with an input offset near 1 mV at the 1 kHz tail, and an offset on a tanh input adds second harmonic. This cause was not isolated in a separate run. The stretch rows at 75 mV are missed by the plain input pair at every corner (1.4 % to 3.3 %), and they need a linearised input stage, which is not built.
+The 15 mV rows (1 % at most) are met at every corner, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates (HD2 0.49 % and HD3 0.07 % at tt, 1 kHz, loaded). The loaded record is higher at 1 kHz. The 10 GOhm load draws about 70 pA from each node, which the OTAs can supply only with an input offset near 1 mV at the 1 kHz tail, and an offset on a tanh input adds second harmonic. This cause was not isolated in a separate run. The stretch rows at 75 mV are missed by the plain input pair at every corner (1.3 % to 3.1 %), and they need a linearised input stage, which is not built.
 
 Model
 -----
 
-``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one 10/2 input finger at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
 
 .. list-table::
    :header-rows: 1
@@ -695,64 +703,64 @@ Model
      - n 1k
      - n 8k
    * - tt
-     - 3.34
-     - 3.79
-     - 1.380
-     - 1.419
+     - 3.10
+     - 3.31
+     - 1.356
+     - 1.384
    * - ss_cold
-     - 4.87
-     - 7.52
-     - 1.399
-     - 1.445
-   * - ff_hot
-     - 2.76
-     - 4.70
-     - 1.366
-     - 1.405
-   * - ss_cold_fast_passives
-     - 4.44
-     - 4.88
-     - 1.396
-     - 1.435
-   * - ff_hot_slow_passives
-     - 2.57
-     - 4.40
-     - 1.369
+     - 4.55
+     - 5.02
+     - 1.376
      - 1.411
-   * - tt_cold
-     - 3.97
-     - 4.53
-     - 1.395
-     - 1.437
-   * - tt_hot
-     - 2.31
-     - 3.36
+   * - ff_hot
+     - 2.01
+     - 3.42
+     - 1.342
      - 1.369
-     - 1.409
+   * - ss_cold_fast_passives
+     - 4.22
+     - 4.18
+     - 1.373
+     - 1.404
+   * - ff_hot_slow_passives
+     - 1.99
+     - 3.18
+     - 1.345
+     - 1.373
+   * - tt_cold
+     - 3.85
+     - 3.96
+     - 1.372
+     - 1.405
+   * - tt_hot
+     - 1.76
+     - 2.85
+     - 1.345
+     - 1.373
    * - ss_hot
-     - 2.59
-     - 4.33
-     - 1.371
-     - 1.412
+     - 1.94
+     - 3.21
+     - 1.348
+     - 1.376
    * - ff_cold
-     - 4.49
-     - 7.43
-     - 1.394
-     - 1.436
+     - 4.05
+     - 4.82
+     - 1.370
+     - 1.403
 
-The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm, and most at 8 kHz at the cold corners, where the input finger keeps about 85 mV of VDS. The rows allow ±20 %. At tt the bench predicts 1050.5 Hz against 1016.5 Hz. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2), IDAC / (n VT) / (2 pi C) with n = 1.379, within 5 %.
+The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm, and most at 8 kHz at ss_cold and ff_cold (5.02 % and 4.82 %), where the input finger keeps its least VDS, 124 mV. The rows allow ±20 %. At tt the bench predicts 1044.3 Hz against 1012.9 Hz. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2), IDAC / (n VT) / (2 pi C), within 5 %.
 
-The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness, 2.489 mA/V² for one side of the pair. One side then gives 4.86 uS against 66.4 nS at the 1 kHz tail, and f0_error_1k_pct reads +6312 % to +8651 % over the corners (``signoff run --only spec,faults`` on a copy of the configuration cut down to the model rows, with the bench as committed at c162902), so row f0_model_1k fails. The whole run above caught the fault as well.
+The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness. One side of the adopted pair (4 x 13.85/1, in the kit's bin for L from 1 um to 2 um) has K' = 6.018 mA/V², against 2.489 mA/V² for the 4 x 10/2 side of the former hand sizes. At the 4.63 nA tail of tt and code 40, one side then gives 7.47 uS against 66.0 nS, and the predicted f0 of 118 kHz puts f0_error_1k_pct near +11600 % by hand, so row f0_model_1k fails. With the former hand sizes, f0_error_1k_pct read +6312 % to +8651 % over the corners (``signoff run --only spec,faults`` on a copy of the configuration cut down to the model rows, with the bench as committed at c162902), and the whole run at that commit caught the fault as well.
 
 Headroom
 --------
 
-OTA D carries up to 1.94 unit tails on the units' VCN and VCP, so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes (commit efa9e51), the pair of OTA D keeps 78 mV at ss_cold and 76 mV at ff_cold, against 86 mV and 85 mV for a unit, which is under 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 117 mV at ss_cold. Every row of the filter is met at these corners on the schematic, so the margin is followed rather than restored. A lower VCM or wider loads in OTA D are the fix if a row fails on it after extraction.
+OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_ac`` in the adoption run, the pair of OTA D keeps 120 mV at ss_cold and at ff_cold, against 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 127 mV at ss_cold. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
 
 Planted fault
 -------------
 
-``tests/faults/c2_open.patch`` removes C2 from the schematic generator, and the ``[[fault]]`` entry ``c2_open`` rebuilds the sheets and netlists and runs row f0_1k on the schematic. LP then keeps only the capacitance of the OTAs and of the 0.2 pF bench load, about 0.2 pF, so f0 is about 2.07 kHz at code 16, the bottom of the window, and 4.9 kHz near code 41 (Design review, R8 and R17). The search keeps code 16 at every corner with ``no_f0_code_1k = 1``, and the loaded and unloaded readings run from 1.85 kHz to 3.0 kHz (``signoff run signoff/bpf.toml --only faults`` at commit efa9e51, 2.09 kHz loaded at tt), so the row fails. The search cannot reach below code 16, so it cannot hide the fault by lowering the current.
+``tests/faults/c2_open.patch`` removes C2 from the schematic generator, and the ``[[fault]]`` entry ``c2_open`` rebuilds the sheets and netlists and runs row f0_1k on the schematic. LP then keeps only the capacitance of the OTAs and of the 0.2 pF bench load, about 0.2 pF, so f0 is about 2.07 kHz at code 16, the bottom of the window, by the hand values of Design review, R8 and R17 (section Stored codes gives the value at the stored code). With the former hand sizes the search kept code 16 at every corner with ``no_f0_code_1k = 1``, and the loaded and unloaded readings ran from 1.85 kHz to 3.0 kHz (``signoff run signoff/bpf.toml --only faults`` at commit efa9e51, 2.09 kHz loaded at tt), so the row failed. The search cannot reach below code 16, so it cannot hide the fault by lowering the current.
 
 Continuous integration
 ----------------------

@@ -119,7 +119,7 @@ Every figure is printed for both tails, with the tag 1k or 8k in place of TAG.
 Results
 -------
 
-The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` with the bench entered as it now stands in ``signoff/ota.toml`` (``cell = ["ota", "bias"]``). ``signoff run signoff/ota.toml -v -j 4`` at commit d49e6ef gave the same ranges for the five rows. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
+The figures below are of the former hand sizes (input pair 4 x 10/2 a side), which ``cells/sizes.toml`` held before the refined unit was adopted. The five rows on the adopted unit are given in OTA and bias cells, section Weak-inversion model. The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` with the bench entered as it now stands in ``signoff/ota.toml`` (``cell = ["ota", "bias"]``). ``signoff run signoff/ota.toml -v -j 4`` at commit d49e6ef gave the same ranges for the five rows. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
 
 .. list-table::
    :header-rows: 1

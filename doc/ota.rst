@@ -1,9 +1,9 @@
 OTA and bias cells
 ==================
 
-``ota`` is the symmetric OTA of Fig. 6 of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) with cascoded outputs. An NMOS input pair of four 10/2 fingers a side works into PMOS diode loads. Load A drives the PMOS output mirror directly, and load B drives it through the NMOS mirror, so a positive INP - INN drives current out of OUT. Each output branch carries a cascode biased from ``bias``. Every filter unit is one instance of this cell.
+``ota`` is the symmetric OTA of Fig. 6 of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) with cascoded outputs. An NMOS input pair of four 13.85/1 fingers a side works into PMOS diode loads. Load A drives the PMOS output mirror directly, and load B drives it through the NMOS mirror, so a positive INP - INN drives current out of OUT. Each output branch carries a cascode biased from ``bias``. Every filter unit is one instance of this cell.
 
-``bias`` turns the current IDAC, which the DAC sinks, through a 1:1 PMOS mirror and makes the three gate voltages of a unit. VBN comes from a diode of the tail's size. VCN comes from an NMOS diode of the cascode's size stacked on a diode of the mirror's size, and VCP from one long PMOS diode of W/L 1/80 of the cascode. Each branch carries one unit current, so the cascode gates track the devices over the tuning range and temperature.
+``bias`` turns the current IDAC, which the DAC sinks, through a 1:1 PMOS mirror and makes the three gate voltages of a unit. VBN comes from a diode of the tail's size. VCN comes from an NMOS diode of the cascode's size stacked on a diode of the mirror's size, and VCP from one long PMOS diode whose W/L is close to 1/80 of the cascode's. Each branch carries one unit current, so the cascode gates track the devices over the tuning range and temperature.
 
 The schematics are drawn in xschem with the kit's ``nfet_01v8`` and ``pfet_01v8`` symbols. ``cells/schematic.py`` writes them from ``cells/sizes.toml``, and ``make netlist`` exports the SPICE netlists in batch mode. ``make layout`` writes the layout from the same size table.
 
@@ -59,7 +59,7 @@ Sizes
    * - ota
      - input pair, 4 fingers a side
      - nfet_01v8
-     - 10/2
+     - 13.85/1
    * - ota
      - tail
      - nfet_01v8
@@ -67,15 +67,19 @@ Sizes
    * - ota
      - diode loads and PMOS mirrors
      - pfet_01v8
-     - 4/18
+     - 2.95/5.5
    * - ota
      - NMOS mirror
      - nfet_01v8
-     - 3/12
+     - 6.05/12
    * - ota
-     - output cascodes
-     - nfet_01v8, pfet_01v8
-     - 4/1
+     - PMOS output cascode
+     - pfet_01v8
+     - 3.4/1
+   * - ota
+     - NMOS output cascode
+     - nfet_01v8
+     - 5.1/4
    * - bias
      - turnaround and its two mirrors
      - pfet_01v8
@@ -87,13 +91,15 @@ Sizes
    * - bias
      - VCN stack
      - nfet_01v8
-     - 4/1 on 3/12
+     - 5.1/4 on 6.05/12
    * - bias
      - VCP diode
      - pfet_01v8
-     - 0.5/10
+     - 0.5/12
 
-The loads and PMOS mirrors are 4/18 rather than the starting 2/18. With 2/18 the input pair kept only 73 mV of VDS at the 8 kHz tail at ss_cold and 70 mV at ff_cold (schematic), under 4 VT (80 mV at -40 °C). Doubling the width lowers the loads' VSG and gives 87 mV and 83 mV. Lowering VCM to 0.65 V instead raised the pair to 113 mV but left the NMOS cascode about 50 mV at ss_cold, where gain_8k fell to 69.4 dB. The wider loads also lower the offset, at the cost of more mirror capacitance, which moves Q before trim and is restored by the Q code.
+The ``ota`` sizes are those kept by ``voutrim refine``, the candidate with the least gate area that meets every design margin of the unit at every corner (Refinement, sections Margins and Results). The ``bias`` cell follows them. Its VCN stack copies the NMOS cascode and the NMOS mirror. Its VCP diode keeps a width of 0.5 um, and its length is the one that gives 1/80 of the PMOS cascode's W/L, rounded to the 0.5 um grid (11.76 um to 12 um). ``voutrim refine --evaluate`` at commit f77dfce gives the unit 408.7 um² of gate area, with the 3 sigma offset estimate as the binding margin (6.80 mV at ff_hot against 7 mV). The short, wide input fingers keep the pair deep in weak inversion. The loads and PMOS mirrors (W/L 0.54) need less VSG than the 4/18 loads of the former hand sizes (W/L 0.22). Their smaller gate capacitance also lowers the excess phase, and with it the Q codes.
+
+The former hand sizes were input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12, both cascodes 4/1, a VCN stack of 4/1 on 3/12 and a VCP diode of 0.5/10, with 592 um² of gate area in the same evaluation. Their loads had been widened from 2/18 because with 2/18 the input pair kept only 73 mV of VDS at the 8 kHz tail at ss_cold and 70 mV at ff_cold (schematic), under 4 VT (80 mV at -40 °C). Even at 4/18, the input pair of the filter's damping OTA (OTA D) at its largest tail of the 20 kHz setting kept only 2.09 VT at ff_cold, against 4.19 VT with the adopted sizes.
 
 Layout
 ------
@@ -114,7 +120,9 @@ Each cell is two rows with a routing channel between them, the NMOS row at the b
      - MVCNC, MVCNM, MVBN, MVCPS
      - MVCP, MTURN, MPMIRN, MPMIRC
 
-The input pair is the subcell ``ota_input_pair``, one row of 10/2 fingers interleaved ABBAABBA with a dummy at each end, inside a closed p-tap ring on VSS. The dummies have gate, drain and source on VSS, so LVS drops them. Mirror pairs sit side by side in the same orientation. Every net has one met3 track in the channel, reached on met2 from the NMOS row and on met4 from the PMOS row. Every port is labelled on its track in the top cell in pin order, and the inner nets TAIL, DA, DB, PC, NM, NC (``ota``) and NX (``bias``) carry labels too, so that the testbenches can probe them after extraction. Magic writes the inner names in lower case, which ngspice does not distinguish.
+The input pair is the subcell ``ota_input_pair``, one row of 13.85/1 fingers interleaved ABBAABBA with a dummy at each end, inside a closed p-tap ring on VSS. The dummies have gate, drain and source on VSS, so LVS drops them. Mirror pairs sit side by side in the same orientation. Every net has one met3 track in the channel, reached on met2 from the NMOS row and on met4 from the PMOS row. Every port is labelled on its track in the top cell in pin order, and the inner nets TAIL, DA, DB, PC, NM, NC (``ota``) and NX (``bias``) carry labels too, so that the testbenches can probe them after extraction. Magic writes the inner names in lower case, which ngspice does not distinguish.
+
+With the adopted sizes the ``ota`` cell is 70.05 um wide and 35.39 um tall, its ``ota_input_pair`` 22.47 um by 15.84 um, and the ``bias`` cell 76.77 um by 22.54 um (bounding boxes of the GDS files of the adoption run described under Results).
 
 A size table with a missing or non-numeric width or length, or an unknown cell name, stops the generator before it writes any file.
 
@@ -130,7 +138,7 @@ Testbenches
 Results
 -------
 
-The figures below are for the extracted netlists of commit d49e6ef. The gain and operating-point tables come from ``signoff sim signoff/ota.toml ota_ac -j 4``, the offset from ``signoff sim signoff/ota.toml ota_offset -j 4`` (40 samples at tt), and ``signoff run signoff/ota.toml -v -j 4`` on the same tree gave the same row figures and ended SIGNOFF PASS. Every bench runs with ``gmin`` set to 1e-15 S. ngspice's default of 1 pS across every junction would add a conductance comparable with the output conductance at the 1 kHz tail and read the gain about 6 dB low (83.3 dB against 89.0 dB at tt).
+The figures below are for the extracted netlists of the adopted sizes. They come from the adoption run, ``signoff run signoff/ota.toml`` after ``make schematic netlist layout guard-ring`` on a copy of commit 11dfdb7 whose size table and stored codes were replaced by those of commit 6e4596f. The copy's sheets, benches and sign-off configuration are then those of commit 6e4596f. The run ended SIGNOFF PASS, with DRC, LVS and extraction clean, every row met and every planted fault caught. Every bench runs with ``gmin`` set to 1e-15 S. ngspice's default of 1 pS across every junction would add a conductance comparable with the output conductance at the 1 kHz tail and read the gain about 7 dB low (84.5 dB against 91.2 dB at tt, from ``signoff sim signoff/ota.toml ota_ac -j 2`` on the extracted netlists of a copy of commit 6e4596f with the ``gmin`` option taken out).
 
 .. list-table::
    :header-rows: 1
@@ -140,32 +148,32 @@ The figures below are for the extracted netlists of commit d49e6ef. The gain and
      - gain_1k (dB)
      - gain_8k (dB)
    * - tt
-     - 89.01
-     - 87.28
+     - 91.21
+     - 90.48
    * - ss_cold
-     - 86.28
-     - 81.74
+     - 88.25
+     - 86.37
    * - ff_hot
-     - 88.50
-     - 88.28
+     - 90.48
+     - 91.05
    * - ss_cold_fast_passives
-     - 86.74
-     - 82.21
-   * - ff_hot_slow_passives
-     - 88.50
-     - 88.28
-   * - tt_cold
-     - 87.90
-     - 84.33
-   * - tt_hot
-     - 88.87
-     - 88.27
-   * - ss_hot
      - 88.78
-     - 87.72
+     - 86.77
+   * - ff_hot_slow_passives
+     - 90.48
+     - 91.05
+   * - tt_cold
+     - 90.01
+     - 88.21
+   * - tt_hot
+     - 90.97
+     - 91.22
+   * - ss_hot
+     - 90.96
+     - 90.91
    * - ff_cold
-     - 88.53
-     - 85.53
+     - 90.67
+     - 89.12
 
 ff_hot and ff_hot_slow_passives differ only in the passives, which the cell does not contain, so their figures are equal.
 
@@ -183,68 +191,68 @@ Drain-source voltages in mV (source-drain for PMOS) at the 1 kHz tail:
      - NMOS cascode
      - NMOS mirror
    * - tt
-     - 256
-     - 355
-     - 152
-     - 649
-     - 252
-     - 447
+     - 309
+     - 367
+     - 161
+     - 640
+     - 285
+     - 414
    * - ss_cold
-     - 135
-     - 252
-     - 110
-     - 616
-     - 169
-     - 530
+     - 176
+     - 264
+     - 112
+     - 614
+     - 196
+     - 503
    * - ff_hot
-     - 215
-     - 445
-     - 160
-     - 565
-     - 326
-     - 373
+     - 272
+     - 457
+     - 171
+     - 555
+     - 364
+     - 335
    * - ss_cold_fast_passives
-     - 284
-     - 253
-     - 111
-     - 765
-     - 169
-     - 530
-   * - ff_hot_slow_passives
-     - 215
-     - 445
-     - 160
-     - 565
-     - 326
-     - 373
-   * - tt_cold
-     - 207
+     - 325
      - 265
-     - 126
-     - 675
-     - 185
-     - 514
+     - 113
+     - 763
+     - 196
+     - 503
+   * - ff_hot_slow_passives
+     - 272
+     - 457
+     - 171
+     - 555
+     - 364
+     - 335
+   * - tt_cold
+     - 249
+     - 277
+     - 129
+     - 672
+     - 212
+     - 488
    * - tt_hot
-     - 292
-     - 433
-     - 163
-     - 638
-     - 310
-     - 389
+     - 348
+     - 445
+     - 174
+     - 627
+     - 348
+     - 351
    * - ss_hot
-     - 220
-     - 420
-     - 165
-     - 561
-     - 294
-     - 406
+     - 275
+     - 432
+     - 176
+     - 550
+     - 333
+     - 366
    * - ff_cold
-     - 130
-     - 276
-     - 138
-     - 588
-     - 201
-     - 498
+     - 173
+     - 289
+     - 142
+     - 584
+     - 227
+     - 472
 
 At the 8 kHz tail:
 
@@ -260,90 +268,107 @@ At the 8 kHz tail:
      - NMOS cascode
      - NMOS mirror
    * - tt
-     - 196
-     - 295
-     - 186
-     - 615
-     - 164
-     - 535
+     - 249
+     - 308
+     - 195
+     - 606
+     - 198
+     - 501
    * - ss_cold
-     - 87
-     - 203
-     - 129
-     - 597
-     - 97
-     - 602
+     - 125
+     - 217
+     - 135
+     - 591
+     - 126
+     - 573
    * - ff_hot
-     - 154
-     - 373
-     - 208
-     - 517
-     - 222
-     - 477
+     - 215
+     - 387
+     - 220
+     - 506
+     - 261
+     - 438
    * - ss_cold_fast_passives
-     - 236
-     - 205
-     - 131
-     - 745
-     - 97
-     - 603
+     - 274
+     - 218
+     - 136
+     - 739
+     - 126
+     - 573
    * - ff_hot_slow_passives
-     - 154
-     - 373
-     - 208
-     - 517
-     - 222
-     - 477
+     - 215
+     - 387
+     - 220
+     - 506
+     - 261
+     - 438
    * - tt_cold
-     - 159
-     - 216
-     - 142
-     - 659
-     - 113
-     - 587
-   * - tt_hot
+     - 197
      - 230
-     - 361
-     - 213
-     - 588
-     - 206
-     - 494
+     - 148
+     - 652
+     - 142
+     - 558
+   * - tt_hot
+     - 291
+     - 375
+     - 225
+     - 576
+     - 246
+     - 454
    * - ss_hot
-     - 158
-     - 348
-     - 216
-     - 509
-     - 190
-     - 510
+     - 218
+     - 362
+     - 229
+     - 497
+     - 230
+     - 469
    * - ff_cold
-     - 83
-     - 228
-     - 151
-     - 574
-     - 129
-     - 570
+     - 121
+     - 242
+     - 158
+     - 567
+     - 157
+     - 542
 
-Against 4 VT (80 mV at -40 °C, 103 mV at 27 °C, 123 mV at 85 °C) every device keeps its margin. The tightest are the input pair at the 8 kHz tail at ff_cold (83 mV) and ss_cold (87 mV), both at 1.425 V. The NMOS output mirror keeps 0.37 V to 0.60 V, far more than it needs, because VCN stacks a full mirror VGS under the cascode's. A lower VCN would give that margin to the NMOS cascode and allow a lower VCM.
+Against 4 VT (80 mV at -40 °C, 103 mV at 27 °C, 123 mV at 85 °C) every device keeps its margin, with 5.5 VT or more. The tightest is the PMOS output mirror at the 1 kHz tail, with 171 mV at ff_hot (5.5 VT) and 112 mV at ss_cold (5.6 VT). The input pair keeps 121 mV at the 8 kHz tail at ff_cold and 125 mV at ss_cold, both at 1.425 V, where the former hand sizes kept 83 mV and 87 mV (extracted netlists of commit d49e6ef). The NMOS output mirror keeps 0.34 V to 0.57 V, far more than it needs, because VCN stacks a full mirror VGS under the cascode's. A lower VCN would give that margin to the NMOS cascode and allow a lower VCM.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 18 18
+   :widths: 16 10 14 14 18 18
 
    * - row
+     - samples
      - mean (mV)
      - sigma (mV)
      - mean - 3 sigma (mV)
      - mean + 3 sigma (mV)
    * - offset_1k
-     - -0.92
-     - 1.25
-     - -4.67
-     - 2.82
+     - 40
+     - -1.11
+     - 1.67
+     - -6.10
+     - 3.89
    * - offset_8k
-     - -0.78
-     - 1.24
-     - -4.49
-     - 2.93
+     - 40
+     - -0.96
+     - 1.63
+     - -5.84
+     - 3.92
+   * - offset_1k
+     - 300
+     - -0.70
+     - 1.90
+     - -6.42
+     - 5.01
+   * - offset_8k
+     - 300
+     - -0.56
+     - 1.86
+     - -6.14
+     - 5.01
+
+The offset rows (±10 mV) are judged on the 40 samples at tt of the adoption run. The 300 samples come from ``signoff sim signoff/ota.toml ota_offset --samples 300 --seed 7 -j 5`` on the same copy and its extracted netlists, and they are a score that gates nothing. Their sigma is about 14 % above that of the 40 samples, and their 3 sigma at the 1 kHz tail (5.71 mV) stays under the refinement's estimate of 6.00 mV at tt (Refinement, section Results).
 
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction are clean for both cells.
@@ -358,12 +383,12 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction are clea
      - wiring (fF)
    * - ota
      - 17, 8 ports
-     - 2777.4
-     - 233.9
+     - 2478.7
+     - 156.6
    * - bias
      - 8, 6 ports
-     - 1684.9
-     - 140.5
+     - 1730.0
+     - 145.9
 
 Planted faults
 --------------
@@ -377,12 +402,15 @@ Planted faults
      - result in ``signoff run``
    * - ``tests/faults/ota_ncascode_short.patch``
      - NMOS output cascode shorted, drain to source, in the schematic and the layout generator
-     - gain_1k 49.70 dB to 49.99 dB at the nine corners, caught (hand value 49.7 dB)
+     - gain_1k 47.90 dB to 48.08 dB at the nine corners, caught (the patch's hand value of 49.7 dB is worked for the former hand sizes)
    * - ``tests/faults/no_guard_ring.patch``
      - input pair drawn without its guard ring
      - ``make guard-ring`` fails with "no p-tap guard ring around ota_input_pair"
+   * - ``tests/faults/square_law_gm.patch``
+     - Gm of the weak-inversion model taken from the square law
+     - gm_model_1k 9298 % to 13502 % at the nine corners, caught
 
-The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leaves 70.2 dB to 71.1 dB at 1 kHz, because the long PMOS mirror alone has that gain, so the gain rows do not catch it. It is a listed miss, with its figures, in ``tests/misses.md``.
+The shorted PMOS output cascode (``tests/faults/ota_pcascode_short.patch``) leaves 66.94 dB to 68.57 dB at 1 kHz and 67.66 dB to 69.55 dB at 8 kHz, because the PMOS mirror alone has that gain, so the 60 dB gain rows do not catch it. The 70 dB stretch rows read it as missed at every corner, but they gate nothing. These figures come from a copy of commit 6e4596f with the patch applied, ``make netlist`` and ``signoff sim signoff/ota.toml ota_ac --schematic -j 2``. With the former hand sizes the same fault left 70.2 dB to 71.1 dB at 1 kHz (commit d49e6ef). It is a listed miss (Listed misses, section Shorted PMOS output cascode).
 
 Continuous integration
 ----------------------
@@ -392,4 +420,35 @@ Continuous integration
 Weak-inversion model
 --------------------
 
-The bench ``wi_model`` holds the equations of the reference paper against the extracted cell at every corner. It is described, with its figures, in the model reference page (Weak-inversion model, section Results). All five model rows are met, so nothing of the ``ota`` configuration stands in ``signoff/pending``.
+The bench ``wi_model`` holds the equations of the reference paper against the extracted cell at every corner. Its method is described in the model reference page (Weak-inversion model). The adoption run gave the following errors of the model against ngspice over the nine corners, each worst at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 16 16
+
+   * - row
+     - limit (%)
+     - least (%)
+     - greatest (%)
+   * - gm_model_1k
+     - ±20
+     - 0.72
+     - 3.73
+   * - gm_model_8k
+     - ±20
+     - 1.93
+     - 4.13
+   * - gbw_model_1k
+     - ±20
+     - 0.84
+     - 3.89
+   * - gbw_model_8k
+     - ±20
+     - 2.06
+     - 4.31
+   * - pole_model_1k
+     - ±20
+     - -0.08
+     - 0.17
+
+All five model rows are met, so nothing of the ``ota`` configuration stands in ``signoff/pending``.

@@ -6,8 +6,9 @@ import pytest
 
 from conftest import ROOT, committed_deck, figures, run_ngspice
 
-# characterised n of the nfet_01v8 10/2 input finger at the 1 kHz unit tail, tt 27 °C
-N_1K = 1.451
+# n of the 13.85/1 input finger at the 1 kHz unit tail and its own source-bulk voltage, tt 27 °C,
+# printed by bpf_model in the adoption run (Band-pass filter, section Model)
+N_1K = 1.356
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 

@@ -15,8 +15,8 @@ TIMEOUT = 300
 UNIT = 2e-15 * 50.15 ** 2
 C_NODE = 4 * UNIT
 
-# n of the input finger at the 1 kHz unit tail, tt, from wi_model (doc/model.rst)
-N_1K = 1.379
+# n of the 13.85/1 input finger at the 1 kHz unit tail, tt, printed by bpf_model in the adoption run
+N_1K = 1.356
 IREF_1K = 3.61e-9
 THERMAL_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
 

@@ -20,8 +20,9 @@ NAME = "record_1k"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-# characterised n of the nfet_01v8 10/2 input finger at the 1 kHz unit tail, tt 27 °C
-N_1K = 1.451
+# n of the 13.85/1 input finger at the 1 kHz unit tail and its own source-bulk voltage, tt 27 °C,
+# printed by bpf_model in the adoption run (Band-pass filter, section Model)
+N_1K = 1.356
 
 # figures of the committed run in the order the post script prints them
 RUN_FIGURES = [("thd_1k_pct", 0.4), ("thd_8k_pct", 0.25), ("thd_1k_pct", 0.3), ("thd_8k_pct", 0.27),
