@@ -110,7 +110,7 @@ Sizes
 
 Every OTA of the filter is an ``ota`` unit of the adopted sizes (OTA and bias cells, section Sizes). The input pair has four 13.85/1 fingers a side, the loads and PMOS mirrors are 2.95/5.5, the NMOS mirror is 6.05/12 and the cascodes are 3.4/1 (PMOS) and 5.1/4 (NMOS). The VCN stack of ``bias`` is 5.1/4 on 6.05/12 and its VCP diode is 0.5/12. ``voutrim refine`` kept these sizes as the least gate area that meets every design margin at every corner, and they were adopted at commit 6e4596f (Refinement, section Adoption). The former hand sizes had input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1.
 
-The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. It ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part had not reported when its figures were read, so no fault result of the adopted sizes is quoted.
+The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. It ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part caught all four filter faults on the schematic: ``square_law_f0`` read +9791 % to +13330 % on f0_model_1k, ``c2_open`` 2130 Hz to 3768 Hz on f0_1k, ``c2_open_trim`` 5300 Hz to 7999 Hz on trim_1k, and ``dac6_halved_msb`` 520 Hz to 998 Hz on trim_1k, with 16 of its 18 readings outside the row (ss_cold_fast_passives, whose stored code leaves the MSB off, holds).
 
 The table gives the sizes of the filter's own cells, which the adoption did not change.
 
