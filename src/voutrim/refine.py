@@ -1,4 +1,3 @@
-import argparse
 import csv
 import io
 import math
