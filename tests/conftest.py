@@ -10,7 +10,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "netlist"
-TIMEOUT = 120
+# the filter's distortion deck takes about 90 s alone and more beside seven other workers
+TIMEOUT = 600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(
