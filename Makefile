@@ -1,13 +1,14 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias dampbias dac6 dacq4 bpf
-LAYOUT_CELLS = ota bias
+LAYOUT_CELLS = ota bias dampbias dac6 dacq4
+PLOT_CELLS = dac6 dacq4 dampbias
 CONFIGS = signoff/ota.toml signoff/bpf.toml
 
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist trim refine study-refine layout guard-ring signoff test characterise study clean
+.PHONY: all install schematic netlist trim refine study-refine layout guard-ring plots signoff test characterise study clean
 
 all: signoff
 
@@ -26,6 +27,12 @@ layout:
 
 guard-ring:
 	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/dac6.gds --top dac6 --pair dac6_array
+	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/dacq4.gds --top dacq4 --pair dacq4_array
+
+# reads the GDS of a previous make layout and does not run it
+plots:
+	@for cell in $(PLOT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 signoff: install netlist layout guard-ring
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

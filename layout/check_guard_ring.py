@@ -69,13 +69,17 @@ def find_pair_diffusion(layout, top, pair_name):
 def find_closed_rings(ptap, diffusion, pair_name, dbu):
     rings = []
     partial = False
+    # tap rows across a large array split the ring's opening, so the holes are taken together
     for polygon in ptap.each():
+        holes = db.Region()
         for hole_index in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(hole_index))))
-            if (diffusion - hole).is_empty():
-                rings.append(polygon)
-            elif not (diffusion & hole).is_empty():
-                partial = True
+            holes.insert(db.Polygon(list(polygon.each_point_hole(hole_index))))
+        if holes.is_empty():
+            continue
+        if (diffusion - holes).is_empty():
+            rings.append(polygon)
+        elif not (diffusion & holes).is_empty():
+            partial = True
     if rings:
         return rings
 
@@ -153,7 +157,7 @@ def check(path, top_name, pair_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check the substrate guard ring of the OTA input pair.")
+    parser = argparse.ArgumentParser(description="Check the substrate guard ring around a block of a cell.")
     parser.add_argument("gds")
     parser.add_argument("--top", default="ota")
     parser.add_argument("--pair", default="ota_input_pair")

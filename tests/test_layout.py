@@ -63,10 +63,11 @@ def test_build_labels_every_port(tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     output = tmp_path / "build"
 
-    result = generate(["ota", "bias"], output)
+    cells = ["ota", "bias", "dampbias", "dac6", "dacq4"]
+    result = generate(cells, output)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    for cell in ("ota", "bias"):
+    for cell in cells:
         gds = output / "gds" / f"{cell}.gds"
         assert gds.is_file() and gds.stat().st_size > 0
         assert (output / "layout" / f"{cell}.tcl").is_file()
@@ -80,3 +81,6 @@ def test_build_labels_every_port(tmp_path):
 
     pair = (output / "mag" / "ota.mag").read_text()
     assert re.search(rf"^use {layout.PAIR} ", pair, re.MULTILINE)
+    for cell in ("dac6", "dacq4"):
+        top = (output / "mag" / f"{cell}.mag").read_text()
+        assert re.search(rf"^use {cell}_array ", top, re.MULTILINE)

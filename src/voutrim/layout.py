@@ -15,23 +15,38 @@ GRID = 0.005
 PINS = {
     "ota": ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VCN", "VCP"],
     "bias": ["VDD", "VSS", "IDAC", "VBN", "VCN", "VCP"],
+    "dampbias": ["VDD", "VSS", "IDAC", "VBN"],
+    "dac6": ["VSS", "IREF", "IDAC"] + [f"F{bit}" for bit in range(6)],
+    "dacq4": ["VSS", "VBN", "IDAC"] + [f"Q{bit}" for bit in range(4)],
 }
 INNER = {
     "ota": ["TAIL", "DA", "DB", "PC", "NM", "NC"],
     "bias": ["NX"],
+    "dampbias": [],
+    "dac6": [f"D{bit}" for bit in range(6)],
+    "dacq4": [f"S{bit}" for bit in range(4)] + [f"M{bit}" for bit in range(4)],
 }
 
-# (device, type, size group, drain, gate, source), left to right in each row
+# units of each dac6 branch and of the reference diode, as in the schematic
+DAC6_UNITS = {"REF": 32, "D0": 1, "D1": 2, "D2": 4, "D3": 8, "D4": 16, "D5": 32}
+# series pairs of each dacq4 bit
+DACQ4_PAIRS = {"S0": 1, "S1": 2, "S2": 4, "S3": 8}
+# active slots of the arrays (rows, columns), both odd so that one slot sits at the centre
+DAC6_ARRAY = (19, 5)
+DACQ4_ARRAY = (5, 3)
+
+# (device, type, size group, drain, gate, source), left to right in the bottom and top rows;
+# a string names a block that its own function draws
 ROWS = {
     "ota": {
-        "nfet": [
+        "bottom": [
             ("MNMIRD", "nfet", "nmirror", "NM", "NM", "VSS"),
             ("MNMIRO", "nfet", "nmirror", "NC", "NM", "VSS"),
             ("MNCAS", "nfet", "ncascode", "OUT", "VCN", "NC"),
             "input_pair",
             ("MTAIL", "nfet", "tail", "TAIL", "VBN", "VSS"),
         ],
-        "pfet": [
+        "top": [
             ("MPCAS", "pfet", "pcascode", "OUT", "VCP", "PC"),
             ("MPMIRA", "pfet", "pmirror", "PC", "DA", "VDD"),
             ("MLOADA", "pfet", "load", "DA", "DA", "VDD"),
@@ -40,20 +55,37 @@ ROWS = {
         ],
     },
     "bias": {
-        "nfet": [
+        "bottom": [
             ("MVCNC", "nfet", "vcn_cascode", "VCN", "VCN", "NX"),
             ("MVCNM", "nfet", "vcn_mirror", "NX", "NX", "VSS"),
             ("MVBN", "nfet", "vbn", "VBN", "VBN", "VSS"),
             ("MVCPS", "nfet", "vcp_sink", "VCP", "VBN", "VSS"),
         ],
-        "pfet": [
+        "top": [
             ("MVCP", "pfet", "vcp", "VCP", "VCP", "VDD"),
             ("MTURN", "pfet", "turnaround", "IDAC", "IDAC", "VDD"),
             ("MPMIRN", "pfet", "pmirror", "VBN", "IDAC", "VDD"),
             ("MPMIRC", "pfet", "pmirror", "VCN", "IDAC", "VDD"),
         ],
     },
+    "dampbias": {
+        "bottom": [("MVBN", "nfet", "vbn", "VBN", "VBN", "VSS")],
+        "top": [
+            ("MTURN", "pfet", "turnaround", "IDAC", "IDAC", "VDD"),
+            ("MPMIR", "pfet", "pmirror", "VBN", "IDAC", "VDD"),
+        ],
+    },
+    "dac6": {
+        "bottom": ["dac6_array"],
+        "top": [(f"MSW{bit}", "nfet", "switch", "IDAC", f"F{bit}", f"D{bit}") for bit in range(6)],
+    },
+    "dacq4": {
+        "bottom": ["dacq4_array"],
+        "top": [(f"MSW{bit}", "nfet", "switch", "IDAC", f"Q{bit}", f"S{bit}") for bit in range(4)],
+    },
 }
+# size groups that a block reads, beside those of the rows
+BLOCK_GROUPS = {"input_pair": ["input"], "dac6_array": ["unit"], "dacq4_array": ["sixteenth", "fixed"]}
 PAIR = "ota_input_pair"
 
 # kit generator rules (sky130A.tcl ruleset) that fix where a device's terminals land
@@ -77,6 +109,20 @@ VERTICAL_WIDTH = {"m2": 0.2, "m4": 0.3}
 SPACING = {"m2": 0.14, "m3": 0.3, "m4": 0.3}
 JOG = 0.5
 CHANNEL_CLEARANCE = 1.5
+
+# unit arrays
+UNIT_GAP = 0.5
+COLUMN_TRACK_PITCH = 0.9
+COLUMN_TRACK_WIDTH = 0.3
+TRACK_EDGE = 0.8
+STUB_WIDTH = 0.26
+DRAIN_STUB_Y = 0.5
+DUMMY_STUB_Y = 0.3
+GATE_VIA_STEP = 0.7
+ARRAY_PIN_CLEARANCE = 0.8
+# the kit's rule LU.2 keeps every n-diffusion within 15 um of a p-tap
+TAP_BAND = 26.0
+TAP_ROW_SPACE = 1.2
 
 
 class LayoutError(Exception):
@@ -115,9 +161,11 @@ def read_sizes(path, cells):
         if not isinstance(section, dict):
             problems.append(f"[{cell}] is missing")
             continue
-        groups = {entry[2] for entry in ROWS[cell]["nfet"] + ROWS[cell]["pfet"] if isinstance(entry, tuple)}
-        if cell == "ota":
-            groups.add("input")
+        entries = ROWS[cell]["bottom"] + ROWS[cell]["top"]
+        groups = {entry[2] for entry in entries if isinstance(entry, tuple)}
+        for entry in entries:
+            if isinstance(entry, str):
+                groups.update(BLOCK_GROUPS[entry])
         for group in sorted(groups):
             entry = section.get(group)
             if not isinstance(entry, dict):
@@ -253,11 +301,15 @@ class Script:
 
 
 class Pin:
-    def __init__(self, net, x, y, side):
+    def __init__(self, net, x, y, side, layer="m1"):
         self.net = net
         self.x = snap(x)
         self.y = snap(y)
         self.side = side
+        self.layer = layer
+
+    def moved(self, x, y):
+        return Pin(self.net, x + self.x, y + self.y, self.side, self.layer)
 
 
 class Block:
@@ -313,10 +365,10 @@ def input_pair(cell, size, devices, script):
     return Block(PAIR, half_width, half_height, pins)
 
 
-def dummy_tie(script, finger, x):
+def dummy_tie(script, finger, x, y=0.0):
     # gate, drain and source of a dummy joined on met1 and taken to VSS
     reach = finger.l / 2 + GATE_TO_DIFFCONT + 0.115
-    script.paint("m1", x - reach, finger.w / 2 - 0.3, x + reach, finger.gate_y + 0.115)
+    script.paint("m1", x - reach, y + finger.w / 2 - 0.3, x + reach, y + finger.gate_y + 0.115)
 
 
 def guard_ring(script, half_width, half_height):
@@ -331,15 +383,270 @@ def guard_ring(script, half_width, half_height):
     return [Pin("VSS", -half_width + 0.3, half_height, "n")]
 
 
+# unit arrays
+
+def common_centroid(counts, rows, columns):
+    # one group may have an odd count and takes the centre slot; spare slots are dummies (None)
+    if rows % 2 == 0 or columns % 2 == 0:
+        raise LayoutError(f"array of {rows} x {columns} has no centre slot (both sides must be odd)")
+    for group, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LayoutError(f"group {group}: unit count {count!r} is not a positive whole number")
+    odd = [group for group, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(
+            f"odd unit count in {', '.join(odd)}: only one group can take the centre slot"
+        )
+    total = sum(counts.values())
+    if total > rows * columns:
+        raise LayoutError(f"{total} units do not fit an array of {rows} x {columns} = {rows * columns} slots")
+
+    grid = [[None] * columns for _ in range(rows)]
+    centre = (rows // 2, columns // 2)
+    halves = {group: count // 2 for group, count in counts.items()}
+    if odd:
+        grid[centre[0]][centre[1]] = odd[0]
+
+    # the lower half in serpentine order, each slot paired with its mirror through the centre
+    half = []
+    for row in range(rows // 2 + 1):
+        order = range(columns) if row % 2 == 0 else range(columns - 1, -1, -1)
+        for column in order:
+            if (row, column) == centre:
+                break
+            half.append((row, column))
+    spare = len(half) - sum(halves.values())
+    halves[None] = spare
+
+    placed = {group: 0 for group in halves}
+    share = {group: number / len(half) for group, number in halves.items()}
+    ranking = sorted(halves, key=lambda group: (-halves[group], str(group)))
+    for index, (row, column) in enumerate(half):
+        wanted = {group: share[group] * (index + 1) - placed[group] for group in ranking if placed[group] < halves[group]}
+        group = max(wanted, key=lambda name: (wanted[name], -ranking.index(name)))
+        placed[group] += 1
+        grid[row][column] = group
+        grid[rows - 1 - row][columns - 1 - column] = group
+    return grid
+
+
+def centroid_offsets(units, centre):
+    sums = {}
+    for group, x, y in units:
+        total = sums.setdefault(group, [0.0, 0.0, 0])
+        total[0] += x - centre[0]
+        total[1] += y - centre[1]
+        total[2] += 1
+    return {group: (x / count, y / count) for group, (x, y, count) in sums.items()}
+
+
+def check_centroids(units, centre, pitch):
+    if not units:
+        raise LayoutError("placement holds no units")
+    offsets = centroid_offsets(units, centre)
+    worst = max(offsets, key=lambda group: max(abs(offsets[group][0]) / pitch[0], abs(offsets[group][1]) / pitch[1]))
+    dx, dy = offsets[worst]
+    if abs(dx) >= pitch[0] - 1e-9 or abs(dy) >= pitch[1] - 1e-9:
+        raise LayoutError(
+            f"group {worst}: centroid {dx:.3f} um, {dy:.3f} um off the centre, "
+            f"one pitch is {pitch[0]:.2f} x {pitch[1]:.2f} um"
+        )
+    return offsets
+
+
+def check_symmetry(units, centre):
+    places = {(round(x, 2), round(y, 2)): group for group, x, y in units}
+    if len(places) != len(units):
+        raise LayoutError("two units share one place")
+    for group, x, y in units:
+        mirror = (round(2 * centre[0] - x, 2), round(2 * centre[1] - y, 2))
+        if mirror == (round(x, 2), round(y, 2)):
+            continue
+        if places.get(mirror) != group:
+            other = places.get(mirror)
+            raise LayoutError(
+                f"group {group}: the unit at {x:.2f} um, {y:.2f} um has "
+                f"{'a unit of ' + str(other) if other is not None else 'no unit'} at its mirror place"
+            )
+
+
+def check_placement(units, counts, centre, pitch):
+    found = {}
+    for group, _, _ in units:
+        found[group] = found.get(group, 0) + 1
+    if found != counts:
+        raise LayoutError(f"placement holds {found}, not the units {counts}")
+    offsets = check_centroids(units, centre, pitch)
+    check_symmetry(units, centre)
+    return offsets
+
+
+def unit_array(name, unit, grid, nets, script, extra=None):
+    # grid[row][column] is a group or None, nets[group] its (drain, gate, source), and extra a
+    # (device, nets) placed right of the dummy ring inside the same guard ring
+    rows, columns = len(grid) + 2, len(grid[0]) + 2
+    pitch_x = 2 * unit.half_width + UNIT_GAP
+    pitch_y = 2 * unit.half_height + UNIT_GAP
+    width = columns * pitch_x - UNIT_GAP
+    if extra is not None:
+        width += 2 * extra[0].half_width + UNIT_GAP
+
+    # substrate tap rows split the array into bands, placed symmetrically about the centre
+    bands = math.ceil(rows * pitch_y / TAP_BAND)
+    cuts = sorted({round(band * rows / bands) for band in range(1, bands)})
+    if any(rows - cut not in cuts for cut in cuts):
+        raise LayoutError(f"{name}: tap rows after rows {cuts} are not symmetric about the centre")
+    heights = [row * pitch_y + sum(TAP_ROW_SPACE for cut in cuts if cut <= row) for row in range(rows)]
+    middle = (heights[0] + heights[-1]) / 2
+    row_y = [height - middle for height in heights]
+    taps_y = [row_y[cut] - (pitch_y + TAP_ROW_SPACE) / 2 for cut in cuts]
+
+    slots = []
+    units = []
+    for row in range(rows):
+        for column in range(columns):
+            inside = 0 < row < rows - 1 and 0 < column < columns - 1
+            group = grid[row - 1][column - 1] if inside else None
+            x = -width / 2 + unit.half_width + column * pitch_x
+            slots.append((unit, column, x, row_y[row], nets[group] if group is not None else None))
+            if group is not None:
+                units.append((group, x, row_y[row]))
+    if extra is not None:
+        device, terminals = extra
+        slots.append((device, columns, width / 2 - device.half_width, 0.0, terminals))
+
+    ring_x = width / 2 + RING_FROM_DEVICE_X
+    ring_y = max(row_y[-1] + unit.half_height, extra[0].half_height if extra else 0) + RING_FROM_DEVICE_Y
+    pin_y = ring_y + RING_HALF + ARRAY_PIN_CLEARANCE
+
+    # one met3 track a net in each column, centred over the gates
+    columns_nets = {}
+    for device, column, x, y, terminals in slots:
+        names = columns_nets.setdefault(column, (device, x, set()))[2]
+        names.update(terminals if terminals is not None else ["VSS"])
+    tracks = {}
+    for column, (device, x, names) in columns_nets.items():
+        order = sorted(names)
+        room = device.l - 2 * TRACK_EDGE
+        if (len(order) - 1) * COLUMN_TRACK_PITCH > room:
+            raise LayoutError(f"{name}: {len(order)} tracks do not fit over a gate of {device.l:g} um")
+        for index, net in enumerate(order):
+            tracks[column, net] = snap(x + (index - (len(order) - 1) / 2) * COLUMN_TRACK_PITCH)
+
+    script.lines.append(f"load {name} -silent")
+    ends = {}
+    for device, column, x, y, terminals in slots:
+        script.place(device.name, x, y)
+        sd_x = device.l / 2 + GATE_TO_DIFFCONT
+        if terminals is None:
+            dummy_tie(script, device, x, y)
+            taps = [("VSS", x + sd_x, y + DUMMY_STUB_Y)]
+        else:
+            drain, gate, source = terminals
+            taps = [(drain, x - sd_x, y + DRAIN_STUB_Y), (source, x + sd_x, y - DRAIN_STUB_Y), (gate, None, y + device.gate_y)]
+        for net, tap_x, tap_y in taps:
+            track_x = tracks[column, net]
+            if tap_x is None:
+                # the gate strip runs the channel's length, so the via sits beside the track
+                step = GATE_VIA_STEP if track_x + GATE_VIA_STEP < x + device.l / 2 - TRACK_EDGE / 2 else -GATE_VIA_STEP
+                tap_x = track_x + step
+            script.net = net
+            script.via1(tap_x, tap_y)
+            script.paint("m2", min(tap_x, track_x), tap_y - STUB_WIDTH / 2, max(tap_x, track_x), tap_y + STUB_WIDTH / 2)
+            script.via2(track_x, tap_y)
+            ends[column, net] = min(ends.get((column, net), tap_y), tap_y)
+
+    pins = []
+    for (column, net), bottom in sorted(ends.items()):
+        x = tracks[column, net]
+        script.net = net
+        script.paint("m3", x - COLUMN_TRACK_WIDTH / 2, bottom - 0.2, x + COLUMN_TRACK_WIDTH / 2, pin_y + 0.2)
+        script.via2(x, pin_y)
+        pins.append(Pin(net, x, pin_y, "n", layer="m2"))
+    script.net = None
+    check_spacing(script.shapes)
+
+    pins += guard_ring(script, ring_x, ring_y)
+    # with an extra device the tap rows end at the dummy ring's edge, one gap short of the device
+    right = columns * pitch_x - UNIT_GAP - width / 2 if extra is not None else ring_x
+    for y in taps_y:
+        tap_row(script, -ring_x, right, y)
+    script.lines.append(f"save {name}")
+    half_height = pin_y + 0.4
+    block = Block(name, ring_x + RING_HALF + WELL_SURROUND, half_height, pins)
+    first, last = -width / 2 + unit.half_width + pitch_x, -width / 2 + unit.half_width + (columns - 2) * pitch_x
+    block.units = units
+    block.centre = (snap((first + last) / 2), snap((row_y[1] + row_y[-2]) / 2))
+    block.pitch = (pitch_x, pitch_y)
+    return block
+
+
+def tap_row(script, x0, x1, y):
+    # drawn as a side of the kit's guard ring and merged with the ring's sides
+    half = RING_HALF
+    script.paint("li", x0, y - half, x1, y + half)
+    script.paint("psc", x0 + 0.3, y - half, x1 - 0.3, y + half)
+    script.paint("psd", x0, y - half, x1, y + half)
+
+
+def dac6_array(cell, sizes, devices, script):
+    unit = Device(cell, "nfet", sizes["unit"]["w"], sizes["unit"]["l"], guard=False)
+    devices[unit.name] = unit
+    grid = common_centroid(DAC6_UNITS, *DAC6_ARRAY)
+    nets = {group: (group, "IREF", "VSS") for group in DAC6_UNITS}
+    nets["REF"] = ("IREF", "IREF", "VSS")
+    block = unit_array("dac6_array", unit, grid, nets, script)
+    check_placement(block.units, DAC6_UNITS, block.centre, block.pitch)
+    return block
+
+
+def dacq4_array(cell, sizes, devices, script):
+    unit = Device(cell, "nfet", sizes["sixteenth"]["w"], sizes["sixteenth"]["l"], guard=False)
+    fixed = Device(cell, "nfet", sizes["fixed"]["w"], sizes["fixed"]["l"], guard=False)
+    devices[unit.name] = unit
+    devices[fixed.name] = fixed
+
+    # each bit's pairs placed as vertical dominoes, the lower unit on VSS
+    pairs = common_centroid(DACQ4_PAIRS, *DACQ4_ARRAY)
+    grid = []
+    for line in pairs:
+        grid.append([None if group is None else ("lower", group) for group in line])
+        grid.append([None if group is None else ("upper", group) for group in line])
+    nets = {}
+    for group in DACQ4_PAIRS:
+        middle = "M" + group[1:]
+        nets["lower", group] = (middle, "VBN", "VSS")
+        nets["upper", group] = (group, "VBN", middle)
+    block = unit_array("dacq4_array", unit, grid, nets, script, extra=(fixed, ("IDAC", "VBN", "VSS")))
+
+    # a bit's centroid counts both units of each pair, and a pair mirrors onto a pair
+    branches = [(group, x, y) for (_, group), x, y in block.units]
+    counts = {group: 2 * number for group, number in DACQ4_PAIRS.items()}
+    check_centroids(branches, block.centre, block.pitch)
+    uppers = sorted((x, y, group) for (half, group), x, y in block.units if half == "upper")
+    pair_places = []
+    for (half, group), x, y in block.units:
+        if half == "lower":
+            above = min(upper for upper in uppers if upper[0] == x and upper[1] > y)
+            pair_places.append((group, x, (y + above[1]) / 2))
+    check_symmetry(pair_places, block.centre)
+    found = {group: sum(1 for name, _, _ in branches if name == group) for group in counts}
+    if found != counts:
+        raise LayoutError(f"placement holds {found}, not the units {counts}")
+    return block
+
+
+BLOCKS = {"dac6_array": dac6_array, "dacq4_array": dacq4_array}
+
+
 # placement and routing
 
 def device_block(cell, entry, sizes, devices):
     name, kind, group, drain, gate, source = entry
     device = Device(cell, kind, sizes[group]["w"], sizes[group]["l"], guard=True)
     devices[device.name] = device
-    side = "n" if kind == "nfet" else "p"
     nets = {"d": drain, "g": gate, "s": source, "b": "VSS" if kind == "nfet" else "VDD"}
-    pins = [Pin(nets[key], x, y, side) for key, (x, y) in device.pins().items()]
+    pins = [Pin(nets[key], x, y, None) for key, (x, y) in device.pins().items()]
     return Block(device.name, device.half_width, device.half_height, pins)
 
 
@@ -356,7 +663,7 @@ def place_row(blocks, align, y_edge):
 
 
 def assign_tracks(pins, nets):
-    # nets used only by the nfet row take the lowest tracks, pfet-only nets the highest
+    # nets used only by the bottom row take the lowest tracks, top-only nets the highest
     sides = {}
     for pin in pins:
         sides.setdefault(pin.net, set()).add(pin.side)
@@ -366,12 +673,13 @@ def assign_tracks(pins, nets):
 
 
 def route(script, pins, track_y):
-    # nfet pins rise on met2 to their track, pfet pins step down to met4 and fall to theirs
+    # bottom-row pins rise on met2 to their track, top-row pins step down to met4 and fall to theirs
     for pin in pins:
         script.net = pin.net
         y = track_y[pin.net]
         half = VERTICAL_WIDTH["m2"] / 2
-        script.via1(pin.x, pin.y)
+        if pin.layer == "m1":
+            script.via1(pin.x, pin.y)
         if pin.side == "n":
             script.paint("m2", pin.x - half, pin.y, pin.x + half, y)
             script.via2(pin.x, y)
@@ -403,30 +711,35 @@ def check_spacing(shapes):
 def build_cell(cell, sizes):
     devices = {}
     script = Script()
-    pair_script = Script()
+    block_script = Script()
 
     rows = {}
-    for kind in ("nfet", "pfet"):
-        rows[kind] = []
-        for entry in ROWS[cell][kind]:
+    for row, side in (("bottom", "n"), ("top", "p")):
+        rows[row] = []
+        for entry in ROWS[cell][row]:
             if entry == "input_pair":
-                rows[kind].append(input_pair(cell, sizes["input"], devices, pair_script))
+                block = input_pair(cell, sizes["input"], devices, block_script)
+            elif isinstance(entry, str):
+                block = BLOCKS[entry](cell, sizes, devices, block_script)
             else:
-                rows[kind].append(device_block(cell, entry, sizes, devices))
+                block = device_block(cell, entry, sizes, devices)
+            for pin in block.pins:
+                pin.side = side
+            rows[row].append(block)
 
     pins = []
-    place_row(rows["nfet"], "top", 0.0)
-    for block in rows["nfet"]:
-        pins += [Pin(p.net, block.x + p.x, block.y + p.y, p.side) for p in block.pins]
+    place_row(rows["bottom"], "top", 0.0)
+    for block in rows["bottom"]:
+        pins += [pin.moved(block.x, block.y) for pin in block.pins]
     nets = PINS[cell] + INNER[cell]
-    tracks = assign_tracks(pins + [pin for block in rows["pfet"] for pin in block.pins], nets)
+    tracks = assign_tracks(pins + [pin for block in rows["top"] for pin in block.pins], nets)
 
     channel_bottom = 1.0
     track_y = {net: snap(channel_bottom + TRACK_PITCH * index) for net, index in tracks.items()}
-    pfet_bottom = max(track_y.values()) + CHANNEL_CLEARANCE + 2 * JOG
-    pfet_width = place_row(rows["pfet"], "bottom", pfet_bottom)
-    for block in rows["pfet"]:
-        pins += [Pin(p.net, block.x + p.x, block.y + p.y, p.side) for p in block.pins]
+    top_bottom = max(track_y.values()) + CHANNEL_CLEARANCE + 2 * JOG
+    top_width = place_row(rows["top"], "bottom", top_bottom)
+    for block in rows["top"]:
+        pins += [pin.moved(block.x, block.y) for pin in block.pins]
 
     missing = [net for net in nets if net not in {pin.net for pin in pins}]
     if missing:
@@ -437,9 +750,10 @@ def build_cell(cell, sizes):
         for block in row:
             script.place(block.cell, block.x, block.y)
 
-    # one n-well over the whole pfet row, tied to VDD by every device's own ring
-    pfet_top = max(block.y + block.half_height for block in rows["pfet"])
-    script.paint("nwell", 0.0, pfet_bottom, pfet_width, pfet_top)
+    # one n-well over a pfet top row, tied to VDD by every device's own ring
+    if any(isinstance(entry, tuple) and entry[1] == "pfet" for entry in ROWS[cell]["top"]):
+        top = max(block.y + block.half_height for block in rows["top"])
+        script.paint("nwell", 0.0, top_bottom, top_width, top)
 
     route(script, pins, track_y)
     for net, y in track_y.items():
@@ -459,7 +773,7 @@ def build_cell(cell, sizes):
     lines = []
     for device in devices.values():
         lines += device.tcl()
-    return lines + pair_script.lines + script.lines
+    return lines + block_script.lines + script.lines
 
 
 def tcl_script(cell, body, gds_path):
