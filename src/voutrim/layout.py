@@ -70,10 +70,7 @@ ROWS = {
     },
     "dampbias": {
         "bottom": [("MVBN", "nfet", "vbn", "VBN", "VBN", "VSS")],
-        "top": [
-            ("MTURN", "pfet", "turnaround", "IDAC", "IDAC", "VDD"),
-            ("MPMIR", "pfet", "pmirror", "VBN", "IDAC", "VDD"),
-        ],
+        "top": ["dampbias_mirror"],
     },
     "dac6": {
         "bottom": ["dac6_array"],
@@ -85,7 +82,12 @@ ROWS = {
     },
 }
 # size groups that a block reads, beside those of the rows
-BLOCK_GROUPS = {"input_pair": ["input"], "dac6_array": ["unit"], "dacq4_array": ["sixteenth", "fixed"]}
+BLOCK_GROUPS = {
+    "input_pair": ["input"],
+    "dac6_array": ["unit"],
+    "dacq4_array": ["sixteenth", "fixed"],
+    "dampbias_mirror": ["turnaround", "pmirror"],
+}
 PAIR = "ota_input_pair"
 
 # kit generator rules (sky130A.tcl ruleset) that fix where a device's terminals land
@@ -371,16 +373,59 @@ def dummy_tie(script, finger, x, y=0.0):
     script.paint("m1", x - reach, y + finger.w / 2 - 0.3, x + reach, y + finger.gate_y + 0.115)
 
 
-def guard_ring(script, half_width, half_height):
+def guard_ring(script, half_width, half_height, kind="nfet", pin_x=None):
     # the kit's own ring drawing, with mcon and met1 on the top and bottom sides
     script.box(0, 0, 0, 0)
+    types = {
+        "nfet": "plus_diff_type psd plus_contact_type psc sub_type psub diff_type ndiff",
+        "pfet": "plus_diff_type nsd plus_contact_type nsc sub_type nwell diff_type pdiff",
+    }[kind]
     script.lines.append(
         "sky130::guard_ring "
         f"{snap(2 * half_width):.3f} {snap(2 * half_height):.3f} "
-        "[dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc "
-        "sub_type psub diff_type ndiff viagt 100 viagb 100}]"
+        f"[dict merge $sky130::ruleset {{{types} viagt 100 viagb 100}}]"
     )
-    return [Pin("VSS", -half_width + 0.3, half_height, "n")]
+    if pin_x is None:
+        pin_x = -half_width + 0.3
+    if kind == "pfet":
+        return [Pin("VDD", pin_x, -half_height, "p")]
+    return [Pin("VSS", pin_x, half_height, "n")]
+
+
+def mirror_row(name, finger, fingers, script):
+    # PMOS fingers side by side in one orientation inside one n-tap ring, so each sees the
+    # ring on one side and its partner on the other; the pins face down to the channel
+    pitch = 2 * finger.half_width + FINGER_GAP
+    row_width = pitch * (len(fingers) - 1)
+
+    script.lines.append(f"load {name} -silent")
+    pins = []
+    for index, (drain, gate, source) in enumerate(fingers):
+        x = index * pitch - row_width / 2
+        script.place(finger.name, x, 0.0)
+        local = finger.pins()
+        pins.append(Pin(drain, x + local["d"][0], local["d"][1], "p"))
+        pins.append(Pin(source, x + local["s"][0], local["s"][1], "p"))
+        pins.append(Pin(gate, x + local["g"][0], local["g"][1], "p"))
+
+    ring_x = row_width / 2 + finger.half_width + RING_FROM_DEVICE_X
+    ring_y = finger.half_height + RING_FROM_DEVICE_Y
+    # the ring's pin sits between the first finger's drain and gate columns
+    pins += guard_ring(script, ring_x, ring_y, "pfet", pin_x=-row_width / 2 - finger.l / 4)
+    half_width = ring_x + RING_HALF + WELL_SURROUND
+    half_height = ring_y + RING_HALF + WELL_SURROUND
+    script.paint("nwell", -half_width, -half_height, half_width, half_height)
+    script.lines.append(f"save {name}")
+    return Block(name, half_width, half_height, pins)
+
+
+def dampbias_mirror(cell, sizes, devices, script):
+    if (sizes["turnaround"]["w"], sizes["turnaround"]["l"]) != (sizes["pmirror"]["w"], sizes["pmirror"]["l"]):
+        raise LayoutError(f"{cell}: the turnaround and the mirror must be one size to share a row")
+    finger = Device(cell, "pfet", sizes["turnaround"]["w"], sizes["turnaround"]["l"], guard=False)
+    devices[finger.name] = finger
+    fingers = [("IDAC", "IDAC", "VDD"), ("VBN", "IDAC", "VDD")]
+    return mirror_row("dampbias_mirror", finger, fingers, script)
 
 
 # unit arrays
@@ -636,7 +681,7 @@ def dacq4_array(cell, sizes, devices, script):
     return block
 
 
-BLOCKS = {"dac6_array": dac6_array, "dacq4_array": dacq4_array}
+BLOCKS = {"dac6_array": dac6_array, "dacq4_array": dacq4_array, "dampbias_mirror": dampbias_mirror}
 
 
 # placement and routing
