@@ -158,7 +158,7 @@ The table gives the sizes of the filter's own cells, which the adoption did not 
 DAC design
 ----------
 
-The unit of ``dac6`` is 2/16 um. With the kit's mismatch parameter for ``nfet_01v8`` (3.356 mV um) and its geometry factors, one unit has a threshold sigma of 0.643 mV. In weak inversion at nVT = 37.5 mV that is a current sigma of 1.71 %, under the 3 % target. Code 40 against the 32-unit reference then has a sigma of 0.41 %. The 95 units have 3040 um² of gate area, and they will be drawn as one common-centroid array inside one guard ring.
+The unit of ``dac6`` is 2/16 um. With the kit's mismatch parameter for ``nfet_01v8`` (3.356 mV um) and its geometry factors, one unit has a threshold sigma of 0.643 mV. In weak inversion at nVT = 37.5 mV that is a current sigma of 1.71 %, under the 3 % target. Code 40 against the 32-unit reference then has a sigma of 0.41 %. The 95 units have 3040 um² of gate area, and they are drawn as one common-centroid array inside one guard ring (section DAC layout).
 
 The reference is a plain diode of 32 units. The DAC output sits at the node of the bias turnaround, between 0.24 V and 0.67 V over the corners at code 40, while the reference diode sits at its own VGS, between 0.21 V and 0.49 V. The difference in VDS, at most about -0.25 V to +0.6 V, times the drain-induced barrier lowering of the unit (10 % to 13 % a volt) moves IDAC by -3 % to +8 %. This sets the band of the code-40 rows, 0.95 to 1.08. The error is nearly the same fraction at every code, so the code search absorbs it. The 2/16 unit was chosen over 4/8 because its longer channel has less barrier lowering, and its lower W/L keeps the reference VGS at 0.16 V rather than 0.09 V at ff, 85 °C and the 300 Hz setting. A cascode on the reference and the branches would remove most of the error, but the output sits at only 0.24 V at ss_cold and the 8 kHz setting, which leaves no room for it.
 
@@ -167,6 +167,164 @@ The switches are 0.42/8. The off leakage of all six branches stays at 0.171 LSB 
 ``dacq4`` mirrors the units' VBN. Its fixed branch is an 8/8 copy of the unit tail. Each sixteenth is two 2/16 devices in series, W/L 1/16 of the tail, drawn from the same unit as ``dac6``. The narrow devices carry 0.81 to 1.05 of a nominal sixteenth over the corners, so a Q step lies between 5.1 % and 6.6 % of a unit tail.
 
 The damping bias is a cell of its own rather than a variant of ``bias``. OTA D's tail never exceeds twice a unit, so it can share the units' VCN and VCP, and ``dampbias`` needs only a PMOS turnaround and the tail diode. The VCN and VCP branches of a second ``bias`` would draw two more currents for nothing, and the ``bias`` cell and its layout stay as they are.
+
+DAC layout
+----------
+
+The three cells are drawn by ``voutrim.layout`` like ``ota`` and ``bias`` (OTA and bias cells, section Layout): a bottom row, a channel of met3 tracks and a top row. In ``dac6`` and ``dacq4`` the bottom row is a unit array and the top row holds the 0.42/8 switches, each with the kit's own p-tap ring. In ``dampbias`` the NMOS 8/8 diode with its own ring is at the bottom, and the PMOS turnaround and mirror sit side by side in the same orientation in one n-tap ring on top, so that each of the two sees the ring on one side and its partner on the other.
+
+.. image:: dac6_layout.png
+   :width: 100%
+
+.. image:: dacq4_layout.png
+   :width: 100%
+
+.. image:: dampbias_layout.png
+   :width: 100%
+
+The plots are drawn from the GDS by ``make plots`` (``layout/plot.py`` in KLayout).
+
+The ``dac6`` array holds the 95 units in 19 rows of 5, inside a ring of 52 dummy units with gate, drain and source on VSS, which LVS drops. Every unit has the same orientation. The placement is point-symmetric. The LSB takes the centre slot, and every other unit has a unit of its own group at its mirror through the centre, so a linear gradient moves every branch and the reference alike. The mirrored pairs are dealt to the groups along the lower half of the array in serpentine order, each slot going to the group furthest behind its share, so every group is spread over the array. The placement, top row first, is::
+
+   REF  D5   D4   REF  D5
+   D3   D5   REF  D4   D2
+   D4   REF  D5   REF  D5
+   D5   REF  D3   D5   REF
+   D5   D1   REF  D5   D4
+   REF  D4   D5   REF  D3
+   REF  D5   D4   REF  D5
+   D2   D5   REF  D4   D5
+   D4   REF  D5   D3   REF
+   D5   REF  D0   REF  D5
+   REF  D3   D5   REF  D4
+   D5   D4   REF  D5   D2
+   D5   REF  D4   D5   REF
+   D3   REF  D5   D4   REF
+   D4   D5   REF  D1   D5
+   REF  D5   D3   REF  D5
+   D5   REF  D5   REF  D4
+   D2   D4   REF  D5   D3
+   D5   REF  D4   D5   REF
+
+The ``dacq4`` array holds the fifteen sixteenths as pairs stacked in a column, the lower device on VSS and the upper on the switch, in 5 pair rows of 3. The pairs are placed by the same rule: the single pair of Q0 in the centre and the others mirrored through it. A ring of 30 dummy units surrounds them. The 8/8 fixed branch stands in a column of its own right of the dummies, inside the same guard ring.
+
+Each array has one p-tap guard ring on VSS, and p-tap rows cross it between unit rows: two in ``dac6`` (after the 7th and 14th of its 21 rows) and one in ``dacq4``. Without them Magic's rule LU.2 fails, because it needs every n-diffusion within 15 um of a p-tap. The rows are placed symmetrically about the centre, so the placement stays point-symmetric. Each column of units carries one met3 track for every net in it, over the 16 um channels, and each unit reaches its tracks by met2 stubs from its drain, source and gate. The tracks leave the array above the ring and join the channel tracks, so each branch's drains have a track of their own, the sources form a VSS grid with the tap rows, and every gate and the reference's drains meet on IREF.
+
+The generator checks the placement as drawn before it writes a script. It refuses a group whose centroid lies one pitch or more off the array's centre (17.08 um across, 3.38 um up), a unit whose mirror holds another group, and a count that differs from the schematic's. Moving one MSB unit from a corner to the dummy ring moves the MSB's centroid by only 2.7 um and 2.0 um, inside one pitch, so the symmetry test is what refuses it. In the adopted placement every centroid lies on the centre to the 5 nm grid. The placer refuses a second odd count, a grid with an even side, and more units than slots.
+
+The table gives the bounding boxes of the GDS files at commit 6b4dcf7. The plan estimated about 8,000 um² for ``dac6`` and 3,000 um² for ``dacq4``. The ring of dummy units and the channel take the difference, because a dummy unit is as large as an active one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - cell
+     - bounding box (um)
+     - area (um²)
+     - array inside the guard ring (um)
+   * - ``dac6``
+     - 120.80 x 92.23
+     - 11,141
+     - 120.33 x 74.86
+   * - ``dacq4``
+     - 95.72 x 60.61
+     - 5,802
+     - 95.25 x 43.24
+   * - ``dampbias``
+     - 39.55 x 20.13
+     - 796
+     - 39.14 x 4.19 (the PMOS pair)
+
+``make guard-ring`` runs ``layout/check_guard_ring.py`` on the ``dac6`` and ``dacq4`` arrays as well as on the OTA's input pair. The tap rows split the ring's opening into bands, so the check takes the openings of a ring together and requires that they hold all of the array's diffusion.
+
+The DAC rows are judged on the cells extracted by Magic with wire resistance (``parasitics = "rc"``), each sinking from an extracted ``bias`` or ``dampbias``. The benches are DC, so wire resistance and capacitance do not enter, and only the drawn junctions differ from the schematic's estimate.
+
+The DAC rows hold at every corner after extraction. The table gives the extracted figure with the schematic's in parentheses, from ``signoff sim signoff/bpf.toml dac6_dc -j 2`` and ``dacq4_dc``, with and without ``--schematic``, at commit 6b4dcf7. No figure moves by more than 0.00005 (the Q step at 8 kHz, ff_cold), and the leakage at 300 Hz by at most 0.00004 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 14 12 12
+
+   * - corner
+     - step 1k (LSB)
+     - step 8k (LSB)
+     - code 40, 1k
+     - code 40, 8k
+     - leak 300 Hz (LSB)
+     - Q step 1k
+     - Q step 8k
+   * - tt
+     - 1.016 (1.016)
+     - 0.986 (0.986)
+     - 1.025 (1.025)
+     - 1.003 (1.003)
+     - 0.004 (0.004)
+     - 0.957 (0.957)
+     - 0.920 (0.920)
+   * - ss_cold
+     - 0.980 (0.980)
+     - 0.951 (0.951)
+     - 0.989 (0.989)
+     - 0.968 (0.968)
+     - 0.000 (0.000)
+     - 0.836 (0.836)
+     - 0.813 (0.813)
+   * - ff_hot
+     - 1.024 (1.024)
+     - 0.995 (0.995)
+     - 1.036 (1.036)
+     - 1.012 (1.012)
+     - 0.171 (0.171)
+     - 1.050 (1.050)
+     - 1.001 (1.001)
+   * - ss_cold_fast_passives
+     - 1.000 (1.000)
+     - 0.971 (0.971)
+     - 1.008 (1.008)
+     - 0.987 (0.987)
+     - 0.000 (0.000)
+     - 0.846 (0.846)
+     - 0.824 (0.824)
+   * - ff_hot_slow_passives
+     - 1.024 (1.024)
+     - 0.995 (0.995)
+     - 1.036 (1.036)
+     - 1.012 (1.012)
+     - 0.171 (0.171)
+     - 1.050 (1.050)
+     - 1.001 (1.001)
+   * - tt_cold
+     - 0.994 (0.994)
+     - 0.967 (0.967)
+     - 1.002 (1.002)
+     - 0.981 (0.981)
+     - 0.000 (0.000)
+     - 0.896 (0.896)
+     - 0.870 (0.870)
+   * - tt_hot
+     - 1.030 (1.030)
+     - 0.995 (0.995)
+     - 1.040 (1.040)
+     - 1.016 (1.016)
+     - 0.126 (0.126)
+     - 1.004 (1.004)
+     - 0.958 (0.958)
+   * - ss_hot
+     - 1.020 (1.020)
+     - 0.984 (0.984)
+     - 1.030 (1.030)
+     - 1.007 (1.007)
+     - 0.099 (0.099)
+     - 0.951 (0.951)
+     - 0.908 (0.908)
+   * - ff_cold
+     - 0.988 (0.988)
+     - 0.962 (0.962)
+     - 0.996 (0.996)
+     - 0.975 (0.975)
+     - 0.000 (0.000)
+     - 0.948 (0.948)
+     - 0.916 (0.916)
 
 Reading f0, Q and the gain
 --------------------------
@@ -529,6 +687,8 @@ The stored codes meet the trim rows at every corner on the schematic in the adop
 
 Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.8 kHz at the stored code 40 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 1002.6 Hz x 24/40 = 602 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
 
+The halved-MSB patch changes the layout generator as well, so the MSB branch has 16 units in the schematic and in the array, and the 16 freed slots become dummies in mirrored pairs. A second entry, ``dac6_halved_msb_extracted``, runs the same patch on row dac_gain_1k, which is judged on the extracted ``dac6``. By hand the code-40 gain falls to about 1.03 x 24/40 = 0.62. On a copy of commit 6b4dcf7 with the patch applied, LVS matched 85 devices, DRC was clean, and ``dac6_dc`` on the extracted cells read 0.595 (ss_cold) to 0.626 on dac_gain_1k at the nine corners.
+
 Supply current
 --------------
 
@@ -772,4 +932,4 @@ At commit b9fb21b the clean clone took 33 min 45 s, of which 6 min 54 s were the
 Open rows
 ---------
 
-The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The stored-code rows are met on the schematic as well. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.
+The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The DAC rows are met after extraction. The stored-code rows are met on the schematic as well. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.

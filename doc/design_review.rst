@@ -172,7 +172,7 @@ The third review read the filter's plan against probe simulations of the landed 
      - 95 DAC units in separate guard rings would not fit the area row
      - minor
      - one common-centroid array in one guard ring, units of one size (2/16)
-     - the ``area`` row after the filter layout
+     - the ``dac6`` array of 95 units and 52 dummies in 120.3 x 74.9 um, the whole cell 11,141 um² (Band-pass filter, section DAC layout); the ``area`` row waits for the filter layout
      - not built
    * - R20
      - OTA D at up to 1.94 tails keeps about 9 mV less input VDS than a unit, near 4 VT at ss cold and 8 kHz
