@@ -1,8 +1,8 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias dampbias dac6 dacq4 bpf
-LAYOUT_CELLS = ota bias dampbias dac6 dacq4
-PLOT_CELLS = dac6 dacq4 dampbias
+LAYOUT_CELLS = ota bias dampbias dac6 dacq4 bpf
+PLOT_CELLS = dac6 dacq4 dampbias bpf
 CONFIGS = signoff/ota.toml signoff/bpf.toml
 
 # the tree's own package comes first, so a patched copy builds from its own sources

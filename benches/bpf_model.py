@@ -10,8 +10,7 @@ sys.path[:0] = [str(ROOT / "src"), str(ROOT / "benches")]
 import numpy as np  # noqa: E402
 
 from voutrim import filterbench, model, spice  # noqa: E402
-from wi_model import (SWEEP_SPAN, SWEEP_STEP, BenchError, environment, find_devices,  # noqa: E402
-                      finger_size, table)
+from wi_model import SWEEP_SPAN, SWEEP_STEP, BenchError, Device, environment, finger_size, table  # noqa: E402
 
 CELL = "bpf"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -29,6 +28,11 @@ LOOP = {"lp": ("xb1", "xb2"), "bp": ("xc1", "xc2")}
 # n is taken from a finger of xb1, whose INP is BP
 SWEPT = ("xb1", "bp")
 
+# the loop's twin units by the gate of their tail and the input that only they take
+BIASES = ("vbn", "vbnd")
+UNITS = {"b": ("vbn", "bp"), "c": ("vbn", "lp")}
+TWINS = {"b": ("xb1", "xb2"), "c": ("xc1", "xc2")}
+
 
 def parameters(words):
     found = {}
@@ -36,6 +40,12 @@ def parameters(words):
         key, _, value = word.partition("=")
         found[key] = value
     return found
+
+
+def net(node):
+    """The net of a node path in the naming of a flat extraction, where xb1.tail becomes xb1_tail
+    and the pieces NET__* of an RC extraction are NET."""
+    return node.replace(".", "_").partition("__")[0]
 
 
 def capacitors(text, cell=CELL):
@@ -46,7 +56,11 @@ def capacitors(text, cell=CELL):
         if CAPACITOR not in words:
             continue
         place = words.index(CAPACITOR)
-        nodes, sizes = words[1:place], parameters(words[place + 1:])
+        nodes, sizes = [net(word) for word in words[1:place]], parameters(words[place + 1:])
+
+        # dummy units have both plates on VSS
+        if nodes == ["vss", "vss"]:
+            continue
         if len(nodes) != 2 or "vss" not in nodes:
             raise BenchError(f"{words[0]} lies between {' and '.join(nodes)}, not from a node to VSS")
         node = nodes[0] if nodes[1] == "vss" else nodes[1]
@@ -60,6 +74,130 @@ def capacitors(text, cell=CELL):
     if missing:
         raise BenchError(f"{cell} has no {CAPACITOR} for {' or '.join(missing)}")
     return found
+
+
+class Placed(Device):
+    """A MOS device of the filter, with its nets as node paths from the filter instance."""
+
+    def __init__(self, name, nets, model_name, sizes, within):
+        super().__init__(name, nets, model_name, sizes)
+        self.within = within
+
+    def probe(self, top):
+        return self.path(f"{top}.{self.within}" if self.within else top)
+
+    @property
+    def count(self):
+        return self.sizes.get("m", 1) * self.sizes.get("mult", 1)
+
+
+def definitions(text):
+    """Ports of every subcircuit in the netlist, by name."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0] == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def placed_devices(text, cell=CELL):
+    """MOS devices of the cell and of every subcircuit below it that the netlist holds."""
+    ports = definitions(text)
+    found = []
+
+    def walk(name, within, nodes):
+        for line in spice.subcircuit(text, name):
+            words = line.split()
+            if not words[0].startswith(("x", "m")):
+                continue
+            head = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                head.append(word)
+            if len(head) < 2:
+                continue
+            terminals = [nodes.get(net, f"{within}.{net}" if within else net) for net in head[:-1]]
+            target = head[-1]
+            if target in ports:
+                if len(terminals) != len(ports[target]):
+                    raise BenchError(f"{words[0]} gives {len(terminals)} nets to {target}, "
+                                     f"which has {len(ports[target])} ports")
+                path = f"{within}.{words[0]}" if within else words[0]
+                walk(target, path, dict(zip(ports[target], terminals)))
+            elif len(terminals) == 4:
+                sizes = {key: spice.number(value) for key, value in parameters(words[len(head) + 1:]).items()}
+                sizes = {key: value for key, value in sizes.items() if value is not None}
+                found.append(Placed(words[0], terminals, target, sizes, within))
+
+    walk(cell, "", {})
+    return found
+
+
+def find_units(text, cell=CELL):
+    """Input fingers of the swept unit with their tail and drain nodes, and the tail devices of
+    every loop unit, found by their nets in a hierarchical or a flat netlist."""
+    found = [device for device in placed_devices(text, cell) if device.kind == "nfet"]
+
+    # a tail joins a unit's TAIL to VSS under VBN or VBND; the fingers on that TAIL name the unit
+    tails = {}
+    for device in found:
+        ends = {net(device.drain), net(device.source)}
+        if "vss" in ends and len(ends) == 2 and net(device.gate) in BIASES:
+            tails.setdefault(next(iter(ends - {"vss"})), []).append(device)
+    members = {tail: [] for tail in tails}
+    for device in found:
+        ends = [net(device.drain), net(device.source)]
+        for tail in tails:
+            # a finger shorted on its own tail is a dummy and carries no current
+            if tail in ends and ends[0] != ends[1] and device not in tails[tail]:
+                members[tail].append(device)
+
+    # a tail still named after its instance keeps that name; LVS cannot name the inner nets of
+    # twin units in an extraction, so an unnamed tail is told by its fingers' gates and takes a
+    # twin's name in the order of the nets, which no figure can tell apart
+    named = {}
+    for kind, names in TWINS.items():
+        want_bias, want_gate = UNITS[kind]
+        for name in names:
+            if f"{name}_tail" in tails:
+                named[name] = f"{name}_tail"
+        unnamed = sorted(tail for tail in tails if not tail.endswith("_tail")
+                         and {net(device.gate) for device in tails[tail]} == {want_bias}
+                         and want_gate in {net(device.gate) for device in members[tail]})
+        for name in names:
+            if name not in named:
+                if not unnamed:
+                    raise BenchError(f"{cell}: no tail device of {name} (nfet from {name}_tail to vss, "
+                                     f"or an unnamed tail under {want_bias} with fingers on {want_gate})")
+                named[name] = unnamed.pop(0)
+
+    unit, gate = SWEPT
+    tail = named[unit]
+    fingers = [device for device in members[tail] if net(device.gate) == gate]
+    if not fingers:
+        raise BenchError(f"{cell}: no input finger of {unit} (nfet, gate {gate}, drain or source on its tail)")
+    drains = sorted({net(device.source if net(device.drain) == tail else device.drain) for device in fingers})
+    if len(drains) != 1:
+        raise BenchError(f"the input fingers of {unit} end on {' and '.join(drains)}, one drain net is needed")
+
+    # the swept finger's own terminals, which an RC extraction keeps apart from the rest of the net
+    first = fingers[0]
+    ends = (first.drain, first.source) if net(first.drain) == tail else (first.source, first.drain)
+    return fingers, ends, {name: tails[named[name]] for units in LOOP.values() for name in units}
+
+
+def tail_current(devices, top):
+    # ngspice gives the current of a device extracted with drain and source swapped as positive, so the
+    # magnitudes are summed to stay right should a model report it otherwise
+    return " + ".join(f"abs(@{device.probe(top)}[id])" for device in devices)
 
 
 def drawn_sizes(found):
@@ -80,7 +218,7 @@ def readout(sizes):
     return names
 
 
-def deck(corner, sizes, tail, finger, width, length):
+def deck(corner, sizes, tails, finger, ends, width, length):
     circuit = ["* one finger of the swept unit at each setting, as in wi_model", "vsweep SWEEP VSS 0"]
     for tag, *_ in SETTINGS:
         circuit += [
@@ -104,21 +242,22 @@ def deck(corner, sizes, tail, finger, width, length):
     for index in range(len(sizes)):
         after.append(f"let c_unit_{index} = @c.xunit_{index}.c1[capacitance]")
 
-    unit, gate = SWEPT
+    gate = SWEPT[1]
+    source, drain = ends
     for tag, *_ in SETTINGS:
-        path = f"x{tag}.{unit}"
+        top = f"x{tag}"
         after += [
-            f"let vsb_{tag} = v({path}.tail)",
-            f"let vgs_{tag} = v({gate}_{tag}) - v({path}.tail)",
-            f"let vds_{tag} = v({path}.da) - v({path}.tail)",
+            f"let vsb_{tag} = v({top}.{source})",
+            f"let vgs_{tag} = v({gate}_{tag}) - v({top}.{source})",
+            f"let vds_{tag} = v({top}.{drain}) - v({top}.{source})",
             f"alter vsource_{tag} dc = $&vsb_{tag}",
             f"alter vgate_{tag} dc = $&vgs_{tag}",
             f"alter vdrain_{tag} dc = $&vds_{tag}",
-            f"let finger_gm_{tag} = @{finger.path(path)}[gm]",
+            f"let finger_gm_{tag} = @{finger.probe(top)}[gm]",
         ]
         for units in LOOP.values():
             for instance in units:
-                after.append(f"let tail_{instance}_{tag} = @{tail.path(f'x{tag}.{instance}')}[id]")
+                after.append(f"let tail_{instance}_{tag} = {tail_current(tails[instance], top)}")
     names = readout(sizes)
     after += ["print " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
     after += [
@@ -162,11 +301,20 @@ def simulated_f0(output, tag):
 
 
 def check_fingers(fingers, width, length, count):
-    odd = [finger for finger in fingers if (finger.sizes.get("w"), finger.sizes.get("l")) != (width, length)]
-    if len(fingers) != count or odd:
-        drawn = ["/".join(f"{finger.sizes[key]:g}" if key in finger.sizes else "?" for key in ("w", "l"))
-                 for finger in fingers]
-        raise BenchError(f"the INP fingers of ota are {', '.join(drawn)}, "
+    drawn, odd = [], False
+    for finger in fingers:
+        size = "/".join(f"{finger.sizes[key]:g}" if key in finger.sizes else "?" for key in ("w", "l"))
+        repeat = finger.count
+        if (finger.sizes.get("w"), finger.sizes.get("l")) != (width, length):
+            odd = True
+        if finger.sizes.get("nf", 1) != 1:
+            size, odd = f"{size} nf={finger.sizes['nf']:g}", True
+        if repeat != int(repeat) or repeat < 1:
+            size, odd, repeat = f"{size} m={repeat:g}", True, 1
+        drawn += [size] * int(repeat)
+    if odd or len(drawn) != count:
+        unit, gate = SWEPT
+        raise BenchError(f"the {gate.upper()} fingers of {unit} are {', '.join(drawn)}, "
                          f"not {count} of {width:g}/{length:g} as in cells/sizes.toml")
 
 
@@ -174,11 +322,11 @@ def measure(corner):
     folder = pathlib.Path(corner["SIGNOFF_DIR"])
     netlist_text = pathlib.Path(corner["SIGNOFF_NETLIST"]).read_text()
     found = capacitors(netlist_text)
-    roles, fingers = find_devices(netlist_text)
+    fingers, ends, tails = find_units(netlist_text)
     width, length, count = finger_size()
     check_fingers(fingers, width, length, count)
 
-    text = deck(corner, drawn_sizes(found), roles["tail"], fingers[0], width, length)
+    text = deck(corner, drawn_sizes(found), tails, fingers[0], ends, width, length)
     output = spice.run(text, folder, "bpf_model")
     sweep = table(folder / "sweep.txt", 1 + len(SETTINGS))
     return evaluate(corner, output, sweep, found, (width, length, count))

@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from voutrim.filterbench import NETLIST, load_lines, searched_deck
+from voutrim.filterbench import NETLIST, headroom, load_lines, searched_deck
 
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -60,9 +60,14 @@ def transient(tag, tags, prefix, amplitude, loaded):
 def after(settings=SETTINGS):
     tags = [tag for tag, *_ in settings]
 
+    # headroom at the kept codes, loaded, ahead of the transients
+    lines = ["", "op"]
+    for tag in tags:
+        lines += headroom(tag)
+
     # the search has destroyed the loaded plot, so the loaded f0 is taken from its copy in the
     # constants plot, and the timing goes there too to outlast every transient's destroy
-    lines = ["", "* sine at the loaded f0 of the kept codes, rounded to 1 Hz", "setplot const"]
+    lines += ["", "* sine at the loaded f0 of the kept codes, rounded to 1 Hz", "setplot const"]
     for tag in tags:
         lines += timing(tag)
     lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12"]

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "src"))
 from voutrim import filterbench, spice, trim  # noqa: E402
 from wi_model import BenchError, environment  # noqa: E402
 
-# tag, IREF
-SETTINGS = [("1k", "3.61n"), ("8k", "28.9n")]
+# tag, IREF, f0 target (Hz)
+SETTINGS = [("1k", "3.61n", 1000), ("8k", "28.9n", 8000)]
 FIGURES = ("f0_{tag}_hz", "q_{tag}", "gain_{tag}_db", "no_code_{tag}")
 CODES = ROOT / "trim" / "codes.csv"
 
@@ -26,9 +26,9 @@ def codes_path(arguments):
 
 def deck(corner, codes):
     settings = []
-    for tag, iref in SETTINGS:
+    for tag, iref, f0 in SETTINGS:
         row = trim.stored(codes, corner["SIGNOFF_CORNER"], tag)
-        settings.append((tag, iref, row["f0_code"], row["q_code"]))
+        settings.append((tag, iref, f0, row["f0_code"], row["q_code"]))
     text = filterbench.coded_deck(f"bpf_trim at {corner['SIGNOFF_CORNER']} with the stored codes", settings,
                                   f'"{corner["SIGNOFF_NETLIST"]}"')
     lines = text.splitlines()
@@ -56,7 +56,7 @@ def measure(corner, path):
     output = spice.run(text, corner["SIGNOFF_DIR"], "bpf_trim")
 
     lines = []
-    for tag, _, f0_code, q_code in settings:
+    for tag, _, _, f0_code, q_code in settings:
         lines += [f"stored_f0_code_{tag} = {f0_code}", f"stored_q_code_{tag} = {q_code}"]
         for template in FIGURES:
             name = template.format(tag=tag)

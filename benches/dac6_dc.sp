@@ -50,13 +50,7 @@ let value = 0
 let lsb_1k_of_code = vector(48) * 0
 let lsb_8k_of_code = vector(48) * 0
 
-* all bits off
-op
-let high = v(vdd)
-let leak_300_lsb = i(vsense_300) / (@iref_300[dc] / 32)
-let leak_1k_lsb = i(vsense_1k) / (@iref_1k[dc] / 32)
-let leak_8k_lsb = i(vsense_8k) / (@iref_8k[dc] / 32)
-print leak_300_lsb leak_1k_lsb leak_8k_lsb
+let high = @vdd[dc]
 
 * codes 16 to 63
 let code = 16
@@ -79,6 +73,19 @@ while code < 64
   end
   let code = code + 1
 end
+
+* all bits off, last, so that the operating point starts from that of code 63
+alter vf0 dc = 0
+alter vf1 dc = 0
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf4 dc = 0
+alter vf5 dc = 0
+op
+let leak_300_lsb = i(vsense_300) / (@iref_300[dc] / 32)
+let leak_1k_lsb = i(vsense_1k) / (@iref_1k[dc] / 32)
+let leak_8k_lsb = i(vsense_8k) / (@iref_8k[dc] / 32)
+print leak_300_lsb leak_1k_lsb leak_8k_lsb
 
 * output current of every code, in LSB
 let code = 16

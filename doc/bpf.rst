@@ -51,13 +51,13 @@ Instances
      - BP
      - VBN
      - feedback, two units
-   * - C1_1 to C1_4
+   * - C1_1 to C1_11
      - BP
      - 
      - 
      - 
      - C1, bottom plate on VSS
-   * - C2_1 to C2_4
+   * - C2_1 to C2_11
      - LP
      - 
      - 
@@ -66,7 +66,7 @@ Instances
 
 The other instances are ``xbias`` (``bias``, IDAC to VBN, VCN and VCP), ``xdamp`` (``dampbias``, IDAMP to VBND), ``xdac`` (``dac6``, IREF to IDAC) and ``xdacq`` (``dacq4``, VBN to IDAMP). Parallel units are separate instances, because ngspice can drop ``m=`` on a subcircuit.
 
-Each capacitor is four ``cap_mim_m3_1`` of 50 x 50 um. The kit's model gives 2 fF/um² on the drawn size grown by 0.15 um, with no perimeter term, so each node has 4 x 2 fF x 50.15² = 20.12 pF at the nominal corner. The high and low capacitor corners give 2.23 and 1.78 fF/um².
+Each capacitor is eleven ``cap_mim_m3_1`` of 30 x 30 um, the largest unit that the kit's Magic generator draws. The kit's model gives 2 fF/um² on the drawn size grown by 0.15 um at the nominal corner, so each node has 11 x 2 fF x 30.15² = 20.00 pF. The sizing takes 2.23 and 1.78 fF/um² for the high and low capacitor corners, and ngspice values a node at 22.44 pF and 17.69 pF there (section Model).
 
 Pins
 ----
@@ -110,7 +110,7 @@ Sizes
 
 Every OTA of the filter is an ``ota`` unit of the adopted sizes (OTA and bias cells, section Sizes). The input pair has four 13.85/1 fingers a side, the loads and PMOS mirrors are 2.95/5.5, the NMOS mirror is 6.05/12 and the cascodes are 3.4/1 (PMOS) and 5.1/4 (NMOS). The VCN stack of ``bias`` is 5.1/4 on 6.05/12 and its VCP diode is 0.5/12. ``voutrim refine`` kept these sizes as the least gate area that meets every design margin at every corner, and they were adopted at commit 6e4596f (Refinement, section Adoption). The former hand sizes had input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1.
 
-The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. It ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part caught all four filter faults on the schematic: ``square_law_f0`` read +9791 % to +13330 % on f0_model_1k, ``c2_open`` 2130 Hz to 3768 Hz on f0_1k, ``c2_open_trim`` 5300 Hz to 7999 Hz on trim_1k, and ``dac6_halved_msb`` 520 Hz to 998 Hz on trim_1k, with 16 of its 18 readings outside the row (ss_cold_fast_passives, whose stored code leaves the MSB off, holds).
+The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. Its capacitors were four units of 50 x 50 um a node (20.12 pF), which the kit's Magic generator cannot draw, and its figures are of those units. The figures of the present units of 30 x 30 um name their own runs. The adoption run ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part caught all four filter faults on the schematic: ``square_law_f0`` read +9791 % to +13330 % on f0_model_1k, ``c2_open`` 2130 Hz to 3768 Hz on f0_1k, ``c2_open_trim`` 5300 Hz to 7999 Hz on trim_1k, and ``dac6_halved_msb`` 520 Hz to 998 Hz on trim_1k, with 16 of its 18 readings outside the row (ss_cold_fast_passives, whose stored code leaves the MSB off, holds).
 
 The table gives the sizes of the filter's own cells, which the adoption did not change.
 
@@ -151,9 +151,9 @@ The table gives the sizes of the filter's own cells, which the adoption did not 
      - nfet_01v8
      - 8/8
    * - bpf
-     - capacitor unit, four a node
+     - capacitor unit, eleven a node
      - cap_mim_m3_1
-     - 50/50
+     - 30/30
 
 DAC design
 ----------
@@ -208,7 +208,7 @@ The ``dac6`` array holds the 95 units in 19 rows of 5, inside a ring of 52 dummy
 
 The ``dacq4`` array holds the fifteen sixteenths as pairs stacked in a column, the lower device on VSS and the upper on the switch, in 5 pair rows of 3. The pairs are placed by the same rule: the single pair of Q0 in the centre and the others mirrored through it. A ring of 30 dummy units surrounds them. The 8/8 fixed branch stands in a column of its own right of the dummies, inside the same guard ring.
 
-Each array has one p-tap guard ring on VSS, and p-tap rows cross it between unit rows: two in ``dac6`` (after the 7th and 14th of its 21 rows) and one in ``dacq4``. Without them Magic's rule LU.2 fails, because it needs every n-diffusion within 15 um of a p-tap. The rows are placed symmetrically about the centre, so the placement stays point-symmetric. Each column of units carries one met3 track for every net in it, over the 16 um channels, and each unit reaches its tracks by met2 stubs from its drain, source and gate. The tracks leave the array above the ring and join the channel tracks, so each branch's drains have a track of their own, the sources form a VSS grid with the tap rows, and every gate and the reference's drains meet on IREF.
+Each array has one p-tap ring on VSS, and p-tap rows cross it between unit rows: two in ``dac6`` (after the 7th and 14th of its 21 rows) and one in ``dacq4``. The ring's sides and the rows carry their contacts in pieces of 1 um every 10 um (section Filter layout). Without them Magic's rule LU.2 fails, because it needs every n-diffusion within 15 um of a p-tap. The rows are placed symmetrically about the centre, so the placement stays point-symmetric. Each column of units carries one met3 track for every net in it, over the 16 um channels, and each unit reaches its tracks by met2 stubs from its drain, source and gate. The tracks leave the array above the ring and join the channel tracks, so each branch's drains have a track of their own, the sources form a VSS grid with the tap rows, and every gate and the reference's drains meet on IREF.
 
 The generator checks the placement as drawn before it writes a script. It refuses a group whose centroid lies one pitch or more off the array's centre (17.08 um across, 3.38 um up), a unit whose mirror holds another group, and a count that differs from the schematic's. Moving one MSB unit from a corner to the dummy ring moves the MSB's centroid by only 2.7 um and 2.0 um, inside one pitch, so the symmetry test is what refuses it. In the adopted placement every centroid lies on the centre to the 5 nm grid. The placer refuses a second odd count, a grid with an even side, and more units than slots.
 
@@ -326,6 +326,22 @@ The DAC rows hold at every corner after extraction. The table gives the extracte
      - 0.948 (0.948)
      - 0.916 (0.916)
 
+Filter layout
+-------------
+
+.. image:: bpf_layout.png
+   :width: 100%
+
+``bpf`` places its ten cells in two columns either side of a channel of met2 lines, one line a net. The six OTAs are stacked on the left (xc2 at the bottom, then xc1, xb2, xb1, xd and xa), and ``dac6``, ``dacq4``, ``dampbias`` and ``bias`` on the right. The capacitor array lies below both columns on a field of its own. Each cell's port tracks run on met3 to both of its edges, and a met3 stub carries each port across the channel to its net's line, so the lines of the left column's nets and those of the right column's never share a stub. A net used by both columns has a line on each side, joined by a met3 track below the columns, and the capacitor array's pins rise on met4 to the tracks of BP, LP and VSS. Every port of ``bpf`` and the inner nets VBN, VCN, VCP, VBND, IDAC and IDAMP are labelled on their lines in the top cell. The instances keep the schematic's names, so a net inside a unit is named ``xa_tail`` and so on in the flat extraction. LVS cannot tell the twin units xb1 and xb2 (or xc1 and xc2) apart, so their inner nets come out unnamed, and no bench probes them. The block has one substrate ground.
+
+The capacitor array holds the 22 units of 30 x 30 um in 4 rows of 6, at a pitch of 33.06 x 31.60 um. Each column holds one node, C1 C2 C1 C2 C2 C1 from the left, and the bottom row has two full-size dummy units, under the first and the fifth column. Rows times each node's column sum agree once the dummies are taken out, so both centroids lie on one point and a linear gradient in either direction moves C1 and C2 alike. A ring of narrow dummy plates 2 um wide surrounds the units. Every dummy has both plates on VSS and is dropped by LVS. The bottom plates (met3) are joined on VSS by met3 bars between the columns. Each column's top plates (met4) join in one met4 strip, which runs up to the BP collector above the array for C1 and down to the LP collector below it for C2, and LP rises to the top edge on a spine beside the array. Nothing is drawn below met3 under the plates and no via2 lies near a plate, so no plate straddles nwell, diffusion, tap, poly, li1 or met1 (capm.10 of the kit's periphery rules, which neither DRC deck checks). The top plates are drawn with a contact coverage of 2 %. At full coverage Magic counts 79 fF of met4 over met3 at each unit, which would add 4.3 % to each node.
+
+The extracted capacitance on BP and LP, beside the schematic's 19.998 pF of units, is 264.9 fF and 222.9 fF (1.32 % and 1.11 %), of which the array itself gives about 89 fF and 107 fF and the rest comes from the channel lines, the joins and the OTAs' own tracks. By hand that lowers f0 by about half the sum, 1.2 %, and the stored code of tt at 1 kHz reads 972.7 Hz on the extraction against 983.9 Hz on the schematic (-1.1 %). The block is 80,020 um², against 50,000 um² in the stretch row area. The plan's estimate was 60,000 to 65,000 um². The columns are about 225 um tall above a capacitor field of about 209 x 138 um, and the right column leaves room beside the OTAs that this floorplan does not use.
+
+``signoff run signoff/bpf.toml`` judges every filter row on Magic's extraction of the whole filter with capacitance (``extraction = "c"`` in the configuration's ``[vars]``). With wire resistance as well (``-D extraction=rc``) the extraction holds about 13,900 resistors, 12,000 of them on VSS in the rings, the tap rows and the units' contacts, and ``bpf_trim`` at tt takes 65 s against 10 s with capacitance alone and 3 s on the schematic. A whole run with resistance would take several hours on two cores. Both extractions gave the same stored-code figures at tt to within 0.04 % in f0 and Q (972.71 Hz and 7883.2 Hz against 972.71 Hz and 7880.1 Hz, Q 2.0665 against 2.0665), which is what the plan expected at these currents. RCRUN
+
+The RC extraction of the filter was first 34,639 resistors, and two changes brought it to 13,892. The DAC arrays' rings and tap rows carry their contacts in pieces of 1 um every 10 um, which keeps every n-diffusion well inside the 15 um of rule LU.2. The long bare units (L of 4 um or more) have gate contacts over a tenth of the channel's length, on the side that carries the gate's pin only. Neither carries DC current.
+
 Reading f0, Q and the gain
 --------------------------
 
@@ -343,13 +359,15 @@ Testbenches
    * - bench
      - what it does
    * - ``bpf_ac``
-     - one filter at each of the 1 kHz and 8 kHz settings, the f0 and Q code search with every step read loaded and unloaded, one AC sweep from 10 Hz to 1 MHz at 100 points a decade for each reading, the kept readings under the rows' figure names, and the input VDS and mirror VDS of OTA D and of a unit at the kept codes
+     - one filter at each of the 1 kHz and 8 kHz settings, the f0 and Q code search with every step read loaded and unloaded, one AC sweep from 309 Hz to 40.7 kHz at 100 points a decade for each reading, and the kept readings under the rows' figure names
    * - ``dac6_dc``
      - IDAC over IREF x 32 at codes 16 to 63 and all bits off, at the 300 Hz, 1 kHz and 8 kHz references, each DAC sinking from a ``bias`` turnaround
    * - ``dacq4_dc``
      - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
 
 ``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
+
+The planted faults run ``bpf_ac``, ``bpf_model``, ``bpf_trim`` and ``dac6_dc``. Once the filter has a layout, a fault is judged on Magic's flat extraction, where a deck can probe only the nets labelled in the top cell and device names are renumbered. The decks of ``bpf_ac`` and ``bpf_trim`` therefore probe no net or device inside the filter, and the headroom of the units (section Headroom) is printed by ``bpf_thd`` and ``bpf_tune``, which no fault runs. ``bpf_model`` reads the netlist itself and finds its devices by their nets (section Model).
 
 Code search
 -----------
@@ -383,7 +401,7 @@ The search runs in the control section of ``bpf_ac`` at every corner and in ever
 
 1/Q is linear in the damping current, so in the Q code, and the Q code for the target is interpolated from steps 1 and 2, rounded and held within 0 to 15. f0 at code 40 is interpolated to that Q code, because the centre moves with the damping current (by at most 0.05 % between Q codes 4 and 12 at the nine corners of the adoption run), and the f0 code is predicted from f0 proportional to the code and held within 16 to 63. The Q code is therefore chosen before the last f0 step. The worse reading is the one of the loaded and unloaded pair that lies farther from the target. A reading that lacks a -3 dB point on either pair counts as a miss, so it is never kept over a full one.
 
-A setting costs eight code settings and 16 AC sweeps. The kept codes are printed as ``f0_code_1k``, ``q_code_1k``, ``f0_code_8k`` and ``q_code_8k`` with ``analyses_1k`` and ``analyses_8k``. When the kept f0 code misses its target by more than 3 % in its worse reading, ``no_f0_code_1k`` or ``no_f0_code_8k`` is 1, and ``no_q_code_1k`` or ``no_q_code_8k`` is 1 for a Q miss of more than 10 %. The figures of the kept codes are still printed and the run goes on, so the row fails on its figure. The search and the reading use vector operations only and no ``meas``, so no measure can fail and the bench has no ``may_fail`` list. Every division in the search is guarded, because ngspice stops the control section on a division by zero.
+Every AC sweep of a deck covers only the band in which its filters can have a -3 dB point, because each point costs time on the extracted filter, and a setting whose points could fall outside it is refused when the deck is written. For a target inside the window, code 40 reads from 40/63 to 40/16 of it and Q stays at 1 or more (1.03 at Q code 15 before the mirror poles raise it), so each sweep runs at 100 points a decade from about 0.31 times the lowest target of the deck to 5.1 times the highest, a factor of 1.25 beyond the outermost points. A setting costs eight code settings and 16 AC sweeps. The kept codes are printed as ``f0_code_1k``, ``q_code_1k``, ``f0_code_8k`` and ``q_code_8k`` with ``analyses_1k`` and ``analyses_8k``. When the kept f0 code misses its target by more than 3 % in its worse reading, ``no_f0_code_1k`` or ``no_f0_code_8k`` is 1, and ``no_q_code_1k`` or ``no_q_code_8k`` is 1 for a Q miss of more than 10 %. The figures of the kept codes are still printed and the run goes on, so the row fails on its figure. The search and the reading use vector operations only and no ``meas``, so no measure can fail and the bench has no ``may_fail`` list. Every division in the search is guarded, because ngspice stops the control section on a division by zero.
 
 ``tests/test_search.py`` runs the deck of ``benches/bpf_ac.py`` on ideal gm-C stand-ins whose best codes are known by hand.
 
@@ -518,7 +536,7 @@ In 40 samples at tt, in the same run, the search kept f0 codes 37 to 42 and Q co
 
 At the kept codes of the nine corners, the load lowers f0 by 0.9 % to 1.2 % and Q by under 1 %.
 
-A hand value checks the f0 reading. At tt the stored and the kept code at 1 kHz is 40, so the unit tail is IDAC = 3.61 nA x 40/32 = 4.51 nA. The adopted input finger has n = 1.356 at the unit's own source-bulk voltage (``n_1k`` of ``bpf_model`` at tt in the adoption run), and VT is 25.86 mV at 27 °C, so f0 = IDAC / (2 pi n VT C) = 1017.5 Hz for 20.12 pF. The bench reads 1012.9 Hz unloaded, 0.5 % lower. The DAC's code-40 gain at tt (1.025) raises the tail to the 4.63 nA that ``bpf_model`` reads, and the mirror loss of the loop takes about 3 % off the transconductance (section Model), so the two nearly cancel. ``tests/test_bpf_ac.py`` holds the unloaded reading within 10 % of a hand value of this form.
+A hand value checks the f0 reading with the present capacitor units. With them ``bpf_ac`` keeps code 39 at tt and 1 kHz, the stored code, so the unit tail is IDAC = 3.61 nA x 39/32 = 4.40 nA. The adopted input finger has n = 1.356 at the unit's own source-bulk voltage (``n_1k`` of ``bpf_model`` at tt, in the adoption run and with the present units alike), and VT is 25.86 mV at 27 °C, so f0 = IDAC / (2 pi n VT C) = 998.3 Hz for 20.00 pF. The bench reads 994.1 Hz unloaded, 0.4 % lower (``signoff sim signoff/bpf.toml bpf_ac --schematic -j 3 --samples 0`` at the commit that changed the units to 30 x 30 um). The DAC's gain at code 39 and tt (1.027) raises the tail to the 4.52 nA that ``bpf_model`` reads (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the same commit), and the mirror loss of the loop takes about 3 % off the transconductance (section Model), so the two nearly cancel. The former units gave 1017.5 Hz by hand for 20.12 pF at code 40, against 1012.9 Hz read in the adoption run. In the run of the present units the search kept the stored codes at all nine corners, and the loaded and unloaded readings ran from 983.9 Hz to 1015 Hz at 1 kHz and from 7894 Hz to 8121 Hz at 8 kHz, with Q from 1.94 to 2.06 and the gain at f0 from -0.20 dB to 0.30 dB. ``tests/test_bpf_ac.py`` holds the unloaded reading within 10 % of a hand value of this form.
 
 The DAC rows hold at every corner (``signoff sim signoff/bpf.toml dac6_dc --schematic -j 2`` and ``dacq4_dc`` at commit b5215d2). The DAC cells did not change with the adoption, and the adoption run gives the same figures.
 
@@ -612,7 +630,7 @@ The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a 
 Stored codes
 ------------
 
-``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below gives the stored codes of commit 6e4596f. They were written by ``voutrim trim -j 1`` (``make trim JOBS=1``) on the adopted netlists in the adoption run, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code.
+``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below gives the stored codes of the commit that changed the capacitor units to 30 x 30 um. They were written by ``voutrim trim -j 3`` (``make trim JOBS=3``) at that commit, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code. Against the codes of the adoption run, stored for the former units of 50 x 50 um, 35 of the 45 f0 codes are kept and 10 are one lower, and 43 of the 45 Q codes are kept and 2 are one higher. Where both codes are kept, f0 is 0.3 % to 0.9 % higher, as the capacitance fell by 0.4 % to 0.9 % over the capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -625,41 +643,41 @@ Stored codes
      - 8 kHz
      - 20 kHz
    * - tt
-     - 39, 2
-     - 40, 3
+     - 38, 2
+     - 39, 3
      - 40, 4
      - 42, 5
-     - 44, 6
+     - 43, 6
    * - ss_cold
      - 37, 3
      - 38, 4
      - 39, 5
-     - 41, 6
+     - 40, 6
      - 42, 7
    * - ff_hot
-     - 38, 2
+     - 37, 2
      - 40, 3
      - 41, 3
      - 43, 4
-     - 45, 5
+     - 44, 5
    * - ss_cold_fast_passives
      - 28, 4
      - 29, 5
      - 30, 5
-     - 31, 6
+     - 31, 7
      - 32, 7
    * - ff_hot_slow_passives
      - 48, 1
-     - 51, 2
+     - 50, 2
      - 52, 3
-     - 55, 4
+     - 54, 4
      - 57, 4
    * - tt_cold
      - 32, 3
      - 33, 4
-     - 34, 5
+     - 33, 5
      - 35, 6
-     - 36, 6
+     - 36, 7
    * - tt_hot
      - 43, 2
      - 45, 3
@@ -667,7 +685,7 @@ Stored codes
      - 48, 4
      - 50, 5
    * - ss_hot
-     - 44, 2
+     - 43, 2
      - 46, 3
      - 47, 3
      - 49, 5
@@ -679,13 +697,13 @@ Stored codes
      - 35, 5
      - 37, 6
 
-ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 51 at 1 kHz. The stored code of tt at 1 kHz is 40. The hand value of section Results (1017.5 Hz at code 40 from (2) with n = 1.356 and 20.12 pF) predicts code 39.3 for 1 kHz with f0 proportional to the code. The search keeps 40, because at tt the worse reading of code 39 (978 Hz loaded) lies farther from the target than that of code 40 (1012.9 Hz unloaded), as ``bpf_ac`` printed them in the adoption run.
+ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 50 at 1 kHz. The stored code of tt at 1 kHz is 39. The hand value of section Results (998.3 Hz at code 39 from (2) with n = 1.356 and 20.00 pF) predicts code 39.1 for 1 kHz with f0 proportional to the code. The search keeps 39, because at tt the worse reading of code 40 (1019.0 Hz unloaded) lies farther from the target than that of code 39 (983.9 Hz loaded), as ``bpf_ac`` printed them in the run of section Results.
 
 ``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
-The stored codes meet the trim rows at every corner on the schematic in the adoption run, with f0 from 986 Hz to 1013 Hz at 1 kHz and from 7.88 kHz to 8.13 kHz at 8 kHz, and Q from 1.94 to 2.05.
+The stored codes meet the trim rows at every corner on the schematic, with f0 from 984 Hz to 1015 Hz at 1 kHz and from 7.89 kHz to 8.12 kHz at 8 kHz, and Q from 1.94 to 2.06 (``signoff sim signoff/bpf.toml bpf_trim --schematic -j 3`` at the commit that changed the units to 30 x 30 um). The codes of the adoption run met them with 986 Hz to 1013 Hz, 7.88 kHz to 8.13 kHz and 1.94 to 2.05.
 
-Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.8 kHz at the stored code 40 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 1002.6 Hz x 24/40 = 602 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
+Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.7 kHz at the stored code 39 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 39 of tt (32 + 7) sinks the current of code 23, and f0 falls to about 983.9 Hz x 23/39 = 580 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
 
 The halved-MSB patch changes the layout generator as well, so the MSB branch has 16 units in the schematic and in the array, and the 16 freed slots become dummies in mirrored pairs. A second entry, ``dac6_halved_msb_extracted``, runs the same patch on row dac_gain_1k, which is judged on the extracted ``dac6``. By hand the code-40 gain falls to about 1.03 x 24/40 = 0.62. On a copy of commit 6b4dcf7 with the patch applied, LVS matched 85 devices, DRC was clean, and ``dac6_dc`` on the extracted cells read 0.595 (ss_cold) to 0.626 on dac_gain_1k at the nine corners.
 
@@ -851,7 +869,9 @@ The 15 mV rows (1 % at most) are met at every corner, with the largest figure at
 Model
 -----
 
-``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner (20.12 pF nominal, 22.52 pF high, 17.84 pF low). f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner. The present units give 20.00 pF nominal, 22.44 pF high and 17.69 pF low (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the commit that changed the units to 30 x 30 um), and the former units of the adoption run gave 20.12 pF, 22.52 pF and 17.84 pF. f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
+
+The swept finger and the tails are found by their nets in the netlist that the bench is given, since the device names of an extraction are not known in advance. An input finger of xb1 is an NMOS with its gate on BP and its drain or source on the TAIL of xb1, and a tail is an NMOS between a unit's TAIL and VSS. In the schematic netlist the units are ``ota`` instances, so these nets are ``xb1.tail`` and so on. Magic's extraction is flat, with the inner nets of a unit named ``xb1_tail`` and ``xb1_da`` and its devices named ``X0``, ``X1`` and so on, and drain and source may come in either order. An RC extraction splits each net into pieces named ``xb1_tail__*``, which count as their net, and the voltages of the swept finger are read on its own terminals. The currents of a tail drawn in parts are added. A finger shorted on the tail and a MIM unit with both plates on VSS are dummies and are skipped. The bench stops with a message when it finds no finger, fingers on two drain nets, fingers of another size or number than ``cells/sizes.toml`` gives (``m`` and ``mult`` count as fingers), or a loop unit without a tail. ``tests/test_bpf_model.py`` checks the finder on a flat netlist written by hand in the form of Magic's extraction and on the schematic, and runs the bench at tt on the schematic and on a flat copy of it with renumbered devices. The flat copy has no junction areas. In a run of both at tt, at commit 264dd60 (the former capacitor units) with the finder in place, they agreed within 0.01 % in n (1.3563), the tail current (4.631 nA) and the predicted f0 at 1 kHz (1044.3 Hz). In the extracted filter the inner nets of the twin units have no names, because LVS cannot tell xb1 from xb2 or xc1 from xc2. An unnamed tail is then told by its gate (VBN) and by the input that only its pair of units takes (BP for the B units, LP for the C units), and the two twins take the names xb1 and xb2 (or xc1 and xc2) in the order of their nets, which no figure can tell apart. No extraction is committed as a test case, because extraction output is kept out of the repository. The tests rename the tails of the hand-written flat case to unnamed nets instead, and a twin without its input fails.
 
 .. list-table::
    :header-rows: 1
@@ -916,6 +936,73 @@ Headroom
 --------
 
 OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_ac`` in the adoption run, the pair of OTA D keeps 120 mV at ss_cold and at ff_cold, against 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 127 mV at ss_cold. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
+
+The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``bpf_tune`` at 300 Hz and 20 kHz, at the operating point of the kept codes with the load in place. Each bench prints the input-pair VDS, the PMOS mirror VSD and the NMOS mirror VDS of OTA D and of OTA A, which stands for a unit, as ``vds_pair_d_8k``, ``vsd_pmirror_unit_1k``, ``vds_nmirror_d_1k`` and so on. They probe nets inside the units, so they are kept out of the benches that the faults run (section Testbenches). ``bpf_thd`` takes them before its transients, and at commit 264dd60 (the former capacitor units of 50 x 50 um) with the prints moved there it gave the figures of ``bpf_ac`` at all nine corners within 2 nV (``signoff sim signoff/bpf.toml bpf_thd --schematic -j 3`` against ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 3`` before the move), and its distortion figures equalled those of ``bpf_thd`` before the move in all five printed digits. The unit's figures were of xb1 in that run. OTA A has the same operating point, and it replaced xb1 because LVS cannot tell the twins xb1 and xb2 (or xc1 and xc2) apart, so the extraction leaves their inner nets unnamed, while the nets of OTA A and OTA D keep their names. The table gives the input-pair VDS and OTA D's PMOS mirror VSD from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 14
+
+   * - corner
+     - D, 1k (mV)
+     - unit, 1k (mV)
+     - D, 8k (mV)
+     - unit, 8k (mV)
+     - PMOS mirror D, 8k (mV)
+   * - tt
+     - 304
+     - 307
+     - 240
+     - 247
+     - 186
+   * - ss_cold
+     - 174
+     - 176
+     - 120
+     - 124
+     - 127
+   * - ff_hot
+     - 267
+     - 270
+     - 206
+     - 212
+     - 213
+   * - ss_cold_fast_passives
+     - 328
+     - 332
+     - 274
+     - 279
+     - 121
+   * - ff_hot_slow_passives
+     - 263
+     - 264
+     - 198
+     - 204
+     - 223
+   * - tt_cold
+     - 249
+     - 252
+     - 195
+     - 200
+     - 136
+   * - tt_hot
+     - 340
+     - 343
+     - 279
+     - 284
+     - 223
+   * - ss_hot
+     - 267
+     - 270
+     - 204
+     - 211
+     - 227
+   * - ff_cold
+     - 173
+     - 176
+     - 120
+     - 124
+     - 148
 
 Planted fault
 -------------

@@ -177,7 +177,7 @@ The third review read the filter's plan against probe simulations of the landed 
    * - R20
      - OTA D at up to 1.94 tails keeps about 9 mV less input VDS than a unit, near 4 VT at ss cold and 8 kHz
      - minor
-     - the filter benches print OTA D's input VDS at every corner, and the refined unit adopted at commit 6e4596f keeps 4 VT there by a margin of ``voutrim refine``
+     - ``bpf_thd`` (1 kHz and 8 kHz) and ``bpf_tune`` (300 Hz and 20 kHz) print OTA D's input VDS at every corner, and the refined unit adopted at commit 6e4596f keeps 4 VT there by a margin of ``voutrim refine``
      - ``bpf_ac`` with the hand sizes at commit b5215d2: 81 mV at ss_cold and 75 mV at ff_cold, at or under 4 VT. With the adopted unit (Refinement, section Adoption): 120 mV at both corners at 8 kHz and 98 mV and 97 mV at 20 kHz (``bpf_tune``), against 80 mV
      - covered
    * - R21

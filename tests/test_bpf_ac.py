@@ -77,8 +77,14 @@ def test_search_keeps_codes_in_the_window(typical):
         assert found[f"no_f0_code_{tag}"] == found[f"no_q_code_{tag}"] == 0
 
 
-def test_headroom_printed(typical):
-    names = [f"{quantity}_{label}_{tag}" for tag in ("1k", "8k") for label in ("d", "unit")
-             for quantity in ("vds_pair", "vsd_pmirror", "vds_nmirror")]
-    values = figures(typical, names)
-    assert all(0 < value < 1.5 for value in values.values()), values
+def test_deck_probes_no_inner_net():
+    # a fault runs this deck on the extracted filter, where only the top cell's nets can be read
+    deck = (ROOT / "benches" / "bpf_ac.sp").read_text()
+    assert re.findall(r"\bv\(\s*\w+\.", deck) == []
+    assert re.findall(r"@\w*\.", deck) == []
+    assert "vds_pair" not in deck
+
+
+def test_deck_with_probes_fails():
+    with pytest.raises(ValueError, match="bpf_thd"):
+        generator().deck(probes=True)

@@ -1,5 +1,7 @@
 import importlib.util
+import itertools
 import math
+import re
 import tomllib
 
 import pytest
@@ -11,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "bpf_model"
 BENCH = ROOT / "benches" / "bpf_model.py"
 TIMEOUT = 300
 
-# kit nominal MIM: 2 fF/um2 on the drawn size grown by 0.15 um
+# kit nominal MIM: 2 fF/um2 on the drawn size grown by 0.15 um, for the cases' four 50/50 units a node
 UNIT = 2e-15 * 50.15 ** 2
 C_NODE = 4 * UNIT
 
@@ -21,6 +23,8 @@ IREF_1K = 3.61e-9
 THERMAL_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 ROWS = ["f0_error_1k_pct", "f0_error_8k_pct"]
+FIGURES = ROWS + ["c1_pf", "c2_pf", "f0_code_1k", "f0_predicted_1k_hz", "f0_simulated_1k_hz", "n_1k", "itail_1k_na",
+                  "gm_finger_1k_ns", "vsb_1k_mv", "vds_finger_1k_mv"]
 
 spec = importlib.util.spec_from_file_location("bpf_model", BENCH)
 bpf_model = importlib.util.module_from_spec(spec)
@@ -46,9 +50,21 @@ def test_reader_finds_four_units_a_node():
     assert capacitance["lp"] == pytest.approx(C_NODE)
 
 
+def live_capacitor():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        return tomllib.load(handle)["bpf"]["capacitor"]
+
+
+def live_node():
+    unit = live_capacitor()
+    return unit["count"] * 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
+
+
 def test_reader_on_the_schematic():
+    unit = live_capacitor()
     found = bpf_model.capacitors(netlist("bpf").read_text())
-    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 4}
+    drawn = [(unit["w"], unit["l"], 1)] * unit["count"]
+    assert found == {"bp": drawn, "lp": drawn}
 
 
 def test_reader_with_one_unit_missing():
@@ -81,6 +97,177 @@ def test_reader_rejects_a_garbled_unit(old, new, message):
     assert old in text
     with pytest.raises(bpf_model.BenchError, match=message):
         bpf_model.capacitors(text.replace(old, new, 1))
+
+
+# unit finder
+
+FLAT_FINGERS = ["x8", "x12", "x13", "x15"]
+FLAT_TAILS = {"xb1": ["x9"], "xb2": ["x23"], "xc1": ["x3"], "xc2": ["x29"]}
+UNITS = ["xb1", "xb2", "xc1", "xc2"]
+
+
+def names(devices):
+    return [device.name for device in devices]
+
+
+def dropped(text, *devices):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(tuple(f"{name} " for name in devices)))
+
+
+def flat_case(old=None, new=None):
+    text = case("bpf_flat.spice")
+    if old is None:
+        return text
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("upper", [False, True], ids=["as_extracted", "upper_case"])
+def test_finder_on_the_flat_form(upper):
+    text = flat_case()
+    fingers, ends, tails = bpf_model.find_units(text.upper() if upper else text)
+    assert names(fingers) == FLAT_FINGERS
+    assert ends == ("xb1_tail", "xb1_da")
+    assert {unit: names(devices) for unit, devices in tails.items()} == FLAT_TAILS
+    assert fingers[0].probe("x1k") == "m.x1k.x8.msky130_fd_pr__nfet_01v8"
+    bpf_model.check_fingers(fingers, 13.85, 1.0, 4)
+
+
+def test_finder_on_the_hierarchical_form():
+    fingers, ends, tails = bpf_model.find_units(netlist("bpf").read_text())
+    assert names(fingers) == [f"xmina{index}" for index in range(1, 5)]
+    assert ends == ("xb1.tail", "xb1.da")
+    assert fingers[0].probe("x8k") == "m.x8k.xb1.xmina1.msky130_fd_pr__nfet_01v8"
+    assert {unit: [device.probe("x1k") for device in devices] for unit, devices in tails.items()} == {
+        unit: [f"m.x1k.{unit}.xmtail.msky130_fd_pr__nfet_01v8"] for unit in UNITS}
+    bpf_model.check_fingers(fingers, *live_finger())
+
+
+def test_deck_probes_the_flat_nets():
+    fingers, ends, tails = bpf_model.find_units(flat_case())
+    corner = {"SIGNOFF_CORNER": "tt", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": "header.spice"}
+    lines = bpf_model.deck(corner, [(50, 50)], tails, fingers[0], ends, 13.85, 1.0).splitlines()
+    for tag in ("1k", "8k"):
+        assert f"let vds_{tag} = v(x{tag}.xb1_da) - v(x{tag}.xb1_tail)" in lines
+        assert f"let finger_gm_{tag} = @m.x{tag}.x8.msky130_fd_pr__nfet_01v8[gm]" in lines
+        assert f"let tail_xc2_{tag} = abs(@m.x{tag}.x29.msky130_fd_pr__nfet_01v8[id])" in lines
+
+
+def test_tail_in_two_parts_is_summed():
+    tail = "X9 VSS VBN xb1_tail VSS sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=8"
+    halves = ("X9 VSS VBN xb1_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=8\n"
+              "X99 xb1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8")
+    _, _, tails = bpf_model.find_units(flat_case(tail, halves))
+    assert bpf_model.tail_current(tails["xb1"], "x1k") == (
+        "abs(@m.x1k.x9.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1k.x99.msky130_fd_pr__nfet_01v8[id])")
+
+
+def in_pieces(text):
+    """The flat case as an RC extraction writes it, with every device terminal on a piece NET__*."""
+    lines = []
+    for index, line in enumerate(text.splitlines()):
+        words = line.split()
+        if words and words[0].startswith("X"):
+            model = next(place for place, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            words[1:model] = [f"{word}__a_{index}_{place}t{place}" for place, word in enumerate(words[1:model])]
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def test_finder_on_the_pieces_of_an_rc_extraction():
+    fingers, ends, tails = bpf_model.find_units(in_pieces(flat_case()))
+    assert names(fingers) == FLAT_FINGERS
+    assert ends == ("xb1_tail__a_10_0t0", "xb1_da__a_10_2t2")
+    assert {unit: names(devices) for unit, devices in tails.items()} == FLAT_TAILS
+
+
+def test_reader_on_the_pieces_of_an_rc_extraction():
+    # with two dummy units, both plates on VSS
+    dummies = ("X97 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=30\n"
+               "X98 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n.ends bpf")
+    found = bpf_model.capacitors(in_pieces(flat_case(".ends bpf", dummies)))
+    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 4}
+
+
+def test_dummy_on_the_tail_is_no_finger():
+    dummy = "X99 xb1_tail BP xb1_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n.ends bpf"
+    fingers, _, _ = bpf_model.find_units(flat_case(".ends bpf", dummy))
+    assert names(fingers) == FLAT_FINGERS
+
+
+def test_flat_form_without_fingers_fails():
+    text = dropped(flat_case(), "X8", "X12", "X13", "X15")
+    with pytest.raises(bpf_model.BenchError, match="no input finger of xb1 "):
+        bpf_model.find_units(text)
+
+
+def test_hierarchical_form_without_fingers_fails():
+    # the filter alone, with no ota below it, has neither fingers nor tails
+    with pytest.raises(bpf_model.BenchError, match="no (input finger|tail device) of xb1 "):
+        bpf_model.find_units(case("bpf.spice"))
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_flat_form_without_a_tail_fails(unit):
+    text = dropped(flat_case(), FLAT_TAILS[unit][0].upper())
+    with pytest.raises(bpf_model.BenchError, match=f"no tail device of {unit} "):
+        bpf_model.find_units(text)
+
+
+def test_hierarchical_form_without_a_tail_fails():
+    # the tail of ota moved onto NC, so no unit keeps one
+    text = netlist("bpf").read_text()
+    assert text.count("XMTAIL TAIL VBN VSS VSS") == 1
+    with pytest.raises(bpf_model.BenchError, match="no tail device of xb1 "):
+        bpf_model.find_units(text.replace("XMTAIL TAIL VBN VSS VSS", "XMTAIL TAIL VBN NC VSS"))
+
+
+def test_fingers_on_two_drains_fail():
+    text = flat_case("X13 xb1_tail BP xb1_da", "X13 xb1_tail BP xb1_db")
+    with pytest.raises(bpf_model.BenchError, match="fingers of xb1 end on xb1_da and xb1_db, one drain net"):
+        bpf_model.find_units(text)
+
+
+def test_instance_missing_a_net_fails():
+    text = netlist("bpf").read_text().replace("xb2 VDD VSS BP VCM LP VBN VCN VCP ota", "xb2 VDD VSS BP VCM LP VBN VCN ota")
+    with pytest.raises(bpf_model.BenchError, match="xb2 gives 7 nets to ota, which has 8 ports"):
+        bpf_model.find_units(text)
+
+
+FINGER_SIZE = "w=13.85 l=1"
+
+
+def finger_line(name):
+    return next(line for line in flat_case().splitlines() if line.startswith(name + " "))
+
+
+# the odd finger first and last in the list
+@pytest.mark.parametrize("name", ["X8", "X15"])
+@pytest.mark.parametrize("size, shown", [("w=14.35 l=1", "14.35/1"), ("w=13.85 l=1.5", "13.85/1.5"),
+                                         ("w=13.85 l=1 nf=2", "13.85/1 nf=2"), ("w=13.85 l=1 m=1.5", "13.85/1 m=1.5")])
+def test_odd_finger_fails(name, size, shown):
+    line = finger_line(name)
+    fingers, _, _ = bpf_model.find_units(flat_case(line, line.replace(FINGER_SIZE, size)))
+    drawn = ["13.85/1"] * 4
+    drawn[FLAT_FINGERS.index(name.lower())] = shown
+    with pytest.raises(bpf_model.BenchError, match=re.escape(
+            f"the BP fingers of xb1 are {', '.join(drawn)}, not 4 of 13.85/1 as in cells/sizes.toml")):
+        bpf_model.check_fingers(fingers, 13.85, 1.0, 4)
+
+
+def test_multiplier_counts_fingers():
+    line = finger_line("X12")
+    text = flat_case(line, line.replace(FINGER_SIZE, f"{FINGER_SIZE} m=2"))
+    fingers, _, _ = bpf_model.find_units(dropped(text, "X15"))
+    bpf_model.check_fingers(fingers, 13.85, 1.0, 4)
+
+
+@pytest.mark.parametrize("multiplier", ["m=2", "mult=2", "m=0"])
+def test_multiplier_past_the_count_fails(multiplier):
+    line = finger_line("X12")
+    fingers, _, _ = bpf_model.find_units(flat_case(line, line.replace(FINGER_SIZE, f"{FINGER_SIZE} {multiplier}")))
+    with pytest.raises(bpf_model.BenchError, match="the BP fingers of xb1 are "):
+        bpf_model.check_fingers(fingers, 13.85, 1.0, 4)
 
 
 # the reader on a committed run
@@ -167,7 +354,7 @@ def test_bench_with_an_odd_finger_fails(change, tmp_path):
     path.write_text(text.replace(second_finger("INP", w, l), new))
     result = run_bench(corner_environment(tmp_path, path))
     assert result.returncode != 0
-    assert (f"the INP fingers of ota are {', '.join(drawn)}, not {count} of {w:g}/{l:g} as in cells/sizes.toml"
+    assert (f"the BP fingers of xb1 are {', '.join(drawn)}, not {count} of {w:g}/{l:g} as in cells/sizes.toml"
             in result.stderr)
 
 
@@ -208,9 +395,7 @@ def bench_figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bpf_model")
     result = run_bench(corner_environment(folder, netlist("bpf")))
     assert result.returncode == 0, result.stderr
-    names = ROWS + ["c1_pf", "c2_pf", "f0_code_1k", "f0_predicted_1k_hz", "f0_simulated_1k_hz", "n_1k",
-                    "itail_1k_na"]
-    return figures(result.stdout, names)
+    return figures(result.stdout, FIGURES)
 
 
 @pytest.mark.parametrize("row", ROWS)
@@ -231,15 +416,73 @@ def test_simulated_f0_against_the_stored_codes(bench_figures):
 
 
 def test_capacitance_at_tt(bench_figures):
-    assert bench_figures["c1_pf"] == pytest.approx(C_NODE * 1e12, rel=1e-4)
-    assert bench_figures["c2_pf"] == pytest.approx(C_NODE * 1e12, rel=1e-4)
+    assert bench_figures["c1_pf"] == pytest.approx(live_node() * 1e12, rel=1e-4)
+    assert bench_figures["c2_pf"] == pytest.approx(live_node() * 1e12, rel=1e-4)
 
 
 def test_prediction_against_hand_calculation(bench_figures):
     # two units of Itail / (2 n VT) each, with the DAC's nominal tail at the kept code
     idac = IREF_1K * bench_figures["f0_code_1k"] / 32
-    hand = idac / (N_1K * THERMAL_27C) / (2 * math.pi * C_NODE)
+    hand = idac / (N_1K * THERMAL_27C) / (2 * math.pi * live_node())
     assert bench_figures["f0_predicted_1k_hz"] == pytest.approx(hand, rel=0.05)
+
+
+# the bench at tt on the schematic flattened as Magic writes an extraction
+
+def flattened(text, cell="bpf"):
+    """The netlist as one flat cell: inner nets as xb1_tail, devices renumbered with only w and l, and
+    drain and source swapped on every other device."""
+    ports = {}
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            ports[words[1]] = words[2:]
+    devices = []
+
+    def walk(name, prefix, nodes):
+        for line in spice.subcircuit(text, name):
+            words = line.split()
+            head = list(itertools.takewhile(lambda word: "=" not in word, words))
+            if not head[0].startswith("x"):
+                continue
+            nets = [nodes.get(net, prefix + net) for net in head[1:-1]]
+            if head[-1] in ports:
+                walk(head[-1], f"{prefix}{head[0]}_", dict(zip(ports[head[-1]], nets)))
+                continue
+            if len(nets) == 4 and len(devices) % 2:
+                nets = [nets[2], nets[1], nets[0], nets[3]]
+            devices.append(" ".join(nets + [head[-1]] + [word for word in words if word[:2] in ("w=", "l=")]))
+
+    walk(cell, "", {port: port.upper() for port in ports[cell]})
+    lines = [f"* {cell} flattened", f".subckt {cell} {' '.join(ports[cell]).upper()}"]
+    lines += [f"X{index} {device}" for index, device in enumerate(devices)]
+    return "\n".join(lines + [f".ends {cell}", ""])
+
+
+def test_flattened_copy_keeps_the_devices():
+    text = flattened(netlist("bpf").read_text())
+    assert text.count(".subckt") == 1
+    fingers, ends, tails = bpf_model.find_units(text)
+    assert ends == ("xb1_tail", "xb1_da") and len(fingers) == 4 and all(len(tails[unit]) == 1 for unit in UNITS)
+    assert len(bpf_model.placed_devices(text)) == len(bpf_model.placed_devices(netlist("bpf").read_text()))
+
+
+@pytest.fixture(scope="module")
+def flat_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bpf_model_flat")
+    path = folder / "cells.spice"
+    path.write_text(flattened(netlist("bpf").read_text()))
+    result = run_bench(corner_environment(folder, path))
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout, FIGURES)
+
+
+# the flat copy has no junction areas, which moves f0 a little
+@pytest.mark.parametrize("name, tolerance", [("n_1k", 1e-3), ("itail_1k_na", 1e-3), ("gm_finger_1k_ns", 1e-3),
+                                             ("vsb_1k_mv", 1e-3), ("vds_finger_1k_mv", 1e-3),
+                                             ("f0_predicted_1k_hz", 1e-3), ("f0_simulated_1k_hz", 5e-3)])
+def test_flat_copy_against_the_schematic(bench_figures, flat_figures, name, tolerance):
+    assert flat_figures[name] == pytest.approx(bench_figures[name], rel=tolerance)
 
 
 def corner_environment(folder, netlist_path, **changes):
@@ -248,3 +491,25 @@ def corner_environment(folder, netlist_path, **changes):
 
 def run_bench(environment):
     return run_command_bench(BENCH, environment, TIMEOUT)
+
+
+def test_unnamed_twins_are_told_by_their_gates():
+    # an extraction leaves the inner nets of the twin units unnamed, as LVS cannot tell them apart
+    # the hand case gives the xc units no finger on LP, so one is added to each
+    lp = ("X96 xc1_da LP xc1_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n"
+          "X97 xc2_da LP xc2_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n.ends bpf")
+    renamed = flat_case(".ends bpf", lp)
+    for unit, alias in (("xb1", "net_1"), ("xb2", "net_2"), ("xc1", "net_3"), ("xc2", "net_4")):
+        renamed = renamed.replace(f"{unit}_tail", alias)
+    fingers, ends, tails = bpf_model.find_units(renamed)
+    assert len(fingers) == len(FLAT_FINGERS)
+    assert {net for device in fingers for net in (device.drain, device.source)} >= {"net_1"}
+    assert {name: names(devices) for name, devices in tails.items()} == FLAT_TAILS
+
+
+def test_unnamed_tail_without_its_input_fails():
+    renamed = flat_case()
+    for unit, alias in (("xc1", "net_3"), ("xc2", "net_4")):
+        renamed = renamed.replace(f"{unit}_tail", alias)
+    with pytest.raises(bpf_model.BenchError, match="no tail device of xc1"):
+        bpf_model.find_units(renamed)

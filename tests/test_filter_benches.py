@@ -40,8 +40,28 @@ def test_deck_names_its_generator(name):
 def test_run_deck_written_bare():
     lines = filterbench.searched_deck("run deck", [("1k", "3.61n", 1000, 2.0)]).splitlines()
     assert lines[:2] == ["run deck", ""]
-    lines = filterbench.coded_deck("run deck", [("1k", "3.61n", 40, 4)]).splitlines()
+    lines = filterbench.coded_deck("run deck", [("1k", "3.61n", 1000, 40, 4)]).splitlines()
     assert lines[:2] == ["run deck", ""]
+
+
+# swept band, the union of the settings of each deck (tests/test_search.py has the hand values)
+
+@pytest.mark.parametrize("name, sweep", [
+    ("bpf_ac", "ac dec 100 309.0295 40738.03"),
+    ("bpf_thd", "ac dec 100 309.0295 40738.03"),
+    ("bpf_idd", "ac dec 100 616.595 10232.93"),
+    ("bpf_tune", "ac dec 100 93.32543 102329.3"),
+])
+def test_committed_deck_sweeps_its_band(name, sweep):
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    assert sorted({line for line in lines if line.startswith("ac ")}) == [sweep]
+    assert lines.count(sweep) == 16
+
+
+def test_coded_deck_sweeps_the_band_of_the_search():
+    settings = [("1k", "3.61n", 1000, 40, 4), ("8k", "28.9n", 8000, 42, 5)]
+    lines = filterbench.coded_deck("run deck", settings).splitlines()
+    assert [line for line in lines if line.startswith("ac ")] == ["ac dec 100 309.0295 40738.03"] * 2
 
 
 def hand_supply(code, q_code, iref=IREF_2K):

@@ -63,7 +63,7 @@ def test_build_labels_every_port(tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     output = tmp_path / "build"
 
-    cells = ["ota", "bias", "dampbias", "dac6", "dacq4"]
+    cells = ["ota", "bias", "dampbias", "dac6", "dacq4", "bpf"]
     result = generate(cells, output)
     assert result.returncode == 0, result.stdout + result.stderr
 
@@ -84,3 +84,28 @@ def test_build_labels_every_port(tmp_path):
     for cell in ("dac6", "dacq4"):
         top = (output / "mag" / f"{cell}.mag").read_text()
         assert re.search(rf"^use {cell}_array ", top, re.MULTILINE)
+
+    # the filter's instances keep the schematic's names, so flat net names follow them
+    uses = re.findall(r"^use (\S+)\s+(\S+)", (output / "mag" / "bpf.mag").read_text(), re.MULTILINE)
+    assert sorted(uses) == sorted([
+        ("ota", "xa"), ("ota", "xd"), ("ota", "xb1"), ("ota", "xb2"), ("ota", "xc1"), ("ota", "xc2"),
+        ("bias", "xbias"), ("dampbias", "xdamp"), ("dac6", "xdac"), ("dacq4", "xdacq"),
+        ("bpf_capacitors", "xcap"),
+    ])
+
+
+def test_filter_floorplan_places_every_instance():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    placed = [name for names in layout.TOP_COLUMNS.values() for name in names]
+    instances = [entry[0] for entry in layout.schematic_module().bpf_instances(sizes["bpf"])]
+    assert sorted(placed) == sorted(instances)
+
+
+def test_filter_floorplan_refuses_a_missing_instance(monkeypatch):
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    columns = {"left": layout.TOP_COLUMNS["left"][1:], "right": layout.TOP_COLUMNS["right"]}
+    monkeypatch.setattr(layout, "TOP_COLUMNS", columns)
+    with pytest.raises(layout.LayoutError, match="the floorplan places"):
+        layout.plan_top(sizes)

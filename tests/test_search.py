@@ -8,7 +8,7 @@ import pytest
 
 from conftest import OutputError, ROOT, figures, models, run_ngspice
 from voutrim.filterbench import searched
-from voutrim.search import search
+from voutrim.search import check_sweep, search, sweep
 
 CASES = ROOT / "tests" / "cases" / "search"
 
@@ -308,8 +308,8 @@ def test_second_candidate_beats_the_first_and_the_third(bench, tag, kind):
 
 def test_lost_edge_at_the_best_neighbour(bench):
     # Code 36 would be kept as in test_best_code_next_to_the_predicted_one, but wide.spice
-    # drops Q there to 0.02, which puts the upper -3 dB point above 1 MHz. Its f0 from the
-    # peak is only 1.2 % off, yet code 35 (4.0 % off, flagged) is kept.
+    # drops Q there to 0.02, which puts both -3 dB points (about 0.56 kHz and 1.4 MHz) outside
+    # the sweep. Its f0 from the peak is only 1.2 % off, yet code 35 (4.0 % off, flagged) is kept.
     text = bench("wide", LOST)
     found = steps(text, "lost")
     lost = found[7]
@@ -416,3 +416,102 @@ def test_bad_search_argument(arguments):
 def test_repeated_tag():
     with pytest.raises(ValueError):
         search([setting(), setting()])
+
+
+# swept band
+
+def sweep_lines(lines):
+    return sorted({line for line in lines if line.startswith("ac ")})
+
+
+def test_band_of_one_setting():
+    # Q floor 1: the -3 dB points lie at 0.618 and 1.618 of f0. Code 40 reads from 40/63 to 40/16
+    # of a 1 kHz target inside the window, so the points run from 392.4 Hz to 4045 Hz, and
+    # with 1.25 to spare from 313.9 Hz to 5056 Hz, which widens to 10^2.49 and 10^3.71 Hz
+    assert sweep([1000]) == "ac dec 100 309.0295 5128.614"
+    assert sweep_lines(search([setting()])) == ["ac dec 100 309.0295 5128.614"]
+
+
+def test_settings_of_one_deck_share_the_union():
+    # 8 kHz: 2511 Hz to 40451 Hz with the margin, so 10^4.61 Hz ends the sweep of both
+    lines = search([setting(), setting(tag="other", f0_target=8000)])
+    assert sweep_lines(lines) == ["ac dec 100 309.0295 40738.03"]
+    assert sweep([8000, 1000]) == sweep([1000, 8000])
+
+
+def test_band_on_the_points_of_a_sweep_through_whole_decades():
+    # seven digits hold each end within 1e-4 of a step (2e-6 of its frequency) of a point of the
+    # sweep from 10 Hz, with the start rounded down and the stop rounded up
+    for targets in ([300], [1000, 8000], [2000], [300, 20000]):
+        _, _, points, start, stop = sweep(targets).split()
+        steps = [100 * math.log10(float(value)) for value in (start, stop)]
+        assert points == "100"
+        assert all(abs(step - round(step)) < 1e-4 for step in steps), (targets, steps)
+        assert steps[0] <= round(steps[0]) and steps[1] >= round(steps[1]), (targets, steps)
+
+
+@pytest.mark.parametrize("analysis, accepted", [
+    # a 1 kHz target reads from 1000 * 40/63 * 0.618 = 392.40 Hz to 2500 * 1.618 = 4045.08 Hz
+    ("ac dec 100 392.3 4045.2", True),
+    ("ac dec 100 392.5 4045.2", False),
+    ("ac dec 100 392.3 4045.0", False),
+    ("ac dec 100 10 1meg", True),
+    ("AC DEC 100 0.3923K 4.0452k", True),
+], ids=str)
+def test_sweep_just_holding_the_edges(analysis, accepted):
+    if accepted:
+        check_sweep(analysis, setting())
+        assert search([setting()], analysis=analysis)
+    else:
+        with pytest.raises(ValueError, match="does not hold"):
+            search([setting()], analysis=analysis)
+
+
+@pytest.mark.parametrize("q_target, accepted", [(0.641, True), (0.638, False)])
+def test_q_target_just_inside_the_band(q_target, accepted):
+    # Below the floor of 1 the target Q sets the edges. The sweep of a 1 kHz target stops at
+    # 5128.6 Hz, which the upper point at 2.5 kHz reaches at h = (R^2 - 1)/(2R) with R = 2.0515,
+    # h = 0.7820 and Q = 1/(2h) = 0.6394; its start of 309.03 Hz is reached below that, at Q = 0.6378
+    if accepted:
+        assert search([setting(q_target=q_target)])
+    else:
+        with pytest.raises(ValueError, match="setting good reads -3 dB points"):
+            search([setting(q_target=q_target)])
+
+
+@pytest.mark.parametrize("analysis", [
+    "ac dec 50 300 6k",
+    "ac dec 1000 300 6k",
+    "ac lin 1000 300 6k",
+    "ac oct 100 300 6k",
+    "ac dec 100 6k 300",
+    "ac dec 100 0 6k",
+    "ac dec 100 300",
+    "ac dec 100 300 6k 7k",
+    "ac dec 100 three 6k",
+    "ac dec 100 300 6x",
+    "ac dec 100 nan 6k",
+    "op",
+], ids=str)
+def test_garbled_sweep_is_refused(analysis):
+    with pytest.raises(ValueError, match="analysis"):
+        search([setting()], analysis=analysis)
+
+
+def test_no_target_gives_no_sweep():
+    with pytest.raises(ValueError):
+        sweep([])
+
+
+@pytest.mark.parametrize("tag, f0_target, kept_code", [("low_end", 16e3, 16), ("high_end", 63e3, 63)])
+def test_every_step_reads_both_edges_at_the_window_ends(tmp_path, tag, f0_target, kept_code):
+    # Alone in its deck, a target at code 16 or 63 has code 40 reading 2.5 or 0.635 times it, and
+    # Q code 15 gives the stand-in its least Q, 40/31. A lost edge would leave Q off by up to 1 %.
+    settings = [(tag, "1n", f0_target, 40 / 31)]
+    text = run_ngspice(deck("ideal", settings), tmp_path)
+    found = steps(text, tag)
+    for step in found.values():
+        q = 40 / (16 + step.qcode)
+        assert [step.q_loaded, step.q_unloaded] == pytest.approx([q, q], rel=1e-3), step
+    assert kept(text, tag) == (kept_code, 15, 0, 0)
+    check_reading(text, tag, 1e3, kept_code, 15)

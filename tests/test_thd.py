@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, committed_deck, header, run_ngspice
+from conftest import ROOT, committed_deck, figures, header, run_ngspice
 from voutrim import thd
 from voutrim.thd import ThdError
 
@@ -256,6 +256,14 @@ def test_sine_sits_at_the_loaded_f0(typical):
     for tag in ("1k", "8k"):
         loaded, _ = readings(output, f"f0_{tag}_hz")
         assert readings(output, f"sine_{tag}_hz") == [round(loaded)]
+
+
+def test_headroom_printed(typical):
+    _, output = typical
+    names = [f"{quantity}_{label}_{tag}" for tag in ("1k", "8k") for label in ("d", "unit")
+             for quantity in ("vds_pair", "vsd_pmirror", "vds_nmirror")]
+    values = figures(output, names)
+    assert all(0 < value < 1.5 for value in values.values()), values
 
 
 def test_filter_meets_the_thd_rows_at_tt(typical):

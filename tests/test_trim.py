@@ -93,11 +93,11 @@ def test_corners_of_equal_temperature_and_supply_have_their_own_codes():
 
 
 def test_stored_code_against_hand_prediction():
-    # f0 at code 40 from (2) with n = 1.380 of the input finger at its own source-bulk voltage
-    # (bpf_model at tt), IDAC = IREF x code / 32 and 20.12 pF, then f0 proportional to the code
+    # f0 at code 40 from (2) with n = 1.356 of the input finger at its own source-bulk voltage
+    # (bpf_model at tt), IDAC = IREF x code / 32 and 20.00 pF of 11 units, then f0 proportional to the code
     codes, _ = trim.read_codes(trim.CODES)
     thermal = BOLTZMANN * 300.15 / CHARGE
-    f0_40 = 3.61e-9 * 40 / 32 / (2 * math.pi * 1.380 * thermal * 20.12e-12)
+    f0_40 = 3.61e-9 * 40 / 32 / (2 * math.pi * 1.356 * thermal * 20.00e-12)
     hand = round(40 * 1000 / f0_40)
     assert abs(trim.stored(codes, "tt", "1k")["f0_code"] - hand) <= 1, (hand, f0_40)
 

@@ -1,5 +1,5 @@
 from voutrim.bandpass import reading, report
-from voutrim.search import Setting, search
+from voutrim.search import Setting, search, sweep
 
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 NETLIST = "../build/netlist/bpf.spice"
@@ -81,8 +81,9 @@ def searched(tag, f0_target, q_target, source="v(vin)"):
     )
 
 
-def headroom(tag, instances=(("d", "xd"), ("unit", "xb1"))):
-    """Input-pair VDS and mirror VDS of the named units at the present operating point."""
+def headroom(tag, instances=(("d", "xd"), ("unit", "xa"))):
+    # OTA A stands for a unit: its twins xb1, xb2, xc1 and xc2 match in pairs, so LVS cannot
+    # give their inner nets names in the extracted filter, while OTA A and OTA D are unique
     lines = []
     for label, instance in instances:
         path = f"x{tag}.{instance}"
@@ -123,17 +124,17 @@ def searched_deck(title, settings, netlist=NETLIST, inputs=None, after=(), scrip
 
 
 def coded_deck(title, settings, netlist=NETLIST):
-    """Deck of filters at (tag, IREF, f0 code, Q code), read loaded and then unloaded under
-    the same figure names."""
+    """Deck of filters at (tag, IREF, f0 target, f0 code, Q code), read loaded and then unloaded
+    under the same figure names, over the band that the search of those targets sweeps."""
     lines = header(title, netlist) + ["vin VIN VCM dc 0 ac 1", ""]
-    for tag, iref, f0_code, q_code in settings:
+    for tag, iref, _, f0_code, q_code in settings:
         lines += filter_lines(tag, iref, "VIN", f0_code, q_code) + [""]
 
     lines.append(".control")
     for loaded, words in ((True, "loaded"), (False, "unloaded")):
         for tag, *_ in settings:
             lines += load_lines(tag, loaded)
-        lines.append("ac dec 100 10 1meg")
+        lines.append(sweep([f0 for _, _, f0, *_ in settings]))
         for tag, *_ in settings:
             lines += ["", f"echo {tag} setting {words}"]
             lines += reading(f"v(bp_{tag})", "v(vin)", tag)

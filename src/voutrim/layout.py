@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import math
 import os
 import pathlib
@@ -81,6 +82,14 @@ ROWS = {
         "top": [(f"MSW{bit}", "nfet", "switch", "IDAC", f"Q{bit}", f"S{bit}") for bit in range(4)],
     },
 }
+# the filter top: cells stacked in two columns either side of a bus channel, top of each column last
+TOP_CELLS = ["ota", "bias", "dampbias", "dac6", "dacq4"]
+TOP_COLUMNS = {"left": ["xc2", "xc1", "xb2", "xb1", "xd", "xa"], "right": ["xdac", "xdacq", "xdamp", "xbias"]}
+TOP_ORDER = ["VSS", "VDD", "BP", "LP", "VIN", "VCM", "VBN", "VCN", "VCP", "VBND", "IDAC", "IDAMP", "IREF"] + [
+    f"F{bit}" for bit in range(6)] + [f"Q{bit}" for bit in range(4)]
+PINS["bpf"] = ["VDD", "VSS", "VIN", "VCM", "BP", "LP", "IREF"] + [f"F{bit}" for bit in range(6)] + [f"Q{bit}" for bit in range(4)]
+INNER["bpf"] = ["VBN", "VCN", "VCP", "VBND", "IDAC", "IDAMP"]
+
 # size groups that a block reads, beside those of the rows
 BLOCK_GROUPS = {
     "input_pair": ["input"],
@@ -112,6 +121,15 @@ SPACING = {"m2": 0.14, "m3": 0.3, "m4": 0.3}
 JOG = 0.5
 CHANNEL_CLEARANCE = 1.5
 
+# filter top
+BUS_PITCH = 0.8
+BUS_WIDTH = 0.3
+CHANNEL_MARGIN = 1.0
+GROUP_GAP = 1.0
+CELL_GAP = 2.0
+JOIN_BASE = 0.0
+JOIN_CLEARANCE = 2.0
+
 # unit arrays
 UNIT_GAP = 0.5
 COLUMN_TRACK_PITCH = 0.9
@@ -120,8 +138,13 @@ TRACK_EDGE = 0.8
 STUB_WIDTH = 0.26
 DRAIN_STUB_Y = 0.5
 DUMMY_STUB_Y = 0.3
-GATE_VIA_STEP = 0.7
 ARRAY_PIN_CLEARANCE = 0.8
+TAP_CONTACT_LENGTH = 1.0
+TAP_CONTACT_PITCH = 10.0
+TAP_CONTACT_INSET = 0.3
+# long bare units get gate contacts over a tenth of the channel's length, at its middle
+SPARSE_GATE_LENGTH = 4.0
+SPARSE_COVERAGE = 10
 # the kit's rule LU.2 keeps every n-diffusion within 15 um of a p-tap
 TAP_BAND = 26.0
 TAP_ROW_SPACE = 1.2
@@ -146,9 +169,11 @@ def token(value):
 # size table
 
 def read_sizes(path, cells):
-    unknown = [cell for cell in cells if cell not in ROWS]
+    unknown = [cell for cell in cells if cell not in ROWS and cell != "bpf"]
     if unknown:
-        raise LayoutError(f"unknown cell {', '.join(unknown)} (known: {', '.join(ROWS)})")
+        raise LayoutError(f"unknown cell {', '.join(unknown)} (known: {', '.join(list(ROWS) + ['bpf'])})")
+    if "bpf" in cells:
+        cells = [cell for cell in cells if cell != "bpf"] + [cell for cell in TOP_CELLS if cell not in cells]
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -186,7 +211,10 @@ def read_sizes(path, cells):
                 problems.append(f"ota.input.fingers: {fingers!r} is not a positive whole number")
     if problems:
         raise LayoutError(f"{path}: " + "; ".join(problems))
-    return {cell: table[cell] for cell in cells}
+    found = {cell: table[cell] for cell in cells}
+    if "bpf" in table:
+        found["bpf"] = table["bpf"]
+    return found
 
 
 # device geometry, in the device cell's own coordinates (origin at the gate centre)
@@ -240,6 +268,9 @@ class Device:
 
     def tcl(self):
         options = {"w": self.w, "l": self.l, "nf": 1, "m": 1, "guard": 1 if self.guard else 0}
+        if not self.guard and self.l >= SPARSE_GATE_LENGTH:
+            # the gate contact stays on the side that carries the pin
+            options.update({"polycov": SPARSE_COVERAGE, "viagate": SPARSE_COVERAGE, "botc" if self.kind == "nfet" else "topc": 0})
         if self.guard:
             options["viagt" if self.kind == "nfet" else "viagb"] = 100
         pairs = " ".join(f"{key} {value:g}" for key, value in options.items())
@@ -592,9 +623,7 @@ def unit_array(name, unit, grid, nets, script, extra=None):
         for net, tap_x, tap_y in taps:
             track_x = tracks[column, net]
             if tap_x is None:
-                # the gate strip runs the channel's length, so the via sits beside the track
-                step = GATE_VIA_STEP if track_x + GATE_VIA_STEP < x + device.l / 2 - TRACK_EDGE / 2 else -GATE_VIA_STEP
-                tap_x = track_x + step
+                tap_x = x
             script.net = net
             script.via1(tap_x, tap_y)
             script.paint("m2", min(tap_x, track_x), tap_y - STUB_WIDTH / 2, max(tap_x, track_x), tap_y + STUB_WIDTH / 2)
@@ -611,7 +640,7 @@ def unit_array(name, unit, grid, nets, script, extra=None):
     script.net = None
     check_spacing(script.shapes)
 
-    pins += guard_ring(script, ring_x, ring_y)
+    pins += tap_ring(script, ring_x, ring_y)
     # with an extra device the tap rows end at the dummy ring's edge, one gap short of the device
     right = columns * pitch_x - UNIT_GAP - width / 2 if extra is not None else ring_x
     for y in taps_y:
@@ -627,11 +656,39 @@ def unit_array(name, unit, grid, nets, script, extra=None):
 
 
 def tap_row(script, x0, x1, y):
-    # drawn as a side of the kit's guard ring and merged with the ring's sides
+    # a p-tap strip drawn like a side of the kit's guard ring, with its contacts in short
+    # pieces at a fixed pitch; every contact is a node of the RC extraction, and a contact
+    # every TAP_CONTACT_PITCH keeps every n-diffusion well inside LU.2's 15 um
     half = RING_HALF
     script.paint("li", x0, y - half, x1, y + half)
-    script.paint("psc", x0 + 0.3, y - half, x1 - 0.3, y + half)
+    start = x0 + TAP_CONTACT_INSET
+    while start + TAP_CONTACT_LENGTH <= x1 - TAP_CONTACT_INSET + 1e-9:
+        script.paint("psc", start, y - half, start + TAP_CONTACT_LENGTH, y + half)
+        start += TAP_CONTACT_PITCH
     script.paint("psd", x0, y - half, x1, y + half)
+
+
+def tap_column(script, x, y0, y1):
+    half = RING_HALF
+    script.paint("li", x - half, y0, x + half, y1)
+    start = y0 + TAP_CONTACT_INSET
+    while start + TAP_CONTACT_LENGTH <= y1 - TAP_CONTACT_INSET + 1e-9:
+        script.paint("psc", x - half, start, x + half, start + TAP_CONTACT_LENGTH)
+        start += TAP_CONTACT_PITCH
+    script.paint("psd", x - half, y0, x + half, y1)
+
+
+def tap_ring(script, half_width, half_height):
+    # the array's p-tap ring, its sides drawn as tap rows, with one li-to-met1 contact at the pin
+    half = RING_HALF
+    tap_row(script, -half_width - half, half_width + half, -half_height)
+    tap_row(script, -half_width - half, half_width + half, half_height)
+    tap_column(script, -half_width, -half_height - half, half_height + half)
+    tap_column(script, half_width, -half_height - half, half_height + half)
+    pin = Pin("VSS", -half_width + TAP_CONTACT_INSET + TAP_CONTACT_LENGTH / 2, half_height, "n")
+    script.centred("mcon", pin.x, pin.y, 0.17, 0.17)
+    script.centred("m1", pin.x, pin.y, 0.36, 0.29)
+    return [pin]
 
 
 def dac6_array(cell, sizes, devices, script):
@@ -753,7 +810,20 @@ def check_spacing(shapes):
                 )
 
 
+class Frame:
+    def __init__(self, left, right, bottom, top, ports):
+        self.left = left
+        self.right = right
+        self.bottom = bottom
+        self.top = top
+        self.ports = ports
+
+
 def build_cell(cell, sizes):
+    return plan_cell(cell, sizes)[0]
+
+
+def plan_cell(cell, sizes):
     devices = {}
     script = Script()
     block_script = Script()
@@ -801,10 +871,21 @@ def build_cell(cell, sizes):
         script.paint("nwell", 0.0, top_bottom, top_width, top)
 
     route(script, pins, track_y)
-    for net, y in track_y.items():
+
+    # port tracks run to both edges of the cell, where the level above meets them
+    spans = {}
+    for net in track_y:
         xs = [pin.x for pin in pins if pin.net == net]
+        spans[net] = (min(xs) - 0.5, max(xs) + 0.5)
+    bottom_width = max(block.x + block.half_width for block in rows["bottom"])
+    edge_left = snap(min([0.0] + [start for start, _ in spans.values()]))
+    edge_right = snap(max([bottom_width, top_width] + [end for _, end in spans.values()]))
+    for net, y in track_y.items():
+        start, end = spans[net]
+        if net in PINS[cell]:
+            start, end = edge_left, edge_right
         script.net = net
-        script.paint("m3", min(xs) - 0.5, y - TRACK_WIDTH / 2, max(xs) + 0.5, y + TRACK_WIDTH / 2)
+        script.paint("m3", start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
     script.net = None
     check_spacing(script.shapes)
 
@@ -818,7 +899,145 @@ def build_cell(cell, sizes):
     lines = []
     for device in devices.values():
         lines += device.tcl()
-    return lines + block_script.lines + script.lines
+    bottom = min(block.y - block.half_height for block in rows["bottom"])
+    top = max(block.y + block.half_height for block in rows["top"])
+    frame = Frame(edge_left, edge_right, snap(bottom), snap(top), {net: track_y[net] for net in PINS[cell]})
+    return lines + block_script.lines + script.lines, frame
+
+
+# filter top
+
+def schematic_module():
+    spec = importlib.util.spec_from_file_location("voutrim_sheets", ROOT / "cells" / "schematic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def plan_top(sizes):
+    sheets = schematic_module()
+    instances = sheets.bpf_instances(sizes["bpf"])
+    ports = {cell: [name for name, _ in pins] for cell, pins in sheets.PINS.items()}
+    frames = {cell: plan_cell(cell, sizes[cell])[1] for cell in TOP_CELLS}
+
+    placed = {}
+    for name, cell, nets, _, _ in instances:
+        if len(nets) != len(ports[cell]) or list(frames[cell].ports) != ports[cell]:
+            raise LayoutError(f"bpf: instance {name} of {cell} does not match the cell's ports")
+        placed[name] = (cell, dict(zip(ports[cell], nets)))
+    columns = {side: [name for name in names if name in placed] for side, names in TOP_COLUMNS.items()}
+    if sorted(columns["left"] + columns["right"]) != sorted(placed):
+        raise LayoutError(f"bpf: the floorplan places {sorted(columns['left'] + columns['right'])}, the schematic has {sorted(placed)}")
+
+    # bus lines: one group beside each column, joined below the columns where a net is in both
+    script = Script()
+    groups = {}
+    for side, names in columns.items():
+        used = []
+        for name in names:
+            for net in placed[name][1].values():
+                if net not in used:
+                    used.append(net)
+        groups[side] = sorted(used, key=lambda net: (TOP_ORDER.index(net) if net in TOP_ORDER else len(TOP_ORDER), net))
+    widest = max(frames[placed[name][0]].right - frames[placed[name][0]].left for name in columns["left"])
+    channel_left = widest + CHANNEL_MARGIN
+    line_x = {}
+    for index, net in enumerate(groups["left"]):
+        line_x["left", net] = snap(channel_left + index * BUS_PITCH)
+    right_start = channel_left + len(groups["left"]) * BUS_PITCH + GROUP_GAP
+    for index, net in enumerate(groups["right"]):
+        line_x["right", net] = snap(right_start + index * BUS_PITCH)
+    channel_right = right_start + (len(groups["right"]) - 1) * BUS_PITCH + CHANNEL_MARGIN
+
+    capacitors = capacitors_module().capacitor_array(sizes["bpf"], script)
+    cap_nets = sorted({pin.net for pin in capacitors.pins}, key=TOP_ORDER.index)
+    joined = [net for net in TOP_ORDER if (net in groups["left"] and net in groups["right"]) or net in cap_nets]
+    join_y = {net: snap(JOIN_BASE + index * BUS_PITCH) for index, net in enumerate(joined)}
+    column_base = (max(join_y.values()) if join_y else JOIN_BASE) + JOIN_CLEARANCE
+
+    # columns stacked upward from the joins, left cells against the channel's left side
+    origins = {}
+    for side, names in columns.items():
+        y = column_base
+        for name in names:
+            frame = frames[placed[name][0]]
+            x = channel_left - CHANNEL_MARGIN - frame.right if side == "left" else channel_right - frame.left
+            origins[name] = (snap(x), snap(y - frame.bottom))
+            y = origins[name][1] + frame.top + CELL_GAP
+
+    capacitors.x = snap((channel_right + max(frames[placed[name][0]].right - frames[placed[name][0]].left for name in columns["right"])) / 2)
+    capacitors.y = snap(JOIN_BASE - JOIN_CLEARANCE - capacitors.half_height)
+
+    script.lines.append("load bpf -silent")
+    for name, (x, y) in origins.items():
+        script.place(placed[name][0], x, y)
+        script.lines.append(f"identify {name}")
+    script.place(capacitors.cell, capacitors.x, capacitors.y)
+    script.lines.append("identify xcap")
+
+    # stubs from each port track to its net's line
+    reach = {}
+    for side, names in columns.items():
+        for name in names:
+            cell, nets = placed[name]
+            frame = frames[cell]
+            x0, y0 = origins[name]
+            for port, net in nets.items():
+                y = snap(y0 + frame.ports[port])
+                x = line_x[side, net]
+                edge = x0 + (frame.right if side == "left" else frame.left)
+                script.net = net
+                script.paint("m3", min(edge, x), y - TRACK_WIDTH / 2, max(edge, x), y + TRACK_WIDTH / 2)
+                script.via2(x, y)
+                reach.setdefault((side, net), []).append(y)
+
+    # capacitor pins rise on met4 to their joins
+    cap_x = {}
+    for pin in capacitors.pins:
+        x, y = snap(capacitors.x + pin.x), snap(capacitors.y + pin.y)
+        script.net = pin.net
+        if pin.layer == "m3":
+            script.via3(x, y)
+        elif pin.layer != "m4":
+            raise LayoutError(f"bpf: capacitor pin {pin.net} on {pin.layer}, not on met3 or met4")
+        script.paint("m4", x - VERTICAL_WIDTH["m4"] / 2, y, x + VERTICAL_WIDTH["m4"] / 2, join_y[pin.net])
+        script.via3(x, join_y[pin.net])
+        cap_x.setdefault(pin.net, []).append(x)
+
+    for (side, net), ys in reach.items():
+        x = line_x[side, net]
+        low = join_y.get(net, min(ys))
+        script.net = net
+        script.paint("m2", x - BUS_WIDTH / 2, low - 0.2, x + BUS_WIDTH / 2, max(ys) + 0.2)
+        if net in join_y:
+            script.via2(x, join_y[net])
+    for net, y in join_y.items():
+        xs = [line_x[side, net] for side in ("left", "right") if (side, net) in line_x] + cap_x.get(net, [])
+        if len(xs) < 2:
+            raise LayoutError(f"bpf: {net} has nothing to join")
+        script.net = net
+        script.paint("m3", min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
+    script.net = None
+    check_spacing(script.shapes)
+
+    # ports and inner nets labelled on their lines, at the top of each
+    labelled = []
+    for index, net in enumerate(PINS["bpf"] + INNER["bpf"]):
+        sides = [side for side in ("left", "right") if (side, net) in line_x]
+        if not sides:
+            raise LayoutError(f"bpf: no line carries {net}")
+        x = line_x[sides[0], net]
+        top = max(reach[sides[0], net])
+        port = PINS["bpf"].index(net) + 1 if net in PINS["bpf"] else None
+        script.label(net, x - BUS_WIDTH / 2, top - 0.2, x + BUS_WIDTH / 2, top + 0.2, "metal2", port)
+        labelled.append(net)
+    script.lines.append("save bpf")
+    return capacitors, script.lines
+
+
+def capacitors_module():
+    from voutrim import capacitors
+    return capacitors
 
 
 def tcl_script(cell, body, gds_path):
@@ -868,7 +1087,16 @@ def run_magic(cell, tcl_path, mag_dir, gds_path, log_path):
 
 def generate(cells, sizes_path, output):
     sizes = read_sizes(sizes_path, cells)
-    built = {cell: build_cell(cell, sizes[cell]) for cell in cells}
+
+    # the top places the other cells, so they are built first in the same folder
+    if "bpf" in cells:
+        cells = [cell for cell in cells if cell != "bpf"]
+        cells += [cell for cell in TOP_CELLS if cell not in cells] + ["bpf"]
+        if "bpf" not in sizes:
+            raise LayoutError(f"{sizes_path}: [bpf] is missing")
+    built = {}
+    for cell in cells:
+        built[cell] = plan_top(sizes)[1] if cell == "bpf" else build_cell(cell, sizes[cell])
 
     tcl_dir, mag_dir, gds_dir = output / "layout", output / "mag", output / "gds"
     for folder in (tcl_dir, mag_dir, gds_dir):

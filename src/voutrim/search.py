@@ -1,4 +1,7 @@
+import math
+import re
 from dataclasses import dataclass
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 
 from voutrim.bandpass import check_node, check_tag, reading, report
 
@@ -11,6 +14,21 @@ Q_PROBES = (4, 12)
 
 # added to the error of a reading that lacks a -3 dB point, so it is never kept over one that has both
 MISSING = 1000
+
+# AC sweep
+POINTS = 100
+
+# Q at Q code 15 is 1.03 with OTA D at 31/16 of a unit against the two units of Gm, and the mirror
+# poles only raise it, so the search reads no lower Q than about this
+Q_FLOOR = 1.0
+
+# room beyond the outermost -3 dB points, which also holds them for Q down to 0.66
+MARGIN = 1.25
+
+SWEEP = re.compile(r"ac\s+dec\s+(\d+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+SCALED = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?")
+SCALES = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
 
 
 @dataclass
@@ -38,6 +56,64 @@ class Setting:
             raise ValueError(f"setting {self.tag} needs positive targets")
 
 
+def edges(f0, q):
+    """-3 dB frequencies of a second-order band-pass."""
+    half = 1 / (2 * q)
+    root = math.sqrt(1 + half * half)
+    return f0 * (root - half), f0 * (root + half)
+
+
+def reach(f0_target, q_target=Q_FLOOR):
+    """Lowest and highest -3 dB point that the search reads for a target inside the f0 window."""
+    # code 40 reads from 40/63 to 40/16 of such a target, and every later step lies nearer it;
+    # a target outside the window is flagged whatever code 40 reads
+    q = min(q_target, Q_FLOOR)
+    low, _ = edges(f0_target * F0_START / F0_HIGH, q)
+    _, high = edges(f0_target * F0_START / F0_LOW, q)
+    return low, high
+
+
+def grid_point(index, rounding):
+    # seven digits, rounded outward, so that ngspice counts whole steps between the ends
+    value = Decimal(10) ** (Decimal(index) / POINTS)
+    step = Decimal(1).scaleb(value.adjusted() - 6)
+    return format(value.quantize(step, rounding=rounding).normalize(), "f")
+
+
+def sweep(f0_targets):
+    """AC analysis over the band of every target with MARGIN to spare."""
+    # the ends lie on the points of a sweep through whole decades, so a reading sees the same
+    # frequencies as on a sweep from 10 Hz to 1 MHz
+    bands = [reach(f0) for f0 in f0_targets]
+    if not bands:
+        raise ValueError("a sweep needs at least one f0 target")
+    first = math.floor(POINTS * math.log10(min(low for low, _ in bands) / MARGIN))
+    last = math.ceil(POINTS * math.log10(max(high for _, high in bands) * MARGIN))
+    return f"ac dec {POINTS} {grid_point(first, ROUND_FLOOR)} {grid_point(last, ROUND_CEILING)}"
+
+
+def frequency(text):
+    match = SCALED.fullmatch(text.lower())
+    if not match:
+        return None
+    value = float(match[1]) * SCALES[match[2]]
+    return value if math.isfinite(value) and value > 0 else None
+
+
+def check_sweep(analysis, setting):
+    """Refuses an analysis that is not a sweep of POINTS a decade holding the setting's -3 dB points."""
+    match = SWEEP.fullmatch(analysis.strip())
+    if not match or int(match[1]) != POINTS:
+        raise ValueError(f"analysis {analysis!r} is not ac dec {POINTS} from a start to a stop frequency")
+    start, stop = frequency(match[2]), frequency(match[3])
+    if start is None or stop is None or start >= stop:
+        raise ValueError(f"analysis {analysis!r} has no start below its stop frequency")
+    low, high = reach(setting.f0_target, setting.q_target)
+    if low < start or high > stop:
+        raise ValueError(f"setting {setting.tag} reads -3 dB points from {low:.5g} Hz to {high:.5g} Hz, "
+                         f"which {analysis!r} does not hold")
+
+
 def largest(a, b):
     return f"(({a}) + ({b}) + abs(({a}) - ({b})))/2"
 
@@ -63,7 +139,11 @@ class Search:
             setting.check()
         if len({setting.tag for setting in self.settings}) != len(self.settings):
             raise ValueError("setting tags must differ")
+        if analysis is None:
+            analysis = sweep([setting.f0_target for setting in self.settings])
         check_node(analysis)
+        for setting in self.settings:
+            check_sweep(analysis, setting)
         check_node(high)
         self.analysis = analysis
         self.high = high
@@ -262,5 +342,5 @@ class Search:
         return out
 
 
-def search(settings, analysis="ac dec 100 10 1meg", high="@vdd[dc]"):
+def search(settings, analysis=None, high="@vdd[dc]"):
     return Search(settings, analysis, high).lines()

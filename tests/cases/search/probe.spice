@@ -1,4 +1,4 @@
-* ideal.spice with 100 times the damping at f0 code 40 and Q code 4, so the first probe loses its upper -3 dB point
+* ideal.spice with 100 times the damping at f0 code 40 and Q code 4, so the first probe loses both -3 dB points
 .subckt bpf VDD VSS VIN VCM BP LP IREF F0 F1 F2 F3 F4 F5 Q0 Q1 Q2 Q3
 rref IREF VSS 100meg
 bcode CODE VSS v = (v(F0, VSS) > {vdd / 2}) + 2 * (v(F1, VSS) > {vdd / 2}) + 4 * (v(F2, VSS) > {vdd / 2}) +

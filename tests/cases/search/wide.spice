@@ -1,4 +1,4 @@
-* offset.spice with 100 times the damping at f0 code 36, where the upper -3 dB point leaves the sweep
+* offset.spice with 100 times the damping at f0 code 36, where both -3 dB points leave the sweep
 .subckt bpf VDD VSS VIN VCM BP LP IREF F0 F1 F2 F3 F4 F5 Q0 Q1 Q2 Q3
 rref IREF VSS 100meg
 bcode CODE VSS v = (v(F0, VSS) > {vdd / 2}) + 2 * (v(F1, VSS) > {vdd / 2}) + 4 * (v(F2, VSS) > {vdd / 2}) +

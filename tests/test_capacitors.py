@@ -1,0 +1,320 @@
+import copy
+import os
+import pathlib
+import re
+import tomllib
+
+import pytest
+
+from voutrim import capacitors, layout
+from voutrim.layout import LayoutError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOP = "capacitors_alone"
+# wiring that the whole filter may add to BP or LP (1.5 % of 20 pF), which the array alone must keep under
+NODE_WIRING_LIMIT = 0.3e-12
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+@pytest.fixture(scope="module")
+def table():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        return tomllib.load(handle)["bpf"]
+
+
+@pytest.fixture(scope="module")
+def block(table):
+    script = layout.Script()
+    drawn = capacitors.capacitor_array(table, script)
+    drawn.lines = script.lines
+    return drawn
+
+
+def with_capacitor(table, **changes):
+    changed = copy.deepcopy(table)
+    changed["capacitor"].update(changes)
+    return changed
+
+
+def centroids(units):
+    sums = {}
+    for node, x, y in units:
+        total = sums.setdefault(node, [0.0, 0.0, 0])
+        total[0] += x
+        total[1] += y
+        total[2] += 1
+    return {node: (x / count, y / count, count) for node, (x, y, count) in sums.items()}
+
+
+# placement
+
+def test_design_count_shares_one_centroid(table):
+    count = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(count)
+
+    assert sum(line.count("C1") for line in grid) == count
+    assert sum(line.count("C2") for line in grid) == count
+    found = capacitors.grid_centroids(grid)
+    # exact fractions of a pitch, so equal means the same point
+    assert found["C1"] == found["C2"]
+
+
+@pytest.mark.parametrize("count", range(1, 14))
+def test_every_count_is_balanced_or_refused(count):
+    try:
+        grid = capacitors.capacitor_grid(count)
+    except LayoutError as error:
+        assert re.search(r"do not fit|cannot share one centroid", str(error))
+        return
+    found = capacitors.grid_centroids(grid)
+    assert found["C1"] == found["C2"]
+    assert [sum(line.count(node) for line in grid) for node in ("C1", "C2")] == [count, count]
+
+
+def test_each_column_holds_one_node(table):
+    grid = capacitors.capacitor_grid(table["capacitor"]["count"])
+    nodes = capacitors.column_nodes(grid)
+
+    assert sorted(nodes) == ["C1"] * 3 + ["C2"] * 3
+    for column, node in enumerate(nodes):
+        assert {line[column] for line in grid} <= {node, None}
+
+
+def test_largest_count_that_balances_is_accepted():
+    # 11 a node leaves one dummy each in 24 slots
+    grid = capacitors.capacitor_grid(11, 4, 6)
+    assert sum(line.count(None) for line in grid) == 2
+
+
+def test_full_array_cannot_balance_by_columns():
+    # 12 a node fills the 24 slots, and columns 0 to 5 add up to an odd 15
+    with pytest.raises(LayoutError, match="12 units a node cannot share one centroid in 4 x 6"):
+        capacitors.capacitor_grid(12, 4, 6)
+
+
+def test_count_past_the_slots_is_refused():
+    with pytest.raises(LayoutError, match="26 capacitor units do not fit an array of 4 x 6 = 24 slots"):
+        capacitors.capacitor_grid(13, 4, 6)
+
+
+def test_smallest_count_that_balances_is_accepted_and_one_less_refused():
+    grid = capacitors.capacitor_grid(4, 4, 6)
+    assert sum(line.count(None) for line in grid) == 16
+    with pytest.raises(LayoutError, match="3 units a node cannot share one centroid"):
+        capacitors.capacitor_grid(3, 4, 6)
+
+
+@pytest.mark.parametrize("count", [0, -1, True, 11.0, "11", None])
+def test_garbled_count_is_refused(count):
+    with pytest.raises(LayoutError, match="is not a positive whole number"):
+        capacitors.capacitor_grid(count)
+
+
+def test_odd_column_count_is_refused():
+    with pytest.raises(LayoutError, match="needs an even number of columns"):
+        capacitors.capacitor_grid(11, 4, 5)
+
+
+@pytest.mark.parametrize("node", ["C1", "C2"])
+def test_moved_unit_is_refused(table, node):
+    # a unit taken to its own column's dummy slot, from the far end of the column
+    count = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(count)
+    nodes = capacitors.column_nodes(grid)
+    column = next(column for column, name in enumerate(nodes) if name == node and any(line[column] is None for line in grid))
+    free = next(row for row, line in enumerate(grid) if line[column] is None)
+    mover = max((row for row, line in enumerate(grid) if line[column] == node), key=lambda row: abs(row - free))
+    grid[free][column], grid[mover][column] = node, None
+
+    with pytest.raises(LayoutError, match="capacitor centroids differ"):
+        capacitors.check_grid(grid, count)
+
+
+def test_mixed_column_is_refused(table):
+    count = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(count)
+    nodes = capacitors.column_nodes(grid)
+    first, second = nodes.index("C1"), nodes.index("C2")
+    row = next(row for row, line in enumerate(grid) if line[first] and line[second])
+    grid[row][first], grid[row][second] = grid[row][second], grid[row][first]
+
+    with pytest.raises(LayoutError, match="holds C1, C2, not one node"):
+        capacitors.check_grid(grid, count)
+
+
+def test_unit_count_short_is_refused(table):
+    count = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(count)
+    row, column = next((row, column) for row, line in enumerate(grid) for column, node in enumerate(line) if node == "C2")
+    grid[row][column] = None
+
+    with pytest.raises(LayoutError, match=f"not {count} units a node"):
+        capacitors.check_grid(grid, count)
+
+
+# sizes
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_widest_unit_is_accepted_and_wider_refused(table, key):
+    capacitors.capacitor_array(with_capacitor(table, **{key: 30}), layout.Script())
+    with pytest.raises(LayoutError, match=rf"bpf\.capacitor\.{key}: \w+ 30\.01 um is outside the kit's 2 to 30 um"):
+        capacitors.capacitor_array(with_capacitor(table, **{key: 30.01}), layout.Script())
+
+
+def test_shortest_unit_is_accepted_and_shorter_refused(table):
+    capacitors.capacitor_array(with_capacitor(table, l=2), layout.Script())
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor\.l: length 1\.99 um is outside the kit's 2 to 30 um"):
+        capacitors.capacitor_array(with_capacitor(table, l=1.99), layout.Script())
+
+
+def test_narrowest_unit_is_accepted_and_narrower_refused(table):
+    # a strip 0.6 um wide over a dummy of 2.25 um keeps 0.3 um from the dummy's 0.33 um contact
+    capacitors.capacitor_array(with_capacitor(table, w=2.25), layout.Script())
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor\.w: width 2\.24 um leaves 0\.295 um between a strip"):
+        capacitors.capacitor_array(with_capacitor(table, w=2.24), layout.Script())
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor\.w: width 1\.99 um is outside the kit's 2 to 30 um"):
+        capacitors.capacitor_array(with_capacitor(table, w=1.99), layout.Script())
+
+
+def test_size_off_the_grid_is_refused(table):
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor\.w: width 29\.995 um is off the 0\.01 um grid"):
+        capacitors.capacitor_array(with_capacitor(table, w=29.995), layout.Script())
+
+
+@pytest.mark.parametrize(
+    "changes, says",
+    [
+        ({"w": "30"}, r"bpf\.capacitor\.w: width '30' is not a number"),
+        ({"l": float("nan")}, r"bpf\.capacitor\.l: length nan is not a number"),
+        ({"w": True}, r"bpf\.capacitor\.w: width True is not a number"),
+        ({"count": 11.0}, r"bpf\.capacitor\.count: 11\.0 is not a positive whole number"),
+        ({"count": 0}, r"bpf\.capacitor\.count: 0 is not a positive whole number"),
+    ],
+)
+def test_garbled_size_is_refused(table, changes, says):
+    with pytest.raises(LayoutError, match=says):
+        capacitors.capacitor_array(with_capacitor(table, **changes), layout.Script())
+
+
+def test_missing_size_is_refused(table):
+    changed = copy.deepcopy(table)
+    del changed["capacitor"]["l"]
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor\.l: length is missing"):
+        capacitors.capacitor_array(changed, layout.Script())
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor is missing"):
+        capacitors.capacitor_array({}, layout.Script())
+    with pytest.raises(LayoutError, match=r"bpf\.capacitor is missing"):
+        capacitors.capacitor_array({"capacitor": "30 x 30"}, layout.Script())
+
+
+def test_refused_count_stops_the_drawing(table):
+    script = layout.Script()
+    with pytest.raises(LayoutError, match="do not fit"):
+        capacitors.capacitor_array(with_capacitor(table, count=13), script)
+    assert script.lines == []
+
+
+def test_size_change_reaches_the_script(table):
+    script = layout.Script()
+    capacitors.capacitor_array(with_capacitor(table, w=20, l=25.5), script)
+
+    assert any("{w 20 l 25.5 ccov 2}" in line for line in script.lines)
+    assert not any("w 30 l 30" in line for line in script.lines)
+
+
+# drawn array
+
+def test_drawn_units_share_one_centroid(block, table):
+    count = table["capacitor"]["count"]
+    found = centroids(block.units)
+
+    assert found["C1"][2] == found["C2"][2] == count
+    assert found["C1"][0] == pytest.approx(found["C2"][0], abs=0.001)
+    assert found["C1"][1] == pytest.approx(found["C2"][1], abs=0.001)
+    assert len({(round(x, 3), round(y, 3)) for _, x, y in block.units}) == 2 * count
+
+
+def test_pins_sit_on_the_top_edge(block):
+    pins = {pin.net: pin for pin in block.pins}
+
+    assert sorted(pins) == ["BP", "LP", "VSS"]
+    assert (pins["BP"].layer, pins["LP"].layer, pins["VSS"].layer) == ("m4", "m4", "m3")
+    for pin in pins.values():
+        assert pin.side == "n"
+        assert pin.y == pytest.approx(block.half_height - capacitors.PIN_INSET, abs=0.005)
+        assert abs(pin.x) < block.half_width
+    assert pins["BP"].x < pins["VSS"].x < pins["LP"].x
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]?)", text.lower())
+    assert match, f"unreadable value {text!r}"
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def test_array_alone_is_clean_and_extracts_to_the_schematic(block, table, tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    size = table["capacitor"]
+    mag_dir, gds = tmp_path / "mag", tmp_path / f"{TOP}.gds"
+    mag_dir.mkdir()
+    netlist = tmp_path / f"{TOP}_flat.spice"
+
+    top = layout.Script()
+    top.lines.append(f"load {TOP} -silent")
+    top.place(block.cell, 0.0, 0.0)
+    layers = {"m3": "metal3", "m4": "metal4"}
+    for index, pin in enumerate(block.pins, start=1):
+        top.label(pin.net, pin.x - 0.1, pin.y - 0.1, pin.x + 0.1, pin.y + 0.1, layers[pin.layer], index)
+    top.lines.append(f"save {TOP}")
+    check = [
+        f"load {TOP}",
+        "select top cell",
+        f"flatten {TOP}_flat",
+        f"load {TOP}_flat",
+        "select top cell",
+        "drc style drc(full)",
+        "drc on",
+        "drc check",
+        "drc catchup",
+        "set boxes 0",
+        "foreach {why found} [drc listall why] { incr boxes [llength $found]; puts \"capacitors: why $why\" }",
+        "puts \"capacitors: drc $boxes\"",
+        "drc off",
+        f"extract path {{{tmp_path}}}",
+        "extract all",
+        "ext2spice lvs",
+        "ext2spice cthresh 0",
+        f"ext2spice -p {{{tmp_path}}} -o {{{netlist}}}",
+    ]
+    tcl = tmp_path / f"{TOP}.tcl"
+    tcl.write_text(layout.tcl_script(TOP, block.lines + top.lines + check, gds.resolve()))
+    log = tmp_path / f"{TOP}.log"
+    layout.run_magic(TOP, tcl.resolve(), mag_dir, gds, log)
+
+    printed = log.read_text()
+    drc = re.findall(r"^capacitors: drc (\d+)$", printed, re.MULTILINE)
+    assert drc, "magic printed no DRC count"
+    assert drc == ["0"], "\n".join(re.findall(r"^capacitors: why .*$", printed, re.MULTILINE))
+
+    assert netlist.is_file(), "magic wrote no extracted netlist"
+    devices = {}
+    wiring = {"BP": 0.0, "LP": 0.0}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in fields:
+            top_plate, bottom_plate = fields[1], fields[2]
+            sizes = dict(field.split("=") for field in fields[4:])
+            key = (top_plate, bottom_plate, float(sizes["w"]), float(sizes["l"]))
+            devices[key] = devices.get(key, 0) + 1
+        elif fields and fields[0].startswith("C"):
+            for net in wiring:
+                if net in fields[1:3]:
+                    wiring[net] += spice_value(fields[3])
+
+    count, w, l = size["count"], float(size["w"]), float(size["l"])
+    assert devices.pop(("BP", "VSS", w, l), 0) == count
+    assert devices.pop(("LP", "VSS", w, l), 0) == count
+    # every other plate is a dummy shorted to VSS
+    assert all(key[:2] == ("VSS", "VSS") for key in devices), devices
+    for net, farads in wiring.items():
+        assert 0 < farads < NODE_WIRING_LIMIT, f"{net}: {farads * 1e15:.1f} fF of wiring"
