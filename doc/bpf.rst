@@ -208,7 +208,7 @@ The ``dac6`` array holds the 95 units in 19 rows of 5, inside a ring of 52 dummy
 
 The ``dacq4`` array holds the fifteen sixteenths as pairs stacked in a column, the lower device on VSS and the upper on the switch, in 5 pair rows of 3. The pairs are placed by the same rule: the single pair of Q0 in the centre and the others mirrored through it. A ring of 30 dummy units surrounds them. The 8/8 fixed branch stands in a column of its own right of the dummies, inside the same guard ring.
 
-Each array has one p-tap ring on VSS, and p-tap rows cross it between unit rows: two in ``dac6`` (after the 7th and 14th of its 21 rows) and one in ``dacq4``. The ring's sides and the rows carry their contacts in pieces of 1 um every 10 um (section Filter layout). Without them Magic's rule LU.2 fails, because it needs every n-diffusion within 15 um of a p-tap. The rows are placed symmetrically about the centre, so the placement stays point-symmetric. Each column of units carries one met3 track for every net in it, over the 16 um channels, and each unit reaches its tracks by met2 stubs from its drain, source and gate. The tracks leave the array above the ring and join the channel tracks, so each branch's drains have a track of their own, the sources form a VSS grid with the tap rows, and every gate and the reference's drains meet on IREF.
+Each array has one p-tap ring on VSS, and p-tap rows cross it between unit rows: two in ``dac6`` (after the 7th and 14th of its 21 rows) and one in ``dacq4``. Without them Magic's rule LU.2 fails, because it needs every n-diffusion within 15 um of a p-tap. The rows are placed symmetrically about the centre, so the placement stays point-symmetric. Each column of units carries one met3 track for every net in it, over the 16 um channels, and each unit reaches its tracks by met2 stubs from its drain, source and gate. The tracks leave the array above the ring and join the channel tracks, so each branch's drains have a track of their own, the sources form a VSS grid with the tap rows, and every gate and the reference's drains meet on IREF.
 
 The generator checks the placement as drawn before it writes a script. It refuses a group whose centroid lies one pitch or more off the array's centre (17.08 um across, 3.38 um up), a unit whose mirror holds another group, and a count that differs from the schematic's. Moving one MSB unit from a corner to the dummy ring moves the MSB's centroid by only 2.7 um and 2.0 um, inside one pitch, so the symmetry test is what refuses it. In the adopted placement every centroid lies on the centre to the 5 nm grid. The placer refuses a second odd count, a grid with an even side, and more units than slots.
 
@@ -239,7 +239,7 @@ The table gives the bounding boxes of the GDS files at commit 6b4dcf7. The plan 
 
 The DAC rows are judged on the cells extracted by Magic with wire resistance (``parasitics = "rc"``), each sinking from an extracted ``bias`` or ``dampbias``. The benches are DC, so wire resistance and capacitance do not enter, and only the drawn junctions differ from the schematic's estimate.
 
-The DAC rows hold at every corner after extraction. The table gives the extracted figure with the schematic's in parentheses, from ``signoff sim signoff/bpf.toml dac6_dc -j 2`` and ``dacq4_dc``, with and without ``--schematic``, at commit 6b4dcf7. No figure moves by more than 0.00005 (the Q step at 8 kHz, ff_cold), and the leakage at 300 Hz by at most 0.00004 LSB.
+``dac6_dc`` reads the leakage with all bits off after codes 16 to 63, because at the cold corners the operating point of the all-off state converged only by ngspice's transient fallback when it came first, on an extraction with fewer contacts, and then read thousands of LSB. The DAC rows hold at every corner after extraction. The table gives the extracted figure with the schematic's in parentheses, from ``signoff sim signoff/bpf.toml dac6_dc -j 2`` and ``dacq4_dc``, with and without ``--schematic``, at commit 6b4dcf7. No figure moves by more than 0.00005 (the Q step at 8 kHz, ff_cold), and the leakage at 300 Hz by at most 0.00004 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -338,9 +338,120 @@ The capacitor array holds the 22 units of 30 x 30 um in 4 rows of 6, at a pitch 
 
 The extracted capacitance on BP and LP, beside the schematic's 19.998 pF of units, is 264.9 fF and 222.9 fF (1.32 % and 1.11 %), of which the array itself gives about 89 fF and 107 fF and the rest comes from the channel lines, the joins and the OTAs' own tracks. By hand that lowers f0 by about half the sum, 1.2 %, and the stored code of tt at 1 kHz reads 972.7 Hz on the extraction against 983.9 Hz on the schematic (-1.1 %). The block is 80,020 um², against 50,000 um² in the stretch row area. The plan's estimate was 60,000 to 65,000 um². The columns are about 225 um tall above a capacitor field of about 209 x 138 um, and the right column leaves room beside the OTAs that this floorplan does not use.
 
-``signoff run signoff/bpf.toml`` judges every filter row on Magic's extraction of the whole filter with capacitance (``extraction = "c"`` in the configuration's ``[vars]``). With wire resistance as well (``-D extraction=rc``) the extraction holds about 13,900 resistors, 12,000 of them on VSS in the rings, the tap rows and the units' contacts, and ``bpf_trim`` at tt takes 65 s against 10 s with capacitance alone and 3 s on the schematic. A whole run with resistance would take several hours on two cores. Both extractions gave the same stored-code figures at tt to within 0.04 % in f0 and Q (972.71 Hz and 7883.2 Hz against 972.71 Hz and 7880.1 Hz, Q 2.0665 against 2.0665), which is what the plan expected at these currents. RCRUN
+Every binding row of the filter holds on the extraction at the nine corners and in the 40 samples. The table gives each row's lowest and highest figure from ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 (extracted, nine corners, and the samples of the rows marked mc), beside ``signoff sim signoff/bpf.toml bpf_ac bpf_idd bpf_tune bpf_thd bpf_model bpf_trim --schematic --samples 0 -j 2`` at the same commit. The code search absorbs most of the wiring capacitance, so the searched f0 moves by under 1 %, while the stored codes read about 1.1 % lower. The model rows read about 1.2 % higher on the extraction, because ``bpf_model`` counts only the MIM units of each node and not the wiring. The DAC rows are in section DAC layout. At that commit the DAC arrays drew fewer contacts than now (see below). The restored contacts add capacitance on VSS and IREF only, and the filter's rows were not run again after that change.
 
-The RC extraction of the filter was first 34,639 resistors, and two changes brought it to 13,892. The DAC arrays' rings and tap rows carry their contacts in pieces of 1 um every 10 um, which keeps every n-diffusion well inside the 15 um of rule LU.2. The long bare units (L of 4 um or more) have gate contacts over a tenth of the channel's length, on the side that carries the gate's pin only. Neither carries DC current.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - row
+     - unit
+     - extracted, lowest to highest
+     - schematic, lowest to highest
+   * - f0_1k
+     - Hz
+     - 981.3 to 1007
+     - 983.9 to 1015
+   * - f0_8k
+     - Hz
+     - 7880 to 8139
+     - 7894 to 8121
+   * - f0_1k_mc
+     - Hz
+     - 981.5 to 1018
+     - not run (samples)
+   * - f0_8k_mc
+     - Hz
+     - 7872 to 8126
+     - not run (samples)
+   * - q_1k
+     - 
+     - 1.949 to 2.056
+     - 1.944 to 2.032
+   * - q_8k
+     - 
+     - 1.963 to 2.049
+     - 1.949 to 2.062
+   * - q_1k_mc
+     - 
+     - 1.941 to 2.064
+     - not run (samples)
+   * - q_8k_mc
+     - 
+     - 1.941 to 2.058
+     - not run (samples)
+   * - gain_f0_1k
+     - dB
+     - -0.186 to 0.281
+     - -0.204 to 0.193
+   * - gain_f0_8k
+     - dB
+     - -0.126 to 0.251
+     - -0.171 to 0.301
+   * - trim_1k
+     - Hz
+     - 972.7 to 1003
+     - 983.9 to 1015
+   * - trim_8k
+     - Hz
+     - 7812 to 8011
+     - 7894 to 8121
+   * - trim_q_1k
+     - 
+     - 1.993 to 2.096
+     - 1.944 to 2.032
+   * - trim_q_8k
+     - 
+     - 2.008 to 2.134
+     - 1.949 to 2.062
+   * - idd_2k
+     - uA
+     - 0.135 to 0.237
+     - 0.133 to 0.237
+   * - thd_1k
+     - %
+     - 0.313 to 0.868
+     - 0.315 to 0.825
+   * - thd_8k
+     - %
+     - 0.281 to 0.665
+     - 0.266 to 0.630
+   * - f0_model_1k
+     - %
+     - 2.949 to 5.641
+     - 1.769 to 4.558
+   * - f0_model_8k
+     - %
+     - 4.075 to 6.132
+     - 2.855 to 5.017
+   * - tune_300
+     - Hz
+     - 295.5 to 306.5
+     - 294.4 to 304.7
+   * - tune_20k
+     - Hz
+     - 19700 to 20277
+     - 19724 to 20319
+   * - tune_q_300
+     - 
+     - 1.937 to 2.068
+     - 1.941 to 2.073
+   * - tune_q_20k
+     - 
+     - 1.956 to 2.040
+     - 1.947 to 2.056
+   * - thd75_1k
+     - %
+     - 1.520 to 3.299
+     - 1.536 to 3.156
+   * - thd75_8k
+     - %
+     - 1.401 to 3.101
+     - 1.312 to 2.950
+
+``signoff run signoff/bpf.toml`` judges every filter row on Magic's extraction of the whole filter with capacitance (``extraction = "c"`` in the configuration's ``[vars]``). With wire resistance as well (``-D extraction=rc``) the extraction holds about 34,600 resistors, 32,700 of them on VSS in the rings, the tap rows, the dummies and the units' contacts, and ``bpf_trim`` took 5 min 20 s at tt against 10 s with capacitance alone and 3 s on the schematic (probes of the tree before commit 475b9f2, with the sweeps of 10 Hz to 1 MHz). A whole run with resistance would take many hours on two cores, so it is not part of CI, and ``signoff/pending`` says so. The resistance does not move the figures at these currents, as the plan expected. In a probe at tt both extractions gave the stored-code f0 at 1 kHz as 972.71 Hz, and at 8 kHz 7883.2 Hz against 7880.1 Hz (0.04 %), with Q 2.0665 in both.
+
+``signoff sim signoff/bpf.toml bpf_trim -D extraction=rc -j 1`` at commit 7c88411 met the four trim rows at the nine corners on the RC extraction: f0 from 972.76 Hz to 1003.2 Hz at 1 kHz and from 7815.5 Hz to 8014.4 Hz at 8 kHz, and Q from 1.993 to 2.096 and from 2.007 to 2.133. At that commit the DAC arrays' rings and tap rows carried their contacts in pieces of 1 um every 10 um, and the long bare units had gate contacts over a tenth of their length, which brought the RC extraction to 13,900 resistors and the run to 23 min of CPU time. With those contacts the all-bits-off operating point of ``dac6_dc`` converged only by ngspice's transient fallback at three cold corners and read thousands of LSB, so the kit's full contacts were restored, and the leakage is now read after the codes (section DAC layout). The trim rows on the RC extraction were not run again after that change.
 
 Reading f0, Q and the gain
 --------------------------
@@ -1004,10 +1115,10 @@ The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``
      - 124
      - 148
 
-Planted fault
--------------
+Planted faults
+--------------
 
-``tests/faults/c2_open.patch`` removes C2 from the schematic generator, and the ``[[fault]]`` entry ``c2_open`` rebuilds the sheets and netlists and runs row f0_1k on the schematic. LP then keeps only the capacitance of the OTAs and of the 0.2 pF bench load, about 0.2 pF, so f0 is about 2.07 kHz at code 16, the bottom of the window, by the hand values of Design review, R8 and R17 (section Stored codes gives the value at the stored code). With the former hand sizes the search kept code 16 at every corner with ``no_f0_code_1k = 1``, and the loaded and unloaded readings ran from 1.85 kHz to 3.0 kHz (``signoff run signoff/bpf.toml --only faults`` at commit efa9e51, 2.09 kHz loaded at tt), so the row failed. The search cannot reach below code 16, so it cannot hide the fault by lowering the current.
+``tests/faults/c2_open.patch`` removes C2 from the schematic generator and every C2 unit from the capacitor array's generator, so LVS still matches and the extracted filter has no C2. The ``[[fault]]`` entry ``c2_open`` rebuilds the sheets, netlists and layouts and runs row f0_1k on the extraction. LP then keeps only the capacitance of the OTAs, of its wiring (about 0.2 pF) and of the 0.2 pF bench load. By hand f0 scales as 1/sqrt(C1 C2), so code 16, the bottom of the window, gives about 1 kHz x 16/40 x sqrt(20 pF / 0.5 pF) = 2.5 kHz, and the probe of Design review, R17 read 2.07 kHz on the schematic. The search cannot reach below code 16, so it cannot hide the fault by lowering the current. The entry ``c2_open_trim`` runs the same patch on row trim_1k with the stored codes, and ``dac6_halved_msb`` and ``dac6_halved_msb_extracted`` are described in sections Stored codes and DAC layout. ``square_law_f0`` changes only ``bpf_model`` (section Model). ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 caught all five filter faults on the extracted filter: ``c2_open`` read 1809 Hz to 2993 Hz on f0_1k, ``c2_open_trim`` 4533 Hz to 6208 Hz on trim_1k, ``dac6_halved_msb`` 517 Hz to 993 Hz on trim_1k with 16 of its 18 readings outside the row (ss_cold_fast_passives stores a code that leaves the MSB off), ``dac6_halved_msb_extracted`` 0.595 to 0.626 on dac_gain_1k, and ``square_law_f0`` +9894 % to +13508 % on f0_model_1k.
 
 Continuous integration
 ----------------------
@@ -1016,7 +1127,9 @@ Continuous integration
 
 At commit b9fb21b the clean clone took 33 min 45 s, of which 6 min 54 s were the tests, most of it spent in ngspice start-ups of about 5 s that loaded the kit's models for decks of ideal stand-ins. The tests now run under pytest-xdist with one worker for each CPU that the process may use, each test file on one worker so that its module fixtures run once, and a deck whose circuit names no kit device runs without the kit's model library. At commit e8b7f34 the clean clone took 31 min 10 s on two cores, of which 2 min 8 s were the 629 tests, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. The same two cores carried other test runs during part of its sign-off, so the sign-off part of that time is longer than on an idle machine. At commit ca5f557, with ``voutrim refine`` and its 72 tests, the clean clone took 38 min 48 s on two cores, of which 3 min 28 s were the 702 tests, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. The other six cores of the machine were running the refinement's start study and a sign-off of a copy at the time.
 
+At commit 8cf1d58, with the layouts of ``dac6``, ``dacq4`` and ``dampbias`` and the DAC rows judged on their RC extraction, the clean clone took 35 min 21 s on two cores, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. On the extracted filter, ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 took 28 min 3 s on five cores of a shared machine (spec 818 s, faults 899 s). On the schematic, the clean clone of commit 8cf1d58 spent 1262 s in the spec check and 571 s in the faults on two cores. The band-of-interest sweeps of section Code search were taken for this, with 213 AC points an analysis in place of 501 for the 1 kHz and 8 kHz settings.
+
 Open rows
 ---------
 
-The rows f0, Q and gain at f0 at both settings, over the corners and over 40 samples, the supply, THD and model rows are met on the schematic and wait for the filter's layout in ``signoff/pending``. The DAC rows are met after extraction. The stored-code rows are met on the schematic as well. Of the stretch rows, the tuning rows are met on the schematic, the 75 mV THD rows are missed, and the area row waits for the layout.
+Every binding row of the filter is met on the extracted filter. Of the stretch rows, the tuning rows are met, the 75 mV THD rows and the area row are missed, and ``signoff/pending`` names them with their figures. The re-simulation of the whole sign-off on the RC extraction is not run in CI, and ``signoff/pending`` names that as well (section Filter layout).

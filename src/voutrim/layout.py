@@ -139,12 +139,6 @@ STUB_WIDTH = 0.26
 DRAIN_STUB_Y = 0.5
 DUMMY_STUB_Y = 0.3
 ARRAY_PIN_CLEARANCE = 0.8
-TAP_CONTACT_LENGTH = 1.0
-TAP_CONTACT_PITCH = 10.0
-TAP_CONTACT_INSET = 0.3
-# long bare units get gate contacts over a tenth of the channel's length, at its middle
-SPARSE_GATE_LENGTH = 4.0
-SPARSE_COVERAGE = 10
 # the kit's rule LU.2 keeps every n-diffusion within 15 um of a p-tap
 TAP_BAND = 26.0
 TAP_ROW_SPACE = 1.2
@@ -268,9 +262,6 @@ class Device:
 
     def tcl(self):
         options = {"w": self.w, "l": self.l, "nf": 1, "m": 1, "guard": 1 if self.guard else 0}
-        if not self.guard and self.l >= SPARSE_GATE_LENGTH:
-            # the gate contact stays on the side that carries the pin
-            options.update({"polycov": SPARSE_COVERAGE, "viagate": SPARSE_COVERAGE, "botc" if self.kind == "nfet" else "topc": 0})
         if self.guard:
             options["viagt" if self.kind == "nfet" else "viagb"] = 100
         pairs = " ".join(f"{key} {value:g}" for key, value in options.items())
@@ -640,7 +631,7 @@ def unit_array(name, unit, grid, nets, script, extra=None):
     script.net = None
     check_spacing(script.shapes)
 
-    pins += tap_ring(script, ring_x, ring_y)
+    pins += guard_ring(script, ring_x, ring_y)
     # with an extra device the tap rows end at the dummy ring's edge, one gap short of the device
     right = columns * pitch_x - UNIT_GAP - width / 2 if extra is not None else ring_x
     for y in taps_y:
@@ -656,39 +647,11 @@ def unit_array(name, unit, grid, nets, script, extra=None):
 
 
 def tap_row(script, x0, x1, y):
-    # a p-tap strip drawn like a side of the kit's guard ring, with its contacts in short
-    # pieces at a fixed pitch; every contact is a node of the RC extraction, and a contact
-    # every TAP_CONTACT_PITCH keeps every n-diffusion well inside LU.2's 15 um
+    # drawn as a side of the kit's guard ring and merged with the ring's sides
     half = RING_HALF
     script.paint("li", x0, y - half, x1, y + half)
-    start = x0 + TAP_CONTACT_INSET
-    while start + TAP_CONTACT_LENGTH <= x1 - TAP_CONTACT_INSET + 1e-9:
-        script.paint("psc", start, y - half, start + TAP_CONTACT_LENGTH, y + half)
-        start += TAP_CONTACT_PITCH
+    script.paint("psc", x0 + 0.3, y - half, x1 - 0.3, y + half)
     script.paint("psd", x0, y - half, x1, y + half)
-
-
-def tap_column(script, x, y0, y1):
-    half = RING_HALF
-    script.paint("li", x - half, y0, x + half, y1)
-    start = y0 + TAP_CONTACT_INSET
-    while start + TAP_CONTACT_LENGTH <= y1 - TAP_CONTACT_INSET + 1e-9:
-        script.paint("psc", x - half, start, x + half, start + TAP_CONTACT_LENGTH)
-        start += TAP_CONTACT_PITCH
-    script.paint("psd", x - half, y0, x + half, y1)
-
-
-def tap_ring(script, half_width, half_height):
-    # the array's p-tap ring, its sides drawn as tap rows, with one li-to-met1 contact at the pin
-    half = RING_HALF
-    tap_row(script, -half_width - half, half_width + half, -half_height)
-    tap_row(script, -half_width - half, half_width + half, half_height)
-    tap_column(script, -half_width, -half_height - half, half_height + half)
-    tap_column(script, half_width, -half_height - half, half_height + half)
-    pin = Pin("VSS", -half_width + TAP_CONTACT_INSET + TAP_CONTACT_LENGTH / 2, half_height, "n")
-    script.centred("mcon", pin.x, pin.y, 0.17, 0.17)
-    script.centred("m1", pin.x, pin.y, 0.36, 0.29)
-    return [pin]
 
 
 def dac6_array(cell, sizes, devices, script):
