@@ -205,9 +205,9 @@ The fourth review read the plan's refinement, filter layout, hand-over views and
    * - R22
      - under a layout fault only nets labelled in the top cell can be probed, and ``bpf_model`` reads devices by their schematic names, which the flat extracted netlist renumbers
      - serious
-     - benches named by a fault probe only labelled top-cell nets, the headroom prints move to a bench of their own, and ``bpf_model`` finds its finger and tails by their flat names
-     - the fault entries caught on the extracted filter and ``bpf_model`` rows met after extraction
-     - not built
+     - benches named by a fault probe no nets inside the units, the headroom prints move to ``bpf_thd``, which no fault names, and ``bpf_model`` finds its finger and tails by their nets, telling the unnamed twin units by their inputs
+     - the five filter faults caught on the extracted filter and the ``bpf_model`` rows met after extraction in ``signoff run signoff/bpf.toml`` at commit 7c88411 (Band-pass filter, sections Filter layout and Planted faults)
+     - covered
    * - R23
      - a Verilog-A loop of ideal tanh transconductors gives Q = 1.45 and -2.8 dB at f0 where the filter gives 1.94 and 0.98 V/V
      - serious
@@ -224,8 +224,8 @@ The fourth review read the plan's refinement, filter layout, hand-over views and
      - 30 x 30 um MIM units at the generator's pitch, with full dummy plates, take 60,000 um² or more, and a plate over 40 um is flagged by one of the kit's KLayout decks
      - minor
      - narrow edge dummies, units of 30 x 30 um or smaller, the area restated
-     - the ``area`` figure after the filter layout
-     - not built
+     - the ``area`` figure after the filter layout: 80,020 um² at commit 7c88411 against 50,000 um² in the stretch row and the restated 60,000 to 65,000 um², with the capacitor field below both columns (Band-pass filter, section Filter layout)
+     - open
    * - R26
      - batches told as they arrive give different candidates on six and on eight cores
      - minor

@@ -120,13 +120,13 @@ Each cell is two rows with a routing channel between them, the NMOS row at the b
      - MVCNC, MVCNM, MVBN, MVCPS
      - MVCP, MTURN, MPMIRN, MPMIRC
 
-The input pair is the subcell ``ota_input_pair``, one row of 13.85/1 fingers interleaved ABBAABBA with a dummy at each end, inside a closed p-tap ring on VSS. The dummies have gate, drain and source on VSS, so LVS drops them. Mirror pairs sit side by side in the same orientation. Every net has one met3 track in the channel, reached on met2 from the NMOS row and on met4 from the PMOS row. Every port is labelled on its track in the top cell in pin order, and the inner nets TAIL, DA, DB, PC, NM, NC (``ota``) and NX (``bias``) carry labels too, so that the testbenches can probe them after extraction. Magic writes the inner names in lower case, which ngspice does not distinguish.
+The input pair is the subcell ``ota_input_pair``, one row of 13.85/1 fingers interleaved ABBAABBA with a dummy at each end, inside a closed p-tap ring on VSS. The dummies have gate, drain and source on VSS, so LVS drops them. Mirror pairs sit side by side in the same orientation. Every net has one met3 track in the channel, reached on met2 from the NMOS row and on met4 from the PMOS row. Every port's track runs to both edges of the cell, where the filter's top cell meets it. Every port is labelled on its track in the top cell in pin order, and the inner nets TAIL, DA, DB, PC, NM, NC (``ota``) and NX (``bias``) carry labels too, so that the testbenches can probe them after extraction. Magic writes the inner names in lower case, which ngspice does not distinguish.
 
 With the adopted sizes the ``ota`` cell is 70.05 um wide and 35.39 um tall, its ``ota_input_pair`` 22.47 um by 15.84 um, and the ``bias`` cell 76.77 um by 22.54 um (bounding boxes of the GDS files of the adoption run described under Results).
 
 A size table with a missing or non-numeric width or length, or an unknown cell name, stops the generator before it writes any file.
 
-``layout/check_guard_ring.py`` reads the GDS with KLayout and requires that the diffusion of ``ota_input_pair`` lies inside a closed loop of p-tap that connects through contacts and metal to the top cell's VSS label. ``make guard-ring`` runs it on ``build/gds/ota.gds``.
+``layout/check_guard_ring.py`` reads the GDS with KLayout and requires that the diffusion of ``ota_input_pair`` lies inside a closed loop of p-tap that connects through contacts and metal to the top cell's VSS label. ``make guard-ring`` runs it on ``build/gds/ota.gds`` and on the DAC arrays of ``dac6`` and ``dacq4``.
 
 Testbenches
 -----------
