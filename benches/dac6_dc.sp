@@ -10,8 +10,11 @@ dac6 codes 16 to 63 and all-off leakage at the 300 Hz, 1 kHz and 8 kHz reference
 .include ../build/netlist/bias.spice
 
 * the leakage row is a fraction of a 34 pA step, and the default gmin of 1e-12
-* would add about a picoamp for every junction on the output
-.option gmin=1e-15
+* would add about a picoamp for every junction on the output. With every bit off
+* the bias cells carry no current, and on the extracted cells their operating point
+* at the cold corners then converged only by the transient fallback, to thousands
+* of LSB; rshunt gives every node 1e14 Ohm to ground, at most 15 fA a node at 1.5 V
+.option gmin=1e-15 rshunt=1e14
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -74,7 +77,7 @@ while code < 64
   let code = code + 1
 end
 
-* all bits off, last, so that the operating point starts from that of code 63
+* all bits off
 alter vf0 dc = 0
 alter vf1 dc = 0
 alter vf2 dc = 0

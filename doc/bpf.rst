@@ -239,7 +239,7 @@ The table gives the bounding boxes of the GDS files at commit 6b4dcf7. The plan 
 
 The DAC rows are judged on the cells extracted by Magic with wire resistance (``parasitics = "rc"``), each sinking from an extracted ``bias`` or ``dampbias``. The benches are DC, so wire resistance and capacitance do not enter, and only the drawn junctions differ from the schematic's estimate.
 
-``dac6_dc`` reads the leakage with all bits off after codes 16 to 63, because at the cold corners the operating point of the all-off state converged only by ngspice's transient fallback when it came first, on an extraction with fewer contacts, and then read thousands of LSB. The DAC rows hold at every corner after extraction. The table gives the extracted figure with the schematic's in parentheses, from ``signoff sim signoff/bpf.toml dac6_dc -j 2`` and ``dacq4_dc``, with and without ``--schematic``, at commit 6b4dcf7. No figure moves by more than 0.00005 (the Q step at 8 kHz, ff_cold), and the leakage at 300 Hz by at most 0.00004 LSB.
+With every bit off the bias cells of ``dac6_dc`` carry no current, and on the extracted cells the operating point at the cold corners converged only by ngspice's transient fallback in some extractions, and then read thousands of LSB. The deck therefore sets ``rshunt`` to 1e14 Ohm, which gives every node a path to ground of at most 15 fA at 1.5 V and reads the leakage at most about 0.005 LSB high (0.0037 LSB against 0.0002 LSB at ss_cold, 0.176 against 0.171 at ff_hot, in ``signoff sim signoff/bpf.toml dac6_dc`` on a clone of commit af1be8f with the option added). The figures of the table below are from before that option. The DAC rows hold at every corner after extraction. The table gives the extracted figure with the schematic's in parentheses, from ``signoff sim signoff/bpf.toml dac6_dc -j 2`` and ``dacq4_dc``, with and without ``--schematic``, at commit 6b4dcf7. No figure moves by more than 0.00005 (the Q step at 8 kHz, ff_cold), and the leakage at 300 Hz by at most 0.00004 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ Every binding row of the filter holds on the extraction at the nine corners and 
 
 ``signoff run signoff/bpf.toml`` judges every filter row on Magic's extraction of the whole filter with capacitance (``extraction = "c"`` in the configuration's ``[vars]``). With wire resistance as well (``-D extraction=rc``) the extraction holds about 34,600 resistors, 32,700 of them on VSS in the rings, the tap rows, the dummies and the units' contacts, and ``bpf_trim`` took 5 min 20 s at tt against 10 s with capacitance alone and 3 s on the schematic (probes of the tree before commit 475b9f2, with the sweeps of 10 Hz to 1 MHz). A whole run with resistance would take many hours on two cores, so it is not part of CI, and ``signoff/pending`` says so. The resistance does not move the figures at these currents, as the plan expected. In a probe at tt both extractions gave the stored-code f0 at 1 kHz as 972.71 Hz, and at 8 kHz 7883.2 Hz against 7880.1 Hz (0.04 %), with Q 2.0665 in both.
 
-``signoff sim signoff/bpf.toml bpf_trim -D extraction=rc -j 1`` at commit 7c88411 met the four trim rows at the nine corners on the RC extraction: f0 from 972.76 Hz to 1003.2 Hz at 1 kHz and from 7815.5 Hz to 8014.4 Hz at 8 kHz, and Q from 1.993 to 2.096 and from 2.007 to 2.133. At that commit the DAC arrays' rings and tap rows carried their contacts in pieces of 1 um every 10 um, and the long bare units had gate contacts over a tenth of their length, which brought the RC extraction to 13,900 resistors and the run to 23 min of CPU time. With those contacts the all-bits-off operating point of ``dac6_dc`` converged only by ngspice's transient fallback at three cold corners and read thousands of LSB, so the kit's full contacts were restored, and the leakage is now read after the codes (section DAC layout). The trim rows on the RC extraction were not run again after that change.
+``signoff sim signoff/bpf.toml bpf_trim -D extraction=rc -j 1`` at commit 7c88411 met the four trim rows at the nine corners on the RC extraction: f0 from 972.76 Hz to 1003.2 Hz at 1 kHz and from 7815.5 Hz to 8014.4 Hz at 8 kHz, and Q from 1.993 to 2.096 and from 2.007 to 2.133. At that commit the DAC arrays' rings and tap rows carried their contacts in pieces of 1 um every 10 um, and the long bare units had gate contacts over a tenth of their length, which brought the RC extraction to 13,900 resistors and the run to 23 min of CPU time. With those contacts the all-bits-off operating point of ``dac6_dc`` converged only by ngspice's transient fallback at three cold corners and read thousands of LSB, so the kit's full contacts were restored, and ``dac6_dc`` now gives every node a path to ground of 1e14 Ohm (section DAC layout). The trim rows on the RC extraction were not run again after that change.
 
 Reading f0, Q and the gain
 --------------------------
