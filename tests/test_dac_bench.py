@@ -27,7 +27,9 @@ UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nr
 
 def deck(dac, bias=IDEAL_BIAS):
     lines = DECK.read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include)\b", line)]
+    # the deck's rshunt only eases the operating point of the real cells with every bit off, and
+    # its femtoamperes would blur the exact figures of the ideal stand-ins, so their decks go without
+    body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include|option)\b", line)]
     return "\n".join([
         lines[0],
         f".lib {models()} tt",
@@ -250,3 +252,8 @@ def test_code_40_against_the_unit_dibl(real, tmp_path, setting):
     # the 0.42/8 switches drop up to 6 mV at 8 kHz, which the hand figure leaves
     # out and which is a sixth of the 35 mV between IDAC and IREF there
     assert real[f"ratio40_{setting}"] - 1 == pytest.approx(expected, rel=0.25), (slope, vgs, vds)
+
+
+def test_deck_shunts_every_node_for_the_all_off_state():
+    options = [line for line in DECK.read_text().splitlines() if line.lower().startswith(".option")]
+    assert options == [".option gmin=1e-15 rshunt=1e14"]
