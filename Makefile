@@ -3,12 +3,13 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = ota bias dampbias dac6 dacq4 bpf
 LAYOUT_CELLS = ota bias dampbias dac6 dacq4 bpf
 PLOT_CELLS = dac6 dacq4 dampbias bpf
+LEF_CELLS = bpf
 CONFIGS = signoff/ota.toml signoff/bpf.toml
 
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist trim refine study-refine layout guard-ring plots signoff test characterise study clean
+.PHONY: all install schematic netlist trim refine study-refine layout lef guard-ring plots model fit-model signoff datasheet test characterise study clean
 
 all: signoff
 
@@ -25,6 +26,9 @@ netlist:
 layout:
 	$(PYTHON) layout/generate.py $(LAYOUT_CELLS)
 
+lef: layout
+	$(PYTHON) layout/lef.py $(LEF_CELLS)
+
 guard-ring:
 	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/ota.gds
 	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/dac6.gds --top dac6 --pair dac6_array
@@ -34,11 +38,28 @@ guard-ring:
 plots:
 	@for cell in $(PLOT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-signoff: install netlist layout guard-ring
+# the Verilog-A model of the filter, which ngspice loads as OSDI
+model: build/osdi/bpf.osdi
+
+build/osdi/bpf.osdi: models/bpf.va
+	@command -v openvaf >/dev/null || { echo "make: openvaf is not on PATH, and it compiles models/bpf.va" >&2; exit 1; }
+	mkdir -p build/osdi
+	openvaf models/bpf.va -o $@
+
+# fits the model to Magic's extraction of the filter into models/bpf_fit.csv, which is committed; never run in CI
+fit-model: install netlist layout model
+	signoff extract signoff/bpf.toml bpf
+	$(PYTHON) -m voutrim.cli fit-model $(if $(JOBS),-j $(JOBS))
+
+signoff: install netlist layout lef model guard-ring
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# reads a finished run of the filter (RUN=build/signoff/bpf unless given), so it is not part of CI
+datasheet: install
+	$(PYTHON) -m voutrim.cli datasheet $(RUN)
+
 # one worker for each CPU this process may run on, and every module on one worker, so its module fixtures run once
-test: install netlist layout
+test: install netlist layout model
 	$(PYTHON) -m pytest -q -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --dist loadfile
 
 characterise: install

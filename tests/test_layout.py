@@ -109,3 +109,36 @@ def test_filter_floorplan_refuses_a_missing_instance(monkeypatch):
     monkeypatch.setattr(layout, "TOP_COLUMNS", columns)
     with pytest.raises(layout.LayoutError, match="the floorplan places"):
         layout.plan_top(sizes)
+
+
+def test_filter_ports_are_labelled_at_the_top_edge():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    frames = {cell: layout.plan_cell(cell, sizes[cell])[1] for cell in layout.TOP_CELLS}
+
+    _, lines = layout.plan_top(sizes)
+
+    tops, metal2, labels = [], [], {}
+    box = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] == ["box", "values"]:
+            box = [float(value[:-2]) for value in fields[2:]]
+        elif fields[0] == "getcell" and fields[1] in frames:
+            tops.append(box[1] + frames[fields[1]].top)
+        elif fields == ["paint", "m2"]:
+            metal2.append(box)
+        elif fields[0] == "label":
+            labels[fields[1]] = (box, lines[index + 1:index + 4])
+    edge = max(tops)
+
+    kinds = {"VDD": ("inout", "power"), "VSS": ("inout", "ground"), "BP": ("output", "signal"), "LP": ("output", "signal")}
+    for number, net in enumerate(layout.PINS["bpf"], 1):
+        box, commands = labels[net]
+        direction, use = kinds.get(net, ("input", "signal"))
+        assert box[3] == pytest.approx(edge, abs=0.001), f"{net} is labelled at y = {box[3]}, the top edge is at {edge}"
+        assert any(shape[0] <= box[0] and box[2] <= shape[2] and shape[1] < box[1] and shape[3] >= box[3] - 0.001
+                   for shape in metal2), f"no met2 line runs up under the label of {net}"
+        assert commands == [f"port make {number}", f"port class {direction}", f"port use {use}"]
+    for net in layout.INNER["bpf"]:
+        assert labels[net][0][3] < edge - 1.0, f"inner net {net} is labelled at the top edge"

@@ -37,6 +37,14 @@ def main(argv=None):
     from voutrim import refine as refinement
     refinement.add_arguments(refine)
 
+    fit_model = commands.add_parser("fit-model", help="fit the Verilog-A model's Cm and code gains to the extracted filter")
+    from voutrim import vamodel
+    vamodel.add_arguments(fit_model)
+
+    datasheet = commands.add_parser("datasheet", help="doc/datasheet.rst and its Bode plot from a finished signoff run")
+    from voutrim import datasheet as sheet
+    sheet.add_arguments(datasheet)
+
     args = parser.parse_args(argv)
     if args.command == "size":
         return sizing.command(args)
@@ -44,6 +52,10 @@ def main(argv=None):
         return trimming.command(args)
     if args.command == "refine":
         return refinement.command(args)
+    if args.command == "fit-model":
+        return vamodel.command(args)
+    if args.command == "datasheet":
+        return sheet.command(args)
     if args.command == "characterise":
         return characterisation.command(args)
     if args.command == "study":

@@ -317,11 +317,15 @@ class Script:
         self.box(x, y, x, y)
         self.lines.append(f"getcell {cell} child 0 0")
 
-    def label(self, text, x0, y0, x1, y1, layer, port=None):
+    def label(self, text, x0, y0, x1, y1, layer, port=None, direction=None, use=None):
         self.box(x0, y0, x1, y1)
         self.lines.append(f"label {text} c {layer}")
         if port is not None:
             self.lines.append(f"port make {port}")
+        if direction is not None:
+            self.lines.append(f"port class {direction}")
+        if use is not None:
+            self.lines.append(f"port use {use}")
 
 
 class Pin:
@@ -967,11 +971,21 @@ def plan_top(sizes):
         script.via3(x, join_y[pin.net])
         cap_x.setdefault(pin.net, []).append(x)
 
+    # each port's labelled line runs up to the block's top edge, where the level above meets it
+    top_edge = snap(max([origins[name][1] + frames[placed[name][0]].top for name in origins]
+                        + [capacitors.y + capacitors.half_height]))
+    label_side = {}
+    for net in PINS["bpf"] + INNER["bpf"]:
+        sides = [side for side in ("left", "right") if (side, net) in line_x]
+        if not sides:
+            raise LayoutError(f"bpf: no line carries {net}")
+        label_side[net] = sides[0]
     for (side, net), ys in reach.items():
         x = line_x[side, net]
         low = join_y.get(net, min(ys))
+        high = top_edge if net in PINS["bpf"] and label_side[net] == side else max(ys) + 0.2
         script.net = net
-        script.paint("m2", x - BUS_WIDTH / 2, low - 0.2, x + BUS_WIDTH / 2, max(ys) + 0.2)
+        script.paint("m2", x - BUS_WIDTH / 2, low - 0.2, x + BUS_WIDTH / 2, high)
         if net in join_y:
             script.via2(x, join_y[net])
     for net, y in join_y.items():
@@ -983,17 +997,19 @@ def plan_top(sizes):
     script.net = None
     check_spacing(script.shapes)
 
-    # ports and inner nets labelled on their lines, at the top of each
-    labelled = []
-    for index, net in enumerate(PINS["bpf"] + INNER["bpf"]):
-        sides = [side for side in ("left", "right") if (side, net) in line_x]
-        if not sides:
-            raise LayoutError(f"bpf: no line carries {net}")
-        x = line_x[sides[0], net]
-        top = max(reach[sides[0], net])
-        port = PINS["bpf"].index(net) + 1 if net in PINS["bpf"] else None
-        script.label(net, x - BUS_WIDTH / 2, top - 0.2, x + BUS_WIDTH / 2, top + 0.2, "metal2", port)
-        labelled.append(net)
+    # ports labelled at the block's top edge, inner nets at the top stub of their lines
+    # IREF is marked an input: the level above drives the current that the block sinks
+    kinds = {"VDD": ("inout", "power"), "VSS": ("inout", "ground"),
+             "BP": ("output", "signal"), "LP": ("output", "signal")}
+    for net in PINS["bpf"]:
+        x = line_x[label_side[net], net]
+        direction, use = kinds.get(net, ("input", "signal"))
+        script.label(net, x - BUS_WIDTH / 2, top_edge - 0.4, x + BUS_WIDTH / 2, top_edge, "metal2",
+                     PINS["bpf"].index(net) + 1, direction, use)
+    for net in INNER["bpf"]:
+        x = line_x[label_side[net], net]
+        top = max(reach[label_side[net], net])
+        script.label(net, x - BUS_WIDTH / 2, top - 0.2, x + BUS_WIDTH / 2, top + 0.2, "metal2")
     script.lines.append("save bpf")
     return capacitors, script.lines
 
