@@ -6,7 +6,7 @@ Device characterisation
 Devices and bias
 ----------------
 
-The devices are read from the ``[ota]`` table of ``cells/sizes.toml``. Groups of one type and size are swept once, and the device is named after its groups.
+The devices are read from the ``[ota]`` table of ``cells/sizes.toml``. Groups of one type and size are swept once, and the device is named after its groups. The table gives the former hand sizes of the runs in section Results. The unit adopted at commit 6e4596f has input fingers of 13.85/1, loads and PMOS mirrors of 2.95/5.5, an NMOS mirror of 6.05/12 and cascodes of 3.4/1 (PMOS) and 5.1/4 (NMOS), and no figure of this document is of it.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ At the 1 kHz tail an input finger therefore carries 4.51 / 8 = 0.564 nA. A devic
 
 VGS and gm/ID are interpolated linearly in ln ID between the two sweep points around the current. n is ``slope_factor`` with ``at_current``, the slope between neighbouring points interpolated in ln ID at their geometric mean currents. gm/ID is the sweep's own gm/ID column, not 1/(n VT), although the two agree within 0.02 % at every row of a full run. A current outside the swept range stops the command, so a narrowed ``--vgs`` must still reach the largest current of every device.
 
-The sweep holds the source on the body at \|VDS\| = 0.5 V, whereas the input fingers and the cascodes sit above their body in the cell. The body effect lowers n there. At tt and the 1 kHz tail the ``wi_model`` bench reads n = 1.379 for an input finger at its own VSB (356 mV) and VDS (256 mV), against 1.451 in the table.
+The sweep holds the source on the body at \|VDS\| = 0.5 V, whereas the input fingers and the cascodes sit above their body in the cell. The body effect lowers n there. On the former hand sizes the ``wi_model`` bench read n = 1.379 at tt and the 1 kHz tail (Weak-inversion model, section Results) for an input finger at its own VSB of 356 mV and VDS of 256 mV, against 1.451 in the operating table of section Results.
 
 Outputs
 -------
@@ -152,7 +152,7 @@ The command stops with a one-line message and exit status 1, and leaves no outpu
 Results
 -------
 
-The device sizes in these tables are the hand sizes of the unit that ``cells/sizes.toml`` held before the refined unit was adopted (Refinement, section Adoption). ``make characterise`` now sweeps the adopted sizes, and those tables have not been run into this document. The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit 5272cd6 by
+The figures of this section are of the former hand sizes, with input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1, which ``cells/sizes.toml`` held until the refined unit was adopted at commit 6e4596f (Refinement, section Adoption). ``make characterise`` now sweeps the adopted sizes, but it has not been run on them for this document. The tables below are the output of ``voutrim characterise --table``, which reads ``build/char/summary.csv``. They were made at commit 5272cd6 by
 
 ::
 
@@ -211,7 +211,7 @@ The plots of that run are ``build/char/gm_id_input.png``, ``gm_id_tail.png``, ``
 
 n lies between 1.395 and 1.438 for the nfet sizes and between 1.258 and 1.264 for the pfet sizes, and it barely moves with process or temperature. The steepest slope is found within 30 mV of VGS = 0 at every corner. The kit's ``[id]`` holds no junction leakage, so ln ID stays straight down to the bottom of the sweep, and n rises slowly with current. It is therefore higher at every operating current than in the summary.
 
-The operating table of the input device comes from ``voutrim characterise -j 2`` at commit 9268c68 with the table added, which reproduced the summary tables above. Its file is committed as ``tests/cases/size/operating.csv``. At tt and the 1 kHz tail the input finger has n = 1.451 (1.45051 in the file), against 1.435 at the steepest slope.
+The operating table of the input device comes from ``voutrim characterise -j 2`` at commit 9268c68 with the table added, which reproduced the summary tables above. Its file is committed as ``tests/cases/size/operating.csv`` and is of the former hand sizes as well. ``voutrim size`` and ``voutrim refine --start size`` read ``build/char/operating.csv``, so in a tree whose last ``make characterise`` ran before commit 6e4596f they start from the former unit. At tt and the 1 kHz tail the input finger has n = 1.451 (1.45051 in the file), against 1.435 at the steepest slope.
 
 .. table:: Input device 10/2 at its operating current
 

@@ -58,12 +58,12 @@ The deck holds, for the 1 kHz tail (IDAC 4.51 nA) and the 8 kHz tail (IDAC 36.1 
      - 20 pF from OUT to VSS, 1e18 H from OUT to INN and 1 F from INN to VCM, ac 1 V on INP
      - simulated GBW and pole, Itail for GBW, gm, gmbs and gds of the output stack
    * - finger
-     - one nfet_01v8 of the input finger's size from ``cells/sizes.toml`` (10/2), body on VSS
+     - one nfet_01v8 of the input finger's size from ``cells/sizes.toml``, body on VSS
      - n from a dc sweep of VGS
 
 The deck runs three analyses: an operating point, a dc sweep of the finger and an ac sweep from 10 uHz to 1 MHz at 20 points a decade.
 
-* n is the slope of ln ID over VGS of the finger at the finger's own operating current, Itail / 8. After the operating point the finger's source, drain and gate sources are set to VSB, VDS and VGS of a finger of the held copy, and the gate is swept ±150 mV around its operating VGS in 5 mV steps. The slope at the operating current is taken rather than the steepest one, because (2) is the derivative of (1) at the bias point, and at the 8 kHz tail the slope has begun to rise towards moderate inversion (n of 1.416 against a steepest 1.379 at tt). The source sits at VSB rather than at VSS, because the pair's body effect lowers n with the 0.2 V to 0.45 V of VSB that the tail leaves.
+* n is the slope of ln ID over VGS of the finger at the finger's own operating current, Itail / 8. After the operating point the finger's source, drain and gate sources are set to VSB, VDS and VGS of a finger of the held copy, and the gate is swept ±150 mV around its operating VGS in 5 mV steps. The slope at the operating current is taken rather than the steepest one, because (2) is the derivative of (1) at the bias point, and at the 8 kHz tail the slope has begun to rise towards moderate inversion (n of 1.416 against a steepest 1.379 at tt in the run of section Results). The source sits at VSB rather than at VSS, because the pair's body effect lowers n with the 0.2 V to 0.45 V of VSB that the tail leaves.
 * Gm is the short-circuit output current per input volt, the real part of the current in the holding source at 10 uHz.
 * GBW is the unity crossing of the magnitude of v(OUT) / (v(INP) - v(INN)) of the open copy. The gain is taken against the differential input, so the small part of the dc loop that is left at low frequency does not count.
 * The pole is the -3 dB frequency of the same response against its value at 10 uHz. At 10 uHz the 1e18 H inductor has 63 Tohm, in quadrature with the 0.46 Tohm output, so it moves the magnitude by less than 1e-4.
@@ -119,7 +119,7 @@ Every figure is printed for both tails, with the tag 1k or 8k in place of TAG.
 Results
 -------
 
-The figures below are of the former hand sizes (input pair 4 x 10/2 a side), which ``cells/sizes.toml`` held before the refined unit was adopted. The five rows on the adopted unit are given in OTA and bias cells, section Weak-inversion model. The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` with the bench entered as it now stands in ``signoff/ota.toml`` (``cell = ["ota", "bias"]``). ``signoff run signoff/ota.toml -v -j 4`` at commit d49e6ef gave the same ranges for the five rows. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
+The figures of this section and of sections Hand check and Planted fault are of the former hand sizes, with input fingers of 10/2 (four a side), loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1, which ``cells/sizes.toml`` held until the refined unit was adopted at commit 6e4596f (Refinement, section Adoption). They were not run again on the adopted sizes. The five rows on the adopted unit are given in OTA and bias cells, section Weak-inversion model. The figures below are for the extracted netlists of commit dd50df1, from ``signoff sim signoff/ota.toml wi_model -j 3`` with the bench entered as it now stands in ``signoff/ota.toml`` (``cell = ["ota", "bias"]``). ``signoff run signoff/ota.toml -v -j 4`` at commit d49e6ef gave the same ranges for the five rows. The same command with ``--schematic`` gives the same Gm figures and GBW and pole figures within 0.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ Every prediction of Gm is high by 1.2 % to 6.1 %, and GBW follows it, because th
 Hand check
 ----------
 
-``tests/test_wi_model.py::test_bench_gm_against_dc_slope`` runs the bench at tt on the schematic netlists and compares its simulated Gm at the 1 kHz tail with the slope of the output current between two operating points at ±1 mV of differential input, taken in a separate dc deck with OUT held at VCM. ``python3 -m pytest -q tests/test_wi_model.py -k dc_slope`` gave 61.79 nS from the bench and 61.82 nS from the slope, 0.04 % apart, and the test requires 1 %. The gm of the four fingers (63.24 nS) is 2.3 % above both, which is the mirror loss described above.
+``tests/test_wi_model.py::test_bench_gm_against_dc_slope`` runs the bench at tt on the schematic netlists and compares its simulated Gm at the 1 kHz tail with the slope of the output current between two operating points at ±1 mV of differential input, taken in a separate dc deck with OUT held at VCM. At commit 1dc44a2, on the former hand sizes, ``python3 -m pytest -q tests/test_wi_model.py -k dc_slope`` gave 61.79 nS from the bench and 61.82 nS from the slope, 0.04 % apart, and the test requires 1 %. The gm of the four fingers (63.24 nS) is 2.3 % above both, which is the mirror loss described above.
 
 Planted fault
 -------------
@@ -244,4 +244,4 @@ Planted fault
    * - gm from (2) at 2.255 nA, n = 1.39
      - 62.7 nS
 
-The kit keeps u0 and toxe of nfet_01v8 at every process, so K' does not change with the corner. In ``signoff run signoff/ota.toml --only faults,spec -v`` the fault is caught by gm_model_1k with +6055 % to +6146 % at -40 °C, +7568 % at tt and +8798 % to +8848 % at 85 °C, where (2) gives less. With the W/L of one finger (5) in place of the side's, (4) would give 2.37 uS, still far outside the limit.
+The hand values are those of the former hand sizes, for which the patch was written. The patch takes the finger's size from ``cells/sizes.toml`` at run time, and on the adopted unit it reads 9298 % to 13502 % (OTA and bias cells, section Planted faults). The kit keeps u0 and toxe of nfet_01v8 at every process, so K' does not change with the corner. At commit 1dc44a2, on the former hand sizes, the fault was caught in ``signoff run signoff/ota.toml --only faults,spec -v`` by gm_model_1k with +6055 % to +6146 % at -40 °C, +7568 % at tt and +8798 % to +8848 % at 85 °C, where (2) gives less. With the W/L of one finger (5) in place of the side's, (4) would give 2.37 uS, still far outside the limit.

@@ -69,8 +69,10 @@ Each candidate's sheets are written by ``cells/schematic.py`` from a size table 
 
 * a unit with its own ``bias`` at the 1 kHz and 8 kHz unit tails (IREF x 40 / 32), output held at VCM by a 1e18 H loop, for the open-loop gain at 0.1 Hz and the unit's gm/ID,
 * a unit at the 20 kHz unit tail of code 40, for the input finger's current,
-* a unit standing for OTA D at its largest tail of the 20 kHz setting (31/16 of the unit tail), with the cascode biases of a unit, for the headroom,
+* a unit standing for OTA D at its largest tail of the 20 kHz setting, biased as in the filter through ``dacq4`` at Q code 15 and ``dampbias`` from the 20 kHz unit's VBN, with the cascode biases of that unit, for the headroom,
 * the band-pass filter at the 1 kHz and 8 kHz settings with the stated load on BP and LP, at f0 code 40, read at Q code 0 and again at Q code 15 with the reading of ``bpf_ac``.
+
+Up to commit 9f65fd7 the unit standing for OTA D ran from an ideal tail of 31/16 of the unit tail. At tt the sixteenths of ``dacq4`` carry 0.92 of their nominal current, so that ideal tail was 6.6 % above the filter's, and the pair's VDS read 2.65 mV below the filter's own OTA D (``tests/test_refine_second.py`` at tt). Biased through the filter's own damping path, it reads within 1 mV of it. The evaluations and runs quoted below were made with the ideal tail.
 
 1/Q is linear in the Q code, so the Q code for Q = 2 is interpolated from the two readings. f0 at code 40 is interpolated to that Q code, and the f0 code follows from f0 proportional to the code, as the bench search predicts it. The 3 sigma offset is computed as ``voutrim size`` computes it, from the kit's threshold mismatch and the device areas, with the gm/ID of the input finger, the load and the NMOS mirror read from the corner's operating point at the 1 kHz tail. The inversion coefficient is ID / (2 n mu Cox VT² W/L) of one finger at the 20 kHz tail, with n from the finger's gm/ID at the 1 kHz tail (deep in weak inversion, where gm = ID / (n VT) holds) and mu and Cox from the kit. It is scaled to the 8 kHz f0 code, which the 20 kHz setting shares because its IREF keeps the same ratio to f0.
 
@@ -107,7 +109,9 @@ Each margin is a design margin inside a row of the specification, and every one 
 
 A candidate first runs at the first corners (ss_cold, ff_cold and ff_hot_slow_passives at the start). Only a candidate that meets every margin there runs at the other six. A corner where a candidate misses a margin joins the first corners when its batch is told. Every kept candidate has run at all nine corners. A run that fails (no convergence, a lost -3 dB point, a missing or garbled figure) counts its runs, and its candidate is refused and told to the sampler as failed, never scored as zero. When the budget cannot carry a candidate that met the first corners through the other six, the candidate is left unfinished and is not kept.
 
-The kept candidate has the least gate area among those that meet every margin at every corner, the earlier one on a tie. With none, the candidate with the least sum of normalised shortfalls is kept and reported as not meeting them.
+The kept candidate has the least gate area among those that meet every margin at every corner, the earlier one on a tie. With none, the candidate with the least sum of normalised shortfalls is kept and reported as not meeting them. Either way only a candidate that ran at every corner without a failed run can be kept, because a corner that was never run adds no shortfall. When no candidate did, the command says so and writes no ``sizes.toml``, and removes one left by an earlier run.
+
+The binding margin of a design, which the report and the start study print, is the margin with the largest normalised shortfall at its worst corner, or with the least room when every margin is met.
 
 A target table without the ``[refine]`` table, a box outside the kit's device bins, a kit that is not on this machine, a first corner that the limits file does not have and a budget too small for one candidate at the first corners each stop the command with a message before any run, and nothing is written.
 
@@ -121,7 +125,7 @@ Output
    * - file
      - contents
    * - ``build/refine/sizes.toml``
-     - the kept sizes in the form of ``cells/sizes.toml``, its first line naming the command, start, seed, batch and budget
+     - the kept sizes in the form of ``cells/sizes.toml``, its first line naming the command, start, seed, batch and budget. It is not written when no candidate is kept.
    * - ``build/refine/trials.csv``
      - every candidate with its batch, status, runs, area, sizes, the worst-corner figure of every margin, the sum of shortfalls and the corners it ran
    * - ``build/refine/refine.png``
@@ -179,7 +183,7 @@ The start, the sizes of ``voutrim size`` with the landed cascodes, misses the of
      - offset, 8.10 mV at ff_hot
      - offset, 6.80 mV at ff_hot
 
-The refined input finger is short and wide, so the pair stays deep in weak inversion (IC 0.0026 at most). The loads and PMOS mirrors are wider and shorter than the hand sizes (W/L 0.54 against 0.22), so their VSG falls and OTA D's pair keeps 4.19 VT at ff_cold, against 2.09 VT with the hand sizes. Their smaller gate capacitance also lowers the excess phase, and the Q codes fall from about 4 to 12 (hand) to about 2 to 7. The smaller load area (16 um² against 72 um²) costs offset, 6.8 mV against the margin of 7 mV, and that margin binds.
+The refined input finger is short and wide, so the pair stays deep in weak inversion (IC 0.0026 at most, at ss_cold, and 0.0021 at tt in the evaluation at commit f77dfce below). The loads and PMOS mirrors are wider and shorter than the hand sizes (W/L 0.54 against 0.22), so their VSG falls and OTA D's pair keeps 4.19 VT at ff_cold, against 2.09 VT with the hand sizes. Their smaller gate capacitance also lowers the excess phase, and the Q codes fall from about 4 to 12 (hand) to about 2 to 7. The smaller load area (16 um² against 72 um²) costs offset, 6.8 mV against the margin of 7 mV, and that margin binds.
 
 Each table below gives every margin figure of one design at every corner, from ``voutrim refine specs/bpf.toml --evaluate SIZES -j 2`` at commit f77dfce with the size table of each design (``cells/sizes.toml``, ``build/size/sizes.toml`` of ``voutrim size specs/bpf.toml`` and ``build/refine/sizes.toml`` of the run above). The headroom is that of OTA D at its largest tail of the 20 kHz setting.
 
@@ -782,4 +786,4 @@ The median is 30 runs from both starts, with a spread of 24 to 48 runs over the 
 Tests
 -----
 
-``tests/test_refine.py`` runs the refinement on a stand-in evaluation whose least-area point meeting every margin is known by hand (reached within 600 runs), checks that one and four workers write the same trials file, judges every margin just inside and just past its limit, picks the worst corner and the kept candidate from unequal values in both orders, refuses a failed run and a garbled figure while counting their runs, stops on every bad input before any run, and runs a real refinement of two runs at tt. CI runs these tests and never runs the refinement itself. ``tests/test_startstudy.py`` reads committed trials files with a known first batch and least area, one of which finds nothing within its budget, takes the ratio with the seeds in both orders and refuses a missing, unnamed, garbled or unordered trials file.
+``tests/test_refine.py`` runs the refinement on a stand-in evaluation whose least-area point meeting every margin is known by hand (reached within 600 runs), checks that one and four workers write the same trials file, judges every margin just inside and just past its limit, picks the worst corner, the kept candidate and the binding margin from unequal values in both orders, refuses a failed run and a garbled figure while counting their runs, stops on every bad input before any run, and runs a real refinement of two runs at tt. It also checks that a candidate with a failed run or one short of a corner is never kept, that the budget leaves candidates unfinished when it cannot carry them through the other corners, and that no sizes are written when none finished, and it holds the inversion coefficient of the kept candidate's recorded tt run to a hand value within 0.1 %. CI runs these tests and never runs the refinement itself. ``tests/test_startstudy.py`` reads committed trials files with a known first batch and least area, one of which finds nothing within its budget, takes the ratio with the seeds in both orders and refuses a missing, unnamed, garbled or unordered trials file.

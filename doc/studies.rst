@@ -3,12 +3,12 @@ Studies
 
 Two studies repeat on the kit's devices and on the project's own ``ota`` cell what the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) shows in Fig. 7 and Fig. 8. The drain-current spread of equally sized devices sets the area of the mirrors and of the input pair, and the large-signal transfer of the OTA sets the distortion at a given input level. Both read the characterised slope factor from ``build/char/summary.csv``, so ``make characterise`` must have run first. Both are run by ``make study`` and write into ``build/study/``. They do not run in CI, but their tests do (``tests/test_spread.py`` and ``tests/test_tanh.py``).
 
-Every figure on this page comes from one ``make study`` at commit 060c6e7, run on the characterisation table of ``make characterise`` at commit 7bca4cc. A clean clone of commit ba10983 gave the same figures with ``make characterise`` followed by ``make study``. The plots ``doc/spread.png`` and ``doc/tanh.png`` are generated files, copied from ``build/study/spread/spread.png`` and ``build/study/tanh/tanh.png``.
+Every figure on this page comes from one ``make study`` at commit 060c6e7, run on the characterisation table of ``make characterise`` at commit 7bca4cc. A clean clone of commit ba10983 gave the same figures with ``make characterise`` followed by ``make study``. At those commits ``cells/sizes.toml`` held the former hand sizes of the ``ota`` cell, with input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1, and a VCN stack of 4/1 on 3/12 and a VCP diode of 0.5/10 in ``bias``. Neither study nor ``make characterise`` has been run again on the sizes adopted at commit 6e4596f (Refinement, section Adoption), so no figure on this page is of the adopted unit. The plots ``doc/spread.png`` and ``doc/tanh.png`` are generated files, copied from ``build/study/spread/spread.png`` and ``build/study/tanh/tanh.png``.
 
 Drain-current spread
 --------------------
 
-``voutrim study spread`` places 24 ``nfet_01v8`` of the input size (W/L 10/2 um, one finger) and 24 ``pfet_01v8`` of the load size (4/18 um) in one netlist under the kit's ``tt_mm`` section, which draws a threshold offset for every device. The 48 devices are simulated in six ngspice runs of four devices of each type. Each run has its own fixed seed (1 to 6, set by ``.option seed`` ahead of the library), so every invocation draws the same samples and the split does not depend on ``--jobs``. VGS is swept from 0.1 V to 1.0 V in 10 mV steps at \|VDS\| = 0.5 V and 27 °C. For each type the mean, the sample standard deviation and σ/mean of ID are written at every point to ``spread.csv``, and every device's ID and ``vth`` to ``devices.csv``. The study stops when two devices of a type give the same curve, because mismatch is then not active.
+``voutrim study spread`` places 24 ``nfet_01v8`` of the size of one input finger and 24 ``pfet_01v8`` of the load size, read from the ``[ota]`` table of ``cells/sizes.toml`` (W/L 10/2 um and 4/18 um in the run of this page), in one netlist under the kit's ``tt_mm`` section, which draws a threshold offset for every device. The 48 devices are simulated in six ngspice runs of four devices of each type. Each run has its own fixed seed (1 to 6, set by ``.option seed`` ahead of the library), so every invocation draws the same samples and the split does not depend on ``--jobs``. VGS is swept from 0.1 V to 1.0 V in 10 mV steps at \|VDS\| = 0.5 V and 27 °C. For each type the mean, the sample standard deviation and σ/mean of ID are written at every point to ``spread.csv``, and every device's ID and ``vth`` to ``devices.csv``. The study stops when two devices of a type give the same curve, because mismatch is then not active.
 
 .. image:: spread.png
    :width: 520
@@ -91,7 +91,7 @@ The mean current was compared once with the plain ``tt`` device in a separate ng
 Large-signal transfer
 ---------------------
 
-``voutrim study tanh`` measures the DC transfer of the ``ota`` cell, exported by xschem, at tt and 27 °C. OUT is held at VCM = 0.70 V by a voltage source whose current is Iout, positive when OUT drives current out. The inputs are driven symmetrically (INP = VCM + Vid/2, INN = VCM − Vid/2) while Vid is swept from −200 mV to +200 mV in 1 mV steps. The unit tail is set through ``bias`` to 1.35, 4.51 and 36.1 nA, the currents of the 300 Hz, 1 kHz and 8 kHz settings, and Itail is read from the operating point at Vid = 0. The three sweeps and operating points are one ngspice run.
+``voutrim study tanh`` measures the DC transfer of the ``ota`` cell, exported by xschem, at tt and 27 °C. In the run of this page the cell had the former hand sizes. OUT is held at VCM = 0.70 V by a voltage source whose current is Iout, positive when OUT drives current out. The inputs are driven symmetrically (INP = VCM + Vid/2, INN = VCM − Vid/2) while Vid is swept from −200 mV to +200 mV in 1 mV steps. The unit tail is set through ``bias`` to 1.35, 4.51 and 36.1 nA, the currents of the 300 Hz, 1 kHz and 8 kHz settings, and Itail is read from the operating point at Vid = 0. The three sweeps and operating points are one ngspice run.
 
 Each curve is fitted to Iout = Itail tanh(Vid / (2 n VT)) + Ioff with Itail held and n and Ioff free. The offset term is needed because the cell has a systematic output offset near 1 % of Itail. The fitted n is compared with the input device's characterised n at tt, and the command exits 1 when any setting differs by more than 10 %.
 
@@ -137,7 +137,7 @@ The offset comes from the PMOS output mirror. Its source-drain voltage is 0.135 
 Differences from the paper
 --------------------------
 
-The paper's figures come from its own fabricated devices, and the copy of the paper held by the project has the figure captions only. The paper's process, supply and device sizes are not the kit's, so only trends are compared here, never values. The kit's models are 1.8 V SKY130 devices at a 1.5 V supply with the project's sizes (input 10/2 um in four fingers a side, PMOS load 4/18 um).
+The paper's figures come from its own fabricated devices, and the copy of the paper held by the project has the figure captions only. The paper's process, supply and device sizes are not the kit's, so only trends are compared here, never values. The kit's models are 1.8 V SKY130 devices at a 1.5 V supply with the former hand sizes of the runs on this page (input 10/2 um in four fingers a side, PMOS load 4/18 um).
 
 The spread rises as VGS falls, as in Fig. 7, but in the kit it levels off at σ(Vth)/(n VT) below about 0.4 V for the nfet and 0.5 V for the pfet instead of growing further. The kit's mismatch models vary the threshold only, so they have no current-factor or slope mismatch, and the strong-inversion spread falls to 0.35 % at 1.0 V. The pfet's currents below 0.3 V are under 1e-15 A, well below the leakage that any measurement could resolve.
 

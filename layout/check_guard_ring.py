@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from gds import Failure, read_layout
 
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -22,24 +23,6 @@ TAP_LABELS = [(65, 5), (65, 44)]
 
 # taps further than this from the pair are not taken as a broken ring
 RING_SEARCH_UM = 5.0
-
-
-class Failure(Exception):
-    pass
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise Failure(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise Failure(f"{path}: GDS file cannot be read ({reason})")
-    if layout.cells() == 0:
-        raise Failure(f"{path}: GDS file cannot be read (no cells)")
-    return layout
 
 
 def region(layout, cell, layer):
@@ -141,6 +124,8 @@ def ring_net_is_vss(layout, top, rings, vss_points):
 
 def check(path, top_name, pair_name):
     layout = read_layout(path)
+    if layout.cells() == 0:
+        raise Failure(f"{path}: GDS file cannot be read (no cells)")
     top = layout.cell(top_name)
     if top is None:
         raise Failure(f"{path}: top cell {top_name} not found")

@@ -3,8 +3,9 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from gds import Failure, read_layout
 
 # drawn in list order, so later layers cover earlier ones
 # stipples index the built-in KLayout patterns (0 solid, 3 dotted, 4 to 13 hatched)
@@ -32,19 +33,8 @@ LABEL_COLOUR = "#000000"
 MARGIN = 0.02
 
 
-class Failure(Exception):
-    pass
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise Failure(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise Failure(f"{path}: GDS file cannot be read ({reason})")
+def read_top(path):
+    layout = read_layout(path)
     tops = layout.top_cells()
     if not tops:
         raise Failure(f"{path}: GDS file has no top cell")
@@ -85,7 +75,7 @@ def build_view(layout, top):
 
 
 def plot(gds, png, width):
-    layout, top = read_layout(gds)
+    layout, top = read_top(gds)
     box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise Failure(f"{gds}: top cell {top.name} is empty")

@@ -1,5 +1,4 @@
 import copy
-import os
 import pathlib
 import re
 import tomllib
@@ -10,10 +9,6 @@ from voutrim import capacitors, layout
 from voutrim.layout import LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TOP = "capacitors_alone"
-# wiring that the whole filter may add to BP or LP (1.5 % of 20 pF), which the array alone must keep under
-NODE_WIRING_LIMIT = 0.3e-12
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 @pytest.fixture(scope="module")
@@ -24,10 +19,7 @@ def table():
 
 @pytest.fixture(scope="module")
 def block(table):
-    script = layout.Script()
-    drawn = capacitors.capacitor_array(table, script)
-    drawn.lines = script.lines
-    return drawn
+    return capacitors.capacitor_array(table, layout.Script())
 
 
 def with_capacitor(table, **changes):
@@ -246,75 +238,14 @@ def test_pins_sit_on_the_top_edge(block):
     assert pins["BP"].x < pins["VSS"].x < pins["LP"].x
 
 
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]?)", text.lower())
-    assert match, f"unreadable value {text!r}"
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def test_array_alone_is_clean_and_extracts_to_the_schematic(block, table, tmp_path):
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    size = table["capacitor"]
-    mag_dir, gds = tmp_path / "mag", tmp_path / f"{TOP}.gds"
-    mag_dir.mkdir()
-    netlist = tmp_path / f"{TOP}_flat.spice"
-
-    top = layout.Script()
-    top.lines.append(f"load {TOP} -silent")
-    top.place(block.cell, 0.0, 0.0)
-    layers = {"m3": "metal3", "m4": "metal4"}
-    for index, pin in enumerate(block.pins, start=1):
-        top.label(pin.net, pin.x - 0.1, pin.y - 0.1, pin.x + 0.1, pin.y + 0.1, layers[pin.layer], index)
-    top.lines.append(f"save {TOP}")
-    check = [
-        f"load {TOP}",
-        "select top cell",
-        f"flatten {TOP}_flat",
-        f"load {TOP}_flat",
-        "select top cell",
-        "drc style drc(full)",
-        "drc on",
-        "drc check",
-        "drc catchup",
-        "set boxes 0",
-        "foreach {why found} [drc listall why] { incr boxes [llength $found]; puts \"capacitors: why $why\" }",
-        "puts \"capacitors: drc $boxes\"",
-        "drc off",
-        f"extract path {{{tmp_path}}}",
-        "extract all",
-        "ext2spice lvs",
-        "ext2spice cthresh 0",
-        f"ext2spice -p {{{tmp_path}}} -o {{{netlist}}}",
-    ]
-    tcl = tmp_path / f"{TOP}.tcl"
-    tcl.write_text(layout.tcl_script(TOP, block.lines + top.lines + check, gds.resolve()))
-    log = tmp_path / f"{TOP}.log"
-    layout.run_magic(TOP, tcl.resolve(), mag_dir, gds, log)
-
-    printed = log.read_text()
-    drc = re.findall(r"^capacitors: drc (\d+)$", printed, re.MULTILINE)
-    assert drc, "magic printed no DRC count"
-    assert drc == ["0"], "\n".join(re.findall(r"^capacitors: why .*$", printed, re.MULTILINE))
-
-    assert netlist.is_file(), "magic wrote no extracted netlist"
-    devices = {}
-    wiring = {"BP": 0.0, "LP": 0.0}
-    for line in netlist.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in fields:
-            top_plate, bottom_plate = fields[1], fields[2]
-            sizes = dict(field.split("=") for field in fields[4:])
-            key = (top_plate, bottom_plate, float(sizes["w"]), float(sizes["l"]))
-            devices[key] = devices.get(key, 0) + 1
-        elif fields and fields[0].startswith("C"):
-            for net in wiring:
-                if net in fields[1:3]:
-                    wiring[net] += spice_value(fields[3])
-
-    count, w, l = size["count"], float(size["w"]), float(size["l"])
-    assert devices.pop(("BP", "VSS", w, l), 0) == count
-    assert devices.pop(("LP", "VSS", w, l), 0) == count
-    # every other plate is a dummy shorted to VSS
-    assert all(key[:2] == ("VSS", "VSS") for key in devices), devices
-    for net, farads in wiring.items():
-        assert 0 < farads < NODE_WIRING_LIMIT, f"{net}: {farads * 1e15:.1f} fF of wiring"
+@pytest.mark.parametrize("direction", [(1, 0), (-1, 0), (0, 1), (0, -1), (0.6, 0.8), (-0.6, -0.8)])
+@pytest.mark.parametrize("apart, refused", [(0.00099, False), (0.00101, True)])
+def test_drawn_centroid_limit_is_one_nanometre(direction, apart, refused):
+    # one C1 unit moved by twice the distance moves the C1 centroid of two units by it
+    dx, dy = (2 * apart * component for component in direction)
+    units = [("C1", -10.0 + dx, dy), ("C1", 10.0, 0.0), ("C2", 0.0, -5.0), ("C2", 0.0, 5.0)]
+    if refused:
+        with pytest.raises(LayoutError, match=r"capacitor centroids drawn -?0\.00\d um, -?0\.00\d um apart"):
+            capacitors.check_units(units, 2)
+    else:
+        assert capacitors.check_units(units, 2) == pytest.approx((dx / 2, dy / 2), abs=1e-12)

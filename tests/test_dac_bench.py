@@ -25,15 +25,15 @@ VOLTAGES = ["v_iref_1k", "v_idac40_1k", "v_iref_8k", "v_idac40_8k"]
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"
 
 
-def deck(dac, bias=IDEAL_BIAS):
+def deck(dac, bias=IDEAL_BIAS, options=".option gmin=1e-15"):
     lines = DECK.read_text().splitlines()
-    # the deck's rshunt only eases the operating point of the real cells with every bit off, and
-    # its femtoamperes would blur the exact figures of the ideal stand-ins, so their decks go without
+    # the deck's rshunt only when asked, since its 15 fA at 1.5 V reads the ideal stand-in's
+    # leakage off zero (test_shunt_on_the_ideal_stand_in)
     body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include|option)\b", line)]
     return "\n".join([
         lines[0],
         f".lib {models()} tt",
-        ".option gmin=1e-15",
+        options,
         f".include {dac}",
         f".include {bias}",
         *body,
@@ -254,6 +254,25 @@ def test_code_40_against_the_unit_dibl(real, tmp_path, setting):
     assert real[f"ratio40_{setting}"] - 1 == pytest.approx(expected, rel=0.25), (slope, vgs, vds)
 
 
+def deck_options():
+    return [line for line in DECK.read_text().splitlines() if line.lower().startswith(".option")]
+
+
 def test_deck_shunts_every_node_for_the_all_off_state():
-    options = [line for line in DECK.read_text().splitlines() if line.lower().startswith(".option")]
-    assert options == [".option gmin=1e-15 rshunt=1e14"]
+    assert deck_options() == [".option gmin=1e-15 rshunt=1e14"]
+
+
+def test_shunt_on_the_ideal_stand_in(tmp_path):
+    found = figures(run_ngspice(deck(CASES / "ideal.spice", options="\n".join(deck_options())), tmp_path), NAMES)
+    assert found["leak_300_lsb"] == pytest.approx(1.5 / 1e14 / (IREF["300"] / 32), rel=1e-3)
+    assert found["step_min_1k_lsb"] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_shunt_reads_the_real_dac_little_higher(real, tmp_path):
+    # on the schematic cells at tt the shunt read 0.0059 LSB against 0.0038 LSB at 300 Hz
+    text = run_ngspice(deck(netlist("dac6"), netlist("bias"), "\n".join(deck_options())), tmp_path)
+    shunted = figures(text, NAMES)
+    for name in ("leak_300_lsb", "leak_1k_lsb", "leak_8k_lsb"):
+        assert 0 < shunted[name] - real[name] < 0.005, name
+    for name in ("step_min_1k_lsb", "step_min_8k_lsb", "ratio40_1k", "ratio40_8k"):
+        assert shunted[name] == pytest.approx(real[name], abs=0.001), name

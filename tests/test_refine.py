@@ -1,3 +1,4 @@
+import argparse
 import csv
 import math
 import os
@@ -12,6 +13,9 @@ from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "refine"
 HAND = CASES / "hand.sizes.toml"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+EPSILON_0 = 8.8541878128e-12
 
 # stand-in laws over the corners of three.limits.toml: offset scale, Q code scale and gain loss (dB)
 OFFSET_SCALE = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 1.05}
@@ -55,8 +59,9 @@ def no_sheets(candidate, folder):
 def run_standin(tmp_path, case="standin", evaluate=standin, **options):
     options.setdefault("start", "random")
     options.setdefault("seed", 1)
+    options.setdefault("report", lambda line: None)
     return refine.refine(CASES / f"{case}.toml", evaluate=evaluate, prepare=no_sheets, out=tmp_path,
-                         landed_path=HAND, report=lambda line: None, **options)
+                         landed_path=HAND, **options)
 
 
 def rows(path):
@@ -192,6 +197,49 @@ def test_kept_tie_keeps_the_earlier(reverse):
     assert refine.kept(missing[::-1] if reverse else missing, 1)[0].number == 3
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gain", [75.0, 69.5])
+def test_kept_refuses_a_failed_candidate(gain, reverse):
+    # the failed candidate has the smaller area and meets every margin, or has the least shortfall
+    failed = candidate(1, 150.0, gain_1k_db=gain)
+    failed.error = "tt: ngspice exited with 1"
+    candidates = [failed, candidate(2, 250.0, gain_1k_db=69.0)]
+    best, complete = refine.kept(candidates[::-1] if reverse else candidates, 1)
+    assert (best.number, complete) == (2, False)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_kept_refuses_a_candidate_short_of_a_corner(reverse):
+    # candidate 1 ran tt alone with a shortfall of 0.5/70, candidate 2 both corners with 1/70
+    short = refine.Candidate(1, 1, OPTIMUM, 150.0, {"tt": dict(inside(), gain_1k_db=69.5)})
+    finished = refine.Candidate(2, 1, OPTIMUM, 250.0, {"tt": dict(inside(), gain_1k_db=69.8),
+                                                       "ss_cold": dict(inside(), gain_1k_db=69.0)})
+    assert short.shortfall() < finished.shortfall()
+    candidates = [short, finished]
+    best, complete = refine.kept(candidates[::-1] if reverse else candidates, 2)
+    assert (best.number, complete) == (2, False)
+    assert best.shortfall() == pytest.approx(1 / 70)
+    assert refine.kept([short], 2) == (None, False)
+
+
+# binding margin, the largest normalised shortfall or the least room
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gain, offset, name, value", [
+    (69.0, 7.5, "offset", 7.5),
+    (60.0, 7.2, "gain_1k", 60.0),
+    (75.0, 6.8, "offset", 6.8),
+    (70.5, 6.0, "gain_1k", 70.5),
+])
+def test_binding_margin_in_both_orders(gain, offset, name, value, reverse):
+    # shortfalls 1/70 and 0.5/7, 10/70 and 0.2/7; room 5/70 and 0.2/7, 0.5/70 and 1/7
+    verdict = refine.judge({"ss_cold": dict(inside(), gain_1k_db=gain, offset_3sigma_mv=offset)})
+    if reverse:
+        verdict = dict(reversed(verdict.items()))
+    assert refine.binding(verdict) == (name, verdict[name])
+    assert (verdict[name]["value"], verdict[name]["corner"]) == (value, "ss_cold")
+
+
 # failed runs and garbled output
 
 @pytest.mark.parametrize("error", [refine.RefineError, spice.SpiceError])
@@ -214,6 +262,38 @@ def test_failed_run_is_counted_and_never_kept(error, tmp_path):
         ("1", "failed run", "3"), ("2", "meets every margin", "3")]
     assert "ngspice exited with 1" in table[0]["error"]
     assert sum(int(row["runs"]) for row in table) == refinement.spent
+
+
+# budget short of the other corners
+
+def test_budget_short_of_the_other_corners(tmp_path):
+    # batch 1 spends 3 runs at tt, which leaves room for one candidate at ss_cold and ff_hot; batch 2
+    # spends the last run on candidate 4 at tt
+    refinement, best, complete = run_standin(tmp_path, case="single", evaluate=lambda *args: inside(), budget=6,
+                                             batch=3)
+    assert refinement.spent == 6
+    assert (best.number, complete) == (1, True)
+    table = rows(tmp_path / "trials.csv")
+    assert [(row["candidate"], row["batch"], row["status"], row["runs"], row["corners"]) for row in table] == [
+        ("1", "1", "meets every margin", "3", "tt ss_cold ff_hot"), ("2", "1", "unfinished", "1", "tt"),
+        ("3", "1", "unfinished", "1", "tt"), ("4", "2", "unfinished", "1", "tt")]
+    assert sum(int(row["runs"]) for row in table) == refinement.spent
+
+
+def test_budget_that_leaves_every_candidate_unfinished_keeps_none(tmp_path):
+    (tmp_path / "sizes.toml").write_text("# an earlier run\n")
+    lines = []
+    refinement, best, complete = run_standin(tmp_path, case="single", evaluate=lambda *args: inside(), budget=3,
+                                             batch=2, report=lines.append)
+    assert refinement.spent == 3
+    assert (best, complete) == (None, False)
+    assert [(candidate.status, candidate.runs, list(candidate.corners)) for candidate in refinement.candidates] == [
+        ("unfinished", 1, ["tt"])] * 3
+    assert not (tmp_path / "sizes.toml").exists()
+    assert (tmp_path / "trials.csv").exists()
+    assert "refine: batch 2, 3 of 3 runs, none run at every corner yet" in lines
+    assert lines[-1] == ("no candidate ran at every corner without a failed run, so no sizes were written "
+                         "(3 of 3 runs spent)")
 
 
 @pytest.fixture(scope="module")
@@ -390,20 +470,53 @@ def test_changes_copy_the_moved_groups():
     assert set(changed["bias"]) == {"vcn_mirror", "vcn_cascode", "vcp"}
 
 
-# offset estimate against the 40-sample run of the kept candidate
+# recorded tt run of the kept candidate
 
-def test_offset_estimate_against_forty_samples():
-    fixtures = ROOT / "tests" / "fixtures" / "refine"
+FIXTURES = ROOT / "tests" / "fixtures" / "refine"
+
+
+@pytest.fixture(scope="module")
+def kept_tt():
     setup = refine.setup_for(ROOT / "specs" / "bpf.toml", HAND)
-    kept = size.read_sizes(fixtures / "kept_sizes.toml")
+    kept = size.read_sizes(FIXTURES / "kept_sizes.toml")
     groups = {group: {key: kept["ota"][group][key] for key in ("w", "l")} for group in refine.GROUPS}
     corner = next(corner for corner in setup.corners if corner["name"] == "tt")
     _, names = refine.deck(setup, corner, "bpf.spice")
-    printed = spice.printed((fixtures / "kept_tt.out").read_text(), names)
-    estimate = refine.figures(setup, corner, printed, groups)["offset_3sigma_mv"]
+    printed = spice.printed((FIXTURES / "kept_tt.out").read_text(), names)
+    return refine.figures(setup, corner, printed, groups)
+
+
+def test_inversion_coefficient_against_hand_value(kept_tt):
+    # printed at tt: finger ID at the 20 kHz tail, and gm and ID of the finger at the 1 kHz tail
+    vt = BOLTZMANN * 300.15 / CHARGE
+    n = 5.713940e-10 / (1.628930e-8 * vt)
+
+    # finger 13.85/1 in the nfet_01v8 bin of W 7 to 1010 um and L 1 to 2 um: u0 + lu0 / L and
+    # ute + lute / L at tnom 30 °C, Cox from epsrox 3.9 and toxe 4.148 nm
+    mobility = (0.0337134753824 - 7.616374723474404e-9 / 1e-6) * (300.15 / 303.15) ** (
+        -2.52321946026608 + 1.59734918493237e-6 / 1e-6)
+    oxide = 3.9 * EPSILON_0 / 4.148e-9
+    inversion_code_40 = 1.113014e-8 / (2 * n * mobility * oxide * vt ** 2 * 13.85)
+
+    # 8 kHz Q code for Q = 2 from 1/Q at codes 0 and 15, f0 there, and the f0 code 40 x 8000 / f0
+    low, high = 1 / 2.701660, 1 / 1.269887
+    q_code = 15 * (low - 1 / 2) / (low - high)
+    f0 = 7557.523 + (7556.210 - 7557.523) * q_code / 15
+    hand = inversion_code_40 * (40 * 8000 / f0) / 40
+
+    assert n == pytest.approx(1.3562, abs=1e-4)
+    assert hand == pytest.approx(0.0021382, rel=1e-4)
+    assert kept_tt["n_1k"] == pytest.approx(n, rel=1e-6)
+    assert kept_tt["inversion_20k"] == pytest.approx(hand, rel=1e-3)
+
+
+# offset estimate against the 40-sample run of the kept candidate
+
+def test_offset_estimate_against_forty_samples(kept_tt):
+    estimate = kept_tt["offset_3sigma_mv"]
 
     # the row's statistic is 3 sigma about the mean, so half the span of its two printed values
-    with open(fixtures / "kept_offset_values.csv", newline="") as handle:
+    with open(FIXTURES / "kept_offset_values.csv", newline="") as handle:
         values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "offset_1k"]
     assert len(values) == 2
     sampled = (max(values) - min(values)) / 2
@@ -428,3 +541,11 @@ def test_evaluate_refuses_a_missing_table(tmp_path):
     with pytest.raises(refine.RefineError, match="no size table"):
         refine.evaluate_table(ROOT / "specs" / "bpf.toml", tmp_path / "absent.toml", out=tmp_path / "out",
                               report=lambda line: None)
+
+
+@pytest.mark.parametrize("best, code", [(None, 1), (object(), 0)])
+def test_command_fails_when_nothing_is_kept(best, code, monkeypatch):
+    monkeypatch.setattr(refine, "refine", lambda *args, **options: (None, best, False))
+    args = argparse.Namespace(evaluate=None, spec="spec.toml", start="size", seed=1, budget=3, batch=2, jobs=1,
+                              out="out", characterisation=None)
+    assert refine.command(args) == code

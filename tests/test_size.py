@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT
 from voutrim import cli, size, spice
+from voutrim.kit import Kit
 from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "size"
@@ -71,7 +72,7 @@ def vcm(case):
 def sizing_of(case, characterisation=POINTS):
     targets = size.read_targets(CASES / f"{case}.toml")
     corners = spice.corners(size.limits_path(targets))
-    return size.Sizing(targets, corners, size.Kit("sky130"), size.Characterisation(characterisation, corners),
+    return size.Sizing(targets, corners, Kit("sky130"), size.Characterisation(characterisation, corners),
                        size.read_sizes(HAND))
 
 
@@ -183,7 +184,7 @@ def test_project_target_table_reads():
 # kit data against the hand values of the square-law fault and the DAC design
 
 def test_kit_reader():
-    kit = size.Kit("sky130")
+    kit = Kit("sky130")
     finger = kit.device("nfet", 10, 2)
     assert finger.mobility == pytest.approx(0.029899, rel=1e-4)
     assert finger.oxide == pytest.approx(8.325e-3, rel=1e-3)
@@ -270,7 +271,7 @@ def test_unit_tail_against_hand_value(tmp_path):
 
     targets = size.read_targets(CASES / "good.toml")
     corners = spice.corners(size.limits_path(targets))
-    sizing = size.Sizing(targets, corners, size.Kit("sky130"), size.Characterisation(POINTS, corners),
+    sizing = size.Sizing(targets, corners, Kit("sky130"), size.Characterisation(POINTS, corners),
                          size.read_sizes(HAND))
     tail, n = sizing.tail(1000, 20e-12, sizing.tt, chosen["input"])
     assert n == pytest.approx(INPUT_N)
@@ -286,7 +287,7 @@ def test_headroom_either_side_of_the_limit(tmp_path):
     chosen, _ = run("headroom_inside", tmp_path)
     finger, load = chosen["input"], chosen["load"]
     vt = thermal_voltage(-40)
-    body = size.Kit("sky130").device("nfet", finger["w"], finger["l"]).body
+    body = Kit("sky130").device("nfet", finger["w"], finger["l"]).body
 
     # ss_cold has the high capacitor, and the 8k setting carries the most current of the binding ones
     capacitance = 4 * 2.23e-15 * 50.15 ** 2 + 0.2e-12
@@ -306,7 +307,7 @@ def test_headroom_either_side_of_the_limit(tmp_path):
     ("pair_short", "pair"), ("pair_short_reversed", "pair"), ("tail_short", "tail"), ("tail_short_reversed", "tail"),
 ])
 def test_headroom_names_the_largest_shortfall(case, device, tmp_path):
-    body = size.Kit("sky130").device("nfet", 2.0, 2).body
+    body = Kit("sky130").device("nfet", 2.0, 2).body
     shortfalls = {}
     for corner in CORNERS:
         for name, f0 in (("1k", 1e3), ("2k", 2e3), ("8k", 8e3)):
@@ -536,7 +537,7 @@ def test_write_in_place(tmp_path):
 def test_landed_cell_against_simulation():
     targets = size.read_targets(ROOT / "specs" / "bpf.toml")
     corners = spice.corners(size.limits_path(targets))
-    sizing = size.Sizing(targets, corners, size.Kit("sky130"),
+    sizing = size.Sizing(targets, corners, Kit("sky130"),
                          size.Characterisation(CASES / "operating.csv", corners), size.read_sizes(HAND))
     landed = {group: sizing.landed["ota"][group] for group in size.DECIDED}
     by_name = {corner["name"]: corner for corner in corners}

@@ -9,8 +9,9 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, committed_deck, figures, header, run_ngspice
+from conftest import ROOT, committed_deck, figures, header, models, netlist, run_ngspice
 from voutrim import thd
+from voutrim.filterbench import VCM, filter_lines
 from voutrim.thd import ThdError
 
 CASES = ROOT / "tests" / "cases" / "thd"
@@ -258,12 +259,52 @@ def test_sine_sits_at_the_loaded_f0(typical):
         assert readings(output, f"sine_{tag}_hz") == [round(loaded)]
 
 
-def test_headroom_printed(typical):
+# each headroom figure, the device whose own VDS it is, and the instances read; ngspice gives a PMOS its VSD
+HEADROOM = {"vds_pair": ("xmina1", "nfet"), "vsd_pmirror": ("xmpmira", "pfet"), "vds_nmirror": ("xmnmiro", "nfet")}
+INSTANCES = {"d": "xd", "unit": "xa"}
+
+
+def headroom_deck(codes):
+    lines = [
+        "filter headroom at the kept codes",
+        f".lib {models()} tt",
+        f".include {netlist('bpf')}",
+        ".option gmin=1e-15",
+        "",
+        ".param vdd=1.5",
+        f".param vcm={VCM:.2f}",
+        "vdd VDD 0 {vdd}",
+        "vss VSS 0 0",
+        "vcm VCM VSS {vcm}",
+        "vin VIN VCM dc 0 ac 1",
+        "",
+    ]
+    for tag, iref, *_ in generator().SETTINGS:
+        lines += filter_lines(tag, iref, "VIN", *codes[tag]) + [""]
+
+    lines += [".control", "op"]
+    names = []
+    for tag in codes:
+        for label, instance in INSTANCES.items():
+            for quantity, (device, kind) in HEADROOM.items():
+                names.append(f"{quantity}_{label}_{tag}")
+                lines.append(f"let {names[-1]} = @m.x{tag}.{instance}.{device}.msky130_fd_pr__{kind}_01v8[vds]")
+    lines += ["print " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def test_headroom_against_its_devices(typical, tmp_path):
     _, output = typical
-    names = [f"{quantity}_{label}_{tag}" for tag in ("1k", "8k") for label in ("d", "unit")
-             for quantity in ("vds_pair", "vsd_pmirror", "vds_nmirror")]
-    values = figures(output, names)
-    assert all(0 < value < 1.5 for value in values.values()), values
+    tags = [tag for tag, *_ in generator().SETTINGS]
+    kept = figures(output, [f"{kind}_code_{tag}" for tag in tags for kind in ("f0", "q")])
+    codes = {tag: (round(kept[f"f0_code_{tag}"]), round(kept[f"q_code_{tag}"])) for tag in tags}
+
+    # OTA D at the kept Q codes sits 4.5 mV to 11 mV from the unit in each figure
+    deck, names = headroom_deck(codes)
+    expected = figures(run_ngspice(deck, tmp_path, "headroom"), names)
+    found = figures(output, names)
+    apart = {name: (found[name], expected[name]) for name in names if abs(found[name] - expected[name]) > 1e-3}
+    assert not apart, apart
 
 
 def test_filter_meets_the_thd_rows_at_tt(typical):

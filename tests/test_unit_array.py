@@ -25,6 +25,15 @@ def moved(units, index, x, y):
     return units[:index] + [(group, x, y)] + units[index + 1:]
 
 
+def dacq4_pairs():
+    return [list(line) for line in layout.common_centroid(layout.DACQ4_PAIRS, *layout.DACQ4_ARRAY)]
+
+
+def dacq4_placed(sizes, monkeypatch, pairs):
+    monkeypatch.setattr(layout, "common_centroid", lambda counts, rows, columns: pairs)
+    return layout.dacq4_array("dacq4", sizes["dacq4"], {}, layout.Script())
+
+
 # placement as drawn
 
 def test_dac6_branches_and_reference_sit_at_the_centre(dac6):
@@ -87,6 +96,27 @@ def test_dacq4_bits_sit_at_the_centre(sizes):
     assert len(branches) == 30
 
 
+def test_dacq4_pair_off_its_mirror_is_refused(sizes, monkeypatch):
+    # an S3 pair and the S2 pair beside it in the bottom row change places: S2's centroid moves
+    # a quarter of a pitch and S3's an eighth, both inside one pitch, and the counts hold
+    pairs = dacq4_pairs()
+    assert pairs[0][:2] == ["S3", "S2"]
+    pairs[0][0], pairs[0][1] = "S2", "S3"
+
+    with pytest.raises(layout.LayoutError, match="at its mirror place"):
+        dacq4_placed(sizes, monkeypatch, pairs)
+
+
+def test_dacq4_wrong_unit_count_is_refused(sizes, monkeypatch):
+    # an S3 pair and its mirror both given to S2, so every centroid and every mirror still holds
+    pairs = dacq4_pairs()
+    assert pairs[0][0] == pairs[-1][-1] == "S3"
+    pairs[0][0] = pairs[-1][-1] = "S2"
+
+    with pytest.raises(layout.LayoutError, match=r"placement holds .*'S2': 12, 'S3': 12.*, not the units"):
+        dacq4_placed(sizes, monkeypatch, pairs)
+
+
 # the centroid limit
 
 @pytest.mark.parametrize("offset, refused", [(0.99, False), (1.0, True), (1.01, True)])
@@ -101,6 +131,22 @@ def test_centroid_limit_is_one_pitch(offset, refused):
                 layout.check_centroids(units, (0.0, 0.0), pitch)
         else:
             layout.check_centroids(units, (0.0, 0.0), pitch)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("fraction, refused", [(0.99, False), (1.01, True)])
+def test_centroid_off_in_y_only_is_judged_by_the_y_pitch(dac6, order, fraction, refused):
+    # B sits half an x pitch out, 8.54 um, further than A but a smaller share of its own pitch
+    assert dac6.pitch == pytest.approx((17.08, 3.38))
+    x, y = dac6.centre
+    units = [("A", x, y + fraction * 3.38), ("B", x + 8.54, y)][::order]
+
+    if refused:
+        with pytest.raises(layout.LayoutError, match="group A: centroid 0.000 um, 3.414 um off the centre"):
+            layout.check_centroids(units, dac6.centre, dac6.pitch)
+    else:
+        offsets = layout.check_centroids(units, dac6.centre, dac6.pitch)
+        assert offsets["A"] == pytest.approx((0.0, 0.99 * 3.38))
 
 
 @pytest.mark.parametrize("far, near", [("A", "B"), ("B", "A")])

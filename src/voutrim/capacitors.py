@@ -2,7 +2,7 @@ import itertools
 import math
 from fractions import Fraction
 
-from voutrim.layout import Block, LayoutError, Pin, Script, snap, token
+from voutrim.geometry import Block, LayoutError, Pin, Script, snap, token
 
 CELL = "bpf_capacitors"
 NODES = {"C1": "BP", "C2": "LP"}

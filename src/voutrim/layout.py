@@ -8,10 +8,12 @@ import subprocess
 import sys
 import tomllib
 
+from voutrim.capacitors import capacitor_array
+from voutrim.geometry import SPACING, Block, LayoutError, Pin, Script, snap, token
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCRIPT = "layout/generate.py"
 TIMEOUT = 600
-GRID = 0.005
 
 PINS = {
     "ota": ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VCN", "VCP"],
@@ -117,7 +119,6 @@ PIN_OUTSIDE = 0.75
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.8
 VERTICAL_WIDTH = {"m2": 0.2, "m4": 0.3}
-SPACING = {"m2": 0.14, "m3": 0.3, "m4": 0.3}
 JOG = 0.5
 CHANNEL_CLEARANCE = 1.5
 
@@ -142,22 +143,6 @@ ARRAY_PIN_CLEARANCE = 0.8
 # the kit's rule LU.2 keeps every n-diffusion within 15 um of a p-tap
 TAP_BAND = 26.0
 TAP_ROW_SPACE = 1.2
-
-
-class LayoutError(Exception):
-    pass
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def um(value):
-    return f"{snap(value):.3f}um"
-
-
-def token(value):
-    return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
 # size table
@@ -276,78 +261,6 @@ class Device:
             stub.paint("m1", body_x - 0.18, body_y - 0.115, -(self.ring_x - 0.3), body_y + 0.115)
             lines += stub.lines
         return lines + [f"save {self.name}"]
-
-
-# magic script
-
-class Script:
-    def __init__(self):
-        self.lines = []
-        self.net = None
-        self.shapes = []
-
-    def box(self, x0, y0, x1, y1):
-        self.lines.append(f"box values {um(min(x0, x1))} {um(min(y0, y1))} {um(max(x0, x1))} {um(max(y0, y1))}")
-
-    def paint(self, layer, x0, y0, x1, y1):
-        self.box(x0, y0, x1, y1)
-        self.lines.append(f"paint {layer}")
-        if self.net is not None and layer in SPACING:
-            self.shapes.append((layer, self.net, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
-
-    def centred(self, layer, x, y, width, height):
-        self.paint(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via1(self, x, y):
-        self.centred("via1", x, y, 0.26, 0.26)
-        self.centred("m1", x, y, 0.36, 0.26)
-        self.centred("m2", x, y, 0.26, 0.36)
-
-    def via2(self, x, y):
-        self.centred("via2", x, y, 0.28, 0.28)
-        self.centred("m2", x, y, 0.28, 0.38)
-        self.centred("m3", x, y, 0.38, 0.33)
-
-    def via3(self, x, y):
-        self.centred("via3", x, y, 0.32, 0.32)
-        self.centred("m4", x, y, 0.33, 0.33)
-        self.centred("m3", x, y, 0.42, 0.32)
-
-    def place(self, cell, x, y):
-        self.box(x, y, x, y)
-        self.lines.append(f"getcell {cell} child 0 0")
-
-    def label(self, text, x0, y0, x1, y1, layer, port=None, direction=None, use=None):
-        self.box(x0, y0, x1, y1)
-        self.lines.append(f"label {text} c {layer}")
-        if port is not None:
-            self.lines.append(f"port make {port}")
-        if direction is not None:
-            self.lines.append(f"port class {direction}")
-        if use is not None:
-            self.lines.append(f"port use {use}")
-
-
-class Pin:
-    def __init__(self, net, x, y, side, layer="m1"):
-        self.net = net
-        self.x = snap(x)
-        self.y = snap(y)
-        self.side = side
-        self.layer = layer
-
-    def moved(self, x, y):
-        return Pin(self.net, x + self.x, y + self.y, self.side, self.layer)
-
-
-class Block:
-    def __init__(self, cell, half_width, half_height, pins):
-        self.cell = cell
-        self.half_width = half_width
-        self.half_height = half_height
-        self.pins = pins
-        self.x = 0.0
-        self.y = 0.0
 
 
 # input pair
@@ -916,7 +829,7 @@ def plan_top(sizes):
         line_x["right", net] = snap(right_start + index * BUS_PITCH)
     channel_right = right_start + (len(groups["right"]) - 1) * BUS_PITCH + CHANNEL_MARGIN
 
-    capacitors = capacitors_module().capacitor_array(sizes["bpf"], script)
+    capacitors = capacitor_array(sizes["bpf"], script)
     cap_nets = sorted({pin.net for pin in capacitors.pins}, key=TOP_ORDER.index)
     joined = [net for net in TOP_ORDER if (net in groups["left"] and net in groups["right"]) or net in cap_nets]
     join_y = {net: snap(JOIN_BASE + index * BUS_PITCH) for index, net in enumerate(joined)}
@@ -1012,11 +925,6 @@ def plan_top(sizes):
         script.label(net, x - BUS_WIDTH / 2, top - 0.2, x + BUS_WIDTH / 2, top + 0.2, "metal2")
     script.lines.append("save bpf")
     return capacitors, script.lines
-
-
-def capacitors_module():
-    from voutrim import capacitors
-    return capacitors
 
 
 def tcl_script(cell, body, gds_path):

@@ -13,6 +13,7 @@ from voutrim import netlist as netlisting
 from voutrim import size, spice, trim
 from voutrim.bandpass import reading
 from voutrim.filterbench import filter_lines
+from voutrim.kit import Kit, KitError
 from voutrim.model import ModelError, thermal_voltage
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -199,7 +200,7 @@ def check_box(kit, box, grid, landed):
                     if group == "pcascode":
                         vcp = vcp_size({"w": w, "l": l}, landed["bias"]["vcp"])
                         kit.bin("pfet", vcp["w"], vcp["l"])
-                except size.SizeError as error:
+                except KitError as error:
                     raise RefineError(f"the box of {group} leaves the kit's device limits: {error}")
 
 
@@ -240,13 +241,21 @@ def deck(setup, corner, netlist):
 
     # the 1e18 H inductor holds each output at VCM at dc and opens the loop above it
     units = [("1k", unit_tail(setup, "1k")), ("8k", unit_tail(setup, "8k")), ("20k", unit_tail(setup, "20k")),
-             ("d", unit_tail(setup, "20k") * (Q_STEPS + Q_ENDS[1]) / Q_STEPS)]
+             ("d", None)]
     for tag, current in units:
         node = tag.upper()
-        cascodes = "VCN_20K VCP_20K" if tag == "d" else f"VCN_{node} VCP_{node}"
+        if current is None:
+            # ota d at the top q code is biased through the filter's own dacq4 and dampbias, whose
+            # sixteenths carry 0.81 to 1.05 of nominal over the corners
+            cascodes = "VCN_20K VCP_20K"
+            lines += [f"xdacq_{tag} VSS VBN_20K IDAMP_{node} {' '.join(f'Q{bit}_{node}' for bit in range(4))} dacq4",
+                      f"xdamp_{tag} VDD VSS IDAMP_{node} VBN_{node} dampbias"]
+            lines += [f"vq{bit}_{tag} Q{bit}_{node} VSS {{{'vdd' if (Q_ENDS[1] >> bit) & 1 else 0}}}" for bit in range(4)]
+        else:
+            cascodes = f"VCN_{node} VCP_{node}"
+            lines += [f"idac_{tag} IDAC_{node} VSS {current:.6g}",
+                      f"xbias_{tag} VDD VSS IDAC_{node} VBN_{node} VCN_{node} VCP_{node} bias"]
         lines += [
-            f"idac_{tag} IDAC_{node} VSS {current:.6g}",
-            f"xbias_{tag} VDD VSS IDAC_{node} VBN_{node} VCN_{node} VCP_{node} bias",
             f"xota_{tag} VDD VSS INP_{node} INN_{node} OUT_{node} VBN_{node} {cascodes} ota",
             f"vin_{tag} INP_{node} VCM dc 0 ac {0 if tag in ('20k', 'd') else 1}",
             f"lloop_{tag} OUT_{node} INN_{node} 1e18",
@@ -391,14 +400,16 @@ class Candidate:
 def kept(candidates, corner_count):
     """Least area among candidates that meet every margin at every corner, else the least shortfall.
     A tie keeps the earlier candidate."""
-    complete = [candidate for candidate in candidates
-                if not candidate.error and len(candidate.corners) == corner_count and candidate.meets()]
-    if complete:
-        return min(complete, key=lambda candidate: (candidate.area, candidate.number)), True
-    scored = [candidate for candidate in candidates if not candidate.error and candidate.corners]
-    if not scored:
+    # only a candidate that ran every corner without a failed run is scored, since a corner never run
+    # adds no shortfall and would favour the candidates that ran fewest
+    finished = [candidate for candidate in candidates
+                if not candidate.error and len(candidate.corners) == corner_count]
+    meeting = [candidate for candidate in finished if candidate.meets()]
+    if meeting:
+        return min(meeting, key=lambda candidate: (candidate.area, candidate.number)), True
+    if not finished:
         return None, False
-    return min(scored, key=lambda candidate: (candidate.shortfall(), candidate.number)), False
+    return min(finished, key=lambda candidate: (candidate.shortfall(), candidate.number)), False
 
 
 # optimiser
@@ -412,7 +423,7 @@ def start_point(kind, setup, spec, box, grid, seed, characterisation, landed_pat
                 for group in GROUPS for key in ("w", "l")}
     try:
         _, chosen, _ = size.run(spec, characterisation, landed_path)
-    except (size.SizeError, spice.SpiceError, ModelError) as error:
+    except (size.SizeError, KitError, spice.SpiceError, ModelError) as error:
         raise RefineError(f"voutrim size could not give the start: {error}")
     groups = {group: chosen.get(group, setup.landed["ota"][group]) for group in GROUPS}
     point = {}
@@ -470,8 +481,8 @@ class Refinement:
             folder = self.runs / f"candidate_{candidate.number:04d}"
             try:
                 return self.evaluate(candidate, self.corners[name], folder / name)
-            except (RefineError, spice.SpiceError, size.SizeError, trim.TrimError, ModelError, KeyError,
-                    ZeroDivisionError, ValueError) as error:
+            except (RefineError, spice.SpiceError, size.SizeError, KitError, trim.TrimError, ModelError,
+                    KeyError, ZeroDivisionError, ValueError) as error:
                 return RefineError(f"{name}: {error}")
 
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
@@ -556,11 +567,14 @@ class Refinement:
             best, complete = kept(self.candidates, len(self.corners))
             meeting = sum(1 for candidate in self.candidates if candidate.status == "meets every margin")
             self.history.append((self.spent, best.area if best is not None and complete else None))
-            name, entry = binding(best.verdict()) if best is not None else ("none", {"value": float("nan")})
-            self.report(f"refine: batch {batch_number}, {self.spent} of {self.budget} runs, {meeting} meeting every "
-                        f"margin, best area {best.area:.1f} um²" if best is not None and complete else
-                        f"refine: batch {batch_number}, {self.spent} of {self.budget} runs, none meeting every "
-                        f"margin yet, binding margin {name} at {entry['value']:.4g}")
+            if best is None:
+                state = "none run at every corner yet"
+            elif complete:
+                state = f"{meeting} meeting every margin, best area {best.area:.1f} um²"
+            else:
+                name, entry = binding(best.verdict())
+                state = f"none meeting every margin yet, binding margin {name} at {entry['value']:.4g}"
+            self.report(f"refine: batch {batch_number}, {self.spent} of {self.budget} runs, {state}")
         return kept(self.candidates, len(self.corners))
 
 
@@ -607,7 +621,8 @@ def plot(history, path, label):
 def report_lines(refinement, best, complete, heading):
     lines = [heading, ""]
     if best is None:
-        return lines + ["no candidate ran without failing"]
+        return lines + [f"no candidate ran at every corner without a failed run, so no sizes were written "
+                        f"({refinement.spent} of {refinement.budget} runs spent)"]
     verdict = best.verdict()
     name, entry = binding(verdict)
     lines.append(f"kept candidate {best.number} of {len(refinement.candidates)}, {refinement.spent} of "
@@ -637,8 +652,8 @@ def setup_for(spec, landed_path):
     except spice.SpiceError as error:
         raise RefineError(f"{size.limits_path(targets)}: {error}")
     try:
-        kit = size.Kit(corners[0]["kit"])
-    except (size.SizeError, spice.SpiceError) as error:
+        kit = Kit(corners[0]["kit"])
+    except (KitError, spice.SpiceError) as error:
         raise RefineError(str(error))
     names = {setting["name"] for setting in targets["settings"]}
     missing = sorted({"1k", "8k", "20k"} - names)
@@ -686,7 +701,10 @@ def refine(spec, start="size", seed=1, budget=2000, batch=None, jobs=1, out=OUTP
     out.mkdir(parents=True, exist_ok=True)
     (out / "trials.csv").write_text(trials_text(refinement, heading))
     plot(refinement.history, out / "refine.png", f"start {start}, seed {seed}")
-    if best is not None:
+    # an earlier run's sizes.toml is removed so that it cannot pass for this run's
+    if best is None:
+        (out / "sizes.toml").unlink(missing_ok=True)
+    else:
         text = size.size_text(landed_path, changes(best.groups, setup.landed), None)
         (out / "sizes.toml").write_text(f"# {heading}\n" + text)
     for line in report_lines(refinement, best, complete, heading):
@@ -741,9 +759,11 @@ def command(args):
         if args.evaluate:
             evaluate_table(args.spec, args.evaluate, args.jobs, pathlib.Path(args.out) / "evaluate")
             return 0
-        refine(args.spec, args.start, args.seed, args.budget, args.batch, args.jobs, args.out,
-               characterisation=args.characterisation)
+        _, best, _ = refine(args.spec, args.start, args.seed, args.budget, args.batch, args.jobs, args.out,
+                            characterisation=args.characterisation)
     except (RefineError, OSError) as error:
         print(f"voutrim refine: {error}", file=sys.stderr)
         return 1
-    return 0
+
+    # no kept unit is a failed refinement, so make refine stops there
+    return 0 if best is not None else 1

@@ -11,6 +11,8 @@ STARTS = ("size", "random")
 SEEDS = (1, 2, 3)
 BUDGET = 400
 BATCH = 6
+# as voutrim refine writes them
+STATUSES = ("meets every margin", "misses a margin", "failed run", "unfinished")
 
 
 class StudyError(Exception):
@@ -30,13 +32,18 @@ def read_trials(path):
         raise StudyError(f"{path}: no candidates")
     for number, row in enumerate(rows, start=3):
         try:
+            row["candidate"] = int(row["candidate"])
             row["batch"] = int(row["batch"])
             row["runs"] = int(row["runs"])
             row["area_um2"] = float(row["area_um2"])
         except (KeyError, TypeError, ValueError):
-            raise StudyError(f"{path}:{number}: batch, runs or area is missing or not a number")
+            raise StudyError(f"{path}:{number}: candidate, batch, runs or area is missing or not a number")
         if row["runs"] < 0 or row["batch"] < 1:
             raise StudyError(f"{path}:{number}: a batch below 1 or a negative count of runs")
+        if row.get("status") is None:
+            raise StudyError(f"{path}:{number}: the status is missing")
+        if row["status"] not in STATUSES:
+            raise StudyError(f"{path}:{number}: status {row['status']!r} is not one that voutrim refine writes")
     batches = [row["batch"] for row in rows]
     if batches != sorted(batches):
         raise StudyError(f"{path}: the batches are out of order")
@@ -55,7 +62,7 @@ def summary(rows, budget):
     meeting = [row for row in rows if row["status"] == "meets every margin"]
     if not meeting:
         return {"found": False, "runs": budget, "area": None, "candidate": None, "spent": total}
-    best = min(meeting, key=lambda row: (row["area_um2"], int(row["candidate"])))
+    best = min(meeting, key=lambda row: (row["area_um2"], row["candidate"]))
     return {"found": True, "runs": spent[meeting[0]["batch"]], "area": best["area_um2"],
             "candidate": best["candidate"], "spent": total}
 

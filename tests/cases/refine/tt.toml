@@ -48,6 +48,7 @@ first = ["tt"]
 grid = { w = 0.05, l = 0.5 }
 batch = 4
 
+# the box is drawn around the former hand sizes, not the adopted unit that the run lands on
 [refine.box]
 input = { w = [9, 10], l = [2, 2] }
 load = { w = [4, 4], l = [16, 18] }

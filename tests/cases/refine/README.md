@@ -19,4 +19,4 @@ Every target table here holds the filter's settings of `specs/bpf.toml` with VCM
 | `long_load.toml` | `standin.toml` with a load L up to 30 um, over the kit's longest pfet_01v8 bin of 20 um |
 | `unknown_first.toml` | first corners tt_warm and tt, where tt_warm is no corner of `three.limits.toml` |
 | `nokit.toml` | `standin.toml` over `nokit.limits.toml` |
-| `tt.toml` | the real refinement over `tt.limits.toml` on the kit's grid of 0.05 um in W, in a box around the landed sizes (input W 9 to 10 um, load L 16 to 18 um, NMOS mirror L 11 to 12 um) |
+| `tt.toml` | the real refinement over `tt.limits.toml` on the kit's grid of 0.05 um in W, in a box around the former hand sizes (input W 9 to 10 um, load L 16 to 18 um, NMOS mirror L 11 to 12 um), not around the adopted unit of `cells/sizes.toml` that it lands on |
