@@ -211,9 +211,9 @@ The fourth review read the plan's refinement, filter layout, hand-over views and
    * - R23
      - a Verilog-A loop of ideal tanh transconductors gives Q = 1.45 and -2.8 dB at f0 where the filter gives 1.94 and 0.98 V/V
      - serious
-     - one mirror pole in each OTA, Cm and the code gain fitted once from the extracted filter, compared at the stored codes against written tolerances
-     - the model comparison bench at nine corners
-     - not built
+     - one mirror pole in each OTA, Cm and the code gain fitted once from the extracted filter at Q code 0, the Q step gain of the damping DAC fitted at Q code 15, compared at the stored codes against written tolerances
+     - the eight ``va_*`` rows of ``bpf_va`` met at nine corners in ``signoff run signoff/bpf.toml`` on a clean clone of commit 9f65fd7, Q within 0.44 % and HD3 within 16 % (Hand-over views, section Verilog-A model)
+     - covered
    * - R24
      - margins on headroom alone favour a narrow input pair that leaves peak gm/ID, and ff_hot_slow_passives would find no f0 code after extraction
      - serious

@@ -167,7 +167,8 @@ def test_whole_run_needs_its_report(tmp_path):
 def test_coverage_of_samples():
     values = {"f0_1k": [("tt", 1.0), ("ss_cold", 2.0)],
               "f0_1k_mc": [("tt sample 1", 1.0), ("tt sample 2", 1.1), ("tt, mean of 2 samples", 1.05)],
-              "q_1k_mc": [("tt sample 1", 2.0), ("tt sample 2", 2.1)]}
+              "q_1k_mc": [("tt sample 1", 2.0), ("tt sample 2", 2.1)],
+              "area": [("the bounding box of bpf", 80020.0)]}
     assert datasheet.coverage(values) == (["tt", "ss_cold"], 2)
 
 

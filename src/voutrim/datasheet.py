@@ -469,7 +469,10 @@ def response():
 def coverage(values):
     """Corners of the values and the number of mismatch samples, from signoff's 'tt sample 3' and so on."""
     points = {where for measured in values.values() for where, _ in measured}
-    corners = list(dict.fromkeys(re.split(r"[\s,]", where)[0] for measured in values.values() for where, _ in measured))
+
+    # a layout row's place is a phrase such as 'the bounding box of bpf', not a corner
+    corners = list(dict.fromkeys(re.split(r"[\s,]", where)[0] for measured in values.values() for where, _ in measured
+                                 if re.fullmatch(r"\w+( sample \d+)?", where)))
     return corners, len({point for point in points if re.search(r"\bsample \d+$", point)})
 
 
@@ -488,7 +491,7 @@ def run_section(run, report, values, head, changed, root):
                 "no verdict.")
     corners, samples = coverage(values)
     text += f" The values cover the corners {joined(corners)}"
-    lines += [text + (f" and {samples} mismatch samples." if samples else "."), ""]
+    lines += [text + (f", and {samples} mismatch samples." if samples else "."), ""]
 
     if report is not None:
         rows = [[name, check["status"], f"{sum(item.get('status') == 'pass' for item in check['items'])} of "

@@ -16,7 +16,8 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | `voutrim size` | sizes the `ota` cell from `specs/bpf.toml` and the characterisation at each device's operating current, with no simulation, and writes the sizes and sheets; compared with the hand sizes in `doc/size.rst` |
 | `voutrim refine` | refines the `ota` cell's sizes with ngspice at every corner under Optuna's TPE sampler, counted in runs, and writes the kept sizes to `build/refine/`; its kept unit is the adopted design of `cells/sizes.toml`, and `voutrim study refine-start` compares the weak-inversion start with random starts (see `doc/refine.rst`) |
 | stored trim codes | `voutrim trim` writes `trim/codes.csv` for nine corners and five settings, and `bpf_trim` meets the trim rows with them on the schematic |
-| hand-over views, LDO | not built |
+| hand-over views | `bpf.sym` symbol, `lef/bpf.lef` from Magic with every port at the top edge, the Verilog-A model `models/bpf.va` compiled by OpenVAF and fitted to the extracted filter, and `doc/datasheet.rst` generated from a named sign-off run; the model's f0, Q, gain and HD3 rows are met against the extracted filter at nine corners (see `doc/views.rst`) |
+| LDO | not built |
 
 Every open item is a row of `signoff/pending`.
 
@@ -29,6 +30,7 @@ Every open item is a row of `signoff/pending`.
 | Magic | layout from the generated Tcl, GDS, extraction |
 | netgen | LVS |
 | KLayout | the kit's DRC deck and the project's own guard-ring check (through `$PYTHON_EXE`, a Python with the `klayout` module) |
+| OpenVAF | compiles the filter's Verilog-A model into the OSDI file that ngspice loads |
 | signoff | sign-off of every configuration in `signoff/` |
 
 `PDK_ROOT` must hold sky130A. Python 3.11 or newer with pip is needed for the package and its tests. pip installs NumPy, SciPy, Matplotlib and Optuna with the package, and pytest with pytest-xdist for the tests, which run on every CPU that the process may use.
@@ -68,6 +70,14 @@ Compare the refinement from the weak-inversion start with random starts, three s
 Search the f0 and Q codes of every corner and f0 setting on nominal models and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists it was made from, and the tests fail when a cell changes without new codes:
 
     make trim
+
+Fit the Verilog-A model's Cm, code gain and Q step gain to Magic's extraction of the filter at every corner (`JOBS=5` runs five corners at once). It writes `models/bpf_fit.csv`, which is committed and which the model bench reads:
+
+    make fit-model
+
+Write `doc/datasheet.rst` and its Bode plot from a finished `signoff run signoff/bpf.toml` (`RUN=` names another run folder):
+
+    make datasheet
 
 Every make target above installs the package and its Python dependencies with pip first. The studies do not run in CI, but their tests do.
 
