@@ -207,3 +207,10 @@ The tanh pair is odd, so a model with no load has no even harmonic at all. With 
 A system simulation with the model therefore understates HD2 at 15 mV by at most 0.64 % of the fundamental (ss_cold_fast_passives, 1 kHz), and its THD by about as much, because HD2 dominates the filter's THD at this level. The model's HD2 is never above the filter's.
 
 The bench prints the wall time of each ngspice run, start-up and netlist reading included. In the run above, with six runs at once on a shared machine, the extracted filter took 1.5 s to 3.2 s for the AC sweeps of one setting and 4.0 s to 9.6 s for the transient, and the model 0.015 s to 0.045 s and 0.027 s to 0.061 s, so the model is about 100 times faster for the AC sweep and 150 times for the transient. Most of the model's time is ngspice's own start-up. In a run of the bench alone at tt (``signoff sim signoff/bpf.toml bpf_va --corner tt`` on the working tree before commit 9f65fd7, with the same decks and no Q step gain), the 1 kHz setting took 1.53 s and 3.95 s on the filter and 0.021 s and 0.026 s on the model.
+
+Datasheet
+---------
+
+``make datasheet`` runs ``voutrim datasheet``, which writes ``doc/datasheet.rst`` and its Bode plot ``doc/datasheet_bode.png`` from the folder of one finished ``signoff run signoff/bpf.toml`` (``build/signoff/bpf`` unless ``RUN`` names another). It reads the run's specification table and values, its ``report.json`` (verdict, checks and the cell areas), ``trim/codes.csv`` and the ``bode.csv`` that ``bpf_va`` leaves in the folders of tt, ss_cold and ff_hot. It gives the pins, the code tables, the stored codes, every row of the specification with its worst, least and greatest figure, the supply current and area, the Bode plot of the extracted filter and the model at the 1 kHz and 8 kHz settings, the run's checks and verdict, and the commit at which it was written. It also checks that every file whose hash the run recorded is unchanged in the tree, and says so. A missing or garbled input stops it with a message before anything is written.
+
+The committed datasheet is from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit 9f65fd7, which ended SIGNOFF PASS in 27 min 17 s on six cores of a shared machine (spec 829 s, faults 808 s). The clone lay outside the project's folder, where the lock check has no copy of the locked files to compare and reports N/A. The datasheet was written from that run at commit b4e9d66, whose files read by the run equal those of commit 9f65fd7.
