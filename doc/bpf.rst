@@ -1129,6 +1129,8 @@ At commit b9fb21b the clean clone took 33 min 45 s, of which 6 min 54 s were the
 
 At commit 8cf1d58, with the layouts of ``dac6``, ``dacq4`` and ``dampbias`` and the DAC rows judged on their RC extraction, the clean clone took 35 min 21 s on two cores, with SIGNOFF PASS for ``ota`` and SIGNOFF OPEN for ``bpf``. On the extracted filter, ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 took 28 min 3 s on five cores of a shared machine (spec 818 s, faults 899 s). On the schematic, the clean clone of commit 8cf1d58 spent 1262 s in the spec check and 571 s in the faults on two cores. The band-of-interest sweeps of section Code search were taken for this, with 213 AC points an analysis in place of 501 for the 1 kHz and 8 kHz settings.
 
+At commit 9f65fd7, with the hand-over views (the LEF, its rebuilt check and the Verilog-A model bench ``bpf_va`` with its eight rows), the clean clone took 50 min 37 s on two cores (``taskset -c 0,1``), of which 4 min 12 s were the 950 tests, 1800 s the filter's spec check and 871 s its faults, with SIGNOFF PASS for ``ota`` and ``bpf``. The other six cores carried a whole sign-off run and test runs at the time, so this is an upper figure.
+
 Open rows
 ---------
 
