@@ -9,7 +9,7 @@ CONFIGS = signoff/ota.toml signoff/bpf.toml
 # the tree's own package comes first, so a patched copy builds from its own sources
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all install schematic netlist trim refine study-refine layout lef guard-ring plots model fit-model signoff datasheet test characterise study clean
+.PHONY: all install schematic netlist extract trim refine study-refine layout lef guard-ring plots model fit-model signoff datasheet test characterise study clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ layout:
 
 lef: layout
 	$(PYTHON) layout/lef.py $(LEF_CELLS)
+
+# the filter flat with wire resistance on every net but VDD and VSS, for signoff's extracted key
+extract: netlist layout
+	$(PYTHON) layout/extract.py bpf
 
 guard-ring:
 	$(KLAYOUT_PYTHON) layout/check_guard_ring.py build/gds/ota.gds
@@ -59,7 +63,9 @@ datasheet: install
 	$(PYTHON) -m voutrim.cli datasheet $(RUN)
 
 # one worker for each CPU this process may run on, and every module on one worker, so its module fixtures run once
+# the stored codes were searched on the extraction, and their stale test hashes it, so it is made first
 test: install netlist layout model
+	signoff extract signoff/bpf.toml bpf
 	$(PYTHON) -m pytest -q -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --dist loadfile
 
 characterise: install
@@ -70,8 +76,10 @@ study: install netlist
 	$(PYTHON) -m voutrim.cli study spread
 	$(PYTHON) -m voutrim.cli study tanh
 
-# writes trim/codes.csv, which is committed with the netlists it names; never run in CI
-trim: install netlist
+# searches on Magic's extraction of the filter and writes trim/codes.csv, which is committed with the
+# netlists it names; never run in CI
+trim: install netlist layout
+	signoff extract signoff/bpf.toml bpf
 	$(PYTHON) -m voutrim.cli trim $(if $(JOBS),-j $(JOBS))
 
 # three seeds from each start at 400 runs each, about 2,400 ngspice runs; never run in CI

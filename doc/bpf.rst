@@ -741,7 +741,9 @@ The limits are a step of at least 0.5 LSB (or 0.5 sixteenth for the Q steps), a 
 Stored codes
 ------------
 
-``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. A failed simulation, an unknown corner or a missing netlist stops it with a message and leaves the file as it was. The table below gives the stored codes of the commit that changed the capacitor units to 30 x 30 um. They were written by ``voutrim trim -j 3`` (``make trim JOBS=3``) at that commit, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code. Against the codes of the adoption run, stored for the former units of 50 x 50 um, 35 of the 45 f0 codes are kept and 10 are one lower, and 43 of the 45 Q codes are kept and 2 are one higher. Where both codes are kept, f0 is 0.3 % to 0.9 % higher, as the capacitance fell by 0.4 % to 0.9 % over the capacitor corners.
+``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It searches on Magic's extraction of the filter, ``build/extracted/bpf.spice``, which ``signoff extract signoff/bpf.toml bpf`` writes in seconds and ``make trim`` runs first. ``--netlist`` names another netlist of the filter, and ``--schematic`` searches on the schematic. Wiring only adds capacitance, so the extracted filter reads 1.0 % to 1.4 % lower than the schematic at the same codes over the trim rows, and a code searched on the schematic can leave the ±3 % window on the extraction where the code step is large (3.4 % at code 29). The command starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. It then names the netlist that the codes were searched on, with its hash. A failed simulation, an unknown corner or a missing netlist stops the command with a message and leaves the file as it was, and a missing extraction is met with a message that names ``signoff extract signoff/bpf.toml bpf``. At the end the command prints the kept codes of every corner and setting with their room, which is the distance of the worse reading, loaded or unloaded, to the nearer edge of the ±3 % f0 window and of the ±10 % Q window as a percentage of the target. It also prints the least room to each window.
+
+The table below gives the stored codes of the commit that moved the search onto the extraction. They were written by ``voutrim trim -j 2`` on the extraction whose hash is 2e6c7cd474f786d3, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code. Against the codes searched on the schematic before, 26 of the 45 f0 codes are kept and 19 are one higher, and 23 of the 45 Q codes are kept and 22 are one higher, because the extraction reads f0 lower and Q higher. The same run printed a least room of 0.88 % to the f0 window (ss_cold_fast_passives at 300 Hz) and of 6.60 % to the Q window (ss_hot at 300 Hz).
 
 .. list-table::
    :header-rows: 1
@@ -754,67 +756,67 @@ Stored codes
      - 8 kHz
      - 20 kHz
    * - tt
-     - 38, 2
      - 39, 3
      - 40, 4
+     - 41, 4
      - 42, 5
-     - 43, 6
+     - 44, 6
    * - ss_cold
-     - 37, 3
-     - 38, 4
+     - 37, 4
+     - 38, 5
      - 39, 5
-     - 40, 6
-     - 42, 7
+     - 41, 6
+     - 43, 7
    * - ff_hot
-     - 37, 2
+     - 38, 2
      - 40, 3
-     - 41, 3
-     - 43, 4
-     - 44, 5
+     - 41, 4
+     - 43, 5
+     - 45, 6
    * - ss_cold_fast_passives
-     - 28, 4
+     - 29, 4
      - 29, 5
-     - 30, 5
+     - 30, 6
      - 31, 7
-     - 32, 7
+     - 32, 8
    * - ff_hot_slow_passives
-     - 48, 1
-     - 50, 2
+     - 48, 2
+     - 51, 3
      - 52, 3
-     - 54, 4
-     - 57, 4
+     - 55, 4
+     - 57, 5
    * - tt_cold
-     - 32, 3
-     - 33, 4
+     - 32, 4
      - 33, 5
+     - 34, 5
      - 35, 6
      - 36, 7
    * - tt_hot
      - 43, 2
      - 45, 3
-     - 46, 3
-     - 48, 4
-     - 50, 5
-   * - ss_hot
-     - 43, 2
-     - 46, 3
-     - 47, 3
+     - 47, 4
      - 49, 5
      - 51, 6
+   * - ss_hot
+     - 44, 2
+     - 46, 3
+     - 47, 4
+     - 50, 5
+     - 52, 6
    * - ff_cold
-     - 32, 3
+     - 32, 4
      - 33, 4
-     - 34, 4
-     - 35, 5
-     - 37, 6
+     - 34, 5
+     - 36, 6
+     - 37, 7
 
-ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 50 at 1 kHz. The stored code of tt at 1 kHz is 39. The hand value of section Results (998.3 Hz at code 39 from (2) with n = 1.356 and 20.00 pF) predicts code 39.1 for 1 kHz with f0 proportional to the code. The search keeps 39, because at tt the worse reading of code 40 (1019.0 Hz unloaded) lies farther from the target than that of code 39 (983.9 Hz loaded), as ``bpf_ac`` printed them in the run of section Results.
+ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 51 at 1 kHz. The stored code of tt at 1 kHz is 40. The hand value of section Results (998.3 Hz at code 39 from (2) with n = 1.356 and 20.00 pF) predicts code 39.1 for 1 kHz on the schematic with f0 proportional to the code, and the search on the schematic kept 39 (983.9 Hz loaded). On the extraction code 39 with Q code 3 reads 972.4 Hz loaded, 2.8 % below the target, while code 40 with Q code 4 reads 996.7 Hz loaded and 1006.9 Hz unloaded, so the search keeps 40.
 
-``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built, and names ``voutrim trim`` when a cell has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
+``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built and of the extraction, which ``make test`` writes before the tests run, and names ``make trim`` when a cell or the layout has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
-The stored codes meet the trim rows at every corner on the schematic, with f0 from 984 Hz to 1015 Hz at 1 kHz and from 7.89 kHz to 8.12 kHz at 8 kHz, and Q from 1.94 to 2.06 (``signoff sim signoff/bpf.toml bpf_trim --schematic -j 3`` at the commit that changed the units to 30 x 30 um). The codes of the adoption run met them with 986 Hz to 1013 Hz, 7.88 kHz to 8.13 kHz and 1.94 to 2.05.
+The stored codes meet the trim rows at every corner on the extraction, with f0 from 980.9 Hz to 1006.9 Hz at 1 kHz and from 7.877 kHz to 8.136 kHz at 8 kHz, and Q from 1.949 to 2.056 at 1 kHz and from 1.962 to 2.048 at 8 kHz (``signoff sim signoff/bpf.toml bpf_trim -j 2`` on the extraction of hash 2e6c7cd474f786d3). The least room to the f0 window is 1.09 % at 1 kHz (ss_cold_fast_passives) and 1.30 % at 8 kHz (ff_cold), and at tt it is 2.31 % and 1.47 %. The bench reads the figures that ``voutrim trim`` stored, since both simulate the same extraction at the same codes. The same command with the codes searched on the schematic before read 972.4 Hz to 1002.8 Hz and 7.810 kHz to 8.008 kHz on the same extraction. That is 1.0 % to 1.4 % below what the search had stored for those codes on the schematic, and it left 0.24 % of room at tt and 1 kHz. On the schematic, which lacks the wiring, the present codes read 994.3 Hz to 1019.0 Hz and 7.973 kHz to 8.236 kHz (``signoff sim signoff/bpf.toml bpf_trim --schematic -j 2``), with 0.05 % of room left at ff_cold and 8 kHz, so a run on the schematic no longer checks the stored codes.
 
-Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.7 kHz at the stored code 39 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 39 of tt (32 + 7) sinks the current of code 23, and f0 falls to about 983.9 Hz x 23/39 = 580 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
+Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.8 kHz at the stored code 40 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 996.7 Hz x 24/40 = 598 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
 
 The halved-MSB patch changes the layout generator as well, so the MSB branch has 16 units in the schematic and in the array, and the 16 freed slots become dummies in mirrored pairs. A second entry, ``dac6_halved_msb_extracted``, runs the same patch on row dac_gain_1k, which is judged on the extracted ``dac6``. By hand the code-40 gain falls to about 1.03 x 24/40 = 0.62. On a copy of commit 6b4dcf7 with the patch applied, LVS matched 85 devices, DRC was clean, and ``dac6_dc`` on the extracted cells read 0.595 (ss_cold) to 0.626 on dac_gain_1k at the nine corners.
 

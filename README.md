@@ -15,7 +15,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic and generated layout of every cell and of the whole filter, DRC, LVS and extraction clean; f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, stored-code, supply, THD, model and DAC rows met on the extracted filter, tuning stretch rows met, 75 mV THD and area stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF PASS (see `doc/bpf.rst`) |
 | `voutrim size` | sizes the `ota` cell from `specs/bpf.toml` and the characterisation at each device's operating current, with no simulation, and writes the sizes and sheets; compared with the hand sizes in `doc/size.rst` |
 | `voutrim refine` | refines the `ota` cell's sizes with ngspice at every corner under Optuna's TPE sampler, counted in runs, and writes the kept sizes to `build/refine/`; its kept unit is the adopted design of `cells/sizes.toml`, and `voutrim study refine-start` compares the weak-inversion start with random starts (see `doc/refine.rst`) |
-| stored trim codes | `voutrim trim` writes `trim/codes.csv` for nine corners and five settings, and `bpf_trim` meets the trim rows with them on the schematic |
+| stored trim codes | `voutrim trim` searches Magic's extraction of the filter and writes `trim/codes.csv` for nine corners and five settings, with the room of each code to its row; `bpf_trim` meets the trim rows with them on the extracted filter |
 | hand-over views | `bpf.sym` symbol, `lef/bpf.lef` from Magic with every port at the top edge, the Verilog-A model `models/bpf.va` compiled by OpenVAF and fitted to the extracted filter, and `doc/datasheet.rst` generated from a named sign-off run; the model's f0, Q, gain and HD3 rows are met against the extracted filter at nine corners (see `doc/views.rst`) |
 | LDO | not built |
 
@@ -67,7 +67,7 @@ Compare the refinement from the weak-inversion start with random starts, three s
 
     make study-refine
 
-Search the f0 and Q codes of every corner and f0 setting on nominal models and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists it was made from, and the tests fail when a cell changes without new codes:
+Search the f0 and Q codes of every corner and f0 setting on nominal models and Magic's extraction of the filter (`signoff extract`), and store them in `trim/codes.csv` (`JOBS=4` runs four corners at once). The file names the netlists and the extraction it was made from, and the tests fail when a cell or the layout changes without new codes:
 
     make trim
 
