@@ -55,7 +55,7 @@ fit-model: install netlist layout model
 	signoff extract signoff/bpf.toml bpf
 	$(PYTHON) -m voutrim.cli fit-model $(if $(JOBS),-j $(JOBS))
 
-signoff: install netlist layout lef model guard-ring
+signoff: install netlist layout lef model extract guard-ring
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # reads a finished run of the filter (RUN=build/signoff/bpf unless given), so it is not part of CI
