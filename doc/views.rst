@@ -111,9 +111,9 @@ Fit
 
 The plan fitted only Cm and the code gain at Q code 0. With those two the model read Q at the stored codes up to 8.5 % low (ss_cold_fast_passives at 8 kHz), and Q was outside 3 % at six corners and settings, because the narrow sixteenths of ``dacq4`` carry 0.81 to 1.05 of a nominal sixteenth over the corners (Band-pass filter, section DAC design). The Q step gain is therefore fitted too, at the top of the Q window, and the comparison runs at the stored Q codes of 2 to 7, between the two fitted points.
 
-The fitted code gain runs from 0.83 (ss_cold, 8 kHz) to 1.02 (ff_hot and ff_hot_slow_passives, 1 kHz). It lumps the DAC's gain (0.96 to 1.04 at code 40) with the loop's departure from (2) at the fixed n and the mirrors' current loss, so it is lowest where VT is smallest. Cm runs from 0.48 pF to 0.91 pF, larger at 8 kHz and at cold corners, where the mirrors move toward moderate inversion, and the Q step gain from 0.76 to 1.00.
+In the committed fit (the stored codes searched on the extraction, commit fcdf2a5) the code gain runs from 0.83 (ss_cold, 8 kHz) to 1.02 (tt_hot, 1 kHz). It lumps the DAC's gain (0.97 to 1.04 at code 40) with the loop's departure from (2) at the fixed n and the mirrors' current loss, so it is lowest where VT is smallest. Cm runs from 0.48 pF to 0.91 pF, larger at 8 kHz and at cold corners, where the mirrors move toward moderate inversion, and the Q step gain from 0.76 to 1.00.
 
-The fitted Q step gain lies 4 % to 5 % under the damping DAC's own Q step that ``dacq4_dc`` reads at DC (0.921 against 0.957 at tt and 1 kHz, 0.795 against 0.836 at ss_cold, 0.997 against 1.050 at ff_hot), because OTA D's transconductance grows a little less than its tail. The two are independent simulations of the same current ratio, and they agree in every corner's order.
+The fitted Q step gain lies 4 % to 5 % under the damping DAC's own Q step that ``dacq4_dc`` reads at DC (0.921 against 0.957 at tt and 1 kHz, 0.795 against 0.836 at ss_cold, 0.997 against 1.050 at ff_hot), because OTA D's transconductance grows a little less than its tail. The two are independent simulations of the same current ratio, and at these three corners they order alike.
 
 Comparison with the extracted filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

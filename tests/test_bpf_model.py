@@ -408,11 +408,13 @@ def test_error_row_against_its_readings(bench_figures):
     assert bench_figures["f0_error_1k_pct"] == pytest.approx(hand, abs=0.01)
 
 
+# the stored codes were searched on the extraction, whose wiring adds about 1.2 % to C1 and C2, so
+# the schematic reads f0 a code 0 % to 2.5 % higher than the stored reading a code
 def test_simulated_f0_against_the_stored_codes(bench_figures):
     codes, _ = trim.read_codes(ROOT / "trim" / "codes.csv")
     stored = trim.stored(codes, "tt", "1k")
-    assert bench_figures["f0_simulated_1k_hz"] == pytest.approx(stored["f0_open_hz"], rel=0.01), \
-        (bench_figures["f0_code_1k"], stored["f0_code"])
+    ratio = (bench_figures["f0_simulated_1k_hz"] / bench_figures["f0_code_1k"]) / (stored["f0_open_hz"] / stored["f0_code"])
+    assert 1.0 < ratio < 1.025, (bench_figures["f0_code_1k"], stored["f0_code"], ratio)
 
 
 def test_capacitance_at_tt(bench_figures):
