@@ -17,7 +17,7 @@ SUPPLIES = ("VDD", "VSS")
 # magic goes on after a subcell it cannot read and extracts the layout without it
 UNREAD = ("couldn't be read", "Failure to read")
 # extresist names the pieces of a net NET.t1 at a device terminal and NET.n1 along the wire
-PIECE = re.compile(r"\.[tn]\d+$")
+PIECE = re.compile(r"(\.|__)[tn]\d+$")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?", re.IGNORECASE)
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -154,6 +154,27 @@ def zero_pieces(path):
     path.write_text(text)
 
 
+def flat_name(node):
+    """A node in signoff's flat naming, where x1.n becomes x1_n and a piece of net n is n__t3."""
+    piece = PIECE.search(node)
+    if piece is None:
+        return node.replace(".", "_")
+    return node[:piece.start()].replace(".", "_") + "__" + node[piece.start():].lstrip("._")
+
+
+def renamed(line):
+    words = line.split()
+    if not words or words[0][0] not in "RrCcXx":
+        return line
+    if words[0][0] in "RrCc":
+        nodes = 2
+    else:
+        # a device's model is its last word without '='
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        nodes = plain[-1] - 1
+    return " ".join([words[0], *map(flat_name, words[1:1 + nodes]), *words[1 + nodes:]])
+
+
 def rewrite(raw_path, cell, scratch, ports):
     if not raw_path.is_file():
         raise Failure(f"{cell}: magic wrote no {raw_path}")
@@ -166,6 +187,8 @@ def rewrite(raw_path, cell, scratch, ports):
             line = " ".join([".subckt", cell, *ports])
         elif words and words[0].lower() == ".ends":
             line = f".ends {cell}"
+        else:
+            line = renamed(line)
         lines.append(line)
 
     if f".ends {cell}" not in lines or not any(line.startswith(f".subckt {cell} ") for line in lines):
