@@ -453,6 +453,68 @@ Every binding row of the filter holds on the extraction at the nine corners and 
 
 ``signoff sim signoff/bpf.toml bpf_trim -D extraction=rc -j 1`` at commit 7c88411 met the four trim rows at the nine corners on the RC extraction: f0 from 972.76 Hz to 1003.2 Hz at 1 kHz and from 7815.5 Hz to 8014.4 Hz at 8 kHz, and Q from 1.993 to 2.096 and from 2.007 to 2.133. At that commit the DAC arrays' rings and tap rows carried their contacts in pieces of 1 um every 10 um, and the long bare units had gate contacts over a tenth of their length, which brought the RC extraction to 13,900 resistors and the run to 23 min of CPU time. With those contacts the all-bits-off operating point of ``dac6_dc`` converged only by ngspice's transient fallback at three cold corners and read thousands of LSB, so the kit's full contacts were restored, and ``dac6_dc`` now gives every node a path to ground of 1e14 Ohm (section DAC layout). The trim rows on the RC extraction were not run again after that change.
 
+Wire resistance
+---------------
+
+Magic's extraction with resistance on every net (``-D extraction=rc``) gives one filter 35,155 resistors, and 33,256 of them join the 1,075 pieces of VSS in a dense mesh of the rings, tap rows, dummies and contacts. The project therefore extracts the filter itself for a run with wire resistance. ``make extract`` runs ``layout/extract.py``, which flattens ``bpf`` into a scratch cell in Magic, extracts it in the kit's ngspice style, and runs ``extresist all`` with ``extresist ignore`` on VDD and VSS, so that every signal and bias net keeps its resistance and the supplies stay one node each. ``ext2spice`` then writes ``build/extracted_own/bpf.spice`` with the nets named as in signoff's flat netlists (``xd_da``, and ``bp__t9`` for a piece of BP), so the benches' probes and the finder of ``bpf_model`` read it unchanged. With resistance on, Magic writes each coupling capacitance once as a capacitor and again as capacitance to VSS spread over the net's pieces, so the script zeroes the pieces' own capacitance before ``ext2spice``. The netlist then carries exactly the capacitance of Magic's plain extraction. It holds 1,210 resistors (253 on IREF, 90 on VBN, 75 on BP with 5.9 kOhm in all, 53 on LP, none on VDD and VSS) and 3,269 fF of wiring against 3,291 fF in signoff's own extraction, with BP at 268.9 fF and LP at 233.8 fF against 269.0 fF and 233.9 fF. The configuration names it through ``-D netlist=build/extracted_own/bpf.spice`` (its ``extracted`` key), and signoff then matched it against the schematic in LVS (271 devices and 17 ports) and counted its wiring (``signoff run`` with ``--only lvs,pex`` at commit a08aa91). Every filter fault's build makes it as well, so a fault run on it extracts the faulty layout.
+
+On ``bpf_trim`` at tt, ss_cold and ff_hot the own extraction and the capacitance extraction agree within 0.01 Hz at 1 kHz, 0.08 Hz at 8 kHz, 0.0006 in Q and 0.0025 dB in the gain (``signoff sim`` of each at commit 163f45e). At these currents the wire resistance moves no figure. The runs take longer, because each operating point solves the resistor network too. On one core of a loaded machine ``bpf_trim`` took 17 s against 10 s and ``bpf_ac`` at tt without its samples 71 s against 29 s.
+
+Every AC sweep and every transient of the filter benches starts from its own operating point, on the capacitance extraction and on both extractions with resistance each of these needs ngspice's dynamic gmin stepping, so one run solves 16 operating points for ``bpf_ac``, 17 for ``bpf_idd`` and ``bpf_tune``, 23 for ``bpf_thd``, 78 for ``bpf_model`` (its 61-point DC sweep of the input finger), 2 for ``bpf_trim`` and 6 on the filter for ``bpf_va``. No node is held only by leakage. At ff_hot every inner net of the capacitance extraction has a channel path of at least 1.25e-10 S, and gmin of 1e-12, rshunt of 1e9, ``itl1=1000`` and ``noopiter`` all still stepped. Newton fails even from a converged solution, since a DC sweep of a source that drives only a resistor repeated the stepping at every point. The device that causes it was not found.
+
+The table gives the time of one run of each bench at tt on signoff's extractions, with ngspice's default solver and with KLU, from ``signoff sim signoff/bpf.toml BENCH --corner tt --samples 0`` (``-D extraction=rc`` for the full RC extraction, and a copy of the configuration with ``klu`` added to its options) on a clean clone of commit 163f45e, four cores of a machine that carried other runs, with a limit of 1200 s a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - bench
+     - c, default
+     - c, KLU
+     - full RC, default
+     - full RC, KLU
+   * - ``bpf_ac``
+     - 31.5 s
+     - 26.1 s
+     - over 1200 s
+     - 593 s
+   * - ``bpf_idd``
+     - 15.1 s
+     - 14.2 s
+     - 966 s
+     - 270 s
+   * - ``bpf_tune``
+     - 36.4 s
+     - 26.5 s
+     - over 1200 s
+     - 638 s
+   * - ``bpf_thd``
+     - 115 s
+     - 75.9 s
+     - over 1200 s
+     - over 1200 s
+   * - ``bpf_model``
+     - 108 s
+     - 65.5 s
+     - failed
+     - failed
+   * - ``bpf_trim``
+     - 11.7 s
+     - 10.2 s
+     - 370 s
+     - 94.6 s
+   * - ``bpf_va``
+     - 20.1 s
+     - 18.7 s
+     - over 1200 s
+     - 342 s
+
+On the full RC extraction one operating point took 19 s to 38 s with KLU and 101 s to 225 s with the default solver over tt, ss_cold and ff_hot, and one AC sweep of 213 points about 8 s and 32 s to 36 s. ``bpf_model`` cannot finish there, because each of its 61 DC points repeats the gmin stepping at about 25 s and the bench stops ngspice after 600 s. Shorting every piece of VSS to one node in a copy of the ``bpf_trim`` deck made the operating point 7 times faster with KLU and 16 times faster with the default solver, and moved f0 by under 0.05 %, so the VSS mesh is where the time goes. Magic's extraction with resistance is not repeatable to the resistor (35,155 or 35,171 on one commit), and with KLU the operating point at ff_hot failed every stepping method on four of six such extractions, where the default solver converged on one of the failing ones.
+
+KLU makes the benches on the capacitance extraction 6 % to 39 % faster, but it moves some figures by more than a relative 1e-6 (gain_f0_1k by 3.4e-7 dB, 2.4e-6 of the figure, in ``bpf_ac`` at tt and its 40 samples, and thd_1k by one unit in its fifth printed digit, in the runs of the table), so the configuration keeps ngspice's default solver.
+
+The clean clone of commit 9f65fd7 spent 1800 s in the filter's spec check and 871 s in its faults on two cores, within 50 min 37 s (section Continuous integration). The own extraction made ``bpf_ac`` about 2.4 times slower, which would take that run well past the budget of 60 minutes, so CI judges the filter on the capacitance extraction and ``signoff/pending`` keeps the row ``voutrim:bpf_rc`` with these times.
+
 Reading f0, Q and the gain
 --------------------------
 
@@ -1133,7 +1195,9 @@ At commit 8cf1d58, with the layouts of ``dac6``, ``dacq4`` and ``dampbias`` and 
 
 At commit 9f65fd7, with the hand-over views (the LEF, its rebuilt check and the Verilog-A model bench ``bpf_va`` with its eight rows), the clean clone took 50 min 37 s on two cores (``taskset -c 0,1``), of which 4 min 12 s were the 950 tests, 1800 s the filter's spec check and 871 s its faults, with SIGNOFF PASS for ``ota`` and ``bpf``. The other six cores carried a whole sign-off run and test runs at the time, so this is an upper figure.
 
+At commit aa99463, with the stored codes searched on the extraction and the refinement's repairs, the clean clone took 46 min 58 s on two cores, of which 3 min 39 s were the 1038 tests, 1744 s the filter's spec check and 735 s its faults, with SIGNOFF PASS for ``ota`` and ``bpf``. The other six cores carried the whole run on the own extraction with wire resistance (section Wire resistance) at the time.
+
 Open rows
 ---------
 
-Every binding row of the filter is met on the extracted filter. Of the stretch rows, the tuning rows are met, the 75 mV THD rows and the area row are missed, and ``signoff/pending`` names them with their figures. The re-simulation of the whole sign-off on the RC extraction is not run in CI, and ``signoff/pending`` names that as well (section Filter layout).
+Every binding row of the filter is met on the extracted filter. Of the stretch rows, the tuning rows are met, the 75 mV THD rows and the area row are missed, and ``signoff/pending`` names them with their figures. The whole sign-off on a netlist with wire resistance is not run in CI, and ``signoff/pending`` names that as well (section Wire resistance).

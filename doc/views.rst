@@ -113,12 +113,12 @@ The plan fitted only Cm and the code gain at Q code 0. With those two the model 
 
 In the committed fit (the stored codes searched on the extraction, commit fcdf2a5) the code gain runs from 0.83 (ss_cold, 8 kHz) to 1.02 (tt_hot, 1 kHz). It lumps the DAC's gain (0.97 to 1.04 at code 40) with the loop's departure from (2) at the fixed n and the mirrors' current loss, so it is lowest where VT is smallest. Cm runs from 0.48 pF to 0.91 pF, larger at 8 kHz and at cold corners, where the mirrors move toward moderate inversion, and the Q step gain from 0.76 to 1.00.
 
-The fitted Q step gain lies 4 % to 5 % under the damping DAC's own Q step that ``dacq4_dc`` reads at DC (0.921 against 0.957 at tt and 1 kHz, 0.795 against 0.836 at ss_cold, 0.997 against 1.050 at ff_hot), because OTA D's transconductance grows a little less than its tail. The two are independent simulations of the same current ratio, and at these three corners they order alike.
+The fitted Q step gain lies 4 % to 5 % under the damping DAC's own Q step that ``dacq4_dc`` reads at DC (0.921 against 0.957 at tt and 1 kHz, 0.795 against 0.836 at ss_cold, 0.998 against 1.050 at ff_hot), because OTA D's transconductance grows a little less than its tail. The two are independent simulations of the same current ratio, and at these three corners they order alike.
 
 Comparison with the extracted filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bpf_va`` is a command bench of the filter's configuration. At each corner it runs the extracted filter and the model at the stored codes of the 1 kHz and 8 kHz settings, each in its own decks: an AC sweep over the band of the code search, read loaded and then unloaded as ``bpf_trim`` reads it, and a transient of 15 mV peak at the filter's own loaded f0 (rounded to 1 Hz), seven periods to settle and eight recorded at 128 points a period, the timing of ``bpf_thd``. HD2 and HD3 are the second and third harmonics against the fundamental of BP. The differences are rows of the configuration with the tolerances below, and each holds at every corner. The figures are from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit 9f65fd7, the run of the datasheet.
+``bpf_va`` is a command bench of the filter's configuration. At each corner it runs the extracted filter and the model at the stored codes of the 1 kHz and 8 kHz settings, each in its own decks: an AC sweep over the band of the code search, read loaded and then unloaded as ``bpf_trim`` reads it, and a transient of 15 mV peak at the filter's own loaded f0 (rounded to 1 Hz), seven periods to settle and eight recorded at 128 points a period, the timing of ``bpf_thd``. HD2 and HD3 are the second and third harmonics against the fundamental of BP. The differences are rows of the configuration with the tolerances below, and each holds at every corner. The figures are from the clean-clone CI run of commit aa99463 (``bash .ci/run`` on two cores, ``signoff run signoff/bpf.toml``), the run of the datasheet, with the stored codes searched on the extraction and the model fitted to them.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Comparison with the extracted filter
      - -0.05 % to -0.01 %
    * - Q
      - ±3 %
-     - +0.13 % to +0.30 %
+     - +0.13 % to +0.31 %
      - +0.21 % to +0.44 %
    * - gain at f0
      - ±0.5 dB
@@ -142,8 +142,8 @@ Comparison with the extracted filter
      - +0.04 dB to +0.05 dB
    * - HD3 at 15 mV
      - ±30 %
-     - +0.9 % to +8.8 %
-     - +3.7 % to +15.9 %
+     - +0.9 % to +10.1 %
+     - +5.5 % to +16.1 %
 
 The model reads HD3 high, by most at 8 kHz and the cold corners. HD3 of a tanh pair goes as 1/n², and the model holds n at 1.356, while the input finger's n reaches 1.411 at the 8 kHz tail at ss_cold (Band-pass filter, section Model), which alone puts the model 8 % high there. A single unit's HD3 at 15 mV reads 2 % under the law (Band-pass filter, section Distortion).
 
@@ -159,19 +159,19 @@ The tanh pair is odd, so a model with no load has no even harmonic at all. With 
      - HD2 filter 8k (%)
      - HD2 model 8k (%)
    * - tt
-     - 0.516
-     - 0.121
+     - 0.492
+     - 0.114
      - 0.392
      - 0.015
    * - ss_cold
-     - 0.737
-     - 0.174
-     - 0.520
+     - 0.710
+     - 0.169
+     - 0.518
      - 0.022
    * - ff_hot
      - 0.438
      - 0.094
-     - 0.344
+     - 0.326
      - 0.012
    * - ss_cold_fast_passives
      - 0.859
@@ -179,38 +179,38 @@ The tanh pair is odd, so a model with no load has no even harmonic at all. With 
      - 0.654
      - 0.028
    * - ff_hot_slow_passives
-     - 0.388
-     - 0.075
-     - 0.280
+     - 0.369
+     - 0.071
+     - 0.279
      - 0.009
    * - tt_cold
-     - 0.748
-     - 0.195
+     - 0.720
+     - 0.189
      - 0.568
      - 0.025
    * - tt_hot
      - 0.406
      - 0.082
-     - 0.320
-     - 0.011
+     - 0.305
+     - 0.010
    * - ss_hot
      - 0.399
      - 0.083
      - 0.295
-     - 0.011
+     - 0.010
    * - ff_cold
      - 0.696
      - 0.194
-     - 0.527
-     - 0.025
+     - 0.504
+     - 0.024
 
 A system simulation with the model therefore understates HD2 at 15 mV by at most 0.64 % of the fundamental (ss_cold_fast_passives, 1 kHz), and its THD by about as much, because HD2 dominates the filter's THD at this level. The model's HD2 is never above the filter's.
 
-The bench prints the wall time of each ngspice run, start-up and netlist reading included. In the run above, with six runs at once on a shared machine, the extracted filter took 1.5 s to 3.2 s for the AC sweeps of one setting and 4.0 s to 9.6 s for the transient, and the model 0.015 s to 0.045 s and 0.027 s to 0.061 s, so the model is about 100 times faster for the AC sweep and 150 times for the transient. Most of the model's time is ngspice's own start-up. In a run of the bench alone at tt (``signoff sim signoff/bpf.toml bpf_va --corner tt`` on the working tree before commit 9f65fd7, with the same decks and no Q step gain), the 1 kHz setting took 1.53 s and 3.95 s on the filter and 0.021 s and 0.026 s on the model.
+The bench prints the wall time of each ngspice run, start-up and netlist reading included. In the same run, on two cores, the extracted filter took 1.3 s to 1.7 s for the AC sweeps of one setting and 4.0 s to 4.7 s for the transient, and the model 0.015 s to 0.021 s and 0.026 s to 0.028 s, so the model is about 90 times faster for the AC sweep and 160 times for the transient. Most of the model's time is ngspice's own start-up.
 
 Datasheet
 ---------
 
 ``make datasheet`` runs ``voutrim datasheet``, which writes ``doc/datasheet.rst`` and its Bode plot ``doc/datasheet_bode.png`` from the folder of one finished ``signoff run signoff/bpf.toml`` (``build/signoff/bpf`` unless ``RUN`` names another). It reads the run's specification table and values, its ``report.json`` (verdict, checks and the cell areas), ``trim/codes.csv`` and the ``bode.csv`` that ``bpf_va`` leaves in the folders of tt, ss_cold and ff_hot. It gives the pins, the code tables, the stored codes, every row of the specification with its worst, least and greatest figure, the supply current and area, the Bode plot of the extracted filter and the model at the 1 kHz and 8 kHz settings, the run's checks and verdict, and the commit at which it was written. It also checks that every file whose hash the run recorded is unchanged in the tree, and says so. A missing or garbled input stops it with a message before anything is written.
 
-The committed datasheet is from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit 9f65fd7, which ended SIGNOFF PASS in 27 min 17 s on six cores of a shared machine (spec 829 s, faults 808 s). The clone lay outside the project's folder, where the lock check has no copy of the locked files to compare and reports N/A. The datasheet was written from that run at commit b4e9d66, whose files read by the run equal those of commit 9f65fd7.
+The committed datasheet is from the clean-clone CI run of commit aa99463 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), which ended SIGNOFF PASS for ``ota`` and ``bpf`` in 46 min 58 s. The clone lay outside the project's folder, where the lock check has no copy of the locked files to compare and reports N/A. An earlier datasheet came from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit 9f65fd7, before the stored codes were searched on the extraction.
