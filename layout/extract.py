@@ -1,42 +1,22 @@
 #!/usr/bin/env python3
 import argparse
 import collections
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
+from magic_batch import Failure, run
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TIMEOUT = 300
 STYLE = "ngspice()"
 TOLERANCE = 10
 SUPPLIES = ("VDD", "VSS")
 
-# magic goes on after a subcell it cannot read and extracts the layout without it
-UNREAD = ("couldn't be read", "Failure to read")
 # extresist names the pieces of a net NET.t1 at a device terminal and NET.n1 along the wire
 PIECE = re.compile(r"(\.|__)[tn]\d+$")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?", re.IGNORECASE)
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class Failure(Exception):
-    pass
-
-
-def rcfile():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise Failure("PDK_ROOT is not set")
-    path = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise Failure(f"no sky130A.magicrc under {pdk_root}")
-    if shutil.which("magic") is None:
-        raise Failure("magic is not on PATH")
-    return path
 
 
 def joined_lines(text):
@@ -124,20 +104,7 @@ def netlist_script(scratch, raw_path):
 
 
 def run_magic(cell, tcl_path, work, log_path):
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl_path)]
-    try:
-        result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                                timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise Failure(f"{cell}: magic did not finish in {TIMEOUT} s")
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-
-    failed = [line for line in log.splitlines() if line.startswith("extract: failed") or any(text in line for text in UNREAD)]
-    if failed or "extract: done" not in result.stdout:
-        reason = failed[0] if failed else f"stopped before it was done (exit {result.returncode})"
-        raise Failure(f"{cell}: magic {reason}, see {log_path}")
-    return result.stdout
+    return run("extract", cell, tcl_path, work, log_path, "stopped before it was done")
 
 
 # extresist gives each piece of a net its share of the net's coupling capacitors as capacitance to the
