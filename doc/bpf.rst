@@ -513,7 +513,184 @@ On the full RC extraction one operating point took 19 s to 38 s with KLU and 101
 
 KLU makes the benches on the capacitance extraction 6 % to 39 % faster, but it moves some figures by more than a relative 1e-6 (gain_f0_1k by 3.4e-7 dB, 2.4e-6 of the figure, in ``bpf_ac`` at tt and its 40 samples, and thd_1k by one unit in its fifth printed digit, in the runs of the table), so the configuration keeps ngspice's default solver.
 
-The clean clone of commit 9f65fd7 spent 1800 s in the filter's spec check and 871 s in its faults on two cores, within 50 min 37 s (section Continuous integration). The own extraction made ``bpf_ac`` about 2.4 times slower, which would take that run well past the budget of 60 minutes, so CI judges the filter on the capacitance extraction and ``signoff/pending`` keeps the row ``voutrim:bpf_rc`` with these times.
+The clean clone of commit 9f65fd7 spent 1800 s in the filter's spec check and 871 s in its faults on two cores, within 50 min 37 s (section Continuous integration). The own extraction made ``bpf_ac`` about 2.4 times slower, which would take that run well past the budget of 60 minutes, so CI judges the filter on the capacitance extraction and ``signoff/pending`` keeps the row ``voutrim:bpf_rc`` with these times. The whole run on the own extraction is made outside CI.
+
+``signoff run signoff/bpf.toml -j 6 -D netlist=build/extracted_own/bpf.spice`` on a clean clone of commit ed3017b, after ``make netlist layout lef model extract guard-ring``, judged every filter row on the own extraction with wire resistance and ended SIGNOFF PASS in 50 min 51 s on six cores of a shared machine (spec 1313 s, faults 1737 s). Every binding row held at the nine corners and in the 40 samples, and all five filter faults were caught on it (``c2_open`` 1796 Hz to 2966 Hz on f0_1k, ``c2_open_trim`` 4503 Hz to 6263 Hz on trim_1k, ``dac6_halved_msb`` 517 Hz to 993 Hz on trim_1k with 16 of 18 readings outside, ``dac6_halved_msb_extracted`` 0.595 to 0.626 on dac_gain_1k, ``square_law_f0`` +9897 % to +13514 % on f0_model_1k). The table gives each filter row's lowest and highest figure in that run, beside the clean-clone CI run of commit aa99463 on the capacitance extraction and ``signoff sim signoff/bpf.toml bpf_ac bpf_idd bpf_tune bpf_thd bpf_model bpf_trim bpf_va --schematic -j 2`` on the schematic at commit d7a52e6, both with the same stored codes. The DAC rows are judged on the cells' own extractions in every run and give the same figures in both whole runs. The searched rows agree between the two extractions within 0.02 % in f0 at the corners, and the extremes over the mismatch samples within 0.2 %. The stored codes read the same on both at tt to 0.01 Hz, and trim_1k keeps 2.31 % of room at tt on each (1006.93 Hz loaded against 1030 Hz), against 1.10 % on the schematic, where the same codes read about 1.2 % higher.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 24 24 24
+
+   * - row
+     - unit
+     - own RC extraction
+     - capacitance extraction
+     - schematic
+   * - f0_1k
+     - Hz
+     - 980.9 to 1006.9
+     - 980.9 to 1006.9
+     - 983.89 to 1015
+   * - f0_8k
+     - Hz
+     - 7877.2 to 8136
+     - 7877.3 to 8136.1
+     - 7893.7 to 8120.9
+   * - f0_1k_mc
+     - Hz
+     - 982.81 to 1016.3
+     - 982.96 to 1018.2
+     - 982.72 to 1017.1
+   * - f0_8k_mc
+     - Hz
+     - 7870.3 to 8126.3
+     - 7877.9 to 8127.2
+     - 7870.3 to 8131.6
+   * - q_1k
+     - 
+     - 1.9486 to 2.0555
+     - 1.9488 to 2.0558
+     - 1.9442 to 2.0321
+   * - q_8k
+     - 
+     - 1.9618 to 2.0474
+     - 1.9623 to 2.048
+     - 1.9491 to 2.0623
+   * - q_1k_mc
+     - 
+     - 1.9402 to 2.0614
+     - 1.9381 to 2.0587
+     - 1.9389 to 2.0591
+   * - q_8k_mc
+     - 
+     - 1.9447 to 2.0567
+     - 1.9407 to 2.0577
+     - 1.942 to 2.0617
+   * - gain_f0_1k
+     - dB
+     - -0.18882 to 0.27748
+     - -0.18795 to 0.27861
+     - -0.20427 to 0.19253
+   * - gain_f0_8k
+     - dB
+     - -0.13072 to 0.24589
+     - -0.12843 to 0.24845
+     - -0.17146 to 0.30124
+   * - trim_1k
+     - Hz
+     - 980.9 to 1006.9
+     - 980.89 to 1006.9
+     - 994.27 to 1019
+   * - trim_8k
+     - Hz
+     - 7877.2 to 8136
+     - 7877.3 to 8136.1
+     - 7972.7 to 8236
+   * - trim_q_1k
+     - 
+     - 1.9486 to 2.0555
+     - 1.9488 to 2.0558
+     - 1.8943 to 1.9943
+   * - trim_q_8k
+     - 
+     - 1.9618 to 2.0474
+     - 1.9624 to 2.048
+     - 1.9086 to 1.9947
+   * - idd_2k
+     - uA
+     - 0.13469 to 0.23712
+     - 0.13469 to 0.23712
+     - 0.1333 to 0.23712
+   * - thd_1k
+     - %
+     - 0.31284 to 0.86584
+     - 0.31289 to 0.86596
+     - 0.31497 to 0.82498
+   * - thd_8k
+     - %
+     - 0.28088 to 0.66394
+     - 0.28097 to 0.66421
+     - 0.26639 to 0.62978
+   * - f0_model_1k
+     - %
+     - 2.9867 to 5.6759
+     - 2.9869 to 5.6761
+     - 1.7693 to 4.5576
+   * - f0_model_8k
+     - %
+     - 4.1137 to 6.1674
+     - 4.1132 to 6.1667
+     - 2.8546 to 5.017
+   * - tune_300
+     - Hz
+     - 295.42 to 306.36
+     - 295.41 to 306.36
+     - 294.39 to 304.68
+   * - tune_20k
+     - Hz
+     - 19692 to 20270
+     - 19693 to 20271
+     - 19724 to 20319
+   * - tune_q_300
+     - 
+     - 1.9366 to 2.0675
+     - 1.9368 to 2.0676
+     - 1.9414 to 2.0734
+   * - tune_q_20k
+     - 
+     - 1.9541 to 2.0379
+     - 1.9551 to 2.0391
+     - 1.9475 to 2.0565
+   * - thd75_1k
+     - %
+     - 1.5191 to 3.2959
+     - 1.5191 to 3.2962
+     - 1.5355 to 3.1563
+   * - thd75_8k
+     - %
+     - 1.3991 to 3.097
+     - 1.3998 to 3.0978
+     - 1.312 to 2.9501
+   * - va_f0_1k
+     - %
+     - -0.11841 to -0.020461
+     - -0.11786 to -0.020396
+     - model fitted to the extraction
+   * - va_f0_8k
+     - %
+     - -0.051867 to -0.010599
+     - -0.052541 to -0.011507
+     - model fitted to the extraction
+   * - va_q_1k
+     - %
+     - 0.14067 to 0.32476
+     - 0.12973 to 0.31312
+     - model fitted to the extraction
+   * - va_q_8k
+     - %
+     - 0.2419 to 0.47407
+     - 0.21463 to 0.44475
+     - model fitted to the extraction
+   * - va_gain_1k
+     - dB
+     - 0.029861 to 0.050446
+     - 0.02879 to 0.049412
+     - model fitted to the extraction
+   * - va_gain_8k
+     - dB
+     - 0.040148 to 0.055414
+     - 0.037772 to 0.053027
+     - model fitted to the extraction
+   * - va_hd3_1k
+     - %
+     - 0.96853 to 10.097
+     - 0.94171 to 10.072
+     - model fitted to the extraction
+   * - va_hd3_8k
+     - %
+     - 5.5881 to 16.032
+     - 5.4661 to 16.07
+     - model fitted to the extraction
 
 Reading f0, Q and the gain
 --------------------------
