@@ -232,3 +232,15 @@ The fourth review read the plan's refinement, filter layout, hand-over views and
      - a fixed batch size written into the trials file, results told in candidate order once the batch is done
      - ``tests/test_refine.py``, a stand-in refinement with one and four workers writing the same trials file byte for byte
      - covered
+   * - R27
+     - ``bpf_ac`` reads the filter 784 times over nine corners and 40 samples, about 33 s a reading on signoff's full RC netlist with KLU, some 430 CPU minutes
+     - serious
+     - the project's own extraction with ``extresist ignore`` on VDD and VSS (1,210 resistors against 35,155), named through the ``extracted`` key and remade by every fault build, compared with signoff's full RC netlist on ``bpf_trim``
+     - the own extraction is still about 2.4 times slower than the capacitance extraction on ``bpf_ac``, so CI keeps the capacitance extraction; the whole ``signoff run signoff/bpf.toml -D netlist=build/extracted_own/bpf.spice`` on a clean clone of commit ed3017b ended SIGNOFF PASS in 50 min 51 s on six cores, outside CI (Band-pass filter, section Wire resistance)
+     - open
+   * - R28
+     - a stored code searched on the schematic at -2.2 % falls to about -3.4 % after the wiring of BP and LP, where one step is 3.4 % (code 29)
+     - serious
+     - ``voutrim trim`` searches on Magic's extraction, names it and its hash in the codes file, and prints each code's room
+     - ``tests/test_trim.py``, a stand-in read at -2.2 % reports 0.8 % of room, and the same stand-in with 1.1 % more capacitance keeps the next code; the trim rows met at nine corners in the clean-clone CI run of commit aa99463, with 2.31 % of room in trim_1k at tt and 1.09 % at the least (ss_cold_fast_passives)
+     - covered
