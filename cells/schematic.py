@@ -32,9 +32,10 @@ def ota_devices(sizes):
     devices = [
         ("MLOADA", "pfet", "load", "DA", "DA", "VDD", 0, 0),
         ("MPMIRA", "pfet", "pmirror", "PC", "DA", "VDD", 1, 0),
-        ("MPMIRB", "pfet", "pmirror", "NM", "DB", "VDD", 2 + fingers, 0),
+        ("MPMIRB", "pfet", "pmirror", "PB", "DB", "VDD", 2 + fingers, 0),
         ("MLOADB", "pfet", "load", "DB", "DB", "VDD", 3 + fingers, 0),
         ("MPCAS", "pfet", "pcascode", "OUT", "VCP", "PC", 1, 1),
+        ("MPCASB", "pfet", "pcascode", "NM", "VCP", "PB", 2 + fingers, 1),
         ("MNCAS", "nfet", "ncascode", "OUT", "VCN", "NC", 1, 2),
         ("MNMIRO", "nfet", "nmirror", "NC", "NM", "VSS", 1, 3),
         ("MNMIRD", "nfet", "nmirror", "NM", "NM", "VSS", 2 + fingers, 3),
@@ -105,6 +106,8 @@ def bpf_instances(sizes):
         ota("xb2", "BP", "VCM", "LP", "VBN", 3, 0),
         ota("xc1", "VCM", "LP", "BP", "VBN", 4, 0),
         ota("xc2", "VCM", "LP", "BP", "VBN", 5, 0),
+        ota("xc3", "VCM", "LP", "BP", "VBN", 6, 0),
+        ota("xc4", "VCM", "LP", "BP", "VBN", 7, 0),
         ("xbias", "bias", ["VDD", "VSS", "IDAC", "VBN", "VCN", "VCP"], 0, 1),
         ("xdamp", "dampbias", ["VDD", "VSS", "IDAMP", "VBND"], 1, 1),
         ("xdac", "dac6", ["VSS", "IREF", "IDAC"] + [f"F{bit}" for bit in range(6)], 2, 1),
@@ -114,11 +117,11 @@ def bpf_instances(sizes):
 
 # top plate first, bottom plate on VSS
 def bpf_capacitors(sizes):
-    count = sizes["capacitor"]["count"]
+    counts = sizes["capacitor"]["count"]
     return [
         (f"C{node}_{index + 1}", top, "VSS", index, 2 + node)
         for node, top in ((1, "BP"), (2, "LP"))
-        for index in range(count)
+        for index in range(counts[f"C{node}"])
     ]
 
 
