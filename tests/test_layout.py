@@ -88,7 +88,8 @@ def test_build_labels_every_port(tmp_path):
     # the filter's instances keep the schematic's names, so flat net names follow them
     uses = re.findall(r"^use (\S+)\s+(\S+)", (output / "mag" / "bpf.mag").read_text(), re.MULTILINE)
     assert sorted(uses) == sorted([
-        ("ota", "xa"), ("ota", "xd"), ("ota", "xb1"), ("ota", "xb2"), ("ota", "xc1"), ("ota", "xc2"),
+        ("ota", "xa"), ("ota", "xd"), ("ota", "xb1"), ("ota", "xb2"),
+        ("ota", "xc1"), ("ota", "xc2"), ("ota", "xc3"), ("ota", "xc4"),
         ("bias", "xbias"), ("dampbias", "xdamp"), ("dac6", "xdac"), ("dacq4", "xdacq"),
         ("bpf_capacitors", "xcap"),
     ])

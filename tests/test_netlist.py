@@ -21,9 +21,10 @@ DEVICES = {
     "ota": {
         "XMLOADA": ("pfet", "load", "DA", "DA", "VDD"),
         "XMPMIRA": ("pfet", "pmirror", "PC", "DA", "VDD"),
-        "XMPMIRB": ("pfet", "pmirror", "NM", "DB", "VDD"),
+        "XMPMIRB": ("pfet", "pmirror", "PB", "DB", "VDD"),
         "XMLOADB": ("pfet", "load", "DB", "DB", "VDD"),
         "XMPCAS": ("pfet", "pcascode", "OUT", "VCP", "PC"),
+        "XMPCASB": ("pfet", "pcascode", "NM", "VCP", "PB"),
         "XMNCAS": ("nfet", "ncascode", "OUT", "VCN", "NC"),
         "XMNMIRO": ("nfet", "nmirror", "NC", "NM", "VSS"),
         "XMNMIRD": ("nfet", "nmirror", "NM", "NM", "VSS"),
@@ -67,6 +68,8 @@ FILTER = {
     "xb2": ("ota", "VDD VSS BP VCM LP VBN VCN VCP"),
     "xc1": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
     "xc2": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
+    "xc3": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
+    "xc4": ("ota", "VDD VSS VCM LP BP VBN VCN VCP"),
     "xbias": ("bias", "VDD VSS IDAC VBN VCN VCP"),
     "xdamp": ("dampbias", "VDD VSS IDAMP VBND"),
     "xdac": ("dac6", "VSS IREF IDAC F0 F1 F2 F3 F4 F5"),
@@ -149,19 +152,21 @@ def test_filter_instances_and_capacitors():
         assert instances[name][1:] == [*nets.split(), cell], name
         assert "m=" not in " ".join(instances[name]), f"{name}: m= on an own subcircuit"
 
-    # two capacitors of 20 pF, top plate on the node and bottom plate on VSS
+    # C1 of 20 pF on BP and C2 of 40 pF on LP, top plate on the node and bottom plate on VSS
     table = sizes()["bpf"]["capacitor"]
+    counts = table["count"]
     capacitors = [line.split() for line in body if line.startswith("XC")]
-    assert len(capacitors) == 2 * table["count"]
-    assert sorted(words[1] for words in capacitors) == ["BP"] * table["count"] + ["LP"] * table["count"]
+    assert len(capacitors) == counts["C1"] + counts["C2"]
+    assert sorted(words[1] for words in capacitors) == ["BP"] * counts["C1"] + ["LP"] * counts["C2"]
     for words in capacitors:
         assert words[2:4] == ["VSS", "sky130_fd_pr__cap_mim_m3_1"], words
         values = parameters(" ".join(words))
         assert float(values["W"]) == table["w"] and float(values["L"]) == table["l"] and values["m"] == "1"
-    area = table["count"] * (table["w"] + 0.15) * (table["l"] + 0.15)
-    assert 2e-15 * area == pytest.approx(20e-12, rel=0.01)
+    unit = 2e-15 * (table["w"] + 0.15) * (table["l"] + 0.15)
+    assert counts["C1"] * unit == pytest.approx(20e-12, rel=0.01)
+    assert counts["C2"] * unit == pytest.approx(40e-12, rel=0.01)
 
-    assert len(body) == len(FILTER) + 2 * table["count"], "cards other than the instances and capacitors"
+    assert len(body) == len(FILTER) + counts["C1"] + counts["C2"], "cards other than the instances and capacitors"
 
 
 def export(tmp_path, *cells, environment=None):

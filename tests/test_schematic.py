@@ -63,7 +63,7 @@ def copied_cells(folder, hidden=True):
 
 
 def drawn_notes(cells, folder):
-    """How often the note is drawn in an SVG plot of the filter sheet with its ten instances."""
+    """How often the note is drawn in an SVG plot of the filter sheet with its twelve instances."""
     plot = folder / "bpf.svg"
     command = [
         "xschem", "-n", "-x", "-q", "--rcfile", str(netlist.xschemrc()),
@@ -79,7 +79,7 @@ def test_symbol_note_hidden_on_instances(tmp_path):
     assert drawn_notes(copied_cells(tmp_path / "hidden"), tmp_path / "hidden") == 1
 
     # without hide=instance every instance draws its symbol's note as well
-    assert drawn_notes(copied_cells(tmp_path / "shown", hidden=False), tmp_path / "shown") == 11
+    assert drawn_notes(copied_cells(tmp_path / "shown", hidden=False), tmp_path / "shown") == 13
 
 
 def test_notes_leave_the_netlist_unchanged(tmp_path):

@@ -23,7 +23,7 @@ PINS = {
     "dacq4": ["VSS", "VBN", "IDAC"] + [f"Q{bit}" for bit in range(4)],
 }
 INNER = {
-    "ota": ["TAIL", "DA", "DB", "PC", "NM", "NC"],
+    "ota": ["TAIL", "DA", "DB", "PC", "PB", "NM", "NC"],
     "bias": ["NX"],
     "dampbias": [],
     "dac6": [f"D{bit}" for bit in range(6)],
@@ -54,7 +54,8 @@ ROWS = {
             ("MPMIRA", "pfet", "pmirror", "PC", "DA", "VDD"),
             ("MLOADA", "pfet", "load", "DA", "DA", "VDD"),
             ("MLOADB", "pfet", "load", "DB", "DB", "VDD"),
-            ("MPMIRB", "pfet", "pmirror", "NM", "DB", "VDD"),
+            ("MPMIRB", "pfet", "pmirror", "PB", "DB", "VDD"),
+            ("MPCASB", "pfet", "pcascode", "NM", "VCP", "PB"),
         ],
     },
     "bias": {
@@ -86,7 +87,7 @@ ROWS = {
 }
 # the filter top: cells stacked in two columns either side of a bus channel, top of each column last
 TOP_CELLS = ["ota", "bias", "dampbias", "dac6", "dacq4"]
-TOP_COLUMNS = {"left": ["xc2", "xc1", "xb2", "xb1", "xd", "xa"], "right": ["xdac", "xdacq", "xdamp", "xbias"]}
+TOP_COLUMNS = {"left": ["xc4", "xc3", "xc2", "xc1", "xb2", "xb1", "xd", "xa"], "right": ["xdac", "xdacq", "xdamp", "xbias"]}
 TOP_ORDER = ["VSS", "VDD", "BP", "LP", "VIN", "VCM", "VBN", "VCN", "VCP", "VBND", "IDAC", "IDAMP", "IREF"] + [
     f"F{bit}" for bit in range(6)] + [f"Q{bit}" for bit in range(4)]
 PINS["bpf"] = ["VDD", "VSS", "VIN", "VCM", "BP", "LP", "IREF"] + [f"F{bit}" for bit in range(6)] + [f"Q{bit}" for bit in range(4)]
