@@ -40,78 +40,118 @@ def centroids(units):
 
 # placement
 
-def test_design_count_shares_one_centroid(table):
-    count = table["capacitor"]["count"]
-    grid = capacitors.capacitor_grid(count)
+def test_design_counts_share_one_centroid(table):
+    counts = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(counts)
 
-    assert sum(line.count("C1") for line in grid) == count
-    assert sum(line.count("C2") for line in grid) == count
+    assert sum(line.count("C1") for line in grid) == counts["C1"] == 11
+    assert sum(line.count("C2") for line in grid) == counts["C2"] == 22
     found = capacitors.grid_centroids(grid)
     # exact fractions of a pitch, so equal means the same point
     assert found["C1"] == found["C2"]
 
 
-@pytest.mark.parametrize("count", range(1, 14))
-def test_every_count_is_balanced_or_refused(count):
+@pytest.mark.parametrize("first", range(1, 14))
+@pytest.mark.parametrize("ratio", [1, 2])
+def test_every_count_is_balanced_or_refused(first, ratio):
+    counts = {"C1": first, "C2": ratio * first}
     try:
-        grid = capacitors.capacitor_grid(count)
+        grid = capacitors.capacitor_grid(counts)
     except LayoutError as error:
-        assert re.search(r"do not fit|cannot share one centroid", str(error))
+        assert re.search(r"more than the 9 of the array|cannot share one centroid", str(error))
         return
     found = capacitors.grid_centroids(grid)
     assert found["C1"] == found["C2"]
-    assert [sum(line.count(node) for line in grid) for node in ("C1", "C2")] == [count, count]
+    assert [sum(line.count(node) for line in grid) for node in ("C1", "C2")] == [first, ratio * first]
 
 
 def test_each_column_holds_one_node(table):
     grid = capacitors.capacitor_grid(table["capacitor"]["count"])
     nodes = capacitors.column_nodes(grid)
 
-    assert sorted(nodes) == ["C1"] * 3 + ["C2"] * 3
+    assert len(grid) == 4
+    assert sorted(nodes) == ["C1"] * 3 + ["C2"] * 6
     for column, node in enumerate(nodes):
         assert {line[column] for line in grid} <= {node, None}
 
 
-def test_largest_count_that_balances_is_accepted():
-    # 11 a node leaves one dummy each in 24 slots
-    grid = capacitors.capacitor_grid(11, 4, 6)
-    assert sum(line.count(None) for line in grid) == 2
+def test_array_is_as_wide_as_the_nodes_need():
+    # 3 and 6 units take one column and two of four rows
+    grid = capacitors.capacitor_grid({"C1": 3, "C2": 6})
+    assert [len(line) for line in grid] == [3] * 4
+    assert sum(line.count(None) for line in grid) == 3
+
+
+def test_largest_counts_that_fit_are_accepted():
+    # 12 and 24 fill the 36 slots of 4 x 9, and the design's 11 and 22 leave three dummies
+    grid = capacitors.capacitor_grid({"C1": 12, "C2": 24}, 4, 9)
+    assert sum(line.count(None) for line in grid) == 0
+    grid = capacitors.capacitor_grid({"C1": 11, "C2": 22}, 4, 9)
+    assert sum(line.count(None) for line in grid) == 3
+
+
+@pytest.mark.parametrize("counts", [{"C1": 13, "C2": 24}, {"C1": 12, "C2": 25}])
+def test_one_column_past_the_array_is_refused(counts):
+    total = counts["C1"] + counts["C2"]
+    with pytest.raises(LayoutError, match=rf"{total} capacitor units .* need 10 columns of 4, more than the 9 of the array"):
+        capacitors.capacitor_grid(counts, 4, 9)
+
+
+def test_columns_past_the_array_are_refused_with_slots_to_spare():
+    # 34 units fit 36 slots, but 13 and 21 need 4 and 6 columns of 4
+    with pytest.raises(LayoutError, match=r"34 capacitor units \(C1 13, C2 21\) need 10 columns of 4"):
+        capacitors.capacitor_grid({"C1": 13, "C2": 21}, 4, 9)
 
 
 def test_full_array_cannot_balance_by_columns():
-    # 12 a node fills the 24 slots, and columns 0 to 5 add up to an odd 15
-    with pytest.raises(LayoutError, match="12 units a node cannot share one centroid in 4 x 6"):
-        capacitors.capacitor_grid(12, 4, 6)
+    # 12 a node fills 4 x 6, and no three of columns 0 to 5 add up to half of 15
+    with pytest.raises(LayoutError, match="C1 of 12 and C2 of 12 units cannot share one centroid in 4 x 6"):
+        capacitors.capacitor_grid({"C1": 12, "C2": 12}, 4, 9)
 
 
-def test_count_past_the_slots_is_refused():
-    with pytest.raises(LayoutError, match="26 capacitor units do not fit an array of 4 x 6 = 24 slots"):
-        capacitors.capacitor_grid(13, 4, 6)
-
-
-def test_smallest_count_that_balances_is_accepted_and_one_less_refused():
-    grid = capacitors.capacitor_grid(4, 4, 6)
-    assert sum(line.count(None) for line in grid) == 16
-    with pytest.raises(LayoutError, match="3 units a node cannot share one centroid"):
-        capacitors.capacitor_grid(3, 4, 6)
+def test_smallest_counts_that_balance_are_accepted_and_one_less_refused():
+    grid = capacitors.capacitor_grid({"C1": 3, "C2": 6}, 4, 9)
+    assert sum(line.count(None) for line in grid) == 3
+    with pytest.raises(LayoutError, match="C1 of 2 and C2 of 4 units cannot share one centroid"):
+        capacitors.capacitor_grid({"C1": 2, "C2": 4}, 4, 9)
 
 
 @pytest.mark.parametrize("count", [0, -1, True, 11.0, "11", None])
-def test_garbled_count_is_refused(count):
-    with pytest.raises(LayoutError, match="is not a positive whole number"):
-        capacitors.capacitor_grid(count)
+@pytest.mark.parametrize("node", ["C1", "C2"])
+def test_garbled_count_is_refused(count, node):
+    counts = {"C1": 11, "C2": 22, node: count}
+    with pytest.raises(LayoutError, match=f"capacitor count of {node}: .* is not a positive whole number"):
+        capacitors.capacitor_grid(counts)
 
 
-def test_odd_column_count_is_refused():
-    with pytest.raises(LayoutError, match="needs an even number of columns"):
-        capacitors.capacitor_grid(11, 4, 5)
+@pytest.mark.parametrize("counts", [11, [11, 22], "11", None])
+def test_count_not_a_table_is_refused(counts):
+    with pytest.raises(LayoutError, match="is not a table of units a node"):
+        capacitors.capacitor_grid(counts)
+
+
+def test_unknown_or_missing_node_is_refused():
+    with pytest.raises(LayoutError, match="capacitor count names C3 and lacks no node"):
+        capacitors.capacitor_grid({"C1": 11, "C2": 22, "C3": 1})
+    with pytest.raises(LayoutError, match="capacitor count names no unknown node and lacks C2"):
+        capacitors.capacitor_grid({"C1": 11})
+
+
+def test_unknown_node_in_the_grid_is_refused(table):
+    counts = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(counts)
+    row, column = next((row, column) for row, line in enumerate(grid) for column, node in enumerate(line) if node is None)
+    grid[row][column] = "C3"
+
+    with pytest.raises(LayoutError, match="capacitor grid holds unknown nodes C3"):
+        capacitors.check_grid(grid, counts)
 
 
 @pytest.mark.parametrize("node", ["C1", "C2"])
 def test_moved_unit_is_refused(table, node):
     # a unit taken to its own column's dummy slot, from the far end of the column
-    count = table["capacitor"]["count"]
-    grid = capacitors.capacitor_grid(count)
+    counts = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(counts)
     nodes = capacitors.column_nodes(grid)
     column = next(column for column, name in enumerate(nodes) if name == node and any(line[column] is None for line in grid))
     free = next(row for row, line in enumerate(grid) if line[column] is None)
@@ -119,29 +159,37 @@ def test_moved_unit_is_refused(table, node):
     grid[free][column], grid[mover][column] = node, None
 
     with pytest.raises(LayoutError, match="capacitor centroids differ"):
-        capacitors.check_grid(grid, count)
+        capacitors.check_grid(grid, counts)
 
 
 def test_mixed_column_is_refused(table):
-    count = table["capacitor"]["count"]
-    grid = capacitors.capacitor_grid(count)
+    counts = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(counts)
     nodes = capacitors.column_nodes(grid)
     first, second = nodes.index("C1"), nodes.index("C2")
     row = next(row for row, line in enumerate(grid) if line[first] and line[second])
     grid[row][first], grid[row][second] = grid[row][second], grid[row][first]
 
     with pytest.raises(LayoutError, match="holds C1, C2, not one node"):
-        capacitors.check_grid(grid, count)
+        capacitors.check_grid(grid, counts)
 
 
-def test_unit_count_short_is_refused(table):
-    count = table["capacitor"]["count"]
-    grid = capacitors.capacitor_grid(count)
-    row, column = next((row, column) for row, line in enumerate(grid) for column, node in enumerate(line) if node == "C2")
+@pytest.mark.parametrize("node", ["C1", "C2"])
+def test_unit_count_short_is_refused(table, node):
+    counts = table["capacitor"]["count"]
+    grid = capacitors.capacitor_grid(counts)
+    row, column = next((row, column) for row, line in enumerate(grid) for column, name in enumerate(line) if name == node)
     grid[row][column] = None
 
-    with pytest.raises(LayoutError, match=f"not {count} units a node"):
-        capacitors.check_grid(grid, count)
+    with pytest.raises(LayoutError, match=r"capacitor grid holds .*, not the units \{'C1': 11, 'C2': 22\}"):
+        capacitors.check_grid(grid, counts)
+
+
+def test_swapped_counts_are_refused(table):
+    # the design's grid read with the nodes' counts the other way round
+    grid = capacitors.capacitor_grid(table["capacitor"]["count"])
+    with pytest.raises(LayoutError, match="not the units"):
+        capacitors.check_grid(grid, {"C1": 22, "C2": 11})
 
 
 # sizes
@@ -179,8 +227,12 @@ def test_size_off_the_grid_is_refused(table):
         ({"w": "30"}, r"bpf\.capacitor\.w: width '30' is not a number"),
         ({"l": float("nan")}, r"bpf\.capacitor\.l: length nan is not a number"),
         ({"w": True}, r"bpf\.capacitor\.w: width True is not a number"),
-        ({"count": 11.0}, r"bpf\.capacitor\.count: 11\.0 is not a positive whole number"),
-        ({"count": 0}, r"bpf\.capacitor\.count: 0 is not a positive whole number"),
+        ({"count": 11}, r"bpf\.capacitor\.count: 11 is not a table of units a node"),
+        ({"count": {"C1": 11.0, "C2": 22}}, r"bpf\.capacitor\.count\.C1: 11\.0 is not a positive whole number"),
+        ({"count": {"C1": 11, "C2": 0}}, r"bpf\.capacitor\.count\.C2: 0 is not a positive whole number"),
+        ({"count": {"C1": 11, "C2": "22"}}, r"bpf\.capacitor\.count\.C2: '22' is not a positive whole number"),
+        ({"count": {"C1": 11}}, r"bpf\.capacitor\.count\.C2: units are missing"),
+        ({"count": {"C1": 11, "C2": 22, "C3": 1}}, r"bpf\.capacitor\.count\.C3: unknown node"),
     ],
 )
 def test_garbled_size_is_refused(table, changes, says):
@@ -201,8 +253,8 @@ def test_missing_size_is_refused(table):
 
 def test_refused_count_stops_the_drawing(table):
     script = layout.Script()
-    with pytest.raises(LayoutError, match="do not fit"):
-        capacitors.capacitor_array(with_capacitor(table, count=13), script)
+    with pytest.raises(LayoutError, match="more than the 9 of the array"):
+        capacitors.capacitor_array(with_capacitor(table, count={"C1": 13, "C2": 26}), script)
     assert script.lines == []
 
 
@@ -217,13 +269,13 @@ def test_size_change_reaches_the_script(table):
 # drawn array
 
 def test_drawn_units_share_one_centroid(block, table):
-    count = table["capacitor"]["count"]
+    counts = table["capacitor"]["count"]
     found = centroids(block.units)
 
-    assert found["C1"][2] == found["C2"][2] == count
+    assert (found["C1"][2], found["C2"][2]) == (counts["C1"], counts["C2"])
     assert found["C1"][0] == pytest.approx(found["C2"][0], abs=0.001)
     assert found["C1"][1] == pytest.approx(found["C2"][1], abs=0.001)
-    assert len({(round(x, 3), round(y, 3)) for _, x, y in block.units}) == 2 * count
+    assert len({(round(x, 3), round(y, 3)) for _, x, y in block.units}) == counts["C1"] + counts["C2"]
 
 
 def test_pins_sit_on_the_top_edge(block):
@@ -241,11 +293,20 @@ def test_pins_sit_on_the_top_edge(block):
 @pytest.mark.parametrize("direction", [(1, 0), (-1, 0), (0, 1), (0, -1), (0.6, 0.8), (-0.6, -0.8)])
 @pytest.mark.parametrize("apart, refused", [(0.00099, False), (0.00101, True)])
 def test_drawn_centroid_limit_is_one_nanometre(direction, apart, refused):
-    # one C1 unit moved by twice the distance moves the C1 centroid of two units by it
+    # one C1 unit moved by twice the distance moves the C1 centroid of two units by it,
+    # against four C2 units round the same point
     dx, dy = (2 * apart * component for component in direction)
-    units = [("C1", -10.0 + dx, dy), ("C1", 10.0, 0.0), ("C2", 0.0, -5.0), ("C2", 0.0, 5.0)]
+    units = [("C1", -10.0 + dx, dy), ("C1", 10.0, 0.0)] + [("C2", x, y) for x, y in ((0, -5), (0, 5), (-7, 0), (7, 0))]
+    counts = {"C1": 2, "C2": 4}
     if refused:
         with pytest.raises(LayoutError, match=r"capacitor centroids drawn -?0\.00\d um, -?0\.00\d um apart"):
-            capacitors.check_units(units, 2)
+            capacitors.check_units(units, counts)
     else:
-        assert capacitors.check_units(units, 2) == pytest.approx((dx / 2, dy / 2), abs=1e-12)
+        assert capacitors.check_units(units, counts) == pytest.approx((dx / 2, dy / 2), abs=1e-12)
+
+
+@pytest.mark.parametrize("counts", [{"C1": 2, "C2": 3}, {"C1": 3, "C2": 4}])
+def test_drawn_unit_count_off_is_refused(counts):
+    units = [("C1", -10.0, 0.0), ("C1", 10.0, 0.0)] + [("C2", x, y) for x, y in ((0, -5), (0, 5), (-7, 0), (7, 0))]
+    with pytest.raises(LayoutError, match=r"capacitor array holds \{'C1': 2, 'C2': 4\}, not the units"):
+        capacitors.check_units(units, counts)

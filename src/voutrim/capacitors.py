@@ -6,8 +6,8 @@ from voutrim.geometry import Block, LayoutError, Pin, Script, snap, token
 
 CELL = "bpf_capacitors"
 NODES = {"C1": "BP", "C2": "LP"}
-# unit slots (rows, columns)
-ARRAY = (4, 6)
+# unit slots (rows, most columns)
+ARRAY = (4, 9)
 
 # top-plate contact coverage in percent, near the kit's minimum contact, because Magic's
 # extraction counts the met4 over each contact as overlap on the bottom plate
@@ -43,57 +43,89 @@ PIN_INSET = 0.3
 
 # grid[row][column] is C1, C2 or None (a dummy unit), row 0 at the bottom. Every column holds
 # one node, so that its top plates join in one met4 strip, C1 up to a collector above the array
-# and C2 down to one below it. Columns and dummies are chosen so that the sums of the units'
-# places are equal for C1 and C2, which puts both centroids on one point, so a linear gradient
-# in either direction moves both nodes alike.
-def capacitor_grid(count, rows=ARRAY[0], columns=ARRAY[1]):
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise LayoutError(f"capacitor count {count!r} is not a positive whole number")
-    if rows < 1 or columns < 2 or columns % 2:
-        raise LayoutError(f"capacitor array of {rows} x {columns} needs an even number of columns")
-    half = columns // 2
-    spare = rows * half - count
-    if spare < 0:
+# and C2 down to one below it. Each node takes the fewest columns that hold its units, and the
+# columns and dummies are chosen so that each node's mean place is the same exact fraction of a
+# pitch, which puts both centroids on one point, so a linear gradient in either direction moves
+# both nodes alike.
+def capacitor_grid(counts, rows=ARRAY[0], columns=ARRAY[1]):
+    check_counts(counts)
+    if rows < 1 or columns < 2:
+        raise LayoutError(f"capacitor array of {rows} x {columns} has too few slots for two nodes")
+    need = {node: -(-counts[node] // rows) for node in NODES}
+    total = sum(counts.values())
+    if sum(need.values()) > columns:
         raise LayoutError(
-            f"{2 * count} capacitor units do not fit an array of {rows} x {columns} = {rows * columns} slots"
+            f"{total} capacitor units ({', '.join(f'{node} {counts[node]}' for node in NODES)}) need "
+            f"{sum(need.values())} columns of {rows}, more than the {columns} of the array"
         )
+    # the array is only as wide as the nodes need, so that no column is left without a unit
+    columns = sum(need.values())
 
-    # full columns give both nodes the same sum of rows, and each dummy of C1 shares a row with
-    # one of C2, so only the columns count: rows times each node's column sum, less the columns
-    # of its dummies, must agree
+    first_count, second_count = counts["C1"], counts["C2"]
+    spare = {node: rows * need[node] - counts[node] for node in NODES}
+    middle = Fraction(rows - 1, 2)
     best = None
-    for first in itertools.combinations(range(columns), half):
+    for first in itertools.combinations(range(columns), need["C1"]):
         second = tuple(column for column in range(columns) if column not in first)
         nodes = ["C1" if column in first else "C2" for column in range(columns)]
         runs = longest_run(nodes)
-        target = rows * (sum(second) - sum(first))
-        for dummies_1 in itertools.combinations_with_replacement(first, spare):
-            for dummies_2 in itertools.combinations_with_replacement(second, spare):
-                if sum(dummies_2) - sum(dummies_1) != target:
+        for dummies_1 in itertools.combinations_with_replacement(first, spare["C1"]):
+            for dummies_2 in itertools.combinations_with_replacement(second, spare["C2"]):
+                x_1 = rows * sum(first) - sum(dummies_1)
+                x_2 = rows * sum(second) - sum(dummies_2)
+                if second_count * x_1 != first_count * x_2:
                     continue
-                stack = max([dummies_1.count(column) for column in first] + [dummies_2.count(column) for column in second])
-                if stack >= rows:
+                offset = abs(Fraction(x_1, first_count) - Fraction(columns - 1, 2))
+                rank = (runs, offset, first, dummies_1, dummies_2)
+                if best is not None and rank >= best[0]:
                     continue
-                rank = (runs, stack, first, dummies_1, dummies_2)
-                if best is None or rank < best[0]:
-                    best = (rank, nodes, dummies_1, dummies_2)
+                placed = dummy_rows(dummies_1, dummies_2, counts, need, rows, middle)
+                if placed is not None:
+                    best = (rank, nodes, placed)
     if best is None:
         raise LayoutError(
-            f"{count} units a node cannot share one centroid in {rows} x {columns} slots with one node a column"
+            f"C1 of {first_count} and C2 of {second_count} units cannot share one centroid in "
+            f"{rows} x {columns} slots with one node a column"
         )
 
-    _, nodes, dummies_1, dummies_2 = best
+    _, nodes, placed = best
     grid = [list(nodes) for _ in range(rows)]
-    # dummies at the bottom and top rows first, then inwards
-    order = sorted(range(rows), key=lambda row: min(row, rows - 1 - row))
-    for column_1, column_2 in zip(dummies_1, dummies_2):
-        row = next((row for row in order if grid[row][column_1] and grid[row][column_2]), None)
-        if row is None:
-            raise LayoutError(f"no row has room for a dummy in columns {column_1} and {column_2}")
-        grid[row][column_1] = grid[row][column_2] = None
-
-    check_grid(grid, count)
+    for row, column in placed:
+        grid[row][column] = None
+    check_grid(grid, counts)
     return grid
+
+
+def dummy_rows(dummies_1, dummies_2, counts, need, rows, middle):
+    # rows for the dummies, the outer rows first, so that the sums of the units' rows balance too;
+    # a node never has a whole column of dummies, since it takes only the columns it needs
+    y_full = {node: need[node] * rows * (rows - 1) // 2 for node in NODES}
+    best = None
+    for rows_1 in itertools.combinations_with_replacement(range(rows), len(dummies_1)):
+        for rows_2 in itertools.combinations_with_replacement(range(rows), len(dummies_2)):
+            y_1 = y_full["C1"] - sum(rows_1)
+            y_2 = y_full["C2"] - sum(rows_2)
+            if counts["C2"] * y_1 != counts["C1"] * y_2:
+                continue
+            depth = sum(min(row, rows - 1 - row) for row in rows_1 + rows_2)
+            offset = abs(Fraction(y_1, counts["C1"]) - middle)
+            rank = (offset, depth, rows_1, rows_2)
+            if best is not None and rank >= best[0]:
+                continue
+            slots = spread(dummies_1, rows_1) + spread(dummies_2, rows_2)
+            if len(set(slots)) == len(slots):
+                best = (rank, slots)
+    return None if best is None else best[1]
+
+
+def spread(columns, rows):
+    # the rows in turn to the columns, so dummies sharing a column take different rows where they can
+    slots = []
+    for permutation in sorted(set(itertools.permutations(rows))):
+        slots = [(row, column) for row, column in zip(permutation, columns)]
+        if len(set(slots)) == len(slots):
+            return slots
+    return slots
 
 
 def longest_run(nodes):
@@ -123,13 +155,29 @@ def column_nodes(grid):
     return nodes
 
 
-def check_grid(grid, count):
+def check_counts(counts):
+    if not isinstance(counts, dict):
+        raise LayoutError(f"capacitor count {counts!r} is not a table of units a node ({', '.join(NODES)})")
+    unknown = sorted(str(node) for node in counts if node not in NODES)
+    missing = [node for node in NODES if node not in counts]
+    if unknown or missing:
+        raise LayoutError(
+            f"capacitor count names {', '.join(unknown) or 'no unknown node'} and lacks "
+            f"{', '.join(missing) or 'no node'}; the nodes are {', '.join(NODES)}"
+        )
+    for node in NODES:
+        count = counts[node]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LayoutError(f"capacitor count of {node}: {count!r} is not a positive whole number")
+
+
+def check_grid(grid, counts):
     stray = {str(node) for line in grid for node in line if node is not None and node not in NODES}
     if stray:
         raise LayoutError(f"capacitor grid holds unknown nodes {', '.join(sorted(stray))}")
     found = {node: sum(line.count(node) for line in grid) for node in NODES}
-    if found != {node: count for node in NODES}:
-        raise LayoutError(f"capacitor grid holds {found}, not {count} units a node")
+    if found != dict(counts):
+        raise LayoutError(f"capacitor grid holds {found}, not the units {dict(counts)}")
     column_nodes(grid)
     centroids = grid_centroids(grid)
     if centroids["C1"] != centroids["C2"]:
@@ -159,12 +207,21 @@ def read_capacitor(sizes):
             problems.append(f"bpf.capacitor.{key}: {name} {value:g} um is outside the kit's {UNIT_MIN:g} to {UNIT_MAX:g} um")
         elif abs(value * 100 - round(value * 100)) > 1e-6:
             problems.append(f"bpf.capacitor.{key}: {name} {value:g} um is off the 0.01 um grid")
-    count = entry.get("count")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        problems.append(f"bpf.capacitor.count: {count!r} is not a positive whole number")
+    counts = entry.get("count")
+    if not isinstance(counts, dict):
+        problems.append(f"bpf.capacitor.count: {counts!r} is not a table of units a node, such as {{ C1 = 11, C2 = 22 }}")
+    else:
+        for node in sorted(set(counts) - set(NODES), key=str):
+            problems.append(f"bpf.capacitor.count.{node}: unknown node (the nodes are {', '.join(NODES)})")
+        for node in NODES:
+            count = counts.get(node)
+            if count is None:
+                problems.append(f"bpf.capacitor.count.{node}: units are missing")
+            elif isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                problems.append(f"bpf.capacitor.count.{node}: {count!r} is not a positive whole number")
     if problems:
         raise LayoutError("; ".join(problems))
-    return float(entry["w"]), float(entry["l"]), count
+    return float(entry["w"]), float(entry["l"]), dict(counts)
 
 
 # unit cells
@@ -219,9 +276,9 @@ class Plate:
 # array
 
 def capacitor_array(sizes, script):
-    w, l, count = read_capacitor(sizes)
+    w, l, counts = read_capacitor(sizes)
     rows, columns = ARRAY
-    grid = capacitor_grid(count, rows, columns)
+    grid = capacitor_grid(counts, rows, columns)
     nodes = column_nodes(grid)
 
     unit = Plate(w, l, CONTACT_COVERAGE)
@@ -316,7 +373,7 @@ def capacitor_array(sizes, script):
         Pin("LP", (spine[0] + spine[1]) / 2 - centre_x, pin_y - centre_y, "n", layer="m4"),
     ]
 
-    check_units(units, count)
+    check_units(units, counts)
     plates = {}
     for plate, _, _, _ in slots:
         plates.setdefault(plate.name, plate)
@@ -343,7 +400,7 @@ def offsets(halves):
     return centres
 
 
-def check_units(units, count):
+def check_units(units, counts):
     sums = {}
     for node, x, y in units:
         total = sums.setdefault(node, [0.0, 0.0, 0])
@@ -351,10 +408,10 @@ def check_units(units, count):
         total[1] += y
         total[2] += 1
     found = {node: sums.get(node, [0, 0, 0])[2] for node in NODES}
-    if found != {node: count for node in NODES}:
-        raise LayoutError(f"capacitor array holds {found}, not {count} units a node")
-    (x1, y1, _), (x2, y2, _) = sums["C1"], sums["C2"]
-    dx, dy = (x1 - x2) / count, (y1 - y2) / count
+    if found != dict(counts):
+        raise LayoutError(f"capacitor array holds {found}, not the units {dict(counts)}")
+    (x1, y1, n1), (x2, y2, n2) = sums["C1"], sums["C2"]
+    dx, dy = x1 / n1 - x2 / n2, y1 / n1 - y2 / n2
     if math.hypot(dx, dy) > 0.001:
         raise LayoutError(f"capacitor centroids drawn {dx:.3f} um, {dy:.3f} um apart")
-    return (x1 / count, y1 / count)
+    return (x1 / n1, y1 / n1)
