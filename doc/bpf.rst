@@ -722,7 +722,7 @@ The planted faults run ``bpf_ac``, ``bpf_model``, ``bpf_trim`` and ``dac6_dc``. 
 Code search
 -----------
 
-The search runs in the control section of ``bpf_ac`` at every corner and in every mismatch sample, as a production trim does. Both settings are searched in step, so that one AC sweep serves both filters. Each step sets the codes, then reads the filter loaded and unloaded.
+The search runs in the control section of ``bpf_ac`` at every corner and in every mismatch sample, as a trim of the part at its operating temperature and supply does. Both settings are searched in step, so that one AC sweep serves both filters. Each step sets the codes, then reads the filter loaded and unloaded. A code sets f0 within ±3 % and Q within ±10 % only at the temperature and supply at which it was searched. With the codes held, f0 leaves ±3 % over -40 °C to 85 °C, and at 8 kHz a change of supply within 1.425 V to 1.575 V alone can move it out, so the codes must be searched again, or taken for the operating temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -981,6 +981,8 @@ Stored codes
 ------------
 
 ``voutrim trim`` runs the code search of ``bpf_ac`` on nominal models (no mismatch) at every corner of the filter's specification, for the 300 Hz, 1 kHz, 2 kHz, 8 kHz and 20 kHz settings in step, with the stated load on BP and LP. It searches on Magic's extraction of the filter, ``build/extracted/bpf.spice``, which ``signoff extract signoff/bpf.toml bpf`` writes in seconds and ``make trim`` runs first. ``--netlist`` names another netlist of the filter, and ``--schematic`` searches on the schematic. Wiring only adds capacitance, so the extracted filter reads 1.0 % to 1.4 % lower than the schematic at the same codes over the trim rows, and a code searched on the schematic can leave the ±3 % window on the extraction where the code step is large (3.4 % at code 29). The command starts one single-threaded ngspice a corner, as many at once as ``-j`` allows, and prints each corner as it ends. ``--budget`` gives the most AC analyses it may spend, and a budget short of 16 analyses a corner stops it before the first run. It writes ``trim/codes.csv`` with one row for each corner and setting: the f0 and Q codes, f0 and Q loaded and unloaded, and the flags ``no_f0_code`` and ``no_q_code``. The first line says that the file is generated, by which command, and from which netlists, as a hash of each cell's netlist without its comment lines. It then names the netlist that the codes were searched on, with its hash. A failed simulation, an unknown corner or a missing netlist stops the command with a message and leaves the file as it was, and a missing extraction is met with a message that names ``signoff extract signoff/bpf.toml bpf``. At the end the command prints the kept codes of every corner and setting with their room, which is the distance of the worse reading, loaded or unloaded, to the nearer edge of the ±3 % f0 window and of the ±10 % Q window as a percentage of the target. It also prints the least room to each window.
+
+A code sets f0 within ±3 % and Q within ±10 % only at the temperature and supply at which it was searched. With the codes held, f0 leaves ±3 % over -40 °C to 85 °C, and at 8 kHz a change of supply within 1.425 V to 1.575 V alone can move it out, so the codes must be searched again, or taken for the operating temperature and supply. The filter has no temperature or supply tracking, because its transconductance follows IREF / (n VT). On the schematic of the present filter (tt models), the 1 kHz codes searched at 27 °C (40 and 2, 999 Hz) read 1195 Hz at -40 °C and 883 Hz at 85 °C, and the 8 kHz codes searched at ss_cold_fast_passives (1.575 V) read 7938 Hz there and 7686 Hz at 1.425 V, and those of ff_cold (1.425 V) read 8080 Hz there and 8353 Hz at 1.575 V.
 
 The table below gives the stored codes of the commit that moved the search onto the extraction. They were written by ``voutrim trim -j 2`` on the extraction whose hash is 2e6c7cd474f786d3, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code. Against the codes searched on the schematic before, 26 of the 45 f0 codes are kept and 19 are one higher, and 23 of the 45 Q codes are kept and 22 are one higher, because the extraction reads f0 lower and Q higher. The same run printed a least room of 0.88 % to the f0 window (ss_cold_fast_passives at 300 Hz) and of 6.60 % to the Q window (ss_hot at 300 Hz).
 

@@ -46,6 +46,11 @@ PINS = [
     ("F0 to F5", "input", "f0 code, 1.5 V logic, F5 is the MSB"),
     ("Q0 to Q3", "input", "Q code, 1.5 V logic, Q3 is the MSB"),
 ]
+# the filter has no temperature or supply tracking, since its transconductance follows IREF / (n VT)
+CODES_HOLD = ("A code sets f0 within ±3 % and Q within ±10 % only at the temperature and supply at which it was "
+              "searched. With the codes held, f0 leaves ±3 % over -40 °C to 85 °C, and at 8 kHz a change of supply "
+              "within 1.425 V to 1.575 V alone can move it out, so the codes must be searched again, or taken for "
+              "the operating temperature and supply.")
 PORTS = "VDD VSS VIN VCM BP LP IREF F0 F1 F2 F3 F4 F5 Q0 Q1 Q2 Q3"
 F0_CODES = (16, 24, 32, 39, 40, 48, 63)
 Q_CODES = (0, 2, 4, 8, 12, 15)
@@ -367,6 +372,7 @@ def code_tables():
               "uses, with F5 the MSB. Every unit tail mirrors IDAC, so f0 is close to proportional to the code. "
               "``dacq4`` sets the tail of the damping OTA to IDAC x (16 + q) / 16 for the Q codes q from "
               f"{Q_LOW} to {Q_HIGH}, with Q3 the MSB. Q is Gm / GmD, so a higher Q code lowers Q.", ""]
+    lines += [CODES_HOLD, ""]
     lines += ["Each f0 setting has its own IREF, and the other two tables give IDAC and the damping tail at some of "
               "the codes.", ""]
     lines += list_table(["f0 setting", "IREF"], [[frequency(target), amps(iref)] for _, iref, target, _ in trim.SETTINGS],
@@ -399,6 +405,7 @@ def stored_codes(codes, made):
               "1 kHz and 8 kHz codes of each corner on the filter there. Each entry is the f0 code and the Q code.", ""]
     if flagged:
         lines += ["An entry marked * is the nearest code where none met its target.", ""]
+    lines += [CODES_HOLD, ""]
     lines += list_table(["corner", *[frequency(target) for _, target in settings]], rows, (24, *[10] * len(settings)))
     return lines
 
