@@ -1,19 +1,21 @@
 Band-pass filter
 ================
 
-``bpf`` is the second-order OTA-C band-pass of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region), built as a two-integrator loop of ``ota`` units and two grounded MIM capacitors of 20 pF. Gm is the transconductance of two units and C = C1 = C2, so that
+``bpf`` is the second-order OTA-C band-pass of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region), built as a two-integrator loop of ``ota`` units and two grounded MIM capacitors, C1 of 20 pF on BP and C2 of 40 pF on LP. The integrator OTA B has two units and the feedback OTA C four, so with Gu the transconductance of one unit, GmB = 2 Gu and GmC = 4 Gu, and
 
 .. code-block:: text
 
-   H(s) = (GmA/C) s / (s^2 + (GmD/C) s + Gm^2/C^2)
-   f0 = Gm / (2 pi C),  Q = Gm / GmD,  |H(f0)| = GmA / GmD
+   H(s) = (GmA/C1) s / (s^2 + (GmD/C1) s + GmB GmC / (C1 C2))
+   f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) = 2 Gu / (2 pi C1)
+   Q = 2 Gu / GmD,  |H(f0)| = GmA / GmD
+
+f0, Q and the gain at f0 are those of a loop of two units a side with C1 = C2 = 20 pF, while LP swings at f0 by GmB / (2 pi f0 C2), half of BP's swing. The scaling is there for the second harmonic. Every unit's mirrors carry a DC current error, and the feedback units must take up the errors of OTA A, OTA D and their own by running their pair off balance. A tanh pair off balance makes second harmonic in proportion to its input swing, so OTA C, with twice the tail and half the swing, makes about a quarter of what two units at full swing would.
 
 The input OTA A and the damping OTA D are separate units. The mirror poles of every unit add excess phase, which raises Q, and with one OTA for input and damping the gain at f0 would follow Q. With a separate damping OTA the Q code restores Q and the gain follows, because |H(f0)| = Q GmA/Gm.
 
 IREF sets the band and two codes trim it. ``dac6`` sinks IDAC = IREF x code / 32 from the units' ``bias``, whose turnaround feeds the tail diode, and every unit tail mirrors IDAC 1:1. ``dacq4`` sinks a fixed unit tail plus q sixteenths of a unit tail from the damping bias ``dampbias``, so OTA D's tail is IDAC x (16 + q) / 16. OTA D shares the units' VCN and VCP.
 
-The schematics are written by ``cells/schematic.py`` from ``cells/sizes.toml`` as xschem sheets and symbols, and ``make netlist`` exports the netlists hierarchically. ``build/netlist/bpf.spice`` holds ``bpf`` and every subcircuit below it. No cell of the filter has a layout yet.
-
+The schematics are written by ``cells/schematic.py`` from ``cells/sizes.toml`` as xschem sheets and symbols, and ``make netlist`` exports the netlists hierarchically. ``build/netlist/bpf.spice`` holds ``bpf`` and every subcircuit below it. 
 Instances
 ---------
 
@@ -45,19 +47,19 @@ Instances
      - LP
      - VBN
      - integrator, two units
-   * - xc1, xc2 (OTA C)
+   * - xc1 to xc4 (OTA C)
      - VCM
      - LP
      - BP
      - VBN
-     - feedback, two units
+     - feedback, four units
    * - C1_1 to C1_11
      - BP
      - 
      - 
      - 
      - C1, bottom plate on VSS
-   * - C2_1 to C2_11
+   * - C2_1 to C2_22
      - LP
      - 
      - 
@@ -66,7 +68,7 @@ Instances
 
 The other instances are ``xbias`` (``bias``, IDAC to VBN, VCN and VCP), ``xdamp`` (``dampbias``, IDAMP to VBND), ``xdac`` (``dac6``, IREF to IDAC) and ``xdacq`` (``dacq4``, VBN to IDAMP). Parallel units are separate instances, because ngspice can drop ``m=`` on a subcircuit.
 
-Each capacitor is eleven ``cap_mim_m3_1`` of 30 x 30 um, the largest unit that the kit's Magic generator draws. The kit's model gives 2 fF/um² on the drawn size grown by 0.15 um at the nominal corner, so each node has 11 x 2 fF x 30.15² = 20.00 pF. The sizing takes 2.23 and 1.78 fF/um² for the high and low capacitor corners, and ngspice values a node at 22.44 pF and 17.69 pF there (section Model).
+C1 is eleven ``cap_mim_m3_1`` of 30 x 30 um, the largest unit that the kit's Magic generator draws, and C2 is twenty-two. The kit's model gives 2 fF/um² on the drawn size grown by 0.15 um at the nominal corner, so C1 is 11 x 2 fF x 30.15² = 20.00 pF and C2 40.00 pF. The sizing takes 2.23 and 1.78 fF/um² for the high and low capacitor corners, and ngspice values C1 at 22.44 pF and 17.69 pF there (section Model).
 
 Pins
 ----
@@ -103,12 +105,12 @@ Pins
      - input
      - Q code, 1.5 V logic, Q3 is the MSB
 
-BP and LP are the integrator nodes themselves. The stated load adds 1 % to each capacitor, so a heavier load needs a buffer outside the block.
+BP and LP are the integrator nodes themselves. The stated load adds 1 % to C1 and 0.5 % to C2, so a heavier load needs a buffer outside the block.
 
 Sizes
 -----
 
-Every OTA of the filter is an ``ota`` unit of the adopted sizes (OTA and bias cells, section Sizes). The input pair has four 13.85/1 fingers a side, the loads and PMOS mirrors are 2.95/5.5, the NMOS mirror is 6.05/12 and the cascodes are 3.4/1 (PMOS) and 5.1/4 (NMOS). The VCN stack of ``bias`` is 5.1/4 on 6.05/12 and its VCP diode is 0.5/12. ``voutrim refine`` kept these sizes as the least gate area that meets every design margin at every corner, and they were adopted at commit 6e4596f (Refinement, section Adoption). The former hand sizes had input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1.
+Every OTA of the filter is an ``ota`` unit (OTA and bias cells, section Sizes). The input pair has four 13.85/1 fingers a side, the loads and PMOS mirrors are 2.95/5.5, the NMOS mirror is 3.025/6 and the cascodes are 3.4/1 (PMOS) and 5.1/4 (NMOS). Each PMOS mirror drives its own PMOS cascode on VCP, MPCAS into OUT and MPCASB into the NMOS mirror's diode, so both mirrors work at the same drain voltage and share one drain-induced error, which would otherwise leave the unit with a current error of about 3 % at ss_cold_fast_passives. The NMOS mirror of a quarter of the refined gate area lowers the pole that the B half alone passes through, whose current-dependent time constant adds second harmonic. The VCN stack of ``bias`` is 5.1/4 on 6.05/12, of the NMOS mirror's W/L, and its VCP diode is 0.5/12. ``voutrim refine`` kept the sizes of the loads, the pair, the cascodes and the tail as the least gate area that meets every design margin at every corner, and they were adopted at commit 6e4596f (Refinement, section Adoption). The refinement knew no distortion margin, and its NMOS mirror of 6.05/12 and the unit without MPCASB are the former design of the figures that name runs before the distortion repair. The former hand sizes had input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12 and both cascodes 4/1.
 
 The filter figures of this manual are from the adoption run of these sizes where they name no other run, and a figure of the former hand sizes is marked as such. The adoption run is ``signoff run signoff/bpf.toml`` on the schematic of a copy of commit 11dfdb7 whose ``cells/sizes.toml`` and ``trim/codes.csv`` equal those of commit 6e4596f, after ``make schematic netlist layout guard-ring`` and ``make trim JOBS=1``. Its capacitors were four units of 50 x 50 um a node (20.12 pF), which the kit's Magic generator cannot draw, and its figures are of those units. The figures of the present units of 30 x 30 um name their own runs. The adoption run ended SIGNOFF OPEN with every binding filter row met on the schematic, because the filter has no layout yet. Its fault part caught all four filter faults on the schematic: ``square_law_f0`` read +9791 % to +13330 % on f0_model_1k, ``c2_open`` 2130 Hz to 3768 Hz on f0_1k, ``c2_open_trim`` 5300 Hz to 7999 Hz on trim_1k, and ``dac6_halved_msb`` 520 Hz to 998 Hz on trim_1k, with 16 of its 18 readings outside the row (ss_cold_fast_passives, whose stored code leaves the MSB off, holds).
 
@@ -151,7 +153,7 @@ The table gives the sizes of the filter's own cells, which the adoption did not 
      - nfet_01v8
      - 8/8
    * - bpf
-     - capacitor unit, eleven a node
+     - capacitor unit, eleven on BP and twenty-two on LP
      - cap_mim_m3_1
      - 30/30
 

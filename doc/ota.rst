@@ -1,7 +1,7 @@
 OTA and bias cells
 ==================
 
-``ota`` is the symmetric OTA of Fig. 6 of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) with cascoded outputs. An NMOS input pair of four 13.85/1 fingers a side works into PMOS diode loads. Load A drives the PMOS output mirror directly, and load B drives it through the NMOS mirror, so a positive INP - INN drives current out of OUT. Each output branch carries a cascode biased from ``bias``. Every filter unit is one instance of this cell.
+``ota`` is the symmetric OTA of Fig. 6 of the reference paper (A Micropower Continuous-Time CMOS OTA Filter Operating in Subthreshold Region) with cascoded outputs. An NMOS input pair of four 13.85/1 fingers a side works into PMOS diode loads. Load A drives the PMOS output mirror directly, and load B drives it through the NMOS mirror, so a positive INP - INN drives current out of OUT. Each output branch carries a cascode biased from ``bias``, and the B mirror feeds the NMOS mirror through a PMOS cascode of the output cascode's size on the same VCP, so that the two PMOS mirrors work at the same drain voltage. Every filter unit is one instance of this cell.
 
 ``bias`` turns the current IDAC, which the DAC sinks, through a 1:1 PMOS mirror and makes the three gate voltages of a unit. VBN comes from a diode of the tail's size. VCN comes from an NMOS diode of the cascode's size stacked on a diode of the mirror's size, and VCP from one long PMOS diode whose W/L is close to 1/80 of the cascode's. Each branch carries one unit current, so the cascode gates track the devices over the tuning range and temperature.
 
@@ -71,9 +71,9 @@ Sizes
    * - ota
      - NMOS mirror
      - nfet_01v8
-     - 6.05/12
+     - 3.025/6
    * - ota
-     - PMOS output cascode
+     - PMOS output cascode and B mirror cascode
      - pfet_01v8
      - 3.4/1
    * - ota
@@ -97,7 +97,7 @@ Sizes
      - pfet_01v8
      - 0.5/12
 
-The ``ota`` sizes are those kept by ``voutrim refine``, the candidate with the least gate area that meets every design margin of the unit at every corner (Refinement, sections Margins and Results). The ``bias`` cell follows them. Its VCN stack copies the NMOS cascode and the NMOS mirror. Its VCP diode keeps a width of 0.5 um, and its length is the one that gives 1/80 of the PMOS cascode's W/L, rounded to the 0.5 um grid (11.76 um to 12 um). ``voutrim refine --evaluate`` at commit f77dfce gives the unit 408.7 um² of gate area, with the 3 sigma offset estimate as the binding margin (6.80 mV at ff_hot against 7 mV). The short, wide input fingers keep the pair deep in weak inversion. The loads and PMOS mirrors (W/L 0.54) need less VSG than the 4/18 loads of the former hand sizes (W/L 0.22). Their smaller gate capacitance also lowers the excess phase, and with it the Q codes.
+The ``ota`` sizes are those kept by ``voutrim refine``, the candidate with the least gate area that meets every design margin of the unit at every corner (Refinement, sections Margins and Results), except the NMOS mirror and the B mirror's cascode. The refinement knew no distortion margin. The filter's second harmonic at 15 mV in mismatch samples needed the B cascode and an NMOS mirror of a quarter of the refined 6.05/12 at the same W/L (Band-pass filter, section Distortion). The ``bias`` cell follows the refined sizes. Its VCN stack copies the NMOS cascode and the refined NMOS mirror, which has the W/L of the present one. Its VCP diode keeps a width of 0.5 um, and its length is the one that gives 1/80 of the PMOS cascode's W/L, rounded to the 0.5 um grid (11.76 um to 12 um). ``voutrim refine --evaluate`` at commit f77dfce gives the unit 408.7 um² of gate area, with the 3 sigma offset estimate as the binding margin (6.80 mV at ff_hot against 7 mV). The short, wide input fingers keep the pair deep in weak inversion. The loads and PMOS mirrors (W/L 0.54) need less VSG than the 4/18 loads of the former hand sizes (W/L 0.22). Their smaller gate capacitance also lowers the excess phase, and with it the Q codes.
 
 The former hand sizes were input fingers of 10/2, loads and PMOS mirrors of 4/18, an NMOS mirror of 3/12, both cascodes 4/1, a VCN stack of 4/1 on 3/12 and a VCP diode of 0.5/10, with 592 um² of gate area in the same evaluation. Their loads had been widened from 2/18 because with 2/18 the input pair kept only 73 mV of VDS at the 8 kHz tail at ss_cold and 70 mV at ff_cold (schematic), under 4 VT (80 mV at -40 °C). Even at 4/18, the input pair of the filter's damping OTA (OTA D) at its largest tail of the 20 kHz setting kept only 2.09 VT at ff_cold, against 4.19 VT with the adopted sizes.
 
