@@ -97,8 +97,9 @@ def capacitor_grid(counts, rows=ARRAY[0], columns=ARRAY[1]):
 
 
 def dummy_rows(dummies_1, dummies_2, counts, need, rows, middle):
-    # rows for the dummies, the outer rows first, so that the sums of the units' rows balance too;
-    # a node never has a whole column of dummies, since it takes only the columns it needs
+    # rows for the dummies such that the units' rows balance too, the common centroid nearest the
+    # middle row first and then the dummies nearest the outer rows; a node has fewer dummies than
+    # rows, since it takes only the columns it needs, so no column is left without a unit
     y_full = {node: need[node] * rows * (rows - 1) // 2 for node in NODES}
     best = None
     for rows_1 in itertools.combinations_with_replacement(range(rows), len(dummies_1)):
