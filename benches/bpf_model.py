@@ -21,9 +21,9 @@ SUPPLY_TOLERANCE = 1e-6
 # tag, IREF (A), f0 target (Hz), Q target
 SETTINGS = [("1k", 3.61e-9, 1000, 2.0), ("8k", 28.9e-9, 8000, 2.0)]
 
-# integrator nodes and the two units that drive each
+# integrator nodes and the units that drive each: B onto C2 on LP, C back onto C1 on BP
 NODES = {"bp": "C1", "lp": "C2"}
-LOOP = {"lp": ("xb1", "xb2"), "bp": ("xc1", "xc2")}
+LOOP = {"lp": ("xb1", "xb2"), "bp": ("xc1", "xc2", "xc3", "xc4")}
 
 # n is taken from a finger of xb1, whose INP is BP
 SWEPT = ("xb1", "bp")
@@ -31,7 +31,7 @@ SWEPT = ("xb1", "bp")
 # the loop's twin units by the gate of their tail and the input that only they take
 BIASES = ("vbn", "vbnd")
 UNITS = {"b": ("vbn", "bp"), "c": ("vbn", "lp")}
-TWINS = {"b": ("xb1", "xb2"), "c": ("xc1", "xc2")}
+TWINS = {"b": ("xb1", "xb2"), "c": ("xc1", "xc2", "xc3", "xc4")}
 
 
 def parameters(words):
@@ -358,7 +358,8 @@ def evaluate(corner, output, sweep, found, finger):
         current = np.abs(sweep[:, 1 + index])
         n = model.slope_factor(vgs, current, vt, at_current=tails[SWEPT[0]] / (2 * count))
 
-        # (9) for each unit, the units of an integrator in parallel, the two integrators in the loop
+        # (9) for each unit and the units of an integrator in parallel, then
+        # f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) of the loop
         gm = {node: sum(model.unit_transconductance(tails[instance], n, vt) for instance in units)
               for node, units in LOOP.items()}
         gm_loop = math.sqrt(gm["bp"] * gm["lp"])
@@ -375,6 +376,8 @@ def evaluate(corner, output, sweep, found, finger):
             f"n_{tag}": n,
             f"itail_{tag}_na": sum(tails.values()) / len(tails) * 1e9,
             f"idac_nominal_{tag}_na": iref * code / 32 * 1e9,
+            f"gm_b_{tag}_ns": gm["lp"] * 1e9,
+            f"gm_c_{tag}_ns": gm["bp"] * 1e9,
             f"gm_loop_{tag}_ns": gm_loop * 1e9,
             f"gm_finger_{tag}_ns": abs(values[f"finger_gm_{tag}"]) * 1e9,
             f"vsb_{tag}_mv": values[f"vsb_{tag}"] * 1e3,
