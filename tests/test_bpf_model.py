@@ -55,16 +55,23 @@ def live_capacitor():
         return tomllib.load(handle)["bpf"]["capacitor"]
 
 
-def live_node():
+def live_nodes():
     unit = live_capacitor()
-    return unit["count"] * 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
+    area = 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
+    return {"bp": unit["count"]["C1"] * area, "lp": unit["count"]["C2"] * area}
 
 
 def test_reader_on_the_schematic():
     unit = live_capacitor()
     found = bpf_model.capacitors(netlist("bpf").read_text())
-    drawn = [(unit["w"], unit["l"], 1)] * unit["count"]
-    assert found == {"bp": drawn, "lp": drawn}
+    assert found == {node: [(unit["w"], unit["l"], 1)] * unit["count"][name]
+                     for node, name in (("bp", "C1"), ("lp", "C2"))}
+    assert len(found["lp"]) == 2 * len(found["bp"])
+
+
+def test_reader_on_the_case_of_four_c_units():
+    found = bpf_model.capacitors(case("bpf_four_c.spice"))
+    assert found == {"bp": [(30, 30, 1)] * 11, "lp": [(30, 30, 1)] * 22}
 
 
 def test_reader_with_one_unit_missing():
@@ -102,8 +109,8 @@ def test_reader_rejects_a_garbled_unit(old, new, message):
 # unit finder
 
 FLAT_FINGERS = ["x8", "x12", "x13", "x15"]
-FLAT_TAILS = {"xb1": ["x9"], "xb2": ["x23"], "xc1": ["x3"], "xc2": ["x29"]}
-UNITS = ["xb1", "xb2", "xc1", "xc2"]
+FLAT_TAILS = {"xb1": ["x9"], "xb2": ["x23"], "xc1": ["x3"], "xc2": ["x29"], "xc3": ["x42"], "xc4": ["x43"]}
+UNITS = ["xb1", "xb2", "xc1", "xc2", "xc3", "xc4"]
 
 
 def names(devices):
@@ -133,6 +140,11 @@ def test_finder_on_the_flat_form(upper):
     bpf_model.check_fingers(fingers, 13.85, 1.0, 4)
 
 
+def test_finder_on_the_former_filter_with_two_c_units_fails():
+    with pytest.raises(bpf_model.BenchError, match="no tail device of xc3 "):
+        bpf_model.find_units(case("bpf_flat_two_c.spice"))
+
+
 def test_finder_on_the_hierarchical_form():
     fingers, ends, tails = bpf_model.find_units(netlist("bpf").read_text())
     assert names(fingers) == [f"xmina{index}" for index in range(1, 5)]
@@ -151,6 +163,7 @@ def test_deck_probes_the_flat_nets():
         assert f"let vds_{tag} = v(x{tag}.xb1_da) - v(x{tag}.xb1_tail)" in lines
         assert f"let finger_gm_{tag} = @m.x{tag}.x8.msky130_fd_pr__nfet_01v8[gm]" in lines
         assert f"let tail_xc2_{tag} = abs(@m.x{tag}.x29.msky130_fd_pr__nfet_01v8[id])" in lines
+        assert f"let tail_xc4_{tag} = abs(@m.x{tag}.x43.msky130_fd_pr__nfet_01v8[id])" in lines
 
 
 def test_tail_in_two_parts_is_summed():
@@ -186,7 +199,7 @@ def test_reader_on_the_pieces_of_an_rc_extraction():
     dummies = ("X97 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=30\n"
                "X98 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n.ends bpf")
     found = bpf_model.capacitors(in_pieces(flat_case(".ends bpf", dummies)))
-    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 4}
+    assert found == {"bp": [(50, 50, 1)] * 4, "lp": [(50, 50, 1)] * 8}
 
 
 def test_dummy_on_the_tail_is_no_finger():
@@ -272,30 +285,60 @@ def test_multiplier_past_the_count_fails(multiplier):
 
 # the reader on a committed run
 
-# tt.out and tt_sweep.txt come from benches/bpf_model.py of commit b9fb21b at tt, on the netlist bpf=cd993f712986009c
+# tt_four_c.out and tt_four_c_sweep.txt come from benches/bpf_model.py of commit 47fdbbe at tt, on the
+# schematic netlist bpf=139be0829f978695; tt.out and tt_sweep.txt from commit b9fb21b on the former
+# filter with two C units, netlist bpf=cd993f712986009c
 RUN = {"SIGNOFF_VDD": 1.5, "SIGNOFF_TEMP": 27.0}
-LOADED_1K = "f0_1k_hz = 1.006376e+03"
-UNLOADED_1K = "f0_1k_hz = 1.016512e+03"
+LOADED_1K = "f0_1k_hz = 9.990323e+02"
+UNLOADED_1K = "f0_1k_hz = 1.006410e+03"
+TAIL_XC3_1K = "tail_xc3_1k = 4.631357e-09"
 
 
 def evaluate(output=None, **changes):
-    sweep = bpf_model.table(CASES / "tt_sweep.txt", 3)
-    found = bpf_model.capacitors(case("bpf.spice"))
-    return bpf_model.evaluate(dict(RUN, **changes), case("tt.out") if output is None else output, sweep, found,
-                              (10.0, 2.0, 4))
+    sweep = bpf_model.table(CASES / "tt_four_c_sweep.txt", 3)
+    found = bpf_model.capacitors(case("bpf_four_c.spice"))
+    text = case("tt_four_c.out") if output is None else output
+    return bpf_model.evaluate(dict(RUN, **changes), text, sweep, found, (13.85, 1.0, 4))
 
 
 def test_committed_run_gives_its_figures():
     found = evaluate()
-    assert found["f0_simulated_1k_hz"] == pytest.approx(1016.512, abs=1e-3)
-    assert found["f0_error_1k_pct"] == pytest.approx(100 * (found["f0_predicted_1k_hz"] / 1016.512 - 1))
-    assert found["f0_predicted_1k_hz"] == pytest.approx(1050.50, abs=0.01)
-    assert "idac_1k_na" not in found and found["idac_nominal_1k_na"] == pytest.approx(3.61 * 41 / 32)
+    assert found["f0_simulated_1k_hz"] == pytest.approx(1006.410, abs=1e-3)
+    assert found["f0_error_1k_pct"] == pytest.approx(100 * (found["f0_predicted_1k_hz"] / 1006.410 - 1))
+    assert found["f0_predicted_1k_hz"] == pytest.approx(1050.64, abs=0.01)
+    assert found["c2_pf"] == pytest.approx(2 * found["c1_pf"])
+    assert "idac_1k_na" not in found and found["idac_nominal_1k_na"] == pytest.approx(3.61 * 40 / 32)
+
+
+def test_committed_run_against_hand_calculation():
+    # GmB of two units and GmC of four, each Itail / (2 n VT), on 11 and 22 units of 1.818045 pF
+    found = evaluate()
+    unit_gm = 4.631357e-09 / (2 * found["n_1k"] * THERMAL_27C)
+    gm_b = 2 * 4.631449e-09 / (2 * found["n_1k"] * THERMAL_27C)
+    hand = math.sqrt(gm_b * 4 * unit_gm / (11 * 22 * 1.818045e-12 ** 2)) / (2 * math.pi)
+    assert found["gm_c_1k_ns"] == pytest.approx(4 * unit_gm * 1e9, rel=1e-6)
+    assert found["gm_b_1k_ns"] == pytest.approx(gm_b * 1e9, rel=1e-6)
+    assert found["f0_predicted_1k_hz"] == pytest.approx(hand, rel=1e-6)
+
+
+def test_every_c_unit_counts():
+    # one C unit's tail doubled adds a quarter to GmC and an eighth to GmB GmC
+    text = case("tt_four_c.out")
+    assert text.count(TAIL_XC3_1K) == 1
+    found = evaluate(text.replace(TAIL_XC3_1K, "tail_xc3_1k = 9.262714e-09"))
+    assert found["gm_c_1k_ns"] == pytest.approx(1.25 * evaluate()["gm_c_1k_ns"], rel=1e-6)
+    assert found["f0_predicted_1k_hz"] == pytest.approx(math.sqrt(1.25) * evaluate()["f0_predicted_1k_hz"], rel=1e-6)
+
+
+def test_run_of_the_former_filter_fails():
+    sweep = bpf_model.table(CASES / "tt_sweep.txt", 3)
+    with pytest.raises(spice.SpiceError, match="printed no tail_xc3_1k, tail_xc4_1k"):
+        bpf_model.evaluate(RUN, case("tt.out"), sweep, bpf_model.capacitors(case("bpf.spice")), (10.0, 2.0, 4))
 
 
 @pytest.mark.parametrize("vdd", [1.5000005, 1.4999995])
 def test_supply_inside_the_tolerance(vdd):
-    assert evaluate(SIGNOFF_VDD=vdd)["f0_error_1k_pct"] == pytest.approx(3.34354, abs=1e-4)
+    assert evaluate(SIGNOFF_VDD=vdd)["f0_error_1k_pct"] == pytest.approx(4.3951, abs=1e-4)
 
 
 @pytest.mark.parametrize("vdd", [1.500002, 1.499998])
@@ -305,7 +348,7 @@ def test_supply_past_the_tolerance_fails(vdd):
 
 
 def test_without_the_supply_reading_fails():
-    output = case("tt.out").replace("vdd_supply = 1.500000e+00\n", "")
+    output = case("tt_four_c.out").replace("vdd_supply = 1.500000e+00\n", "")
     with pytest.raises(spice.SpiceError, match="printed no vdd_supply"):
         evaluate(output)
 
@@ -314,10 +357,10 @@ def test_without_the_supply_reading_fails():
     (UNLOADED_1K + "\n", "", "printed 1 times"),
     (LOADED_1K + "\n", "", "printed 1 times"),
     (UNLOADED_1K + "\n", 2 * (UNLOADED_1K + "\n"), "printed 3 times"),
-    (UNLOADED_1K, "f0_1k_hz = 1.01x512e+03", "not a number"),
+    (UNLOADED_1K, "f0_1k_hz = 1.00x410e+03", "not a number"),
 ], ids=["loaded_only", "unloaded_only", "three", "garbled"])
 def test_f0_readings_other_than_two_fail(old, new, message):
-    text = case("tt.out")
+    text = case("tt_four_c.out")
     assert text.count(old) == 1
     with pytest.raises(bpf_model.BenchError, match=message):
         evaluate(text.replace(old, new))
@@ -418,14 +461,15 @@ def test_simulated_f0_against_the_stored_codes(bench_figures):
 
 
 def test_capacitance_at_tt(bench_figures):
-    assert bench_figures["c1_pf"] == pytest.approx(live_node() * 1e12, rel=1e-4)
-    assert bench_figures["c2_pf"] == pytest.approx(live_node() * 1e12, rel=1e-4)
+    assert bench_figures["c1_pf"] == pytest.approx(live_nodes()["bp"] * 1e12, rel=1e-4)
+    assert bench_figures["c2_pf"] == pytest.approx(live_nodes()["lp"] * 1e12, rel=1e-4)
 
 
 def test_prediction_against_hand_calculation(bench_figures):
-    # two units of Itail / (2 n VT) each, with the DAC's nominal tail at the kept code
-    idac = IREF_1K * bench_figures["f0_code_1k"] / 32
-    hand = idac / (N_1K * THERMAL_27C) / (2 * math.pi * live_node())
+    # GmB of two units and GmC of four, Itail / (2 n VT) each with the DAC's nominal tail at the kept code
+    unit_gm = IREF_1K * bench_figures["f0_code_1k"] / 32 / (2 * N_1K * THERMAL_27C)
+    nodes = live_nodes()
+    hand = math.sqrt(2 * unit_gm * 4 * unit_gm / (nodes["bp"] * nodes["lp"])) / (2 * math.pi)
     assert bench_figures["f0_predicted_1k_hz"] == pytest.approx(hand, rel=0.05)
 
 
@@ -498,11 +542,11 @@ def run_bench(environment):
 def test_unnamed_twins_are_told_by_their_gates():
     # an extraction leaves the inner nets of the twin units unnamed, as LVS cannot tell them apart
     # the hand case gives the xc units no finger on LP, so one is added to each
-    lp = ("X96 xc1_da LP xc1_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n"
-          "X97 xc2_da LP xc2_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n.ends bpf")
-    renamed = flat_case(".ends bpf", lp)
-    for unit, alias in (("xb1", "net_1"), ("xb2", "net_2"), ("xc1", "net_3"), ("xc2", "net_4")):
-        renamed = renamed.replace(f"{unit}_tail", alias)
+    lp = "".join(f"X{96 + index} xc{index}_da LP xc{index}_tail VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1\n"
+                 for index in range(1, 5))
+    renamed = flat_case(".ends bpf", lp + ".ends bpf")
+    for index, unit in enumerate(UNITS, start=1):
+        renamed = renamed.replace(f"{unit}_tail", f"net_{index}")
     fingers, ends, tails = bpf_model.find_units(renamed)
     assert len(fingers) == len(FLAT_FINGERS)
     assert {net for device in fingers for net in (device.drain, device.source)} >= {"net_1"}
