@@ -138,7 +138,7 @@ def measure(corner, codes_path, fit_path):
         row = trim.stored(codes, name, tag)
         setting = (tag, iref, f0, row["f0_code"], row["q_code"])
         model_netlist = folder / f"model_{tag}.spice"
-        model_netlist.write_text(vamodel.netlist(vamodel.fitted(parameters, name, tag)))
+        model_netlist.write_text(vamodel.netlist(vamodel.model_parameters(vamodel.fitted(parameters, name, tag))))
         runs = {"filter": run_kind(corner, "filter", corner["SIGNOFF_NETLIST"], setting),
                 "model": run_kind(corner, "model", model_netlist, setting)}
 

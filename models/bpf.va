@@ -13,7 +13,8 @@ module bpf_va(VDD, VSS, VIN, VCM, BP, LP, IREF, F0, F1, F2, F3, F4, F5, Q0, Q1, 
     electrical mirror_a, mirror_b, mirror_c, mirror_d;
 
     parameter real n = 1.356 from (1:3);
-    parameter real c = 20e-12 from (0:inf);
+    parameter real c1 = 20e-12 from (0:inf);
+    parameter real c2 = 40e-12 from (0:inf);
     parameter real cm = 1e-12 from [0:inf);
     parameter real gain = 1.0 from (0:inf);
     parameter real qgain = 1.0 from (0:inf);
@@ -38,22 +39,22 @@ module bpf_va(VDD, VSS, VIN, VCM, BP, LP, IREF, F0, F1, F2, F3, F4, F5, Q0, Q1, 
         tail = max(gain * iref * f0_code / 32, 0);
         damping = tail * (16 + qgain * q_code) / 16;
 
-        // a on vin, d damps bp, b integrates bp onto lp, c feeds lp back to bp
+        // a on vin, d damps bp, two b units integrate bp onto lp, four c units feed lp back to bp
         `pole_state(mirror_a, V(VIN, VCM), tail, 1)
         `pole_state(mirror_d, V(VCM, BP), damping, 1)
         `pole_state(mirror_b, V(BP, VCM), tail, 2)
-        `pole_state(mirror_c, V(VCM, LP), tail, 2)
+        `pole_state(mirror_c, V(VCM, LP), tail, 4)
 
         I(VSS, BP) <+ (tail / (2 * n * vt) + gfloor) * V(mirror_a, VSS);
         I(VSS, BP) <+ (damping / (2 * n * vt) + gfloor) * V(mirror_d, VSS);
-        I(VSS, BP) <+ (2 * tail / (2 * n * vt) + gfloor) * V(mirror_c, VSS);
+        I(VSS, BP) <+ (4 * tail / (2 * n * vt) + gfloor) * V(mirror_c, VSS);
         I(VSS, LP) <+ (2 * tail / (2 * n * vt) + gfloor) * V(mirror_b, VSS);
 
-        // integrating capacitors
-        I(BP, VSS) <+ ddt(c * V(BP, VSS));
-        I(LP, VSS) <+ ddt(c * V(LP, VSS));
+        // integrating capacitors, c1 on bp and c2 on lp
+        I(BP, VSS) <+ ddt(c1 * V(BP, VSS));
+        I(LP, VSS) <+ ddt(c2 * V(LP, VSS));
 
-        // five units draw twice their tail, d and dampbias twice the damping tail, bias four tails
-        I(VDD, VSS) <+ 14 * tail + 4 * damping;
+        // a, b and c units draw twice their tail, d and dampbias twice the damping tail, bias four tails
+        I(VDD, VSS) <+ 18 * tail + 4 * damping;
     end
 endmodule

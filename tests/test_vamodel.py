@@ -1,12 +1,13 @@
 import math
 import re
 import runpy
+import tomllib
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from voutrim import vamodel
+from voutrim import filterbench, spice, vamodel
 from voutrim.vamodel import ModelError
 
 CASES = ROOT / "tests" / "cases" / "vamodel"
@@ -17,7 +18,8 @@ CHARGE = 1.602176634e-19
 
 def known_conditions(q_code):
     parameters = KNOWN["PARAMETERS"]
-    return vamodel.Conditions(KNOWN["IREF"], KNOWN["F0_CODE"], q_code, KNOWN["TEMP"], parameters["n"], parameters["c"])
+    return vamodel.Conditions(KNOWN["IREF"], KNOWN["F0_CODE"], q_code, KNOWN["TEMP"], parameters["n"],
+                              parameters["c1"], parameters["c2"])
 
 
 def band_pass(frequency, f0, q):
@@ -42,13 +44,29 @@ def test_response_unloaded_without_mirror_poles():
     conditions = vamodel.Conditions(3.61e-9, 39, 0, 27.0, load_c=0, load_r=math.inf)
     thermal = BOLTZMANN * 300.15 / CHARGE
     tail = 1.05 * 3.61e-9 * 39 / 32
-    f0 = tail / (2 * math.pi * conditions.n * thermal * conditions.c)
+
+    # GmB of two units and GmC of four, Itail / (2 n VT) each; Q = sqrt(GmB GmC C1 C2) / (C2 GmD)
+    unit = tail / (2 * conditions.n * thermal)
+    f0 = math.sqrt(2 * unit * 4 * unit / (conditions.c1 * conditions.c2)) / (2 * math.pi)
+    q = math.sqrt(2 * unit * 4 * unit * conditions.c1 * conditions.c2) / (conditions.c2 * unit)
+    assert conditions.c2 == pytest.approx(2 * conditions.c1) and q == pytest.approx(2)
 
     frequency = np.logspace(math.log10(f0 / 3), math.log10(f0 * 3), 10001)
-    read_f0, q, gain_db = vamodel.reading(frequency, vamodel.response(frequency, conditions, 1.05, 0.0))
+    read_f0, read_q, gain_db = vamodel.reading(frequency, vamodel.response(frequency, conditions, 1.05, 0.0))
     assert read_f0 == pytest.approx(f0, rel=0.005)
-    assert q == pytest.approx(2, rel=0.005)
+    assert read_q == pytest.approx(q, rel=0.005)
     assert 10 ** (gain_db / 20) == pytest.approx(1, rel=0.005)
+
+
+def test_response_follows_c2_alone():
+    # C2 doubled again halves GmB GmC / (C1 C2) and Q, which is sqrt(C1 / C2) at fixed Gm
+    frequency = np.logspace(2, 4, 4001)
+    base = vamodel.Conditions(3.61e-9, 39, 0, 27.0, load_c=0, load_r=math.inf)
+    wide = vamodel.Conditions(3.61e-9, 39, 0, 27.0, c2=2 * base.c2, load_c=0, load_r=math.inf)
+    f0, q, _ = vamodel.reading(frequency, vamodel.response(frequency, base, 1.05, 0.0))
+    wide_f0, wide_q, _ = vamodel.reading(frequency, vamodel.response(frequency, wide, 1.05, 0.0))
+    assert wide_f0 == pytest.approx(f0 / math.sqrt(2), rel=0.005)
+    assert wide_q == pytest.approx(q / math.sqrt(2), rel=0.005)
 
 
 # reading
@@ -207,8 +225,21 @@ def test_loaded_needs_the_osdi_file(tmp_path):
     assert vamodel.loaded(deck).splitlines()[2] == f"pre_osdi {vamodel.OSDI}"
 
 
+def test_model_parameters_of_a_fitted_row():
+    row = vamodel.fitted(vamodel.read_fit(), "tt", "1k")
+    found = vamodel.model_parameters(row)
+    assert found["c1"] == row["c"] and found["c2"] == pytest.approx(2 * row["c"])
+    assert {key: found[key] for key in ("n", "cm", "gain", "qgain")} == {key: row[key] for key in ("n", "cm", "gain", "qgain")}
+
+
+def test_c2_ratio_against_the_sizes():
+    with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
+        count = tomllib.load(handle)["bpf"]["capacitor"]["count"]
+    assert vamodel.C2_RATIO == count["C2"] / count["C1"]
+
+
 def test_netlist_carries_every_parameter():
-    parameters = {"n": 1.4, "c": 21e-12, "cm": 0.65e-12, "gain": 0.97, "qgain": 0.91}
+    parameters = {"n": 1.4, "c1": 21e-12, "c2": 42e-12, "cm": 0.65e-12, "gain": 0.97, "qgain": 0.91}
     text = vamodel.netlist(parameters)
     card = re.search(r"(?m)^\.model bpf_model bpf_va (.*)$", text)[1]
     assert {key: float(value) for key, value in (item.split("=") for item in card.split())} == parameters
@@ -217,3 +248,23 @@ def test_netlist_carries_every_parameter():
     module = re.search(r"module bpf_va\(([^)]*)\)", vamodel.SOURCE.read_text())[1]
     assert vamodel.PORTS.split() == [port.strip() for port in module.split(",")]
     assert f".subckt bpf {vamodel.PORTS}" in text
+
+
+# supply current of the compiled model
+
+def test_model_supply_against_hand_sum(tmp_path):
+    # a, two b and four c units at twice the tail, d and dampbias at twice the damping tail,
+    # the units' bias at four tails, and IREF from its own source
+    f0_code, q_code, iref = 40, 8, 7.22e-9
+    model_netlist = tmp_path / "model.spice"
+    model_netlist.write_text(vamodel.netlist(dict(KNOWN["PARAMETERS"], gain=1.0, qgain=1.0)))
+    lines = filterbench.header("bpf_va supply current", f'"{model_netlist}"')
+    place = lines.index(filterbench.MODELS)
+    lines[place:place + 1] = [".temp 27"]
+    lines += ["vin VIN VCM dc 0", ""] + filterbench.filter_lines("2k", f"{iref:g}", "VIN", f0_code, q_code)
+    lines += ["", ".control", "op", "let idd_2k = -i(vdd)", "print idd_2k", ".endc", ".end"]
+    output = spice.run(vamodel.loaded("\n".join(lines) + "\n"), tmp_path, "idd")
+    tail = iref * f0_code / 32
+    damping = tail * (16 + q_code) / 16
+    hand = 7 * 2 * tail + 2 * damping + 4 * tail + 2 * damping + iref
+    assert spice.printed(output, ["idd_2k"])["idd_2k"] == pytest.approx(hand, rel=1e-3)

@@ -32,8 +32,10 @@ SETTINGS = [("1k", 3.61e-9, 1000), ("8k", 28.9e-9, 8000)]
 # n of the adopted input finger at its own source-bulk voltage, 1 kHz tail, tt
 SLOPE = 1.356
 
-# C1 and C2 as ngspice values the eleven units at each capacitor corner
+# C1 as ngspice values its eleven units at each capacitor corner; C2 has twice the units of the same
+# size, and a fit row keeps C1 alone in its c column
 CAPACITANCE = {"nom": 20.00e-12, "high": 22.44e-12, "low": 17.69e-12}
+C2_RATIO = 2
 
 # the stated load on BP and LP
 LOAD_C = 0.2e-12
@@ -64,7 +66,8 @@ class Conditions:
     q_code: int
     temp: float
     n: float = SLOPE
-    c: float = CAPACITANCE["nom"]
+    c1: float = CAPACITANCE["nom"]
+    c2: float = C2_RATIO * CAPACITANCE["nom"]
     load_c: float = LOAD_C
     load_r: float = LOAD_R
 
@@ -87,8 +90,10 @@ def response(frequency, conditions, gain, cm, qgain=1.0):
         # a tanh pair of count units, and its mirror pole of n vt cm / (current / 2)
         return count * current / (2 * n * vt) / (1 + s * n * vt * cm / (current / 2))
 
-    node = s * (conditions.c + conditions.load_c) + 1 / conditions.load_r
-    return unit(1, tail) / (node + unit(1, damping) + unit(2, tail) * unit(2, tail) / node)
+    # two B units onto C2 on LP, four C units back onto C1 on BP
+    bp = s * (conditions.c1 + conditions.load_c) + 1 / conditions.load_r
+    lp = s * (conditions.c2 + conditions.load_c) + 1 / conditions.load_r
+    return unit(1, tail) / (bp + unit(1, damping) + unit(2, tail) * unit(4, tail) / lp)
 
 
 def reading(frequency, h):
@@ -250,9 +255,16 @@ def fitted(rows, corner, setting):
     return rows[(corner, setting)]
 
 
+def model_parameters(row):
+    """Parameters of the compiled model from a fitted row, C2 at its ratio to the row's C1."""
+    found = {key: row[key] for key in ("n", "cm", "gain", "qgain")}
+    found.update(c1=row["c"], c2=C2_RATIO * row["c"])
+    return found
+
+
 def netlist(parameters, osdi=OSDI):
     """bpf as the compiled model, for a deck that instantiates bpf by name."""
-    card = " ".join(f"{key}={parameters[key]:.6g}" for key in ("n", "c", "cm", "gain", "qgain"))
+    card = " ".join(f"{key}={parameters[key]:.6g}" for key in ("n", "c1", "c2", "cm", "gain", "qgain"))
     return "\n".join([
         f".subckt bpf {PORTS}",
         f"nmodel {PORTS} bpf_model",
@@ -316,7 +328,7 @@ def fit_corner(corner, netlist_path, codes, folder):
     rows = []
     for tag, iref, _ in SETTINGS:
         f0_code = trim.stored(codes, corner["name"], tag)["f0_code"]
-        conditions = Conditions(iref, f0_code, Q_BOTTOM, corner["temp"], SLOPE, capacitance)
+        conditions = Conditions(iref, f0_code, Q_BOTTOM, corner["temp"], SLOPE, capacitance, C2_RATIO * capacitance)
         try:
             gain, cm, f0, q = fit(*bottom[tag], conditions)
             conditions.q_code = Q_TOP

@@ -6,7 +6,7 @@ from voutrim import filterbench, spice, vamodel
 
 HERE = pathlib.Path(__file__).resolve().parent
 SCRIPT = "tests/cases/vamodel/make_responses.py"
-PARAMETERS = {"n": 1.356, "c": 20e-12, "cm": 0.7e-12, "gain": 1.05, "qgain": 0.85}
+PARAMETERS = {"n": 1.356, "c1": 20e-12, "c2": 40e-12, "cm": 0.7e-12, "gain": 1.05, "qgain": 0.85}
 TEMP = 27
 IREF = 3.61e-9
 F0_CODE = 39
