@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -12,7 +13,7 @@ from voutrim import refine, size, spice
 from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "refine"
-HAND = CASES / "hand.sizes.toml"
+HAND = CASES / "hand_four_c.sizes.toml"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 EPSILON_0 = 8.8541878128e-12
@@ -478,7 +479,9 @@ FIXTURES = ROOT / "tests" / "fixtures" / "refine"
 @pytest.fixture(scope="module")
 def kept_tt():
     setup = refine.setup_for(ROOT / "specs" / "bpf.toml", HAND)
-    kept = size.read_sizes(FIXTURES / "kept_sizes.toml")
+    # the fixture predates the count of C1 and C2, so only its ota groups are read
+    with open(FIXTURES / "kept_sizes.toml", "rb") as handle:
+        kept = tomllib.load(handle)
     groups = {group: {key: kept["ota"][group][key] for key in ("w", "l")} for group in refine.GROUPS}
     corner = next(corner for corner in setup.corners if corner["name"] == "tt")
     _, names = refine.deck(setup, corner, "bpf.spice")

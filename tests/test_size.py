@@ -11,7 +11,8 @@ from voutrim.kit import Kit
 from voutrim.model import thermal_voltage
 
 CASES = ROOT / "tests" / "cases" / "size"
-HAND = CASES / "hand.sizes.toml"
+HAND = CASES / "hand_four_c.sizes.toml"
+FORMER = CASES / "hand.sizes.toml"
 POINTS = CASES / "points.csv"
 FALLING = CASES / "falling.csv"
 BOLTZMANN = 1.380649e-23
@@ -97,6 +98,12 @@ def drawn(corner):
     return 4 * CORNERS[corner][2] * 1e-15 * 50.15 ** 2
 
 
+def loop(corner, load=0.0):
+    """sqrt((C1 + load)(C2 + load) / 2) with C2 = 2 C1, which f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) takes
+    in place of C for GmB of two units and GmC of four."""
+    return math.sqrt((drawn(corner) + load) * (2 * drawn(corner) + load) / 2)
+
+
 def hand_tail(f0, capacitance, corner):
     return 2 * math.pi * f0 * capacitance * INPUT_N * thermal(CORNERS[corner][0])
 
@@ -130,7 +137,7 @@ def hand_room(level, corner, f0, body):
     """Tail and pair VDS of the 4 x 2/2 finger and the 2.1/10.5 load at the corner's loaded tail."""
     temp, vdd, _, input_start, load_start = CORNERS[corner]
     vt = thermal(temp)
-    side = hand_tail(f0, drawn(corner) + 0.2e-12, corner) / 2
+    side = hand_tail(f0, loop(corner, 0.2e-12), corner) / 2
     vgs = input_start + INPUT_N * vt * math.log(side / 4 / 1e-9)
     vsg = load_start + LOAD_N * vt * math.log(side / (2.1 / 10.5) / 1e-9)
     source = level - vgs
@@ -149,7 +156,7 @@ def hand_codes(case):
         f0 = setting["f0"]["value"] * scale[setting["f0"]["unit"]]
         for corner in CORNERS:
             for load in (0, 0.2e-12):
-                tail = hand_tail(f0, drawn(corner) + load, corner)
+                tail = hand_tail(f0, loop(corner, load), corner)
                 codes[(corner, setting["name"], load)] = 32 * tail / (setting["iref"]["value"] * 1e-9)
     return codes
 
@@ -203,7 +210,7 @@ def test_kit_reader():
     ("headroom_past", r"headroom short at the cold corner ss_cold, 8k setting: the input pair keeps"),
     ("garbled", r"garbled\.toml: not TOML"),
     ("code_15_6", r"the 1k setting needs f0 code 15\.6 at ss_cold, outside the DAC window 16 to 63 for IREF 8\.71388"),
-    ("code_63_4", r"the 1k setting needs f0 code 63\.4 at ff_hot, outside the DAC window 16 to 63 for IREF 2\.65837"),
+    ("code_63_4", r"the 1k setting needs f0 code 63\.4 at ff_hot, outside the DAC window 16 to 63 for IREF 2\.65102"),
     ("vdd_min_past", r"corner ss_cold, ff_hot lies outside the supply range 1\.4255 V to 1\.575 V"),
     ("vdd_max_past", r"corner tt lies outside the supply range 1\.425 V to 1\.4995 V"),
 ])
@@ -343,7 +350,7 @@ def test_input_inversion_against_hand_value(case, tmp_path):
     tt = hand_inversion(hand_tail(20e3, 20e-12, "tt"), 2.0, "tt")
     assert tt == pytest.approx(0.025, rel=0.01)
 
-    corners = {corner: hand_inversion(hand_tail(20e3, drawn(corner) + 0.2e-12, corner), 2.0, corner)
+    corners = {corner: hand_inversion(hand_tail(20e3, loop(corner, 0.2e-12), corner), 2.0, corner)
                for corner in CORNERS}
     highest = max(corners.values())
     assert highest == corners["ss_cold"] > corners["tt"] * 1.02
@@ -362,14 +369,14 @@ def test_good_case_sits_at_the_offset_limit():
         assert sizing.input_sigma({"w": width, "l": 2, "fingers": 4}) == pytest.approx(sigma, rel=1e-3)
 
     # one grid step narrower still keeps IC well under the limit, so the offset is what binds here
-    narrower = max(hand_inversion(hand_tail(20e3, drawn(corner) + 0.2e-12, corner), 1.5, corner)
+    narrower = max(hand_inversion(hand_tail(20e3, loop(corner, 0.2e-12), corner), 1.5, corner)
                    for corner in CORNERS)
     assert narrower < size.INVERSION_LIMIT / 2
 
 
 @pytest.mark.parametrize("case", ["inversion_limit", "inversion_limit_reversed"])
 def test_inversion_limit_sets_the_finger(case, tmp_path):
-    inversion = {(corner, width): hand_inversion(hand_tail(77.8e3, drawn(corner) + 0.2e-12, corner), width, corner)
+    inversion = {(corner, width): hand_inversion(hand_tail(77.8e3, loop(corner, 0.2e-12), corner), width, corner)
                  for corner in CORNERS for width in (2.0, 2.5)}
 
     # 2/2 is over the limit at ss_cold alone, 2.5/2 under it everywhere, and the offset passes both
@@ -431,16 +438,16 @@ def test_supply_current_against_hand_value(tmp_path):
 
     rows = table_rows(lines, "IDD (nA)")
     for corner in CORNERS:
-        code = round(32 * hand_tail(2e3, drawn(corner) + 0.2e-12, corner) / iref)
+        code = round(32 * hand_tail(2e3, loop(corner, 0.2e-12), corner) / iref)
         tail = iref * code / 32
         q = min(max(round(hand_q_code(tail, 2e3, corner)), 0), 15)
 
-        # five units at twice their tail, the units' bias at four, OTA D and dampbias at two damping tails each
-        hand = 5 * 2 * tail + 4 * tail + 4 * tail * (16 + q) / 16 + iref
+        # seven units at twice their tail, the units' bias at four, OTA D and dampbias at two damping tails each
+        hand = 7 * 2 * tail + 4 * tail + 4 * tail * (16 + q) / 16 + iref
         assert sizing.supply(tail, q, iref) == pytest.approx(hand, rel=1e-3)
         assert rows[corner][:2] == [str(code), str(q)]
         assert float(rows[corner][2]) * 1e-9 == pytest.approx(hand, rel=1e-3)
-    assert rows["tt"] == ["44", "2", "190.9"]
+    assert rows["tt"] == ["44", "2", "230.6"]
 
 
 def test_hd3_against_hand_value(tmp_path):
@@ -549,3 +556,16 @@ def test_landed_cell_against_simulation():
 
     _, sigma = sizing.offset(landed, 4.51e-9)
     assert sigma * 1e3 == pytest.approx(1.25, rel=0.1)
+
+
+def test_former_table_with_one_count_fails():
+    with pytest.raises(size.SizeError, match=r"count of whole units for C1 and C2"):
+        size.read_sizes(FORMER)
+
+
+@pytest.mark.parametrize("count", ["{ C1 = 4 }", "{ C1 = 4, C2 = 0 }", "{ C1 = 4, C2 = 8.5 }", "{ C1 = 4, C2 = 8, C3 = 1 }"])
+def test_garbled_capacitor_count_fails(count, tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(HAND.read_text().replace("count = { C1 = 4, C2 = 8 }", f"count = {count}"))
+    with pytest.raises(size.SizeError, match=r"count of whole units for C1 and C2"):
+        size.read_sizes(path)

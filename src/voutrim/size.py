@@ -29,6 +29,10 @@ Q_CODES = (0, 15)
 MIM_DENSITY = {"nom": 2.0, "low": 1.78, "high": 2.23}
 MIM_GROWTH = 0.15
 
+# units of OTA B onto C2 on LP and of OTA C back onto C1 on BP; the capacitor target is C1
+B_UNITS = 2
+C_UNITS = 4
+
 INVERSION_LIMIT = 0.1
 LOAD_RATIO = 20
 HEADROOM_VT = 4
@@ -198,8 +202,13 @@ def read_sizes(path):
         raise SizeError(f"{path}: [ota] input needs a whole number of fingers")
     capacitor = sizes.get("bpf", {}).get("capacitor")
     if not isinstance(capacitor, dict) or not all(plain_number(capacitor.get(key)) and capacitor[key] > 0
-                                                  for key in ("w", "l", "count")):
-        raise SizeError(f"{path}: [bpf] capacitor needs a positive w, l and count")
+                                                  for key in ("w", "l")):
+        raise SizeError(f"{path}: [bpf] capacitor needs a positive w and l")
+    count = capacitor.get("count")
+    if not isinstance(count, dict) or sorted(count) != ["C1", "C2"] or not all(
+            isinstance(value, int) and not isinstance(value, bool) and value > 0 for value in count.values()):
+        raise SizeError(f"{path}: [bpf] capacitor needs a count of whole units for C1 and C2, "
+                        f"as count = {{ C1 = 11, C2 = 22 }}")
     return sizes
 
 
@@ -308,6 +317,8 @@ class Sizing:
         self.fingers = landed["ota"]["input"]["fingers"]
         self.finger_length = landed["ota"]["input"]["l"]
         self.nmirror_ratio = squares(landed["ota"]["nmirror"])
+        count = landed["bpf"]["capacitor"]["count"]
+        self.c2_ratio = count["C2"] / count["C1"]
         self.tt = next((corner for corner in corners if corner["process"] == "tt" and corner["temp"] == 27), None)
         if self.tt is None:
             raise SizeError("the limits file has no tt corner at 27 °C to size the unit tail at")
@@ -319,13 +330,18 @@ class Sizing:
         self.sampling = 1 + 2 / math.sqrt(2 * (targets["offset_samples"] - 1))
         self.sigma_budget = targets["offset_3sigma"] / 3 / self.sampling
 
-    # (2) and (9): two units give Gm = Itail / (n VT)
-    def tail(self, f0, capacitance, corner, finger):
+    def loop_capacitance(self, c1, load=0.0):
+        """sqrt(C1 C2) of the loop, C2 at its drawn ratio to C1 and the stated load on both nodes."""
+        return math.sqrt((c1 + load) * (self.c2_ratio * c1 + load))
+
+    # (2) and (9): f0 = sqrt(GmB GmC) / (2 pi sqrt(C1 C2)), each unit's Gm Itail / (2 n VT)
+    def tail(self, f0, c1, corner, finger, load=0.0):
         vt = thermal_voltage(corner["temp"])
+        capacitance = self.loop_capacitance(c1, load)
         current = 2 * math.pi * f0 * capacitance * 1.4 * vt
         for _ in range(50):
             n = self.char.point(corner["name"], "input", current / 2 / self.fingers, squares(finger))["n"]
-            gm = 2 * unit_transconductance(current, n, vt)
+            gm = math.sqrt(B_UNITS * C_UNITS) * unit_transconductance(current, n, vt)
             following = current * 2 * math.pi * f0 * capacitance / gm
             if abs(following - current) <= 1e-9 * current:
                 return following, n
@@ -333,12 +349,13 @@ class Sizing:
         raise SizeError(f"the unit tail of {f0:g} Hz at {corner['name']} does not settle")
 
     def capacitance(self, corner):
+        """C1 as drawn at the corner's capacitor corner."""
         capacitor = self.landed["bpf"]["capacitor"]
         cap = corner.get("cap", "nom")
         if cap not in MIM_DENSITY:
             raise SizeError(f"corner {corner['name']}: capacitor corner {cap!r} is not one of {', '.join(MIM_DENSITY)}")
         area = (capacitor["w"] + MIM_GROWTH) * (capacitor["l"] + MIM_GROWTH)
-        return capacitor["count"] * MIM_DENSITY[cap] * 1e-15 * area
+        return capacitor["count"]["C1"] * MIM_DENSITY[cap] * 1e-15 * area
 
     def corner_tails(self, finger):
         """Unit tail each corner needs at every setting, unloaded and with the stated load."""
@@ -347,7 +364,7 @@ class Sizing:
             capacitance = self.capacitance(corner)
             for setting in self.targets["settings"]:
                 bare, n = self.tail(setting["f0"], capacitance, corner, finger)
-                loaded, _ = self.tail(setting["f0"], capacitance + self.targets["load_capacitance"], corner, finger)
+                loaded, _ = self.tail(setting["f0"], capacitance, corner, finger, self.targets["load_capacitance"])
                 found[(corner["name"], setting["name"])] = {
                     "capacitance": capacitance, "bare": bare, "loaded": loaded, "n": n,
                     "codes": (DAC_SCALE * bare / setting["iref"], DAC_SCALE * loaded / setting["iref"]),
@@ -453,8 +470,8 @@ class Sizing:
     def highest_inversion(self, finger):
         worst = 0.0
         for corner in self.corners:
-            capacitance = self.capacitance(corner) + self.targets["load_capacitance"]
-            tail, n = self.tail(self.highest["f0"], capacitance, corner, finger)
+            tail, n = self.tail(self.highest["f0"], self.capacitance(corner), corner, finger,
+                                self.targets["load_capacitance"])
             worst = max(worst, self.inversion(corner, tail, finger, n))
         return worst
 
@@ -498,7 +515,7 @@ class Sizing:
 
     def supply(self, tail, q, iref):
         damping = tail * (Q_STEPS + q) / Q_STEPS
-        return 14 * tail + 4 * damping + iref
+        return 2 * (1 + B_UNITS + C_UNITS) * tail + 4 * tail + 4 * damping + iref
 
     # tanh law (7): HD3 of the output current is x²/12 with x = V / (2 n VT)
     def third_harmonic(self, corner, n):
@@ -553,8 +570,9 @@ def report(sizing, chosen, tails, spec, characterisation):
              f"kit {sizing.kit.name}", ""]
 
     vt = thermal_voltage(tt["temp"])
-    lines.append(f"unit tail at {tt['name']} from (2) and (9), f0 = Gm/(2 pi C) with Gm = Itail/(n VT) of two units, "
-                 f"C = capacitor {targets['capacitor'] * 1e12:g} pF, VT {vt * 1e3:.2f} mV, "
+    lines.append(f"unit tail at {tt['name']} from (2) and (9), f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) with GmB of "
+                 f"{B_UNITS} units and GmC of {C_UNITS}, Itail/(2 n VT) each, C1 = capacitor "
+                 f"{targets['capacitor'] * 1e12:g} pF and C2 = {sizing.c2_ratio:g} C1, VT {vt * 1e3:.2f} mV, "
                  f"n of the input finger at its current")
     rows = []
     tails_tt = {}
@@ -568,7 +586,8 @@ def report(sizing, chosen, tails, spec, characterisation):
 
     capacitor = sizing.landed["bpf"]["capacitor"]
     lines.append(f"f0 code at every corner from the same equation with the corner's n and VT and the drawn capacitor "
-                 f"({capacitor['count']} x {capacitor['w']:g}/{capacitor['l']:g} um at "
+                 f"(C1 {capacitor['count']['C1']} and C2 {capacitor['count']['C2']} x "
+                 f"{capacitor['w']:g}/{capacitor['l']:g} um at "
                  f"{', '.join(f'{value:g}' for value in MIM_DENSITY.values())} fF/um² for nom, low, high, "
                  f"grown by {MIM_GROWTH:g} um), unloaded and with the stated load of "
                  f"{targets['load_capacitance'] * 1e12:g} pF, against the DAC window {DAC_WINDOW[0]} to {DAC_WINDOW[1]}")
@@ -580,7 +599,7 @@ def report(sizing, chosen, tails, spec, characterisation):
             low, high = tails[(corner["name"], setting["name"])]["codes"]
             row.append(f"{low:.1f} to {high:.1f}")
         rows.append(row)
-    lines += table(["corner", "cap", "C (pF)"] + [setting["name"] for setting in settings], rows)
+    lines += table(["corner", "cap", "C1 (pF)"] + [setting["name"] for setting in settings], rows)
     codes = [code for entry in tails.values() for code in entry["codes"]]
     lines += [f"codes {min(codes):.1f} to {max(codes):.1f}, inside the window", ""]
 
@@ -661,7 +680,7 @@ def report(sizing, chosen, tails, spec, characterisation):
     # frequency response
     gain = 10 ** (targets["ota_gain"] / 20)
     load = targets["capacitor"] + targets["load_capacitance"]
-    lines.append(f"one unit at {tt['name']} into C = {load * 1e12:g} pF: GBW from (11), dominant pole from (10) with "
+    lines.append(f"one unit at {tt['name']} into C1 = {load * 1e12:g} pF: GBW from (11), dominant pole from (10) with "
                  f"the R_out that gives ota_gain {targets['ota_gain']:g} dB in parallel with the stated "
                  f"{targets['load_resistance'] / 1e9:g} GOhm, and the excess phase of the mirror poles at f0 "
                  f"(half the signal passes the PMOS mirror alone, half the PMOS and the NMOS mirror)")
@@ -695,7 +714,8 @@ def report(sizing, chosen, tails, spec, characterisation):
         tail = setting["iref"] * code / DAC_SCALE
         q = min(max(round(sizing.excess(corner, tail, setting["f0"], chosen)[3]), Q_CODES[0]), Q_CODES[1])
         rows.append([corner["name"], str(code), str(q), f"{sizing.supply(tail, q, setting['iref']) * 1e9:.1f}"])
-    lines.append(f"supply current at the {setting['name']} setting, 14 unit tails (five units, the units' bias) and "
+    lines.append(f"supply current at the {setting['name']} setting, {2 * (1 + B_UNITS + C_UNITS) + 4} unit tails "
+                 f"({1 + B_UNITS + C_UNITS} units, the units' bias) and "
                  f"four damping tails (OTA D and its bias) and IREF, against idd {targets['idd'] * 1e6:g} uA")
     lines += table(["corner", "f0 code", "Q code", "IDD (nA)"], rows)
     lines.append("")

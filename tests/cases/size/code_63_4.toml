@@ -25,7 +25,7 @@ stretch = true
 [[setting]]
 name = "1k"
 f0 = { value = 1, unit = "kHz" }
-iref = { value = 2.65837, unit = "nA" }
+iref = { value = 2.65102, unit = "nA" }
 
 [[setting]]
 name = "2k"

@@ -112,9 +112,12 @@ def with_iref(name, iref):
 
 
 def code_iref(code, corner, f0, loaded):
-    """IREF at which the unit tail of f0 at a corner needs the given f0 code, f0 = Gm / (2 pi C) by hand."""
+    """IREF at which the unit tail of f0 at a corner needs the given f0 code, by hand from
+    f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) with GmB of two units, GmC of four and C2 = 2 C1."""
     name, _, _, temp, _, cap = corner
-    capacitance = 4 * size.MIM_DENSITY[cap] * 1e-15 * (50 + size.MIM_GROWTH) ** 2 + (0.2e-12 if loaded else 0)
+    c1 = 4 * size.MIM_DENSITY[cap] * 1e-15 * (50 + size.MIM_GROWTH) ** 2
+    load = 0.2e-12 if loaded else 0
+    capacitance = math.sqrt((c1 + load) * (2 * c1 + load) / 2)
     tail = 2 * math.pi * f0 * capacitance * DEVICES[0][5] * thermal_voltage(temp)
     return size.DAC_SCALE * tail / code * 1e9
 
@@ -183,7 +186,7 @@ def main():
         (HERE / f"{case}.toml").write_text(target_text(**change))
     (HERE / "garbled.toml").write_text(target_text().replace('unit = "V" }\nvdd_min', 'unit = "V"\nvdd_min', 1))
 
-    sizing, chosen, _ = size.run(HERE / "good.toml", HERE / "points.csv", HERE / "hand.sizes.toml")
+    sizing, chosen, _ = size.run(HERE / "good.toml", HERE / "points.csv", HERE / "hand_four_c.sizes.toml")
     edge = boundary(chosen, sizing.kit)
     for case, vcm in (("headroom_inside", edge - 0.002), ("headroom_past", edge + 0.002)):
         (HERE / f"{case}.toml").write_text(target_text(vcm=vcm))

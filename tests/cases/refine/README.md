@@ -2,7 +2,7 @@
 
 Every target table here holds the filter's settings of `specs/bpf.toml` with VCM 0.70 V, and a `[refine]` table of its own. The stand-in tables use a grid of 0.5 um in W and L and fix every group but the input width, the load length and the NMOS mirror length, so the least area that meets every margin under the stand-in laws of `tests/test_refine.py` is input 5/2, load 1/6.5 and NMOS mirror 1/6.5 (191 um² with the landed tail and four input fingers).
 
-`hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a. The stand-in refinements take it as their landed table, so the tail, the finger count and the devices that follow the refined groups are those the cases were written for.
+`hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, with one count for C1 and C2, which the sizing now refuses. `hand_four_c.sizes.toml` is the same table with C2 of twice the units of C1. The stand-in refinements take it as their landed table, so the tail, the finger count and the devices that follow the refined groups are those the cases were written for.
 
 | limits file | corners |
 |---|---|

@@ -1,6 +1,6 @@
 # Sizing cases
 
-`make_cases.py` writes every file here except `operating.csv` and `hand.sizes.toml`. `hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, the size table every case here was written for, and both `make_cases.py` and the tests read it in place of the live table. `operating.csv` holds the operating points of that hand-sized cell from `voutrim characterise` at the nine corners of `signoff/ota.limits.toml`. `tests/test_size.py` holds the sizing's own figures for the hand-sized cell against its schematic simulation with it.
+`make_cases.py` writes every file here except `operating.csv`, `hand.sizes.toml` and `hand_four_c.sizes.toml`. `hand.sizes.toml` is `cells/sizes.toml` of commit 158d91a, the size table every case here was written for, with one count for C1 and C2, which the sizing now refuses. `hand_four_c.sizes.toml` is the same table with C2 of twice the units of C1, and both `make_cases.py` and the tests read it in place of the live table. `operating.csv` holds the operating points of that hand-sized cell from `voutrim characterise` at the nine corners of `signoff/ota.limits.toml`. `tests/test_size.py` holds the sizing's own figures for the hand-sized cell against its schematic simulation with it.
 
 `points.csv` stands in for a characterisation at the corners of `three.limits.toml` (tt, ss_cold and ff_hot). Each device follows the weak-inversion law VGS = V0 + n VT ln(ID / (W/L) / 1 nA) with a constant n, so every figure of `voutrim size` can be worked by hand.
 
