@@ -65,15 +65,15 @@ def test_coded_deck_sweeps_the_band_of_the_search():
 
 
 def hand_supply(code, q_code, iref=IREF_2K):
-    # five loop and input units and the damping unit each draw twice their tail, the units'
+    # seven loop and input units and the damping unit each draw twice their tail, the units'
     # bias four unit currents, the damping bias two damping tails, and the DAC its reference
     tail = iref * code / 32
     damping = tail * (16 + q_code) / 16
-    return 5 * 2 * tail + 2 * damping + 4 * tail + 2 * damping + iref
+    return 7 * 2 * tail + 2 * damping + 4 * tail + 2 * damping + iref
 
 
 def test_hand_supply_at_code_40():
-    assert hand_supply(40, 8) == pytest.approx(187.7e-9, rel=1e-3)
+    assert hand_supply(40, 8) == pytest.approx(223.8e-9, rel=1e-3)
 
 
 def test_supply_against_hand_sum(tmp_path):

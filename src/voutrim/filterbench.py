@@ -82,7 +82,7 @@ def searched(tag, f0_target, q_target, source="v(vin)"):
 
 
 def headroom(tag, instances=(("d", "xd"), ("unit", "xa"))):
-    # OTA A stands for a unit: its twins xb1, xb2, xc1 and xc2 match in pairs, so LVS cannot
+    # OTA A stands for a unit: its twins xb1 and xb2 and xc1 to xc4 match in groups, so LVS cannot
     # give their inner nets names in the extracted filter, while OTA A and OTA D are unique
     lines = []
     for label, instance in instances:
