@@ -31,13 +31,13 @@ def inputs(settings=SETTINGS):
             for tag, _, f0, _ in settings}
 
 
-def timing(tag):
+def timing(tag, settle=SETTLE_PERIODS, record=RECORD_PERIODS, points=POINTS_PER_PERIOD):
     # $& substitutes six significant digits, so the sine is rounded to 1 Hz to reach the source whole
     return [
         f"let sine_{tag}_hz = floor(s_{tag}_fl + 0.5)",
-        f"let step_{tag} = 1/(sine_{tag}_hz*{POINTS_PER_PERIOD})",
-        f"let start_{tag} = {SETTLE_PERIODS}/sine_{tag}_hz",
-        f"let stop_{tag} = {SETTLE_PERIODS + RECORD_PERIODS}/sine_{tag}_hz",
+        f"let step_{tag} = 1/(sine_{tag}_hz*{points})",
+        f"let start_{tag} = {settle}/sine_{tag}_hz",
+        f"let stop_{tag} = {settle + record}/sine_{tag}_hz",
         f"print sine_{tag}_hz",
     ]
 
