@@ -15,8 +15,8 @@ NAME = "bpf_thd_mc"
 PREFIX = "thd"
 AMPLITUDE = 0.015
 
-# a sample's run is kept short for CI: at ss_cold_fast_passives on the schematic 5 settling and
-# 4 recorded periods at 64 points read 0.822 % against 0.823 % with bpf_thd's 7, 8 and 128
+# shorter than bpf_thd's 7, 8 and 128 to keep 80 runs inside CI's budget; 5 periods are 7.8 envelope
+# time constants at Q = 2, and 64 points stay twice thd.py's floor
 SETTLE_PERIODS = 5
 RECORD_PERIODS = 4
 POINTS_PER_PERIOD = 64
