@@ -12,10 +12,11 @@ SETTINGS = [("1k", "3.61n", 1000, 2.0), ("8k", "28.9n", 8000, 2.0)]
 # figure prefix, peak input (V), loaded
 RECORDS = [("thd", 0.015, True), ("thd", 0.015, False), ("thd75", 0.075, True)]
 
-# ten envelope time constants 2Q/(2 pi f0) are 6.4 periods at Q = 2, whatever f0
-SETTLE_PERIODS = 7
-RECORD_PERIODS = 8
-POINTS_PER_PERIOD = 128
+# 5 periods are 7.8 envelope time constants 2Q/(2 pi f0) at Q = 2, whatever f0, and 64 points a period
+# are twice thd.py's floor; the short record keeps the mismatch samples inside CI's budget
+SETTLE_PERIODS = 5
+RECORD_PERIODS = 4
+POINTS_PER_PERIOD = 64
 
 
 def record_file(prefix, tag, loaded):

@@ -15,11 +15,6 @@ NAME = "bpf_thd_mc"
 PREFIX = "thd"
 AMPLITUDE = 0.015
 
-# shorter than bpf_thd's 7, 8 and 128 to keep 80 runs inside CI's budget; 5 periods are 7.8 envelope
-# time constants at Q = 2, and 64 points stay twice thd.py's floor
-SETTLE_PERIODS = 5
-RECORD_PERIODS = 4
-POINTS_PER_PERIOD = 64
 
 CODES = ("f0_code_{tag}", "q_code_{tag}", "no_f0_code_{tag}", "no_q_code_{tag}")
 
@@ -33,7 +28,7 @@ def stand_in(arguments):
 
 def after(tag):
     lines = ["", "* sine at the loaded f0 of the kept codes, rounded to 1 Hz", "setplot const"]
-    lines += timing(tag, SETTLE_PERIODS, RECORD_PERIODS, POINTS_PER_PERIOD)
+    lines += timing(tag)
     lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     return lines + transient(tag, [tag], PREFIX, AMPLITUDE, True)
 
