@@ -1159,7 +1159,7 @@ All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS o
 Distortion
 ----------
 
-``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 7 periods to settle and 8 periods to record, at 128 points a period. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. The post script ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
+``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 5 periods to settle and 4 periods to record, at 64 points a period. Five periods are 7.8 envelope time constants 2Q/(2 pi f0) at Q = 2, and in a probe deck of the former filter alone (schematic of commit e3328fe, ss_cold_fast_passives, codes 29 and 5, THD by ``src/voutrim/thd.py``) the short record read 0.822 % against 0.823 % from 7 periods to settle and 8 to record at 128 points. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. The post script ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
 
 The THD figure is checked once against the tanh law (7). One ``ota`` unit of the adopted sizes at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py`` (the tanh deck of ``tests/test_thd.py`` run on the adopted ``ota`` and ``bias`` netlists). The law gives x²/12 = 0.381 % with x = V/(2 n VT) and n = 1.356, the n of the adopted finger from ``bpf_model`` at tt in the adoption run. ``tests/test_thd.py`` holds the simulated HD3 within 0.8 to 1.25 times the law.
 
@@ -1220,7 +1220,43 @@ The figures below are from ``bpf_thd`` in the adoption run. The 15 mV columns gi
      - 2.82
      - 2.75
 
-The 15 mV rows (1 % at most) are met at every corner, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates (HD2 0.49 % and HD3 0.07 % at tt, 1 kHz, loaded). The loaded record is higher at 1 kHz. The 10 GOhm load draws about 70 pA from each node, which the OTAs can supply only with an input offset near 1 mV at the 1 kHz tail, and an offset on a tanh input adds second harmonic. This cause was not isolated in a separate run. The stretch rows at 75 mV are missed by the plain input pair at every corner (1.3 % to 3.1 %), and they need a linearised input stage, which is not built.
+The 15 mV rows (1 % at most) hold at every corner on nominal models and in every mismatch sample, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates. ``bpf_thd_mc`` measures it in 40 mismatch samples at tt and at ss_cold_fast_passives (rows thd_1k_mc and thd_8k_mc). It is a command bench that writes one deck for each setting with one filter, runs the code search of ``bpf_thd`` in the sample, then the loaded 15 mV transient of ``bpf_thd``, and prints thd_1k_pct and thd_8k_pct. One filter a deck costs about a third of a deck with both, which keeps the 80 runs inside the CI budget.
+
+Each unit's mirrors carry a DC current error, and the loop makes OTA C (and OTA B, for its own) take up the errors by running its pair off balance. A tanh pair off balance by x = Vos / (2 n VT) adds second harmonic of about x times its input amplitude over 4 n VT, so any current error of a unit, systematic or from mismatch, shows in HD2. The former filter (commit e3328fe) had three causes. Its A mirror worked at about 0.11 V of VSD and the B mirror at about 1 V, and the drain-induced difference left every unit with a current error of about 3 % at ss_cold_fast_passives (PMOS A mirror ratio 0.976 against 1.002 for B and 1.006 for the NMOS mirror, at the 1 kHz tail). The 6.05/12 NMOS mirror's pole, which only the B half passes through, has a time constant that follows the current and made second harmonic of its own. And OTA C of two units at LP's full swing turned the mismatch of every unit into HD2. The present filter gives the B mirror a cascode of its own (both mirrors then share one error), quarters the NMOS mirror's gate area, and doubles C2 and OTA C, which halves LP's swing. The table gives the worst THD of the 40 samples of ``bpf_thd_mc`` on the schematic (``signoff sim signoff/bpf.toml bpf_thd_mc --schematic -j 2``) for the former filter and for the schematic of commit 034d709, which is the present filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 17 17
+
+   * - filter, corner
+     - THD 1k, worst (%)
+     - over 1 %, 1k
+     - THD 8k, worst (%)
+     - over 1 %, 8k
+   * - former, tt
+     - 1.18
+     - 1 of 40
+     - 1.03
+     - 1 of 40
+   * - former, ss_cold_fast_passives
+     - 1.84
+     - 13 of 40
+     - 1.69
+     - 11 of 40
+   * - present, tt
+     - 0.418
+     - 0
+     - 0.353
+     - 0
+   * - present, ss_cold_fast_passives
+     - 0.633
+     - 0
+     - 0.567
+     - 0
+
+THD at 15 mV holds with VIN's DC level at VCM. A DC difference between them acts as an input offset of OTA A and adds second harmonic. In probe decks of the filter alone at ss_cold_fast_passives and 1 kHz on nominal models, the schematic of the present filter at codes 30 and 3 reads 0.17 % with VIN's DC level at VCM, 0.43 % with it 3 mV below and 0.69 % with it 6 mV below (0.12 % and 0.37 % at 3 mV and 6 mV above), about 0.09 % a millivolt, where the former filter read 0.86 %, 1.25 % and 1.64 %. Three mismatch samples of the present schematic (seeds 17, 22 and 34, each with its own code search) read 0.47 % to 0.61 % at VCM and 0.63 % to 0.76 % with VIN 2 mV below, so a few millivolts between VIN and VCM take the worst samples at -40 °C towards 1 % and past it.
+
+The stretch rows at 75 mV are missed by the plain input pair at every corner, and they need a linearised input stage, which is not built.
 
 Model
 -----
