@@ -85,7 +85,7 @@ Pins
      - 1.5 V nominal, 1.425 V to 1.575 V
    * - VIN
      - input
-     - signal around VCM
+     - signal around VCM. THD at 15 mV holds with VIN's DC level at VCM, and each millivolt between them adds about 0.09 % of second harmonic at -40 °C (section Distortion)
    * - VCM
      - input
      - common-mode reference, 0.70 V

@@ -38,7 +38,8 @@ BODE_CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 PINS = [
     ("VDD, VSS", "supply", "1.5 V nominal, 1.425 V to 1.575 V"),
-    ("VIN", "input", "signal around VCM"),
+    ("VIN", "input", "signal around VCM. THD at 15 mV holds with VIN's DC level at VCM, and each millivolt "
+              "between them adds about 0.09 % of second harmonic at -40 °C"),
     ("VCM", "input", "common-mode reference, 0.70 V"),
     ("BP", "output", "band-pass output, load at most 0.2 pF to VSS and at least 10 GOhm"),
     ("LP", "output", "low-pass output, same load limit as BP"),
