@@ -275,7 +275,7 @@ def deck(setup, corner, netlist):
         "pair_vds": f"v({path}.da) - v({path}.tail)",
         "tail_vds": f"v({path}.tail)",
         "pmirror_a_vsd": f"v(vdd) - v({path}.pc)",
-        "pmirror_b_vsd": f"v(vdd) - v({path}.nm)",
+        "pmirror_b_vsd": f"v(vdd) - v({path}.pb)",
         "nmirror_vds": f"v({path}.nc)",
     }
     for name, expression in probes.items():
