@@ -25,11 +25,13 @@ def test_committed_deck_matches_generator():
 
 
 def capacitance():
+    """C1, which sets f0 = 2 Gu / (2 pi C1) with two B units, four C units and C2 = 2 C1."""
     import tomllib
     with open(ROOT / "cells" / "sizes.toml", "rb") as handle:
         unit = tomllib.load(handle)["bpf"]["capacitor"]
+    assert unit["count"]["C2"] == 2 * unit["count"]["C1"]
     # 2 fF/um2 on the drawn size grown by 0.15 um, the kit's nominal MIM
-    return unit["count"] * 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
+    return unit["count"]["C1"] * 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +54,7 @@ def test_both_readings_found(typical):
 
 
 def test_load_lowers_f0_by_one_percent(typical):
-    # 0.2 pF on each 20 pF node lowers f0 by about 1 %
+    # 0.2 pF on C1 (20 pF) and on C2 (40 pF) lowers f0 by about 0.75 %
     for tag in ("1k", "8k"):
         loaded, unloaded = readings(typical, f"f0_{tag}_hz")
         assert 0.005 < 1 - loaded / unloaded < 0.015, (tag, loaded, unloaded)
