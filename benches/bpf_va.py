@@ -11,9 +11,14 @@ sys.path[:0] = [str(ROOT / "src"), str(ROOT / "benches")]
 import numpy as np  # noqa: E402
 
 from voutrim import bandpass, filterbench, search, spice, thd, trim, vamodel  # noqa: E402
-from bpf_thd import POINTS_PER_PERIOD, RECORD_PERIODS, SETTLE_PERIODS  # noqa: E402
 from bpf_trim import readings  # noqa: E402
 from wi_model import BenchError, environment  # noqa: E402
+
+# the model's HD3 is compared on a longer, finer record than bpf_thd's, because its error of a few
+# hundredths of a percent moves with the record at 8 kHz
+SETTLE_PERIODS = 7
+RECORD_PERIODS = 8
+POINTS_PER_PERIOD = 128
 
 AMPLITUDE = 0.015
 KINDS = (("filter", ""), ("model", "va_"))
