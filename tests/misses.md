@@ -26,4 +26,4 @@ The figures come from a patched copy of commit 6e4596f, all nine corners in one 
     make netlist
     signoff sim signoff/ota.toml ota_ac --schematic -j 2 --out build/sim/pcas
 
-The Makefile puts the copy's own package ahead of the editable install, so the patched schematic is the one exported. With the former hand sizes (PMOS mirror 4/18) the same run at commit d49e6ef read 70.2 dB to 71.1 dB at 1 kHz.
+The Makefile puts the copy's own package ahead of the editable install, so the patched schematic is the one exported. With the former hand sizes (PMOS mirror 4/18) the same run at commit d49e6ef read 70.2 dB to 71.1 dB at 1 kHz. The unit with the B mirror's cascode and the 3.025/6 NMOS mirror was not run with this patch, and the table is of the unit of commit 6e4596f.
