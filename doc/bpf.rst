@@ -986,7 +986,7 @@ Stored codes
 
 A code sets f0 within ±3 % and Q within ±10 % only at the temperature and supply at which it was searched. With the codes held, f0 leaves ±3 % over -40 °C to 85 °C, and at 8 kHz a change of supply within 1.425 V to 1.575 V alone can move it out, so the codes must be searched again, or taken for the operating temperature and supply. The filter has no temperature or supply tracking, because its transconductance follows IREF / (n VT). On the schematic of the present filter (tt models), the 1 kHz codes searched at 27 °C (40 and 2, 999 Hz) read 1195 Hz at -40 °C and 883 Hz at 85 °C, and the 8 kHz codes searched at ss_cold_fast_passives (1.575 V) read 7938 Hz there and 7686 Hz at 1.425 V, and those of ff_cold (1.425 V) read 8080 Hz there and 8353 Hz at 1.575 V.
 
-The table below gives the stored codes of the commit that moved the search onto the extraction. They were written by ``voutrim trim -j 2`` on the extraction whose hash is 2e6c7cd474f786d3, in 9 runs and 144 AC analyses, with no flag set. Each entry is the f0 code and the Q code. Against the codes searched on the schematic before, 26 of the 45 f0 codes are kept and 19 are one higher, and 23 of the 45 Q codes are kept and 22 are one higher, because the extraction reads f0 lower and Q higher. The same run printed a least room of 0.88 % to the f0 window (ss_cold_fast_passives at 300 Hz) and of 6.60 % to the Q window (ss_hot at 300 Hz).
+The table below gives the stored codes of the repaired filter (four feedback units, C2 of 40 pF and the B mirror's cascode). They were written by ``voutrim trim -j 2`` on the extraction whose hash is f742f15ee76a7f86, with no flag set, in 17 min 48 s on two cores of a shared machine. Each entry is the f0 code and the Q code. The same run printed a least room of 1.18 % to the f0 window (ss_cold_fast_passives at 2 kHz) and of 7.00 % to the Q window (ff_hot_slow_passives at 1 kHz). The Q codes run from 1 to 6, one to two below those of the former filter, because the smaller NMOS mirror lowers the excess phase.
 
 .. list-table::
    :header-rows: 1
@@ -999,67 +999,67 @@ The table below gives the stored codes of the commit that moved the search onto 
      - 8 kHz
      - 20 kHz
    * - tt
+     - 39, 2
+     - 40, 2
+     - 41, 3
+     - 43, 4
+     - 44, 4
+   * - ss_cold
+     - 38, 3
      - 39, 3
      - 40, 4
-     - 41, 4
-     - 42, 5
-     - 44, 6
-   * - ss_cold
-     - 37, 4
-     - 38, 5
-     - 39, 5
-     - 41, 6
-     - 43, 7
-   * - ff_hot
-     - 38, 2
-     - 40, 3
-     - 41, 4
+     - 41, 5
      - 43, 5
-     - 45, 6
+   * - ff_hot
+     - 38, 1
+     - 41, 2
+     - 42, 2
+     - 44, 3
+     - 45, 4
    * - ss_cold_fast_passives
-     - 29, 4
-     - 29, 5
-     - 30, 6
-     - 31, 7
-     - 32, 8
+     - 29, 3
+     - 30, 4
+     - 30, 4
+     - 32, 5
+     - 32, 6
    * - ff_hot_slow_passives
-     - 48, 2
-     - 51, 3
-     - 52, 3
-     - 55, 4
-     - 57, 5
+     - 49, 1
+     - 52, 2
+     - 53, 2
+     - 55, 3
+     - 58, 3
    * - tt_cold
-     - 32, 4
-     - 33, 5
-     - 34, 5
-     - 35, 6
-     - 36, 7
+     - 33, 2
+     - 34, 3
+     - 34, 4
+     - 36, 4
+     - 37, 5
    * - tt_hot
-     - 43, 2
-     - 45, 3
-     - 47, 4
-     - 49, 5
-     - 51, 6
+     - 44, 1
+     - 46, 2
+     - 47, 2
+     - 49, 3
+     - 51, 4
    * - ss_hot
-     - 44, 2
-     - 46, 3
-     - 47, 4
-     - 50, 5
-     - 52, 6
+     - 44, 1
+     - 47, 2
+     - 48, 2
+     - 50, 3
+     - 52, 4
    * - ff_cold
-     - 32, 4
-     - 33, 4
-     - 34, 5
-     - 36, 6
-     - 37, 7
+     - 33, 2
+     - 34, 3
+     - 34, 3
+     - 36, 4
+     - 37, 5
 
-ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 40 and 51 at 1 kHz. The stored code of tt at 1 kHz is 40. The hand value of section Results (998.3 Hz at code 39 from (2) with n = 1.356 and 20.00 pF) predicts code 39.1 for 1 kHz on the schematic with f0 proportional to the code, and the search on the schematic kept 39 (983.9 Hz loaded). On the extraction code 39 with Q code 3 reads 972.4 Hz loaded, 2.8 % below the target, while code 40 with Q code 4 reads 996.7 Hz loaded and 1006.9 Hz unloaded, so the search keeps 40.
+ff_hot and ff_hot_slow_passives share process, supply and temperature and differ only in the passives, and their stored f0 codes are 41 and 52 at 1 kHz. The stored code of tt at 1 kHz is 40 with Q code 2, which reads 987.8 Hz loaded and 995.0 Hz unloaded on the extraction.
 
 ``bpf_trim`` is a command bench. It reads SIGNOFF_CORNER, takes that corner's codes at 1 kHz and 8 kHz from ``trim/codes.csv``, sets them on the filter with the corner's header and netlist, and reads f0, Q and gain loaded and unloaded for the rows trim_1k, trim_8k, trim_q_1k and trim_q_8k. The codes it sets are printed as ``stored_f0_code_1k``, ``stored_q_code_1k`` and so on, named as settings so that no row can take them for a measurement. The bench reads only ``trim/codes.csv``, and its tests pass a stand-in file as a command-line argument, which ``signoff`` never gives. A corner missing from the file or a garbled file makes it exit non-zero. ``tests/test_trim.py`` holds the hashes in the file equal to those of the netlists just built and of the extraction, which ``make test`` writes before the tests run, and names ``make trim`` when a cell or the layout has changed without new codes. A fault's build never remakes the file, so a fault in the DAC or a capacitor meets the codes of the healthy filter.
 
-The stored codes meet the trim rows at every corner on the extraction, with f0 from 980.9 Hz to 1006.9 Hz at 1 kHz and from 7.877 kHz to 8.136 kHz at 8 kHz, and Q from 1.949 to 2.056 at 1 kHz and from 1.962 to 2.048 at 8 kHz (``signoff sim signoff/bpf.toml bpf_trim -j 2`` on the extraction of hash 2e6c7cd474f786d3). The least room to the f0 window is 1.09 % at 1 kHz (ss_cold_fast_passives) and 1.30 % at 8 kHz (ff_cold), and at tt it is 2.31 % and 1.47 %. The bench reads the figures that ``voutrim trim`` stored, since both simulate the same extraction at the same codes. The same command with the codes searched on the schematic before read 972.4 Hz to 1002.8 Hz and 7.810 kHz to 8.008 kHz on the same extraction. That is 1.0 % to 1.4 % below what the search had stored for those codes on the schematic, and it left 0.24 % of room at tt and 1 kHz. On the schematic, which lacks the wiring, the present codes read 994.3 Hz to 1019.0 Hz and 7.973 kHz to 8.236 kHz (``signoff sim signoff/bpf.toml bpf_trim --schematic -j 2``), with 0.05 % of room left at ff_cold and 8 kHz, so a run on the schematic no longer checks the stored codes.
+The stored codes were searched on the extraction that ``bpf_trim`` simulates, so the bench reads the figures that ``voutrim trim`` stored. On the 1 kHz setting these run from 987.8 Hz (tt) to 1008.2 Hz (tt_cold) loaded. The figures of the former filter's codes, searched on its own extraction (hash 2e6c7cd474f786d3), were 980.9 Hz to 1006.9 Hz at 1 kHz and 7.877 kHz to 8.136 kHz at 8 kHz, with the least room to the f0 window 1.09 % at 1 kHz (ss_cold_fast_passives). Wiring only adds capacitance, and a run on the schematic reads the stored codes about 1 % high, so it does not check them.
 
-Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` gives about 4.8 kHz at the stored code 40 by hand (the 4.9 kHz near code 41 of Design review, R8 and R17, scaled with the code). ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 996.7 Hz x 24/40 = 598 Hz by hand. At ss_cold_fast_passives the stored code is 29, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 33 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
+Two faults are run on row trim_1k. The opened C2 of ``tests/faults/c2_open.patch`` leaves LP about 0.5 pF, so the stored code 40 of tt gives about 988 Hz x sqrt(40 pF / 0.5 pF) = 8.8 kHz by hand. ``tests/faults/dac6_halved_msb.patch`` draws the MSB branch with 16 units, so the stored code 40 of tt (32 + 8) sinks the current of code 24, and f0 falls to about 987.8 Hz x 24/40 = 593 Hz by hand. At ss_cold_fast_passives the stored code is 30, which leaves the MSB off, so the fault changes nothing there. Every other corner stores 34 or more at 1 kHz, so the MSB is on and the fault can be caught at those eight corners. The fault readings quoted next are of the former hand sizes, from ``signoff run signoff/bpf.toml -j 5`` at commit 6a92563, where the stored code of tt was 41 and acted as 25 with the halved MSB. The opened C2 read 5.05 kHz loaded and 6.00 kHz unloaded at tt (4.5 kHz to 6.5 kHz over the corners). The halved MSB read 621 Hz and 627 Hz at tt, and f0 stayed at 1011 Hz at ss_cold_fast_passives (stored code 30), so that fault was caught at the other eight corners.
 
 The halved-MSB patch changes the layout generator as well, so the MSB branch has 16 units in the schematic and in the array, and the 16 freed slots become dummies in mirrored pairs. A second entry, ``dac6_halved_msb_extracted``, runs the same patch on row dac_gain_1k, which is judged on the extracted ``dac6``. By hand the code-40 gain falls to about 1.03 x 24/40 = 0.62. On a copy of commit 6b4dcf7 with the patch applied, LVS matched 85 devices, DRC was clean, and ``dac6_dc`` on the extracted cells read 0.595 (ss_cold) to 0.626 on dac_gain_1k at the nine corners.
 
