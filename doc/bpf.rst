@@ -334,11 +334,11 @@ Filter layout
 .. image:: bpf_layout.png
    :width: 100%
 
-``bpf`` places its ten cells in two columns either side of a channel of met2 lines, one line a net. The six OTAs are stacked on the left (xc2 at the bottom, then xc1, xb2, xb1, xd and xa), and ``dac6``, ``dacq4``, ``dampbias`` and ``bias`` on the right. The capacitor array lies below both columns on a field of its own. Each cell's port tracks run on met3 to both of its edges, and a met3 stub carries each port across the channel to its net's line, so the lines of the left column's nets and those of the right column's never share a stub. A net used by both columns has a line on each side, joined by a met3 track below the columns, and the capacitor array's pins rise on met4 to the tracks of BP, LP and VSS. Every port of ``bpf`` and the inner nets VBN, VCN, VCP, VBND, IDAC and IDAMP are labelled on their lines in the top cell. The instances keep the schematic's names, so a net inside a unit is named ``xa_tail`` and so on in the flat extraction. LVS cannot tell the twin units xb1 and xb2 (or xc1 and xc2) apart, so their inner nets come out unnamed, and no bench probes them. The block has one substrate ground.
+``bpf`` places its twelve cells in two columns either side of a channel of met2 lines, one line a net. The eight OTAs are stacked on the left (xc4 at the top, then xc3, xc2, xc1, xb2, xb1, xd and xa), and ``dac6``, ``dacq4``, ``dampbias`` and ``bias`` on the right. The capacitor array lies below both columns on a field of its own. Each cell's port tracks run on met3 to both of its edges, and a met3 stub carries each port across the channel to its net's line, so the lines of the left column's nets and those of the right column's never share a stub. A net used by both columns has a line on each side, joined by a met3 track below the columns, and the capacitor array's pins rise on met4 to the tracks of BP, LP and VSS. Every port of ``bpf`` and the inner nets VBN, VCN, VCP, VBND, IDAC and IDAMP are labelled on their lines in the top cell. The instances keep the schematic's names, so a net inside a unit is named ``xa_tail`` and so on in the flat extraction. LVS cannot tell the twin units xb1 and xb2 (or xc1 and xc2) apart, so their inner nets come out unnamed, and no bench probes them. The block has one substrate ground.
 
-The capacitor array holds the 22 units of 30 x 30 um in 4 rows of 6, at a pitch of 33.06 x 31.60 um. Each column holds one node, C1 C2 C1 C2 C2 C1 from the left, and the bottom row has two full-size dummy units, under the first and the fifth column. Rows times each node's column sum agree once the dummies are taken out, so both centroids lie on one point and a linear gradient in either direction moves C1 and C2 alike. A ring of narrow dummy plates 2 um wide surrounds the units. Every dummy has both plates on VSS and is dropped by LVS. The bottom plates (met3) are joined on VSS by met3 bars between the columns. Each column's top plates (met4) join in one met4 strip, which runs up to the BP collector above the array for C1 and down to the LP collector below it for C2, and LP rises to the top edge on a spine beside the array. Nothing is drawn below met3 under the plates and no via2 lies near a plate, so no plate straddles nwell, diffusion, tap, poly, li1 or met1 (capm.10 of the kit's periphery rules, which neither DRC deck checks). The top plates are drawn with a contact coverage of 2 %. At full coverage Magic counts 79 fF of met4 over met3 at each unit, which would add 4.3 % to each node.
+The capacitor array holds the 33 units of 30 x 30 um, 11 of C1 and 22 of C2, in 4 rows of 9. Each column holds one node, C1 on three columns and C2 on six, and three full-size dummy units fill the slots left over. The generator searches the columns and the dummies' places so that both nodes' centroids lie exactly on one point, so a linear gradient in either direction moves C1 and C2 alike. A ring of narrow dummy plates 2 um wide surrounds the units. Every dummy has both plates on VSS and is dropped by LVS. The bottom plates (met3) are joined on VSS by met3 bars between the columns. Each column's top plates (met4) join in one met4 strip, which runs up to the BP collector above the array for C1 and down to the LP collector below it for C2, and LP rises to the top edge on a spine beside the array. Nothing is drawn below met3 under the plates and no via2 lies near a plate, so no plate straddles nwell, diffusion, tap, poly, li1 or met1 (capm.10 of the kit's periphery rules, which neither DRC deck checks). The top plates are drawn with a contact coverage of 2 %. At full coverage Magic counts 79 fF of met4 over met3 at each unit, which would add 4.3 % to each node.
 
-The extracted capacitance on BP and LP, beside the schematic's 19.998 pF of units, is 264.9 fF and 222.9 fF (1.32 % and 1.11 %), of which the array itself gives about 89 fF and 107 fF and the rest comes from the channel lines, the joins and the OTAs' own tracks. By hand that lowers f0 by about half the sum, 1.2 %, and the stored code of tt at 1 kHz reads 972.7 Hz on the extraction against 983.9 Hz on the schematic (-1.1 %). The block is 80,020 um², against 50,000 um² in the stretch row area. The plan's estimate was 60,000 to 65,000 um². The columns are about 225 um tall above a capacitor field of about 209 x 138 um, and the right column leaves room beside the OTAs that this floorplan does not use.
+The wiring capacitance in signoff's extraction of the present layout is about 304 fF on BP and 382 fF on LP (sum of the capacitor cards on each node of ``build/extracted/bpf.spice``), 1.5 % of C1 and 1.0 % of C2, and the whole block has 3,862 fF of wiring (``signoff run signoff/bpf.toml --only drawn``). The stored codes are searched on this extraction (section Stored codes). The block is 308.56 x 451.22 um, 139,228 um², against 50,000 um² in the stretch row area. The capacitor field, 308.6 x 137.7 um, is now wider than the column of eight OTAs above it, and the floorplan was not reworked for it. The former layout of six OTAs and 22 units was 80,020 um².
 
 Every binding row of the filter holds on the extraction at the nine corners and in the 40 samples. The table gives each row's lowest and highest figure from ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 (extracted, nine corners, and the samples of the rows marked mc), beside ``signoff sim signoff/bpf.toml bpf_ac bpf_idd bpf_tune bpf_thd bpf_model bpf_trim --schematic --samples 0 -j 2`` at the same commit. The code search absorbs most of the wiring capacitance, so the searched f0 moves by under 1 %, while the stored codes read about 1.1 % lower. The model rows read about 1.2 % higher on the extraction, because ``bpf_model`` counts only the MIM units of each node and not the wiring. The DAC rows are in section DAC layout. At that commit the DAC arrays drew fewer contacts than now (see below). The restored contacts add capacitance on VSS and IREF only, and the filter's rows were not run again after that change.
 
@@ -1066,11 +1066,11 @@ The halved-MSB patch changes the layout generator as well, so the MSB branch has
 Supply current
 --------------
 
-``bpf_idd`` searches its own codes at the 2 kHz setting (IREF 7.22 nA, target 2 kHz, Q = 2) and reads the current of the VDD source at the operating point of the kept codes. IREF is drawn from VDD, so the figure contains it. Each symmetric unit draws twice its tail, the units' ``bias`` four unit currents and ``dampbias`` two damping tails, so with the unit tail I = IREF x code / 32 and the damping factor k = (16 + q) / 16
+``bpf_idd`` searches its own codes at the 2 kHz setting (IREF 7.22 nA, target 2 kHz, Q = 2) and reads the current of the VDD source at the operating point of the kept codes. IREF is drawn from VDD, so the figure contains it. Each symmetric unit draws twice its tail (seven units at the unit tail and OTA D at the damping tail), the units' ``bias`` four unit currents and ``dampbias`` two damping tails, so with the unit tail I = IREF x code / 32 and the damping factor k = (16 + q) / 16
 
 .. code-block:: text
 
-   IDD = 5 x 2 I + 2 k I + 4 I + 2 k I + IREF = (14 + 4 k) I + IREF
+   IDD = 7 x 2 I + 2 k I + 4 I + 2 k I + IREF = (18 + 4 k) I + IREF
 
 In the adoption run the search of ``bpf_idd`` kept code 40 and Q code 4 at tt, which are also the stored codes of tt at 2 kHz. With I = 7.22 nA x 40/32 = 9.03 nA and k = 20/16, the sum gives 178.7 nA, and the bench read 181.0 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners of the same run the supply current runs from 133 nA at ss_cold_fast_passives (code 30) to 237 nA at ff_hot_slow_passives (code 52), against the limit of 0.5 uA.
 
