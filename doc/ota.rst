@@ -122,7 +122,7 @@ Each cell is two rows with a routing channel between them, the NMOS row at the b
 
 The input pair is the subcell ``ota_input_pair``, one row of 13.85/1 fingers interleaved ABBAABBA with a dummy at each end, inside a closed p-tap ring on VSS. The dummies have gate, drain and source on VSS, so LVS drops them. Mirror pairs sit side by side in the same orientation. Every net has one met3 track in the channel, reached on met2 from the NMOS row and on met4 from the PMOS row. Every port's track runs to both edges of the cell, where the filter's top cell meets it. Every port is labelled on its track in the top cell in pin order, and the inner nets TAIL, DA, DB, PC, NM, NC (``ota``) and NX (``bias``) carry labels too, so that the testbenches can probe them after extraction. Magic writes the inner names in lower case, which ngspice does not distinguish.
 
-With the adopted sizes the ``ota`` cell is 70.05 um wide and 35.39 um tall, its ``ota_input_pair`` 22.47 um by 15.84 um, and the ``bias`` cell 76.77 um by 22.54 um (bounding boxes of the GDS files of the adoption run described under Results).
+With the refined sizes the ``ota`` cell was 70.05 um wide and 35.39 um tall, its ``ota_input_pair`` 22.47 um by 15.84 um, and the ``bias`` cell 76.77 um by 22.54 um (bounding boxes of the GDS files of the adoption run described under Results).
 
 A size table with a missing or non-numeric width or length, or an unknown cell name, stops the generator before it writes any file.
 
@@ -138,7 +138,7 @@ Testbenches
 Results
 -------
 
-The figures below are for the extracted netlists of the adopted sizes. They come from the adoption run, ``signoff run signoff/ota.toml`` after ``make schematic netlist layout guard-ring`` on a copy of commit 11dfdb7 whose size table and stored codes were replaced by those of commit 6e4596f. The copy's sheets, benches and sign-off configuration are then those of commit 6e4596f. The run ended SIGNOFF PASS, with DRC, LVS and extraction clean, every row met and every planted fault caught. Every bench runs with ``gmin`` set to 1e-15 S. ngspice's default of 1 pS across every junction would add a conductance comparable with the output conductance at the 1 kHz tail and read the gain about 7 dB low (84.5 dB against 91.2 dB at tt, from ``signoff sim signoff/ota.toml ota_ac -j 2`` on the extracted netlists of a copy of commit 6e4596f with the ``gmin`` option taken out).
+The figures below are for the extracted netlists of the refined unit, with the 6.05/12 NMOS mirror and without the B mirror's cascode, and they were not run again on the present unit. They come from the adoption run, ``signoff run signoff/ota.toml`` after ``make schematic netlist layout guard-ring`` on a copy of commit 11dfdb7 whose size table and stored codes were replaced by those of commit 6e4596f. The copy's sheets, benches and sign-off configuration are then those of commit 6e4596f. The run ended SIGNOFF PASS, with DRC, LVS and extraction clean, every row met and every planted fault caught. Every bench runs with ``gmin`` set to 1e-15 S. ngspice's default of 1 pS across every junction would add a conductance comparable with the output conductance at the 1 kHz tail and read the gain about 7 dB low (84.5 dB against 91.2 dB at tt, from ``signoff sim signoff/ota.toml ota_ac -j 2`` on the extracted netlists of a copy of commit 6e4596f with the ``gmin`` option taken out).
 
 .. list-table::
    :header-rows: 1
