@@ -83,9 +83,12 @@ OTA A (VIN against VCM) and OTA D (VCM against BP, at the damping tail) drive BP
    * - n
      - 1.356
      - slope factor of the input finger (the adopted finger at its own source-bulk voltage, 1 kHz tail, tt)
-   * - c
+   * - c1
      - 20 pF
-     - C1 and C2
+     - C1 on BP
+   * - c2
+     - 40 pF
+     - C2 on LP, twice C1 in the filter
    * - cm
      - 1 pF
      - mirror capacitance of a unit
@@ -107,7 +110,7 @@ With the excess phase of one pole in each integrator, ω0 τ = 2 Cm / C at f0, w
 Fit
 ~~~
 
-``make fit-model`` extracts the filter with ``signoff extract`` and runs ``voutrim fit-model``, which writes ``models/bpf_fit.csv`` with a first line that names the command and the hash of the extracted netlist. At each corner of the filter's limits file, with that corner's nominal models, the extracted filter runs at the stored f0 codes of the 1 kHz and 8 kHz settings with the stated load, once at Q code 0 and once at Q code 15. n stays at its default and c takes the capacitor corner's value (20.00 pF, 22.44 pF high, 17.69 pF low). At Q code 0 the code gain and Cm are solved so that the model's response, read as the benches read it (f0 as the geometric mean of the -3 dB points, and Q), gives the filter's f0 and Q within 0.01 %. At Q code 15 the Q step gain is solved the same way with gain and Cm held. The model's response in this fit is its small-signal transfer function in ``voutrim.vamodel``, which ``tests/test_vamodel.py`` holds to the compiled model: from responses that ngspice computed with the OSDI file at a code gain of 1.05, Cm of 0.7 pF and a Q step gain of 0.85, the fit returns 1.04990, 0.69984 pF and 0.85011.
+``make fit-model`` extracts the filter with ``signoff extract`` and runs ``voutrim fit-model``, which writes ``models/bpf_fit.csv`` with a first line that names the command and the hash of the extracted netlist. At each corner of the filter's limits file, with that corner's nominal models, the extracted filter runs at the stored f0 codes of the 1 kHz and 8 kHz settings with the stated load, once at Q code 0 and once at Q code 15. n stays at its default, c1 takes the capacitor corner's value (20.00 pF, 22.44 pF high, 17.69 pF low) and c2 twice that. The fit file's column c holds c1. At Q code 0 the code gain and Cm are solved so that the model's response, read as the benches read it (f0 as the geometric mean of the -3 dB points, and Q), gives the filter's f0 and Q within 0.01 %. At Q code 15 the Q step gain is solved the same way with gain and Cm held. The model's response in this fit is its small-signal transfer function in ``voutrim.vamodel``, which ``tests/test_vamodel.py`` holds to the compiled model: from responses that ngspice computed with the OSDI file at a code gain of 1.05, Cm of 0.7 pF and a Q step gain of 0.85, the fit returns 1.04990, 0.69984 pF and 0.85011.
 
 The plan fitted only Cm and the code gain at Q code 0. With those two the model read Q at the stored codes up to 8.5 % low (ss_cold_fast_passives at 8 kHz), and Q was outside 3 % at six corners and settings, because the narrow sixteenths of ``dacq4`` carry 0.81 to 1.05 of a nominal sixteenth over the corners (Band-pass filter, section DAC design). The Q step gain is therefore fitted too, at the top of the Q window, and the comparison runs at the stored Q codes of 2 to 7, between the two fitted points.
 
