@@ -352,8 +352,8 @@ def description():
     return [
         f"``{CELL}`` is a second-order OTA-C band-pass filter on SKY130 for a 1.5 V supply. It is a two-integrator "
         "loop of subthreshold OTA units with grounded MIM capacitors of 20 pF on BP and 40 pF on LP, and it gives "
-        "a band-pass output BP and a low-pass output LP. The reference current IREF sets the band, a 6-bit code trims f0 and a 4-bit "
-        "code trims Q to 2. The design is described in Band-pass filter.",
+        "a band-pass output BP and a low-pass output LP. The reference current IREF sets the band, a 6-bit code "
+        "trims f0 and a 4-bit code trims Q to 2. The design is described in Band-pass filter.",
         "",
     ]
 
