@@ -1261,7 +1261,7 @@ The stretch rows at 75 mV are missed by the plain input pair at every corner, an
 Model
 -----
 
-``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the four loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner. The present units give 20.00 pF nominal, 22.44 pF high and 17.69 pF low (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the commit that changed the units to 30 x 30 um), and the former units of the adoption run gave 20.12 pF, 22.52 pF and 17.84 pF. f0 follows from (2) and (9) with two units for each loop transconductance, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the six loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner. The present units give 20.00 pF nominal, 22.44 pF high and 17.69 pF low (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the commit that changed the units to 30 x 30 um), and the former units of the adoption run gave 20.12 pF, 22.52 pF and 17.84 pF. f0 follows from (2) and (9) as sqrt(GmB GmC / (C1 C2)) / (2 pi), with the tails of the two B units and the four C units, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
 
 The swept finger and the tails are found by their nets in the netlist that the bench is given, since the device names of an extraction are not known in advance. An input finger of xb1 is an NMOS with its gate on BP and its drain or source on the TAIL of xb1, and a tail is an NMOS between a unit's TAIL and VSS. In the schematic netlist the units are ``ota`` instances, so these nets are ``xb1.tail`` and so on. Magic's extraction is flat, with the inner nets of a unit named ``xb1_tail`` and ``xb1_da`` and its devices named ``X0``, ``X1`` and so on, and drain and source may come in either order. An RC extraction splits each net into pieces named ``xb1_tail__*``, which count as their net, and the voltages of the swept finger are read on its own terminals. The currents of a tail drawn in parts are added. A finger shorted on the tail and a MIM unit with both plates on VSS are dummies and are skipped. The bench stops with a message when it finds no finger, fingers on two drain nets, fingers of another size or number than ``cells/sizes.toml`` gives (``m`` and ``mult`` count as fingers), or a loop unit without a tail. ``tests/test_bpf_model.py`` checks the finder on a flat netlist written by hand in the form of Magic's extraction and on the schematic, and runs the bench at tt on the schematic and on a flat copy of it with renumbered devices. The flat copy has no junction areas. In a run of both at tt, at commit 264dd60 (the former capacitor units) with the finder in place, they agreed within 0.01 % in n (1.3563), the tail current (4.631 nA) and the predicted f0 at 1 kHz (1044.3 Hz). In the extracted filter the inner nets of the twin units have no names, because LVS cannot tell xb1 from xb2 or xc1 from xc2. An unnamed tail is then told by its gate (VBN) and by the input that only its pair of units takes (BP for the B units, LP for the C units), and the two twins take the names xb1 and xb2 (or xc1 and xc2) in the order of their nets, which no figure can tell apart. No extraction is committed as a test case, because extraction output is kept out of the repository. The tests rename the tails of the hand-written flat case to unnamed nets instead, and a twin without its input fails.
 

@@ -45,7 +45,7 @@ A missing key, a value without a unit or with the wrong unit, a target that the 
 Method
 ------
 
-The unit tail at each setting follows from f0 = Gm / (2 pi C) with Gm = Itail / (n VT) for two units, (2) and (9), with n of the input finger at its own current from ``build/char/operating.csv`` (see Characterisation, section Operating points). The same equation with each corner's n, VT and capacitor corner gives the f0 code that the search will need, and the command stops when it leaves the window. The input pair is the narrowest finger, at the landed length and count, that keeps the inversion coefficient IC = ID / (2 n mu Cox VT² W/L) under 0.1 at the highest tail and holds its own offset within half the budget. mu and Cox come from the kit's nfet_01v8 parameters. The diode loads and PMOS mirrors are 20 times narrower in W/L than the input side. The offset is the quadrature sum over the device pairs of each pair's threshold mismatch, from the kit's mismatch parameters, referred to the input, and it is sized to 3 sigma under the limit with a margin of two standard errors of a sigma estimated from 40 samples. The mirrors share what the input pair leaves equally, and the NMOS mirror keeps its landed W/L because the VCN stack of ``bias`` copies it. The headroom of the tail and the pair at VCM uses the input device's VGS at its current with its body effect, against 4 VT at each corner. HD3 at the THD input follows from the tanh law (7), x²/12 with x = V / (2 n VT). GBW and the dominant pole come from (10) and (11), and the excess phase at f0 from the mirror poles, each near gm / C of the mirror's gate. The tail, cascodes, ``bias``, ``dampbias``, the DACs and the capacitors are kept as in ``cells/sizes.toml``.
+The unit tail at each setting follows from f0 = sqrt(GmB GmC / (C1 C2)) / (2 pi) with two B units, four C units and C2 = 2 C1, which is 2 Gu / (2 pi C1) with Gu = Itail / (2 n VT) of one unit, (2) and (9), with n of the input finger at its own current from ``build/char/operating.csv`` (see Characterisation, section Operating points). The same equation with each corner's n, VT and capacitor corner gives the f0 code that the search will need, and the command stops when it leaves the window. The input pair is the narrowest finger, at the landed length and count, that keeps the inversion coefficient IC = ID / (2 n mu Cox VT² W/L) under 0.1 at the highest tail and holds its own offset within half the budget. mu and Cox come from the kit's nfet_01v8 parameters. The diode loads and PMOS mirrors are 20 times narrower in W/L than the input side. The offset is the quadrature sum over the device pairs of each pair's threshold mismatch, from the kit's mismatch parameters, referred to the input, and it is sized to 3 sigma under the limit with a margin of two standard errors of a sigma estimated from 40 samples. The mirrors share what the input pair leaves equally, and the NMOS mirror keeps its landed W/L because the VCN stack of ``bias`` copies it. The headroom of the tail and the pair at VCM uses the input device's VGS at its current with its body effect, against 4 VT at each corner. HD3 at the THD input follows from the tanh law (7), x²/12 with x = V / (2 n VT). GBW and the dominant pole come from (10) and (11), and the excess phase at f0 from the mirror poles, each near gm / C of the mirror's gate. The tail, cascodes, ``bias``, ``dampbias``, the DACs and the capacitors are kept as in ``cells/sizes.toml``.
 
 The characterisation covers the landed device sizes only. The sized input pair runs at up to 7.3 times the highest characterised current per square, so the command holds n and gm/ID at the nearest characterised point and says so in its report.
 

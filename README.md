@@ -12,7 +12,7 @@ The cells are drawn in xschem, laid out by Python that writes Magic Tcl, and jud
 | device characterisation | `voutrim characterise`: n, I_do and gm/ID of every `ota` device size at nine corners (see `doc/characterisation.rst`) |
 | weak-inversion model and `wi_model` bench | equations (2), (9), (10) and (11) of the reference paper within 7 % of ngspice at nine corners (see `doc/model.rst`) |
 | spread and tanh studies | `voutrim study spread` and `voutrim study tanh`: Fig. 7 and Fig. 8 of the reference paper on the kit's devices and the `ota` cell (see `doc/studies.rst`) |
-| `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic and generated layout of every cell and of the whole filter, DRC, LVS and extraction clean; f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, stored-code, supply, THD, model and DAC rows met on the extracted filter, tuning stretch rows met, 75 mV THD and area stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF PASS (see `doc/bpf.rst`) |
+| `bpf` band-pass filter with `dac6`, `dacq4` and `dampbias` | schematic and generated layout of every cell and of the whole filter, DRC, LVS and extraction clean; f0 and Q code search in every filter bench at nine corners and in 40 samples; f0, Q, gain, stored-code, supply, THD (also in 40 mismatch samples at tt and ss_cold_fast_passives), model and DAC rows met on the extracted filter, tuning stretch rows met, 75 mV THD and area stretch rows missed; `signoff run signoff/bpf.toml` ends SIGNOFF PASS (see `doc/bpf.rst`) |
 | `voutrim size` | sizes the `ota` cell from `specs/bpf.toml` and the characterisation at each device's operating current, with no simulation, and writes the sizes and sheets; compared with the hand sizes in `doc/size.rst` |
 | `voutrim refine` | refines the `ota` cell's sizes with ngspice at every corner under Optuna's TPE sampler, counted in runs, and writes the kept sizes to `build/refine/`; its kept unit is the adopted design of `cells/sizes.toml`, and `voutrim study refine-start` compares the weak-inversion start with random starts (see `doc/refine.rst`) |
 | stored trim codes | `voutrim trim` searches Magic's extraction of the filter and writes `trim/codes.csv` for nine corners and five settings, with the room of each code to its row; `bpf_trim` meets the trim rows with them on the extracted filter |
