@@ -218,19 +218,26 @@ def readout(sizes):
     return names
 
 
-def deck(corner, sizes, tails, finger, ends, width, length):
+def finger_circuit(biases, width, length):
+    """One finger of the swept unit at each setting, as in wi_model, at the unit's own source-bulk,
+    gate and drain voltages."""
     circuit = ["* one finger of the swept unit at each setting, as in wi_model", "vsweep SWEEP VSS 0"]
     for tag, *_ in SETTINGS:
+        source, gate, drain = (biases[f"{name}_{tag}"] for name in ("vsb", "vgs", "vds"))
         circuit += [
-            f"vsource_{tag} FS_{tag} VSS 0",
-            f"vdrain_{tag} FD_{tag} FS_{tag} 0",
+            f"vsource_{tag} FS_{tag} VSS {source:.9g}",
+            f"vdrain_{tag} FD_{tag} FS_{tag} {drain:.9g}",
             f"egate_{tag} FGS_{tag} FS_{tag} SWEEP VSS 1",
-            f"vgate_{tag} FG_{tag} FGS_{tag} 0",
+            f"vgate_{tag} FG_{tag} FGS_{tag} {gate:.9g}",
             f"xfinger_{tag} FD_{tag} FG_{tag} FS_{tag} VSS sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1",
         ]
+    return circuit
 
+
+def deck(corner, sizes, tails, finger, ends):
+    """The code search at both settings, then the operating point of the kept codes, unloaded."""
     # both plates on VSS, so the units load nothing and read the corner's own capacitance
-    circuit.append("* one capacitor unit of each drawn size")
+    circuit = ["* one capacitor unit of each drawn size"]
     for index, (w, l) in enumerate(sizes):
         circuit.append(f"xunit_{index} VSS VSS {CAPACITOR} w={w:g} l={l:g}")
 
@@ -250,9 +257,6 @@ def deck(corner, sizes, tails, finger, ends, width, length):
             f"let vsb_{tag} = v({top}.{source})",
             f"let vgs_{tag} = v({gate}_{tag}) - v({top}.{source})",
             f"let vds_{tag} = v({top}.{drain}) - v({top}.{source})",
-            f"alter vsource_{tag} dc = $&vsb_{tag}",
-            f"alter vgate_{tag} dc = $&vgs_{tag}",
-            f"alter vdrain_{tag} dc = $&vds_{tag}",
             f"let finger_gm_{tag} = @{finger.probe(top)}[gm]",
         ]
         for units in LOOP.values():
@@ -260,11 +264,6 @@ def deck(corner, sizes, tails, finger, ends, width, length):
                 after.append(f"let tail_{instance}_{tag} = {tail_current(tails[instance], top)}")
     names = readout(sizes)
     after += ["print " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
-    after += [
-        "set wr_singlescale",
-        f"dc vsweep {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}",
-        "wrdata sweep.txt " + " ".join(f"i(vdrain_{tag})" for tag, *_ in SETTINGS),
-    ]
 
     text = filterbench.searched_deck(f"bpf_model at {corner['SIGNOFF_CORNER']}", SETTINGS,
                                      f'"{corner["SIGNOFF_NETLIST"]}"', after=after)
@@ -276,6 +275,24 @@ def deck(corner, sizes, tails, finger, ends, width, length):
     lines[lines.index(filterbench.MODELS)] = f'.include "{corner["SIGNOFF_HEADER"]}"'
     place = lines.index(".control")
     lines[place:place] = circuit + [""]
+    return "\n".join(lines) + "\n"
+
+
+def finger_deck(corner, biases, width, length):
+    """The finger sweep on its own, since each point of a sweep in the filter's deck would solve
+    both filters again, with gmin stepping, for a device that does not touch them."""
+    lines = [
+        f"bpf_model finger sweep at {corner['SIGNOFF_CORNER']}",
+        f'.include "{corner["SIGNOFF_HEADER"]}"',
+        "vss VSS 0 0",
+        *finger_circuit(biases, width, length),
+        ".control",
+        "set wr_singlescale",
+        f"dc vsweep {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}",
+        "wrdata sweep.txt " + " ".join(f"i(vdrain_{tag})" for tag, *_ in SETTINGS),
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -326,8 +343,13 @@ def measure(corner):
     width, length, count = finger_size()
     check_fingers(fingers, width, length, count)
 
-    text = deck(corner, drawn_sizes(found), tails, fingers[0], ends, width, length)
+    text = deck(corner, drawn_sizes(found), tails, fingers[0], ends)
     output = spice.run(text, folder, "bpf_model")
+    biases = spice.printed(output, [f"{name}_{tag}" for tag, *_ in SETTINGS for name in ("vsb", "vgs", "vds")])
+
+    # a sweep left in the folder must never be read as this run's
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    spice.run(finger_deck(corner, biases, width, length), folder, "bpf_model_finger")
     sweep = table(folder / "sweep.txt", 1 + len(SETTINGS))
     return evaluate(corner, output, sweep, found, (width, length, count))
 

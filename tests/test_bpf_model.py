@@ -158,12 +158,27 @@ def test_finder_on_the_hierarchical_form():
 def test_deck_probes_the_flat_nets():
     fingers, ends, tails = bpf_model.find_units(flat_case())
     corner = {"SIGNOFF_CORNER": "tt", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": "header.spice"}
-    lines = bpf_model.deck(corner, [(50, 50)], tails, fingers[0], ends, 13.85, 1.0).splitlines()
+    lines = bpf_model.deck(corner, [(50, 50)], tails, fingers[0], ends).splitlines()
     for tag in ("1k", "8k"):
         assert f"let vds_{tag} = v(x{tag}.xb1_da) - v(x{tag}.xb1_tail)" in lines
         assert f"let finger_gm_{tag} = @m.x{tag}.x8.msky130_fd_pr__nfet_01v8[gm]" in lines
         assert f"let tail_xc2_{tag} = abs(@m.x{tag}.x29.msky130_fd_pr__nfet_01v8[id])" in lines
         assert f"let tail_xc4_{tag} = abs(@m.x{tag}.x43.msky130_fd_pr__nfet_01v8[id])" in lines
+    assert not any(line.startswith(("dc ", "xfinger_")) for line in lines)
+
+
+def test_finger_sweeps_alone_at_the_unit_biases():
+    corner = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice"}
+    biases = {"vsb_1k": 0.1251, "vgs_1k": 0.4402, "vds_1k": 0.6303, "vsb_8k": 0.1504, "vgs_8k": 0.5005, "vds_8k": 0.5806}
+    lines = bpf_model.finger_deck(corner, biases, 13.85, 1.0).splitlines()
+    assert lines[1] == '.include "header.spice"'
+    assert "vsource_8k FS_8k VSS 0.1504" in lines
+    assert "vgate_1k FG_1k FGS_1k 0.4402" in lines
+    assert "vdrain_1k FD_1k FS_1k 0.6303" in lines
+    assert "xfinger_8k FD_8k FG_8k FS_8k VSS sky130_fd_pr__nfet_01v8 w=13.85 l=1 nf=1" in lines
+    assert not any("bpf" in line.split() for line in lines)
+    with pytest.raises(KeyError):
+        bpf_model.finger_deck(corner, {"vsb_1k": 0.1}, 13.85, 1.0)
 
 
 def test_tail_in_two_parts_is_summed():
