@@ -340,116 +340,96 @@ The capacitor array holds the 33 units of 30 x 30 um, 11 of C1 and 22 of C2, in 
 
 The wiring capacitance in signoff's extraction of the present layout is about 304 fF on BP and 382 fF on LP (sum of the capacitor cards on each node of ``build/extracted/bpf.spice``), 1.5 % of C1 and 1.0 % of C2, and the whole block has 3,862 fF of wiring (``signoff run signoff/bpf.toml --only drawn``). The stored codes are searched on this extraction (section Stored codes). The block is 308.56 x 451.22 um, 139,228 um², against 50,000 um² in the stretch row area. The capacitor field, 308.6 x 137.7 um, is now wider than the column of eight OTAs above it, and the floorplan was not reworked for it. The former layout of six OTAs and 22 units was 80,020 um².
 
-Every binding row of the filter holds on the extraction at the nine corners and in the 40 samples. The table gives each row's lowest and highest figure from ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 (extracted, nine corners, and the samples of the rows marked mc), beside ``signoff sim signoff/bpf.toml bpf_ac bpf_idd bpf_tune bpf_thd bpf_model bpf_trim --schematic --samples 0 -j 2`` at the same commit. The code search absorbs most of the wiring capacitance, so the searched f0 moves by under 1 %, while the stored codes read about 1.1 % lower. The model rows read about 1.2 % higher on the extraction, because ``bpf_model`` counts only the MIM units of each node and not the wiring. The DAC rows are in section DAC layout. At that commit the DAC arrays drew fewer contacts than now (see below). The restored contacts add capacitance on VSS and IREF only, and the filter's rows were not run again after that change.
+Every binding row of the filter holds on the extraction at the nine corners and in the 40 samples. The table gives each row's lowest and highest figure from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit f7eaa2f, after ``make install netlist layout lef model extract guard-ring`` (Magic's capacitance extraction, nine corners, and the samples of the rows marked mc, 40 at tt and for thd_1k_mc and thd_8k_mc 40 more at ss_cold_fast_passives). Its spec check passed all 37 items in 1330 s on six cores of a machine that ran other work. The schematic was not run again for this table. The model rows read about 5 % to 8 % high because ``bpf_model`` counts only the MIM units of each node and not the wiring, and its n is that of one finger. The DAC rows are in section DAC layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 34 34
+   :widths: 30 12 40
 
    * - row
      - unit
      - extracted, lowest to highest
-     - schematic, lowest to highest
    * - f0_1k
      - Hz
-     - 981.3 to 1007
-     - 983.9 to 1015
+     - 987.8 to 1016
    * - f0_8k
      - Hz
-     - 7880 to 8139
-     - 7894 to 8121
+     - 7905 to 8143
    * - f0_1k_mc
      - Hz
-     - 981.5 to 1018
-     - not run (samples)
+     - 985.7 to 1015
    * - f0_8k_mc
      - Hz
-     - 7872 to 8126
-     - not run (samples)
+     - 7881 to 8123
    * - q_1k
      - 
-     - 1.949 to 2.056
-     - 1.944 to 2.032
+     - 1.94 to 2.049
    * - q_8k
      - 
-     - 1.963 to 2.049
-     - 1.949 to 2.062
+     - 1.948 to 2.049
    * - q_1k_mc
      - 
-     - 1.941 to 2.064
-     - not run (samples)
+     - 1.936 to 2.061
    * - q_8k_mc
      - 
-     - 1.941 to 2.058
-     - not run (samples)
+     - 1.944 to 2.053
    * - gain_f0_1k
      - dB
-     - -0.186 to 0.281
-     - -0.204 to 0.193
+     - -0.2745 to 0.216
    * - gain_f0_8k
      - dB
-     - -0.126 to 0.251
-     - -0.171 to 0.301
+     - -0.2284 to 0.2008
    * - trim_1k
      - Hz
-     - 972.7 to 1003
-     - 983.9 to 1015
+     - 987.8 to 1016
    * - trim_8k
      - Hz
-     - 7812 to 8011
-     - 7894 to 8121
+     - 7905 to 8143
    * - trim_q_1k
      - 
-     - 1.993 to 2.096
-     - 1.944 to 2.032
+     - 1.94 to 2.049
    * - trim_q_8k
      - 
-     - 2.008 to 2.134
-     - 1.949 to 2.062
+     - 1.948 to 2.049
    * - idd_2k
      - uA
-     - 0.135 to 0.237
-     - 0.133 to 0.237
+     - 0.1574 to 0.2875
    * - thd_1k
      - %
-     - 0.313 to 0.868
-     - 0.315 to 0.825
+     - 0.06835 to 0.1791
    * - thd_8k
      - %
-     - 0.281 to 0.665
-     - 0.266 to 0.630
+     - 0.06105 to 0.1273
+   * - thd_1k_mc
+     - %
+     - 0.03813 to 0.496
+   * - thd_8k_mc
+     - %
+     - 0.04361 to 0.4859
    * - f0_model_1k
      - %
-     - 2.949 to 5.641
-     - 1.769 to 4.558
+     - 4.152 to 7.601
    * - f0_model_8k
      - %
-     - 4.075 to 6.132
-     - 2.855 to 5.017
+     - 4.912 to 7.662
    * - tune_300
      - Hz
-     - 295.5 to 306.5
-     - 294.4 to 304.7
+     - 295.3 to 304.5
    * - tune_20k
      - Hz
-     - 19700 to 20277
-     - 19724 to 20319
+     - 19676 to 20231
    * - tune_q_300
      - 
-     - 1.937 to 2.068
-     - 1.941 to 2.073
+     - 1.942 to 2.055
    * - tune_q_20k
      - 
-     - 1.956 to 2.040
-     - 1.947 to 2.056
+     - 1.967 to 2.038
    * - thd75_1k
      - %
-     - 1.520 to 3.299
-     - 1.536 to 3.156
+     - 1.082 to 2.443
    * - thd75_8k
      - %
-     - 1.401 to 3.101
-     - 1.312 to 2.950
+     - 1.052 to 2.449
 
 ``signoff run signoff/bpf.toml`` judges every filter row on Magic's extraction of the whole filter with capacitance (``extraction = "c"`` in the configuration's ``[vars]``). With wire resistance as well (``-D extraction=rc``) the extraction holds about 34,600 resistors, 32,700 of them on VSS in the rings, the tap rows, the dummies and the units' contacts, and ``bpf_trim`` took 5 min 20 s at tt against 10 s with capacitance alone and 3 s on the schematic (probes of the tree before commit 475b9f2, with the sweeps of 10 Hz to 1 MHz). A whole run with resistance would take many hours on two cores, so it is not part of CI, and ``signoff/pending`` says so. The resistance does not move the figures at these currents, as the plan expected. In a probe at tt both extractions gave the stored-code f0 at 1 kHz as 972.71 Hz, and at 8 kHz 7883.2 Hz against 7880.1 Hz (0.04 %), with Q 2.0665 in both.
 
@@ -1163,7 +1143,7 @@ Distortion
 
 The THD figure is checked once against the tanh law (7). One ``ota`` unit of the adopted sizes at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py`` (the tanh deck of ``tests/test_thd.py`` run on the adopted ``ota`` and ``bias`` netlists). The law gives x²/12 = 0.381 % with x = V/(2 n VT) and n = 1.356, the n of the adopted finger from ``bpf_model`` at tt in the adoption run. ``tests/test_thd.py`` holds the simulated HD3 within 0.8 to 1.25 times the law.
 
-The figures below are from ``bpf_thd`` in the adoption run. The 15 mV columns give the loaded and the unloaded record.
+The figures below are from ``bpf_thd`` in the run of the results table (commit f7eaa2f, extracted). The 15 mV columns give the loaded and the unloaded record.
 
 .. list-table::
    :header-rows: 1
@@ -1175,54 +1155,54 @@ The figures below are from ``bpf_thd`` in the adoption run. The 15 mV columns gi
      - THD 1k, 75 mV (%)
      - THD 8k, 75 mV (%)
    * - tt
-     - 0.49, 0.40
-     - 0.38, 0.37
-     - 2.04
-     - 1.86
-   * - ss_cold
-     - 0.71, 0.58
-     - 0.50, 0.50
-     - 2.89
-     - 2.66
-   * - ff_hot
-     - 0.42, 0.34
-     - 0.33, 0.32
-     - 1.69
-     - 1.58
-   * - ss_cold_fast_passives
-     - 0.82, 0.65
-     - 0.65, 0.65
-     - 3.15
-     - 3.03
-   * - ff_hot_slow_passives
-     - 0.37, 0.31
-     - 0.27, 0.27
+     - 0.12, 0.08
+     - 0.09, 0.08
+     - 1.62
      - 1.53
-     - 1.31
+   * - ss_cold
+     - 0.15, 0.10
+     - 0.09, 0.08
+     - 2.40
+     - 2.30
+   * - ff_hot
+     - 0.11, 0.08
+     - 0.08, 0.07
+     - 1.16
+     - 1.15
+   * - ss_cold_fast_passives
+     - 0.18, 0.11
+     - 0.13, 0.12
+     - 2.44
+     - 2.45
+   * - ff_hot_slow_passives
+     - 0.09, 0.07
+     - 0.06, 0.06
+     - 1.08
+     - 1.05
    * - tt_cold
-     - 0.72, 0.57
-     - 0.55, 0.54
-     - 2.92
-     - 2.74
+     - 0.17, 0.11
+     - 0.12, 0.11
+     - 2.43
+     - 2.41
    * - tt_hot
-     - 0.39, 0.32
-     - 0.31, 0.30
-     - 1.57
-     - 1.46
+     - 0.10, 0.07
+     - 0.07, 0.07
+     - 1.12
+     - 1.11
    * - ss_hot
-     - 0.38, 0.32
-     - 0.28, 0.28
-     - 1.57
-     - 1.37
+     - 0.10, 0.07
+     - 0.07, 0.07
+     - 1.14
+     - 1.13
    * - ff_cold
-     - 0.67, 0.52
-     - 0.51, 0.50
-     - 2.82
-     - 2.75
+     - 0.16, 0.10
+     - 0.10, 0.09
+     - 2.41
+     - 2.38
 
 The 15 mV rows (1 % at most) hold at every corner on nominal models and in every mismatch sample, with the largest figure at -40 °C, where VT is smallest. At 15 mV the second harmonic dominates. ``bpf_thd_mc`` measures it in 40 mismatch samples at tt and at ss_cold_fast_passives (rows thd_1k_mc and thd_8k_mc). It is a command bench that writes one deck for each setting with one filter, runs the code search of ``bpf_thd`` in the sample, then the loaded 15 mV transient of ``bpf_thd``, and prints thd_1k_pct and thd_8k_pct. One filter a deck costs about a third of a deck with both, which keeps the 80 runs inside the CI budget.
 
-Each unit's mirrors carry a DC current error, and the loop makes OTA C (and OTA B, for its own) take up the errors by running its pair off balance. A tanh pair off balance by x = Vos / (2 n VT) adds second harmonic of about x times its input amplitude over 4 n VT, so any current error of a unit, systematic or from mismatch, shows in HD2. The former filter (commit e3328fe) had three causes. Its A mirror worked at about 0.11 V of VSD and the B mirror at about 1 V, and the drain-induced difference left every unit with a current error of about 3 % at ss_cold_fast_passives (PMOS A mirror ratio 0.976 against 1.002 for B and 1.006 for the NMOS mirror, at the 1 kHz tail). The 6.05/12 NMOS mirror's pole, which only the B half passes through, has a time constant that follows the current and made second harmonic of its own. And OTA C of two units at LP's full swing turned the mismatch of every unit into HD2. The present filter gives the B mirror a cascode of its own (both mirrors then share one error), quarters the NMOS mirror's gate area, and doubles C2 and OTA C, which halves LP's swing. The table gives the worst THD of the 40 samples of ``bpf_thd_mc`` on the schematic (``signoff sim signoff/bpf.toml bpf_thd_mc --schematic -j 2``) for the former filter and for the schematic of commit 034d709, which is the present filter.
+Each unit's mirrors carry a DC current error, and the loop makes OTA C (and OTA B, for its own) take up the errors by running its pair off balance. A tanh pair off balance by x = Vos / (2 n VT) adds second harmonic of about x times its input amplitude over 4 n VT, so any current error of a unit, systematic or from mismatch, shows in HD2. The former filter (commit e3328fe) had three causes. Its A mirror worked at about 0.11 V of VSD and the B mirror at about 1 V, and the drain-induced difference left every unit with a current error of about 3 % at ss_cold_fast_passives (PMOS A mirror ratio 0.976 against 1.002 for B and 1.006 for the NMOS mirror, at the 1 kHz tail). The 6.05/12 NMOS mirror's pole, which only the B half passes through, has a time constant that follows the current and made second harmonic of its own. And OTA C of two units at LP's full swing turned the mismatch of every unit into HD2. The present filter gives the B mirror a cascode of its own (both mirrors then share one error), quarters the NMOS mirror's gate area, and doubles C2 and OTA C, which halves LP's swing. The table gives the worst THD of the 40 samples of ``bpf_thd_mc`` on the schematic (``signoff sim signoff/bpf.toml bpf_thd_mc --schematic -j 2``) for the former filter and for the schematic of commit 034d709, which is the present filter, and the figures of rows thd_1k_mc and thd_8k_mc on Magic's extraction in the run of the results table (commit f7eaa2f). The samples of the extraction are other draws than those of the schematic, because ngspice draws them in the order of the devices.
 
 .. list-table::
    :header-rows: 1
@@ -1252,6 +1232,16 @@ Each unit's mirrors carry a DC current error, and the loop makes OTA C (and OTA 
      - 0.633
      - 0
      - 0.567
+     - 0
+   * - present, tt, extracted
+     - 0.315
+     - 0
+     - 0.282
+     - 0
+   * - present, ss_cold_fast_passives, extracted
+     - 0.496
+     - 0
+     - 0.486
      - 0
 
 THD at 15 mV holds with VIN's DC level at VCM. A DC difference between them acts as an input offset of OTA A and adds second harmonic. In probe decks of the filter alone at ss_cold_fast_passives and 1 kHz on nominal models, the schematic of the present filter at codes 30 and 3 reads 0.17 % with VIN's DC level at VCM, 0.43 % with it 3 mV below and 0.69 % with it 6 mV below (0.12 % and 0.37 % at 3 mV and 6 mV above), about 0.09 % a millivolt, where the former filter read 0.86 %, 1.25 % and 1.64 %. Three mismatch samples of the present schematic (seeds 17, 22 and 34, each with its own code search) read 0.47 % to 0.61 % at VCM and 0.63 % to 0.76 % with VIN 2 mV below, so a few millivolts between VIN and VCM take the worst samples at -40 °C towards 1 % and past it.
