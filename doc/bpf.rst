@@ -1052,7 +1052,7 @@ Supply current
 
    IDD = 7 x 2 I + 2 k I + 4 I + 2 k I + IREF = (18 + 4 k) I + IREF
 
-In the adoption run the search of ``bpf_idd`` kept code 40 and Q code 4 at tt, which are also the stored codes of tt at 2 kHz. With I = 7.22 nA x 40/32 = 9.03 nA and k = 20/16, the sum gives 178.7 nA, and the bench read 181.0 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners of the same run the supply current runs from 133 nA at ss_cold_fast_passives (code 30) to 237 nA at ff_hot_slow_passives (code 52), against the limit of 0.5 uA.
+In the run of the results table (commit f7eaa2f) the search of ``bpf_idd`` kept code 41 and Q code 3 at tt, which are also the stored codes of tt at 2 kHz. With I = 7.22 nA x 41/32 = 9.25 nA and k = 19/16, the sum gives 217.7 nA, and the bench read 219.9 nA (``tests/test_filter_benches.py`` holds the two within 5 %). Over the corners of the same run the supply current runs from 157 nA at ss_cold_fast_passives (code 30) to 288 nA at ff_hot_slow_passives (code 53), against the limit of 0.5 uA. The former filter of six units read 133 nA to 237 nA.
 
 Tuning range
 ------------
