@@ -1251,7 +1251,7 @@ The stretch rows at 75 mV are missed by the plain input pair at every corner, an
 Model
 -----
 
-``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the six loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner. The present units give 20.00 pF nominal, 22.44 pF high and 17.69 pF low (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the commit that changed the units to 30 x 30 um), and the former units of the adoption run gave 20.12 pF, 22.52 pF and 17.84 pF. f0 follows from (2) and (9) as sqrt(GmB GmC / (C1 C2)) / (2 pi), with the tails of the two B units and the four C units, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table.
+``bpf_model`` is a command bench. It runs the code search at the 1 kHz and 8 kHz settings, removes the load, reads the tail current of the six loop units at the operating point of the kept codes, and sweeps one input finger (13.85/1) at the source-bulk, gate and drain voltages of the unit to find n at a quarter of the tail. The capacitance of C1 and C2 comes from the ``cap_mim_m3_1`` instances in the netlist, valued by ngspice at the corner. The present units give 20.00 pF nominal, 22.44 pF high and 17.69 pF low (``signoff sim signoff/bpf.toml bpf_model --schematic -j 3`` at the commit that changed the units to 30 x 30 um), and the former units of the adoption run gave 20.12 pF, 22.52 pF and 17.84 pF. f0 follows from (2) and (9) as sqrt(GmB GmC / (C1 C2)) / (2 pi), with the tails of the two B units and the four C units, and is compared with the unloaded f0 of the search. The simulated tail is used rather than IREF x code / 32, so the DAC's gain error is not counted against the model. The table is from the same run as the distortion table (commit f7eaa2f, with the sweep still in the filter's deck).
 
 The swept finger and the tails are found by their nets in the netlist that the bench is given, since the device names of an extraction are not known in advance. An input finger of xb1 is an NMOS with its gate on BP and its drain or source on the TAIL of xb1, and a tail is an NMOS between a unit's TAIL and VSS. In the schematic netlist the units are ``ota`` instances, so these nets are ``xb1.tail`` and so on. Magic's extraction is flat, with the inner nets of a unit named ``xb1_tail`` and ``xb1_da`` and its devices named ``X0``, ``X1`` and so on, and drain and source may come in either order. An RC extraction splits each net into pieces named ``xb1_tail__*``, which count as their net, and the voltages of the swept finger are read on its own terminals. The currents of a tail drawn in parts are added. A finger shorted on the tail and a MIM unit with both plates on VSS are dummies and are skipped. The bench stops with a message when it finds no finger, fingers on two drain nets, fingers of another size or number than ``cells/sizes.toml`` gives (``m`` and ``mult`` count as fingers), or a loop unit without a tail. ``tests/test_bpf_model.py`` checks the finder on a flat netlist written by hand in the form of Magic's extraction and on the schematic, and runs the bench at tt on the schematic and on a flat copy of it with renumbered devices. The flat copy has no junction areas. In a run of both at tt, at commit 264dd60 (the former capacitor units) with the finder in place, they agreed within 0.01 % in n (1.3563), the tail current (4.631 nA) and the predicted f0 at 1 kHz (1044.3 Hz). In the extracted filter the inner nets of the twin units have no names, because LVS cannot tell xb1 from xb2 or xc1 from xc2. An unnamed tail is then told by its gate (VBN) and by the input that only its pair of units takes (BP for the B units, LP for the C units), and the two twins take the names xb1 and xb2 (or xc1 and xc2) in the order of their nets, which no figure can tell apart. No extraction is committed as a test case, because extraction output is kept out of the repository. The tests rename the tails of the hand-written flat case to unnamed nets instead, and a twin without its input fails.
 
@@ -1265,52 +1265,52 @@ The swept finger and the tails are found by their nets in the netlist that the b
      - n 1k
      - n 8k
    * - tt
-     - 3.10
-     - 3.31
+     - 5.59
+     - 5.51
      - 1.356
-     - 1.384
+     - 1.385
    * - ss_cold
-     - 4.55
-     - 5.02
-     - 1.376
+     - 7.60
+     - 7.66
+     - 1.377
      - 1.411
    * - ff_hot
-     - 2.01
-     - 3.42
-     - 1.342
+     - 4.58
+     - 5.67
+     - 1.343
      - 1.369
    * - ss_cold_fast_passives
-     - 4.22
-     - 4.18
-     - 1.373
-     - 1.404
+     - 7.60
+     - 7.14
+     - 1.374
+     - 1.405
    * - ff_hot_slow_passives
-     - 1.99
-     - 3.18
+     - 4.21
+     - 5.10
      - 1.345
      - 1.373
    * - tt_cold
-     - 3.85
-     - 3.96
-     - 1.372
+     - 6.69
+     - 6.53
+     - 1.373
      - 1.405
    * - tt_hot
-     - 1.76
-     - 2.85
-     - 1.345
+     - 4.15
+     - 4.91
+     - 1.346
      - 1.373
    * - ss_hot
-     - 1.94
-     - 3.21
+     - 4.29
+     - 5.24
      - 1.348
      - 1.376
    * - ff_cold
-     - 4.05
-     - 4.82
+     - 6.69
+     - 7.29
      - 1.370
      - 1.403
 
-The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm, and most at 8 kHz at ss_cold and ff_cold (5.02 % and 4.82 %), where the input finger keeps its least VDS, 124 mV. The rows allow ±20 %. At tt the bench predicts 1044.3 Hz against 1012.9 Hz. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2), IDAC / (n VT) / (2 pi C), within 5 %.
+The model reads high at every corner, by the same mirror loss that ``wi_model`` shows for Gm and by the wiring that it leaves out of C1 and C2, and most at ss_cold (7.60 % and 7.66 %). The rows allow ±20 %. At tt the bench predicts 1050.6 Hz against 995.0 Hz, with GmB of 132.0 nS and GmC of 264.0 nS. ``tests/test_bpf_model.py`` compares the prediction with a hand value from (2) within 5 %. The input finger is swept in a deck of its own at the unit's source-bulk, gate and drain voltages, which ngspice printed with ten digits, because in the filter's deck every point of the sweep solved both filters again with gmin stepping. The split took a run at tt from about 183 s to about 50 s and moved f0_error_1k_pct at tt from 5.58778 % to 5.58776 %.
 
 The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' from the kit's mobility and oxide thickness. One side of the adopted pair (4 x 13.85/1, in the kit's bin for L from 1 um to 2 um) has K' = 6.018 mA/V², against 2.489 mA/V² for the 4 x 10/2 side of the former hand sizes. At the 4.63 nA tail of tt and code 40, one side then gives 7.47 uS against 66.0 nS, and the predicted f0 of 118 kHz puts f0_error_1k_pct near +11600 % by hand, so row f0_model_1k fails. With the former hand sizes, f0_error_1k_pct read +6312 % to +8651 % over the corners (``signoff run --only spec,faults`` on a copy of the configuration cut down to the model rows, with the bench as committed at c162902), and the whole run at that commit caught the fault as well.
 
