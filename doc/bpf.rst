@@ -1317,9 +1317,9 @@ The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' fro
 Headroom
 --------
 
-OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_ac`` in the adoption run, the pair of OTA D keeps 120 mV at ss_cold and at ff_cold, against 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 127 mV at ss_cold. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
+OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_thd`` in the run of the results table (commit f7eaa2f), the pair of OTA D keeps 121 mV at ss_cold and 120 mV at ff_cold, against 125 mV and 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 128 mV at ss_cold. The B mirror's cascode holds the B mirror at the A mirror's VSD, which none of these prints shows. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
 
-The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``bpf_tune`` at 300 Hz and 20 kHz, at the operating point of the kept codes with the load in place. Each bench prints the input-pair VDS, the PMOS mirror VSD and the NMOS mirror VDS of OTA D and of OTA A, which stands for a unit, as ``vds_pair_d_8k``, ``vsd_pmirror_unit_1k``, ``vds_nmirror_d_1k`` and so on. They probe nets inside the units, so they are kept out of the benches that the faults run (section Testbenches). ``bpf_thd`` takes them before its transients, and at commit 264dd60 (the former capacitor units of 50 x 50 um) with the prints moved there it gave the figures of ``bpf_ac`` at all nine corners within 2 nV (``signoff sim signoff/bpf.toml bpf_thd --schematic -j 3`` against ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 3`` before the move), and its distortion figures equalled those of ``bpf_thd`` before the move in all five printed digits. The unit's figures were of xb1 in that run. OTA A has the same operating point, and it replaced xb1 because LVS cannot tell the twins xb1 and xb2 (or xc1 and xc2) apart, so the extraction leaves their inner nets unnamed, while the nets of OTA A and OTA D keep their names. The table gives the input-pair VDS and OTA D's PMOS mirror VSD from that run.
+The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``bpf_tune`` at 300 Hz and 20 kHz, at the operating point of the kept codes with the load in place. Each bench prints the input-pair VDS, the PMOS mirror VSD and the NMOS mirror VDS of OTA D and of OTA A, which stands for a unit, as ``vds_pair_d_8k``, ``vsd_pmirror_unit_1k``, ``vds_nmirror_d_1k`` and so on. They probe nets inside the units, so they are kept out of the benches that the faults run (section Testbenches). ``bpf_thd`` takes them before its transients, and at commit 264dd60 (the former capacitor units of 50 x 50 um) with the prints moved there it gave the figures of ``bpf_ac`` at all nine corners within 2 nV (``signoff sim signoff/bpf.toml bpf_thd --schematic -j 3`` against ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 3`` before the move), and its distortion figures equalled those of ``bpf_thd`` before the move in all five printed digits. The unit's figures were of xb1 in that run. OTA A has the same operating point, and it replaced xb1 because LVS cannot tell the twins xb1 and xb2 (or xc1 and xc2) apart, so the extraction leaves their inner nets unnamed, while the nets of OTA A and OTA D keep their names. The table gives the input-pair VDS and OTA D's PMOS mirror VSD from ``bpf_thd`` in the run of the results table (commit f7eaa2f).
 
 .. list-table::
    :header-rows: 1
@@ -1332,59 +1332,59 @@ The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``
      - unit, 8k (mV)
      - PMOS mirror D, 8k (mV)
    * - tt
-     - 304
-     - 307
-     - 240
+     - 305
+     - 308
+     - 241
      - 247
-     - 186
+     - 188
    * - ss_cold
      - 174
-     - 176
-     - 120
-     - 124
-     - 127
+     - 177
+     - 121
+     - 125
+     - 128
    * - ff_hot
-     - 267
-     - 270
-     - 206
+     - 268
+     - 271
+     - 207
      - 212
-     - 213
+     - 216
    * - ss_cold_fast_passives
      - 328
-     - 332
+     - 333
      - 274
      - 279
-     - 121
+     - 123
    * - ff_hot_slow_passives
-     - 263
-     - 264
-     - 198
-     - 204
-     - 223
-   * - tt_cold
-     - 249
-     - 252
-     - 195
+     - 262
+     - 265
      - 200
-     - 136
+     - 205
+     - 225
+   * - tt_cold
+     - 250
+     - 253
+     - 196
+     - 200
+     - 139
    * - tt_hot
-     - 340
-     - 343
+     - 341
+     - 344
      - 279
-     - 284
-     - 223
+     - 285
+     - 226
    * - ss_hot
-     - 267
-     - 270
-     - 204
+     - 268
+     - 271
+     - 206
      - 211
-     - 227
+     - 232
    * - ff_cold
      - 173
-     - 176
+     - 177
      - 120
      - 124
-     - 148
+     - 149
 
 Planted faults
 --------------
