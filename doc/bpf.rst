@@ -1057,7 +1057,7 @@ In the run of the results table (commit f7eaa2f) the search of ``bpf_idd`` kept 
 Tuning range
 ------------
 
-``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. The figures below are from ``bpf_tune`` in the adoption run, with the loaded and unloaded readings.
+``bpf_tune`` searches the codes at the stretch settings of 300 Hz (IREF 1.08 nA) and 20 kHz (IREF 72.2 nA) and prints the headroom of OTA D and of a unit at the kept codes. In the run of the results table (commit f7eaa2f, extracted) the four stretch rows are met, with f0 from 295.3 Hz to 304.5 Hz and from 19676 Hz to 20231 Hz, and Q from 1.942 to 2.055 and from 1.967 to 2.038. The figures below are from ``bpf_tune`` in the adoption run, of the former filter of six units on the schematic, with the loaded and unloaded readings, and they were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -1134,7 +1134,7 @@ Tuning range
      - 19965, 20160
      - 2.03, 2.03
 
-All four stretch rows are met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 107 mV to 154 mV of source-drain voltage, 4.7 VT to 6.8 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.1 % to 0.9 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps 98 mV (ss_cold) and 97 mV (ff_cold), against 103 mV and 102 mV for a unit. That is 4.8 VT, above the 4 VT margin of the refinement (80 mV at -40 °C). The search keeps Q code 7 at ss_cold and 6 at ff_cold, with Q at 1.98 and 2.03, and the Q codes at 20 kHz run from 4 to 7 over the corners, well inside the window of 0 to 15. With the former hand sizes (``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit e9b1039), the pair of OTA D kept only 47 mV and 44 mV there, and the search reached Q code 15, the top of its window, with Q at 2.13 and 2.10.
+In that run all four stretch rows were met on the schematic. At the 300 Hz setting the PMOS output mirror of a unit keeps 107 mV to 154 mV of source-drain voltage, 4.7 VT to 6.8 VT over the corners. Its saturation factor 1 - exp(-VSD/VT) then costs 0.1 % to 0.9 % of the mirrored current, and the search absorbs it. At 20 kHz and -40 °C the input pair of OTA D keeps 98 mV (ss_cold) and 97 mV (ff_cold), against 103 mV and 102 mV for a unit. That is 4.8 VT, above the 4 VT margin of the refinement (80 mV at -40 °C). The search keeps Q code 7 at ss_cold and 6 at ff_cold, with Q at 1.98 and 2.03, and the Q codes at 20 kHz run from 4 to 7 over the corners, well inside the window of 0 to 15. With the former hand sizes (``signoff sim signoff/bpf.toml bpf_tune --schematic -j 2`` at commit e9b1039), the pair of OTA D kept only 47 mV and 44 mV there, and the search reached Q code 15, the top of its window, with Q at 2.13 and 2.10.
 
 Distortion
 ----------
@@ -1317,7 +1317,7 @@ The planted fault ``square_law_f0`` swaps (2) for the square law (4) with K' fro
 Headroom
 --------
 
-OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_thd`` in the run of the results table (commit f7eaa2f), the pair of OTA D keeps 121 mV at ss_cold and 120 mV at ff_cold, against 125 mV and 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 128 mV at ss_cold. The B mirror's cascode holds the B mirror at the A mirror's VSD, which none of these prints shows. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
+OTA D carries (16 + q)/16 unit tails on the units' VCN and VCP, up to 1.94 at the top of the Q window and 1.44 at the largest stored Q code (7, ss_cold at 20 kHz), so its input pair keeps less VDS than a unit. At the 8 kHz setting and the kept codes of ``bpf_thd`` in the run of the results table (commit f7eaa2f), the pair of OTA D keeps 121 mV at ss_cold and 120 mV at ff_cold, against 125 mV and 124 mV for a unit. That is 6.0 VT, above 4 VT (80 mV at -40 °C). The PMOS mirror of OTA D keeps 128 mV at ss_cold. The benches do not print the B mirror's VSD at PB. The refinement holds OTA D's input-pair VDS at 4 VT or more at its largest tail of the 20 kHz setting (Refinement, section Margins), and section Tuning range gives the 20 kHz figures. With the former hand sizes (``bpf_ac`` at commit efa9e51) the pair of OTA D kept only 78 mV at ss_cold and 76 mV at ff_cold at 8 kHz, under 4 VT.
 
 The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``bpf_tune`` at 300 Hz and 20 kHz, at the operating point of the kept codes with the load in place. Each bench prints the input-pair VDS, the PMOS mirror VSD and the NMOS mirror VDS of OTA D and of OTA A, which stands for a unit, as ``vds_pair_d_8k``, ``vsd_pmirror_unit_1k``, ``vds_nmirror_d_1k`` and so on. They probe nets inside the units, so they are kept out of the benches that the faults run (section Testbenches). ``bpf_thd`` takes them before its transients, and at commit 264dd60 (the former capacitor units of 50 x 50 um) with the prints moved there it gave the figures of ``bpf_ac`` at all nine corners within 2 nV (``signoff sim signoff/bpf.toml bpf_thd --schematic -j 3`` against ``signoff sim signoff/bpf.toml bpf_ac --schematic --samples 0 -j 3`` before the move), and its distortion figures equalled those of ``bpf_thd`` before the move in all five printed digits. The unit's figures were of xb1 in that run. OTA A has the same operating point, and it replaced xb1 because LVS cannot tell the twins xb1 and xb2 (or xc1 and xc2) apart, so the extraction leaves their inner nets unnamed, while the nets of OTA A and OTA D keep their names. The table gives the input-pair VDS and OTA D's PMOS mirror VSD from ``bpf_thd`` in the run of the results table (commit f7eaa2f).
 
