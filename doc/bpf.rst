@@ -1389,7 +1389,7 @@ The figures are printed by ``bpf_thd`` at the 1 kHz and 8 kHz settings and by ``
 Planted faults
 --------------
 
-``tests/faults/c2_open.patch`` removes C2 from the schematic generator and every C2 unit from the capacitor array's generator, so LVS still matches and the extracted filter has no C2. The ``[[fault]]`` entry ``c2_open`` rebuilds the sheets, netlists and layouts and runs row f0_1k on the extraction. LP then keeps only the capacitance of the OTAs, of its wiring (about 0.2 pF) and of the 0.2 pF bench load. By hand f0 scales as 1/sqrt(C1 C2), so code 16, the bottom of the window, gives about 1 kHz x 16/40 x sqrt(20 pF / 0.5 pF) = 2.5 kHz, and the probe of Design review, R17 read 2.07 kHz on the schematic. The search cannot reach below code 16, so it cannot hide the fault by lowering the current. The entry ``c2_open_trim`` runs the same patch on row trim_1k with the stored codes, and ``dac6_halved_msb`` and ``dac6_halved_msb_extracted`` are described in sections Stored codes and DAC layout. ``square_law_f0`` changes only ``bpf_model`` (section Model). ``signoff run signoff/bpf.toml -j 5`` at commit 7c88411 caught all five filter faults on the extracted filter: ``c2_open`` read 1809 Hz to 2993 Hz on f0_1k, ``c2_open_trim`` 4533 Hz to 6208 Hz on trim_1k, ``dac6_halved_msb`` 517 Hz to 993 Hz on trim_1k with 16 of its 18 readings outside the row (ss_cold_fast_passives stores a code that leaves the MSB off), ``dac6_halved_msb_extracted`` 0.595 to 0.626 on dac_gain_1k, and ``square_law_f0`` +9894 % to +13508 % on f0_model_1k.
+``tests/faults/c2_open.patch`` removes C2 from the schematic generator and every C2 unit from the capacitor array's generator, so LVS still matches and the extracted filter has no C2. The ``[[fault]]`` entry ``c2_open`` rebuilds the sheets, netlists and layouts and runs row f0_1k on the extraction. LP then keeps only the capacitance of the OTAs, of its wiring and of the 0.2 pF bench load, about 0.5 pF. By hand f0 scales as 1/sqrt(C1 C2), so code 16, the bottom of the window, gives about 1 kHz x 16/40 x sqrt(40 pF / 0.5 pF) = 3.6 kHz. The search cannot reach below code 16, so it cannot hide the fault by lowering the current. The entry ``c2_open_trim`` runs the same patch on row trim_1k with the stored codes, and ``dac6_halved_msb`` and ``dac6_halved_msb_extracted`` are described in sections Stored codes and DAC layout. ``square_law_f0`` changes only ``bpf_model`` (section Model). The clean-clone run of the results table (``signoff run signoff/bpf.toml -j 6`` at commit f7eaa2f, SIGNOFF PASS) caught all five filter faults on the extracted filter in 1670 s on six cores: ``c2_open`` read 2102 Hz to 3291 Hz on f0_1k, ``c2_open_trim`` 5450 Hz to 7108 Hz on trim_1k, ``dac6_halved_msb`` 541 Hz to 1008 Hz on trim_1k with 16 of its 18 readings outside the row (ss_cold_fast_passives stores code 30, which leaves the MSB off), ``dac6_halved_msb_extracted`` 0.595 to 0.626 on dac_gain_1k, and ``square_law_f0`` +9952 % to +13505 % on f0_model_1k.
 
 Continuous integration
 ----------------------
