@@ -697,7 +697,7 @@ Testbenches
    * - ``dacq4_dc``
      - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
 
-``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py``. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
+``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py`` and holds both settings, and the tests run it on the schematic. signoff runs ``benches/searched.py bpf_ac``, a command bench that writes the same deck for each setting alone with the corner's header and netlist, runs the two in turn and prints every figure that they print. A deck of one filter costs about a third of a deck of both, because each operating point of the search needs ngspice's gmin stepping (section Wire resistance), and at tt on the extraction the two decks gave the figures of the deck of both to every printed digit (``signoff sim signoff/bpf.toml bpf_ac --corner tt --samples 0``, 27 s against about 42 s). In a mismatch sample both settings' filters carry the same draw, since each deck draws for one filter in the same order. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
 
 The planted faults run ``bpf_ac``, ``bpf_model``, ``bpf_trim`` and ``dac6_dc``. Once the filter has a layout, a fault is judged on Magic's flat extraction, where a deck can probe only the nets labelled in the top cell and device names are renumbered. The decks of ``bpf_ac`` and ``bpf_trim`` therefore probe no net or device inside the filter, and the headroom of the units (section Headroom) is printed by ``bpf_thd`` and ``bpf_tune``, which no fault runs. ``bpf_model`` reads the netlist itself and finds its devices by their nets (section Model).
 

@@ -121,7 +121,7 @@ The fitted Q step gain lies 4 % to 5 % under the damping DAC's own Q step that `
 Comparison with the extracted filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bpf_va`` is a command bench of the filter's configuration. At each corner it runs the extracted filter and the model at the stored codes of the 1 kHz and 8 kHz settings, each in its own decks: an AC sweep over the band of the code search, read loaded and then unloaded as ``bpf_trim`` reads it, and a transient of 15 mV peak at the filter's own loaded f0 (rounded to 1 Hz), seven periods to settle and eight recorded at 128 points a period, the timing of ``bpf_thd``. HD2 and HD3 are the second and third harmonics against the fundamental of BP. The differences are rows of the configuration with the tolerances below, and each holds at every corner. The figures are from the clean-clone CI run of commit aa99463 (``bash .ci/run`` on two cores, ``signoff run signoff/bpf.toml``), the run of the datasheet, with the stored codes searched on the extraction and the model fitted to them.
+``bpf_va`` is a command bench of the filter's configuration. At each corner it runs the extracted filter and the model at the stored codes of the 1 kHz and 8 kHz settings, each in its own decks: an AC sweep over the band of the code search, read loaded and then unloaded as ``bpf_trim`` reads it, and a transient of 15 mV peak at the filter's own loaded f0 (rounded to 1 Hz), seven periods to settle and eight recorded at 128 points a period, the timing of ``bpf_thd``. HD2 and HD3 are the second and third harmonics against the fundamental of BP. The differences are rows of the configuration with the tolerances below, and each holds at every corner. The figures are from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit f7eaa2f, the run of the datasheet, with the stored codes searched on the extraction and the model fitted to them.
 
 .. list-table::
    :header-rows: 1
@@ -133,24 +133,24 @@ Comparison with the extracted filter
      - 8 kHz, nine corners
    * - f0
      - ±3 %
-     - -0.12 % to -0.02 %
-     - -0.05 % to -0.01 %
+     - -0.03 % to +0.01 %
+     - -0.04 % to +0.00 %
    * - Q
      - ±3 %
-     - +0.13 % to +0.31 %
-     - +0.21 % to +0.44 %
+     - +0.14 % to +0.44 %
+     - +0.19 % to +0.56 %
    * - gain at f0
      - ±0.5 dB
-     - +0.03 dB to +0.05 dB
-     - +0.04 dB to +0.05 dB
+     - +0.05 dB to +0.10 dB
+     - +0.07 dB to +0.10 dB
    * - HD3 at 15 mV
      - ±30 %
-     - +0.9 % to +10.1 %
-     - +5.5 % to +16.1 %
+     - -6.0 % to +16.6 %
+     - +8.9 % to +25.7 %
 
 The model reads HD3 high, by most at 8 kHz and the cold corners. HD3 of a tanh pair goes as 1/n², and the model holds n at 1.356, while the input finger's n reaches 1.411 at the 8 kHz tail at ss_cold (Band-pass filter, section Model), which alone puts the model 8 % high there. A single unit's HD3 at 15 mV reads 2 % under the law (Band-pass filter, section Distortion).
 
-The tanh pair is odd, so a model with no load has no even harmonic at all. With the stated 10 GOhm load on BP and LP, each integrator node draws about 70 pA, which OTA D and the C units supply with an input offset near 1 mV, and that offset gives the model an HD2 of 0.01 % to 0.22 %. The filter's HD2 comes mostly from the asymmetry of the real OTA, and it is larger.
+The tanh pair is odd, so a model with no load has no even harmonic at all. With the stated 10 GOhm load on BP and LP, each integrator node draws about 70 pA, which OTA D and the C units supply with an input offset near 1 mV, and that offset gives the model an HD2 of 0.004 % to 0.104 %. The filter's HD2 comes mostly from the asymmetry of the real OTA, and it is larger.
 
 .. list-table::
    :header-rows: 1
@@ -162,52 +162,52 @@ The tanh pair is odd, so a model with no load has no even harmonic at all. With 
      - HD2 filter 8k (%)
      - HD2 model 8k (%)
    * - tt
-     - 0.492
-     - 0.114
-     - 0.392
-     - 0.015
+     - 0.119
+     - 0.057
+     - 0.085
+     - 0.007
    * - ss_cold
-     - 0.710
-     - 0.169
-     - 0.518
-     - 0.022
-   * - ff_hot
-     - 0.438
-     - 0.094
-     - 0.326
-     - 0.012
-   * - ss_cold_fast_passives
-     - 0.859
-     - 0.221
-     - 0.654
-     - 0.028
-   * - ff_hot_slow_passives
-     - 0.369
-     - 0.071
-     - 0.279
-     - 0.009
-   * - tt_cold
-     - 0.720
-     - 0.189
-     - 0.568
-     - 0.025
-   * - tt_hot
-     - 0.406
+     - 0.144
+     - 0.084
      - 0.082
-     - 0.305
      - 0.010
+   * - ff_hot
+     - 0.110
+     - 0.044
+     - 0.077
+     - 0.006
+   * - ss_cold_fast_passives
+     - 0.174
+     - 0.104
+     - 0.120
+     - 0.013
+   * - ff_hot_slow_passives
+     - 0.094
+     - 0.034
+     - 0.065
+     - 0.004
+   * - tt_cold
+     - 0.162
+     - 0.092
+     - 0.112
+     - 0.012
+   * - tt_hot
+     - 0.101
+     - 0.039
+     - 0.075
+     - 0.005
    * - ss_hot
-     - 0.399
-     - 0.083
-     - 0.295
-     - 0.010
+     - 0.098
+     - 0.039
+     - 0.070
+     - 0.005
    * - ff_cold
-     - 0.696
-     - 0.194
-     - 0.504
-     - 0.024
+     - 0.159
+     - 0.092
+     - 0.092
+     - 0.012
 
-A system simulation with the model therefore understates HD2 at 15 mV by at most 0.64 % of the fundamental (ss_cold_fast_passives, 1 kHz), and its THD by about as much, because HD2 dominates the filter's THD at this level. The model's HD2 is never above the filter's.
+A system simulation with the model therefore understates HD2 at 15 mV by at most 0.11 % of the fundamental (ss_cold_fast_passives, 8 kHz), and its THD by about as much, because HD2 dominates the filter's THD at this level. The model's HD2 is never above the filter's.
 
 The bench prints the wall time of each ngspice run, start-up and netlist reading included. In the same run, on two cores, the extracted filter took 1.3 s to 1.7 s for the AC sweeps of one setting and 4.0 s to 4.7 s for the transient, and the model 0.015 s to 0.021 s and 0.026 s to 0.028 s, so the model is about 90 times faster for the AC sweep and 160 times for the transient. Most of the model's time is ngspice's own start-up.
 
@@ -216,4 +216,4 @@ Datasheet
 
 ``make datasheet`` runs ``voutrim datasheet``, which writes ``doc/datasheet.rst`` and its Bode plot ``doc/datasheet_bode.png`` from the folder of one finished ``signoff run signoff/bpf.toml`` (``build/signoff/bpf`` unless ``RUN`` names another). It reads the run's specification table and values, its ``report.json`` (verdict, checks and the cell areas), ``trim/codes.csv`` and the ``bode.csv`` that ``bpf_va`` leaves in the folders of tt, ss_cold and ff_hot. It gives the pins, the code tables, the stored codes, every row of the specification with its worst, least and greatest figure, the supply current and area, the Bode plot of the extracted filter and the model at the 1 kHz and 8 kHz settings, the run's checks and verdict, and the commit at which it was written. It also checks that every file whose hash the run recorded is unchanged in the tree, and says so. A missing or garbled input stops it with a message before anything is written.
 
-The committed datasheet is from the clean-clone CI run of commit aa99463 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), which ended SIGNOFF PASS for ``ota`` and ``bpf`` in 46 min 58 s. The clone lay outside the project's folder, where the lock check has no copy of the locked files to compare and reports N/A. An earlier datasheet came from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit 9f65fd7, before the stored codes were searched on the extraction.
+The committed datasheet is from ``signoff run signoff/bpf.toml -j 6`` on a clean clone of commit f7eaa2f, after ``make install netlist layout lef model extract guard-ring``, which ended SIGNOFF PASS for ``bpf``. The clone lay outside the project's folder, where the lock check has no copy of the locked files to compare and reports N/A. The datasheet counts 17 of the run's 28 input files as changed since, because the exported netlists carry the path of the tree in their comment lines, and because ``bpf_model`` and the configuration's ``bpf_ac`` entry were changed afterwards to run faster, with the same figures (Band-pass filter, sections Model and Testbenches). Earlier datasheets came from the clean-clone CI run of commit aa99463 and from a run of commit 9f65fd7.
