@@ -438,6 +438,8 @@ Every binding row of the filter holds on the extraction at the nine corners and 
 Wire resistance
 ---------------
 
+The measurements of this section were made on the former filter of six units and 22 capacitor units (layouts up to commit e3328fe), and they were not made again on the present layout.
+
 Magic's extraction with resistance on every net (``-D extraction=rc``) gives one filter 35,155 resistors, and 33,256 of them join the 1,075 pieces of VSS in a dense mesh of the rings, tap rows, dummies and contacts. The project therefore extracts the filter itself for a run with wire resistance. ``make extract`` runs ``layout/extract.py``, which flattens ``bpf`` into a scratch cell in Magic, extracts it in the kit's ngspice style, and runs ``extresist all`` with ``extresist ignore`` on VDD and VSS, so that every signal and bias net keeps its resistance and the supplies stay one node each. ``ext2spice`` then writes ``build/extracted_own/bpf.spice`` with the nets named as in signoff's flat netlists (``xd_da``, and ``bp__t9`` for a piece of BP), so the benches' probes and the finder of ``bpf_model`` read it unchanged. With resistance on, Magic writes each coupling capacitance once as a capacitor and again as capacitance to VSS spread over the net's pieces, so the script zeroes the pieces' own capacitance before ``ext2spice``. The netlist then carries exactly the capacitance of Magic's plain extraction. It holds 1,210 resistors (253 on IREF, 90 on VBN, 75 on BP with 5.9 kOhm in all, 53 on LP, none on VDD and VSS) and 3,269 fF of wiring against 3,291 fF in signoff's own extraction, with BP at 268.9 fF and LP at 233.8 fF against 269.0 fF and 233.9 fF. The configuration names it through ``-D netlist=build/extracted_own/bpf.spice`` (its ``extracted`` key), and signoff then matched it against the schematic in LVS (271 devices and 17 ports) and counted its wiring (``signoff run`` with ``--only lvs,pex`` at commit a08aa91). Every filter fault's build makes it as well, so a fault run on it extracts the faulty layout.
 
 On ``bpf_trim`` at tt, ss_cold and ff_hot the own extraction and the capacitance extraction agree within 0.01 Hz at 1 kHz, 0.08 Hz at 8 kHz, 0.0006 in Q and 0.0025 dB in the gain (``signoff sim`` of each at commit 163f45e). At these currents the wire resistance moves no figure. The runs take longer, because each operating point solves the resistor network too. On one core of a loaded machine ``bpf_trim`` took 17 s against 10 s and ``bpf_ac`` at tt without its samples 71 s against 29 s.
@@ -1407,4 +1409,4 @@ At commit aa99463, with the stored codes searched on the extraction and the refi
 Open rows
 ---------
 
-Every binding row of the filter is met on the extracted filter. Of the stretch rows, the tuning rows are met, the 75 mV THD rows and the area row are missed, and ``signoff/pending`` names them with their figures. The whole sign-off on a netlist with wire resistance is not run in CI, and ``signoff/pending`` names that as well (section Wire resistance).
+Every binding row of the filter is met on the extracted filter, and so are the mismatch distortion rows thd_1k_mc and thd_8k_mc of the configuration. Of the stretch rows, the tuning rows are met, the 75 mV THD rows and the area row are missed, and ``signoff/pending`` names them with their figures. The whole sign-off on a netlist with wire resistance is not run in CI, and ``signoff/pending`` names that as well (section Wire resistance).
