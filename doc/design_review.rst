@@ -245,7 +245,7 @@ The fourth review read the plan's refinement, filter layout, hand-over views and
      - ``tests/test_trim.py``, a stand-in read at -2.2 % reports 0.8 % of room, and the same stand-in with 1.1 % more capacitance keeps the next code; the trim rows met at nine corners in the clean-clone CI run of commit aa99463, with 2.31 % of room in trim_1k at tt and 1.09 % at the least (ss_cold_fast_passives)
      - covered
    * - R34
-     - THD at 15 mV reached 1.84 % in mismatch samples (ss_cold_fast_passives, schematic) from mirror current errors taken up by the feedback pairs
+     - THD at 15 mV reached 1.84 % in mismatch samples (ss_cold_fast_passives, schematic), from mirror errors that the feedback pairs absorb
      - serious
      - B mirror cascode, 3.025/6 NMOS mirror, four OTA C units, 40 pF C2
      - rows thd_1k_mc, thd_8k_mc
