@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from voutrim.filterbench import headroom, searched_deck
+from voutrim.filterbench import NETLIST, headroom, searched_deck
 
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -10,12 +10,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 SETTINGS = [("300", "1.08n", 300, 2.0), ("20k", "72.2n", 20000, 2.0)]
 
 
-def deck():
+def deck(settings=SETTINGS, netlist=NETLIST):
     after = ["", "op"]
-    for tag, *_ in SETTINGS:
+    for tag, *_ in settings:
         after += headroom(tag)
-    return searched_deck("bpf f0 and Q code search at the ends of the tuning range", SETTINGS, after=after,
-                         script="benches/bpf_tune.py")
+    return searched_deck("bpf f0 and Q code search at the ends of the tuning range", settings, netlist,
+                         after=after, script="benches/bpf_tune.py")
 
 
 def main():

@@ -8,18 +8,29 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # the tree's own package and benches first, so that a patched copy runs its own code
 sys.path[:0] = [str(ROOT / "src"), str(ROOT / "benches")]
 
-from voutrim import filterbench, spice  # noqa: E402
+from voutrim import filterbench, spice, thd  # noqa: E402
 from wi_model import BenchError, environment  # noqa: E402
+from thd import figures as distortion  # noqa: E402
 
-# the deck benches whose search this runs one setting a deck; a deck that probes inner nets needs
-# signoff's own renaming of them for the flat extraction, so it stays a deck bench
-BENCHES = ("bpf_ac",)
+# the deck benches whose search this runs one setting a deck
+BENCHES = ("bpf_ac", "bpf_tune", "bpf_thd")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# a probe of a unit's inner net, v(x1k.xd.da), which the flat extraction names v(x1k.xd_da)
+INNER = re.compile(r"\bv\((x\w+)\.(x\w+)\.(\w+)\)")
 
 
-def deck(module, setting, corner):
-    """The bench's own deck for one setting, on the corner's header and netlist."""
-    lines = module.deck([setting], f'"{corner["SIGNOFF_NETLIST"]}"').splitlines()
+def flat(netlist_text):
+    """True for a flat extraction, whose units are no subcircuits of their own."""
+    return not re.search(r"(?im)^\.subckt\s+ota\b", netlist_text)
+
+
+def deck(module, setting, corner, netlist_text=""):
+    """The bench's own deck for one setting, on the corner's header and netlist, with the probes of
+    inner nets named as the netlist names them."""
+    text = module.deck([setting], f'"{corner["SIGNOFF_NETLIST"]}"')
+    if flat(netlist_text):
+        text = INNER.sub(r"v(\1.\2_\3)", text)
+    lines = text.splitlines()
     if lines.count(filterbench.MODELS) != 1:
         raise BenchError(f"the deck of {module.__name__} no longer has one model line")
 
@@ -46,13 +57,20 @@ def measure(name, corner):
     if name not in BENCHES:
         raise BenchError(f"{name} is not one of the searched benches {', '.join(BENCHES)}")
     module = importlib.import_module(name)
-    lines = []
+    netlist_text = pathlib.Path(corner["SIGNOFF_NETLIST"]).read_text()
+    folder = pathlib.Path(corner["SIGNOFF_DIR"])
+    lines, outputs = [], []
     for setting in module.SETTINGS:
-        output = spice.run(deck(module, setting, corner), corner["SIGNOFF_DIR"], f"{name}_{setting[0]}")
+        output = spice.run(deck(module, setting, corner, netlist_text), folder, f"{name}_{setting[0]}")
         found = figures(output)
         if not found:
             raise BenchError(f"{name} printed no figure at the {setting[0]} setting")
         lines += found
+        outputs.append(output)
+
+    # the distortion records of both settings are in the folder once both decks have run
+    if name == "bpf_thd":
+        lines += [f"{figure} = {value:.5g}" for figure, value in distortion(folder, "\n".join(outputs))]
     return lines
 
 
@@ -62,7 +80,7 @@ def main(arguments):
         return 2
     try:
         lines = measure(arguments[0], environment())
-    except (BenchError, spice.SpiceError, OSError, UnicodeDecodeError) as error:
+    except (BenchError, spice.SpiceError, thd.ThdError, OSError, UnicodeDecodeError) as error:
         print(f"searched: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -13,14 +13,17 @@ from bpf_thd import RECORDS, SETTINGS, record_file, signal  # noqa: E402
 LOG = "run.log"
 
 
-def figures(folder):
-    """THD in percent of every record in a run's folder, in the order the deck wrote them."""
+def figures(folder, output=None):
+    """THD in percent of every record in a run's folder, in the order the deck wrote them; output
+    is the deck's printed text where it is not the folder's run.log."""
     folder = pathlib.Path(folder)
-    log = folder / LOG
-    if not log.is_file():
-        raise thd.ThdError(f"no deck output {log}")
+    if output is None:
+        log = folder / LOG
+        if not log.is_file():
+            raise thd.ThdError(f"no deck output {log}")
+        output = log.read_text()
     tags = [tag for tag, *_ in SETTINGS]
-    frequencies = spice.printed(log.read_text(), [f"sine_{tag}_hz" for tag in tags])
+    frequencies = spice.printed(output, [f"sine_{tag}_hz" for tag in tags])
 
     found = []
     for prefix, _, loaded in RECORDS:

@@ -699,7 +699,7 @@ Testbenches
    * - ``dacq4_dc``
      - damping current at Q codes 0 to 15, at the 1 kHz and 8 kHz unit tails, sunk from a ``dampbias``
 
-``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py`` and holds both settings, and the tests run it on the schematic. signoff runs ``benches/searched.py bpf_ac``, a command bench that writes the same deck for each setting alone with the corner's header and netlist, runs the two in turn and prints every figure that they print. A deck of one filter costs about a third of a deck of both, because each operating point of the search needs ngspice's gmin stepping (section Wire resistance), and at tt on the extraction the two decks gave the figures of the deck of both to every printed digit (``signoff sim signoff/bpf.toml bpf_ac --corner tt --samples 0``, 27 s against about 42 s). In a mismatch sample both settings' filters carry the same draw, since each deck draws for one filter in the same order. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
+``benches/bpf_ac.sp`` is written by ``benches/bpf_ac.py`` and holds both settings, and the tests run it on the schematic. signoff runs ``benches/searched.py bpf_ac``, a command bench that writes the same deck for each setting alone with the corner's header and netlist, runs the two in turn and prints every figure that they print. ``bpf_tune`` and ``bpf_thd`` run the same way, and on a flat extraction the command names the probes of a unit's inner nets as the extraction does (``v(x1k.xd_da)`` for ``v(x1k.xd.da)``), which signoff does for a deck bench. For ``bpf_thd`` it then reads the records of both settings with the post script's reader ``benches/thd.py``. At tt the one-setting decks of ``bpf_thd`` gave the THD and headroom figures of the deck of both to the fifth digit, in 71 s against about 111 s. Every operating point needs gmin stepping, so the configuration sets ``noopiter``, which goes to the stepping at once instead of after a failed Newton run, and a one-setting search at tt took 7.3 s against 9.1 s with the same printed figures. A deck of one filter costs about a third of a deck of both, because each operating point of the search needs ngspice's gmin stepping (section Wire resistance), and at tt on the extraction the two decks gave the figures of the deck of both to every printed digit (``signoff sim signoff/bpf.toml bpf_ac --corner tt --samples 0``, 27 s against about 42 s). In a mismatch sample both settings' filters carry the same draw, since each deck draws for one filter in the same order. IREF is 3.61 nA and 28.9 nA, and the targets are 1 kHz and 8 kHz with Q = 2. The load is 0.2 pF in parallel with 10 GOhm on both BP and LP. The unloaded reading sets these capacitors to zero and the resistors to 1e30 Ohm with ``alter`` and sweeps the same filter again. A second filter copy would carry its own mismatch, and in the samples of an earlier run with the former hand sizes its f0 differed from the loaded copy by up to 10 %.
 
 The planted faults run ``bpf_ac``, ``bpf_model``, ``bpf_trim`` and ``dac6_dc``. Once the filter has a layout, a fault is judged on Magic's flat extraction, where a deck can probe only the nets labelled in the top cell and device names are renumbered. The decks of ``bpf_ac`` and ``bpf_trim`` therefore probe no net or device inside the filter, and the headroom of the units (section Headroom) is printed by ``bpf_thd`` and ``bpf_tune``, which no fault runs. ``bpf_model`` reads the netlist itself and finds its devices by their nets (section Model).
 
@@ -1141,7 +1141,7 @@ In that run all four stretch rows were met on the schematic. At the 300 Hz setti
 Distortion
 ----------
 
-``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 5 periods to settle and 4 periods to record, at 64 points a period. Five periods are 7.8 envelope time constants 2Q/(2 pi f0) at Q = 2, and in a probe deck of the former filter alone (schematic of commit e3328fe, ss_cold_fast_passives, codes 29 and 5, THD by ``src/voutrim/thd.py``) the short record read 0.822 % against 0.823 % from 7 periods to settle and 8 to record at 128 points. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. The post script ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
+``bpf_thd`` searches its codes, sets a sine of 15 mV peak at the kept loaded f0 of each setting (rounded to 1 Hz) and runs a transient of 5 periods to settle and 4 periods to record, at 64 points a period. Five periods are 7.8 envelope time constants 2Q/(2 pi f0) at Q = 2, and in a probe deck of the former filter alone (schematic of commit e3328fe, ss_cold_fast_passives, codes 29 and 5, THD by ``src/voutrim/thd.py``) the short record read 0.822 % against 0.823 % from 7 periods to settle and 8 to record at 128 points. The record is taken loaded and unloaded at 15 mV, and loaded at 75 mV for the stretch rows. ``benches/thd.py`` computes THD with ``src/voutrim/thd.py`` from a DFT at harmonics 2 to 9 over the whole periods and prints thd_1k_pct and thd_8k_pct for each 15 mV record, and thd75_1k_pct and thd75_8k_pct. It fails with no figure on a missing, empty or garbled record, a record that is not a whole number of periods, or fewer than 32 points a period.
 
 The THD figure is checked once against the tanh law (7). One ``ota`` unit of the adopted sizes at the 4.51 nA tail, driven by 15 mV peak with its output held at VCM, gives HD3 = 0.374 % of the output current by ``src/voutrim/thd.py`` (the tanh deck of ``tests/test_thd.py`` run on the adopted ``ota`` and ``bias`` netlists). The law gives x²/12 = 0.381 % with x = V/(2 n VT) and n = 1.356, the n of the adopted finger from ``bpf_model`` at tt in the adoption run. ``tests/test_thd.py`` holds the simulated HD3 within 0.8 to 1.25 times the law.
 

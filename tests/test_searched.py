@@ -44,7 +44,7 @@ def test_garbled_figure_fails(value):
 
 def test_unknown_bench_fails():
     with pytest.raises(searched.BenchError, match="not one of the searched benches"):
-        searched.measure("bpf_thd", CORNER)
+        searched.measure("bpf_idd", CORNER)
 
 
 def test_command_needs_one_bench(tmp_path):
@@ -63,3 +63,24 @@ def test_failed_simulation_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     result = run_command_bench(BENCH, corner_environment(tmp_path, tmp_path / "absent.spice"), 60, ["bpf_ac"])
     assert result.returncode == 1 and "not a file" in result.stderr
+
+
+def test_inner_probes_take_the_flat_names_of_an_extraction():
+    import bpf_tune
+    setting = bpf_tune.SETTINGS[1]
+    flat = searched.deck(bpf_tune, setting, CORNER, "* bpf, extracted by Magic\n.subckt bpf VDD VSS\n.ends bpf\n")
+    assert f"let vds_pair_d_{setting[0]} = v(x{setting[0]}.xd_da) - v(x{setting[0]}.xd_tail)" in flat.splitlines()
+    hierarchical = searched.deck(bpf_tune, setting, CORNER, netlist("bpf").read_text())
+    assert f"let vds_pair_d_{setting[0]} = v(x{setting[0]}.xd.da) - v(x{setting[0]}.xd.tail)" in hierarchical.splitlines()
+
+
+def test_flat_is_told_by_the_unit_subcircuit():
+    assert searched.flat("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    assert not searched.flat(".SUBCKT ota VDD VSS INP INN OUT VBN VCN VCP\n.ends\n")
+
+
+def test_distortion_needs_every_record(tmp_path):
+    import thd
+    output = "sine_1k_hz = 1000\nsine_8k_hz = 8000\n"
+    with pytest.raises(searched.thd.ThdError):
+        thd.figures(tmp_path, output)
