@@ -68,8 +68,8 @@ def measure(name, corner):
         lines += found
         outputs.append(output)
 
-    # the distortion records of both settings are in the folder once both decks have run
-    if name == "bpf_thd":
+    # a bench whose decks write distortion records has them read once both settings have run
+    if hasattr(module, "RECORDS"):
         lines += [f"{figure} = {value:.5g}" for figure, value in distortion(folder, "\n".join(outputs))]
     return lines
 
